@@ -1,0 +1,79 @@
+# ------------------------------------------------------------------------------
+# Makefile    netlists, sweep, fit, library, verify, sign-off
+# ------------------------------------------------------------------------------
+PYTHON  ?= .venv/bin/python
+CELLS   ?= dfxtp_1,dfxtp_4
+CORNER  ?= nominal
+MODE    ?= extracted
+JOBS    ?=
+CONTROL  = inv_1
+LIBRARY  = sky130_fd_sc_hd
+
+comma   := ,
+cell_list = $(subst $(comma), ,$(CELLS)) $(CONTROL)
+full_names = $(addprefix $(LIBRARY)__,$(cell_list))
+jobs_flag = $(if $(JOBS),--jobs $(JOBS),)
+
+# run from the project root, so a patched copy of the project imports its own package
+CORNEREFFORT = $(PYTHON) -m cornereffort.cli
+
+.PHONY: all venv netlists sweep fit lib verify signoff test unit library clean
+
+all:
+	$(MAKE) sweep
+	$(MAKE) lib fit
+
+# ==============================================================================
+# Set-up
+# ==============================================================================
+venv: .venv/installed
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# ==============================================================================
+# Netlists
+# ==============================================================================
+# signoff extract writes build/extracted/CELL.spice, the netlist that sign-off
+# simulates too; the sweep reads only the copies under build/netlists
+netlists: venv
+	signoff extract signoff/ci.toml $(full_names)
+	mkdir -p build/netlists/extracted
+	for cell in $(full_names); do cp build/extracted/$$cell.spice build/netlists/extracted/; done
+
+# ==============================================================================
+# Characterisation
+# ==============================================================================
+sweep: netlists
+	$(CORNEREFFORT) sweep --cells $(CELLS) --corner $(CORNER) --netlist $(MODE) $(jobs_flag)
+
+fit: venv
+	$(CORNEREFFORT) fit --arc CLK:Q --cells $(CELLS) --corner $(CORNER) \
+	    --netlist $(MODE) --report build/effort_$(CORNER).csv
+
+lib: venv
+	$(CORNEREFFORT) liberty --corner $(CORNER) --cells $(CELLS) --netlist $(MODE) -o build/lib/
+	$(PYTHON) -m cornereffort.liberty merge --corner $(CORNER) --mode $(MODE) --lib-root build/lib
+
+verify: fit
+	$(PYTHON) -m cornereffort.verify --corner $(CORNER) --cells $(CELLS) --netlist $(MODE) \
+	    --effort build/effort_$(CORNER).json --reports reports
+
+signoff:
+	signoff run signoff/ci.toml
+
+# ==============================================================================
+# Tests
+# ==============================================================================
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+test: unit
+	$(MAKE) sweep
+	$(MAKE) lib verify
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,314 @@
+# ------------------------------------------------------------------------------
+# sweep.py    process pool over cells, one circuit each
+# ------------------------------------------------------------------------------
+import math
+import multiprocessing
+import os
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import bench as benches
+from . import cells as cell_table
+from . import corners, effort, kit, store
+from . import measure
+from .bench import Bench, Point, Stimulus, models_path, param_lines, source_lines
+
+FANOUTS = (1, 2, 3, 4, 6, 8)
+CHAIN_STAGES = 5
+MEASURED_STAGE = 3
+CHAIN_INPUT_SLEW = 0.05
+SATURATION_LIMIT = 0.05
+SATURATION_HALVINGS = 16
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# Worker state
+# ==============================================================================
+_worker = {}
+
+
+def _start_worker(root, mode, corner_name, counter, lock, tau_ready, tau_box):
+    with lock:
+        counter.value += 1
+        index = counter.value
+    folder = store.run_dir(root, mode, corner_name, index)
+    folder.mkdir(parents=True, exist_ok=True)
+    os.chdir(folder)
+    from .engine import Engine
+    _worker.update(engine=Engine(folder / "ngspice.log"), index=index, root=Path(root),
+                   tau_ready=tau_ready, tau_box=tau_box)
+
+
+def _say(text):
+    print(f"[worker-{_worker.get('index', 0)}] {text}", flush=True)
+
+
+def _counted(engine):
+    return {"loads": engine.loads, "runs": engine.runs}
+
+
+def geometric_midpoints(index):
+    return [math.sqrt(a * b) for a, b in zip(index, index[1:])]
+
+
+def record(root, mode, corner, cell_name, netlist, run):
+    return {"mode": mode, "corner": corner.name, "kit_file": str(corner.header.file),
+            "netlist": str(Path(netlist).relative_to(root)),
+            "netlist_hash": benches.file_hash(netlist), "decks": benches.deck_hashes(),
+            "run": run, "cell": cell_name}
+
+
+# ==============================================================================
+# Cell job
+# ==============================================================================
+def grid_tables(bench, slews, loads, label):
+    tables = {name: [[None] * len(loads) for _ in slews]
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    started = time.time()
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            result = bench.edges(Point(slew, load))
+            tables["cell_rise"][i][j], tables["rise_transition"][i][j] = result["rise"]
+            tables["cell_fall"][i][j], tables["fall_transition"][i][j] = result["fall"]
+    _say(f"{bench.cell.short} {bench.corner.name}: {label}, {len(slews) * len(loads)} points, "
+         f"{time.time() - started:.1f} s")
+    return tables
+
+
+def saturation_sweep(bench, s_ref, largest):
+    """Halve the load from the largest index load until |S| < 0.05 on both edges."""
+    points = {"rise": {"loads": [], "delays": []}, "fall": {"loads": [], "delays": []}}
+    load = largest
+    for halving in range(SATURATION_HALVINGS + 1):
+        result = bench.edges(Point(s_ref, load))
+        for edge in ("rise", "fall"):
+            points[edge]["loads"].append(load)
+            points[edge]["delays"].append(result[edge][0])
+        if halving and all(_sensitivity(points[edge]) < SATURATION_LIMIT
+                           for edge in ("rise", "fall")):
+            break
+        load /= 2
+    return {"slew": s_ref, **points}
+
+
+def _sensitivity(series):
+    (c1, c2), (d1, d2) = series["loads"][-2:], series["delays"][-2:]
+    return abs((math.log(d2) - math.log(d1)) / (math.log(c2) - math.log(c1)))
+
+
+def cell_job(cell_short, corner_name, mode, run):
+    root = _worker["root"]
+    engine = _worker["engine"]
+    cell = cell_table.lookup(cell_short)
+    corner = corners.corner(corner_name, root / "corners.toml")
+    netlist = store.netlist_path(root, mode, cell.name)
+    if not netlist.is_file():
+        raise SweepError(f"{netlist}: netlist not found (run make netlists)")
+    ports = kit.subckt_ports(netlist, cell.name)
+    loads_before, runs_before = engine.loads, engine.runs
+    started = time.time()
+    _say(f"{cell.short} {corner.name}: loading {netlist.name}")
+    bench = Bench(engine, cell, corner, mode, netlist, ports, progress=_say)
+
+    arcs = []
+    for arc in cell.arcs:
+        index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin,
+                               "cell_rise", arc.timing_type if cell.clock else None)
+        slews, loads = list(index.index_1), list(index.index_2)
+        bench.calibrate(slews, loads)
+        entry = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
+                 "timing_sense": arc.timing_sense, "when": arc.when,
+                 "index_1": slews, "index_2": loads}
+        entry.update(grid_tables(bench, slews, loads, f"{arc.name} grid"))
+        middle_slews, middle_loads = geometric_midpoints(slews), geometric_midpoints(loads)
+        entry["unseen"] = {"index_1": middle_slews, "index_2": middle_loads,
+                           **grid_tables(bench, middle_slews, middle_loads,
+                                         f"{arc.name} unseen midpoints")}
+        arcs.append(entry)
+
+    capacitance = {}
+    if cell.clock:
+        slews = arcs[0]["index_1"]
+        chosen = [slews[0], slews[len(slews) // 2], slews[-1]]
+        for pin in cell.inputs:
+            values = [bench.capacitance(pin, slew) for slew in chosen]
+            capacitance[pin] = {"slews": chosen, "rise": [v[0] for v in values],
+                                "fall": [v[1] for v in values]}
+        _say(f"{cell.short} {corner.name}: capacitance of {', '.join(cell.inputs)}")
+
+        # saturation waits for the fanout chains of this corner
+        _worker["tau_ready"].wait()
+        if "error" in _worker["tau_box"]:
+            raise SweepError(f"saturation needs s_ref: {_worker['tau_box']['error']}")
+        s_ref = _worker["tau_box"]["s_ref"]
+        for entry in arcs:
+            entry["saturation"] = saturation_sweep(bench, s_ref, entry["index_2"][-1])
+        _say(f"{cell.short} {corner.name}: saturation at s_ref {s_ref * 1e3:.2f} ps")
+
+    data = {"record": record(root, mode, corner, cell.name, netlist, run),
+            "cell": cell.name, "area": kit.lef_area(cell.name, corners.lef_path(root / "corners.toml")),
+            "capacitance": capacitance, "arcs": arcs,
+            "counts": {"loads": engine.loads - loads_before, "runs": engine.runs - runs_before}}
+    _say(f"{cell.short} {corner.name}: done, {data['counts']['loads']} load, "
+         f"{data['counts']['runs']} runs, {time.time() - started:.1f} s")
+    return data
+
+
+# ==============================================================================
+# Fanout chains
+# ==============================================================================
+def chain_lines(cell, ports):
+    lines = []
+    for fanout in FANOUTS:
+        for stage in range(1, CHAIN_STAGES + 1):
+            source = "in" if stage == 1 else f"n{fanout}_{stage - 1}"
+            output = f"n{fanout}_{stage}"
+            copies = fanout - 1 if stage < CHAIN_STAGES else fanout
+            lines.append(_instance(f"x{fanout}_{stage}", ports, source, output, cell))
+            for copy in range(copies):
+                lines.append(_instance(f"x{fanout}_{stage}_d{copy}", ports, output,
+                                       f"d{fanout}_{stage}_{copy}", cell))
+    return "\n".join(lines)
+
+
+def _instance(name, ports, input_net, output_net, cell):
+    nets = {"A": input_net, "Y": output_net}
+    return f"{name:<12} " + " ".join(nets.get(port, port) for port in ports) + f"  {cell.name}"
+
+
+def tau_job(corner_name, mode, run):
+    root = _worker["root"]
+    engine = _worker["engine"]
+    cell = cell_table.lookup(cell_table.CONTROL_CELL)
+    corner = corners.corner(corner_name, root / "corners.toml")
+    netlist = store.netlist_path(root, mode, cell.name)
+    if not netlist.is_file():
+        raise SweepError(f"{netlist}: netlist not found (run make netlists)")
+    ports = kit.subckt_ports(netlist, cell.name)
+    loads_before, runs_before = engine.loads, engine.runs
+    started = time.time()
+    template = (benches.DECKS / "fanout.sp").read_text()
+    engine.load(template.format(
+        cell=cell.name, corner=corner.name, mode=mode, models=models_path("sky130A"),
+        section=corner.header.process, netlist=netlist.resolve(),
+        temperature=corner.header.temperature, options=benches.OPTIONS, vdd=corner.header.vdd,
+        stimulus_params=param_lines(["IN"]), sources=source_lines(["IN"]),
+        chains=chain_lines(cell, ports)))
+
+    # one input rise and fall, long enough for every chain to settle
+    ramp = benches.ramp_time(corner.header.thresholds, CHAIN_INPUT_SLEW, True)
+    window = 2e-9 * (1.8 / corner.header.vdd) ** 3
+    stimulus = Stimulus(["IN"], corner.header.vdd, {"IN": 0})
+    stimulus.ramp("IN", 0.2e-9, ramp, True)
+    stimulus.ramp("IN", 0.2e-9 + window, ramp, False)
+    stop = 0.2e-9 + 2 * window
+    nodes = [f"n{h}_{s}" for h in FANOUTS for s in (MEASURED_STAGE - 1, MEASURED_STAGE)]
+    params = stimulus.params(stop)
+    result = engine.run(params, stop, benches.MAX_STEP, nodes)
+
+    vdd = corner.header.vdd
+    data = {"rise": [], "fall": [], "rise_transition": [], "fall_transition": []}
+    # odd stages invert, so the measured stage's output falls on the first input edge
+    first_output_rising = MEASURED_STAGE % 2 == 0
+    for h in FANOUTS:
+        time_, vin, vout = (result["time"], result[f"n{h}_{MEASURED_STAGE - 1}"],
+                            result[f"n{h}_{MEASURED_STAGE}"])
+        what = f"{cell.name} fanout {h} at {corner.name}"
+        for start, end, out_rising in ((0.2e-9, 0.2e-9 + window, first_output_rising),
+                                       (0.2e-9 + window, stop, not first_output_rising)):
+            delay, slew = measure.edge(time_, vin, vout, vdd, corner.header.thresholds,
+                                       not out_rising, out_rising, start, end, what)
+            edge = "rise" if out_rising else "fall"
+            data[edge].append(delay * 1e9)
+            data[f"{edge}_transition"].append(slew * 1e9)
+    content = {"record": record(root, mode, corner, cell.name, netlist, run),
+               "fanouts": list(FANOUTS), **data,
+               "counts": {"loads": engine.loads - loads_before, "runs": engine.runs - runs_before}}
+    fitted = effort.fit_tau(content)
+    _say(f"fanout chains {corner.name}: tau {fitted.tau * 1e3:.2f} ps, p_inv {fitted.p_inv:.2f}, "
+         f"FO4 {fitted.fo4 * 1e3:.2f} ps, s_ref {fitted.s_ref * 1e3:.2f} ps, "
+         f"{time.time() - started:.1f} s")
+    return content
+
+
+# ==============================================================================
+# Sweep
+# ==============================================================================
+def sweep(cell_names, corner_name, mode="extracted", jobs=None, root="."):
+    root = Path(root).resolve()
+    store.check_mode(mode)
+    corner = corners.corner(corner_name, root / "corners.toml")
+    cells = cell_table.expand(cell_names)
+    control = cell_table.lookup(cell_table.CONTROL_CELL)
+    if control not in cells:
+        cells.append(control)
+    for cell in cells:
+        netlist = store.netlist_path(root, mode, cell.name)
+        if not netlist.is_file():
+            raise SweepError(f"{netlist}: netlist not found (run make netlists)")
+    run = store.run_id()
+    jobs = jobs or os.cpu_count()
+
+    # old data files go first, so a failed cell leaves none behind
+    for cell in cells:
+        store.data_path(root, mode, corner.name, cell.name).unlink(missing_ok=True)
+    store.tau_path(root, mode, corner.name).unlink(missing_ok=True)
+
+    print(f"sweep {run}: {', '.join(cell.short for cell in cells)} at {corner.name} "
+          f"({mode}), {jobs} workers", flush=True)
+    started = time.time()
+    context = multiprocessing.get_context("spawn")
+    manager = context.Manager()
+    tau_ready, tau_box = manager.Event(), manager.dict()
+    counter, lock = context.Value("i", 0), context.Lock()
+    failures, counts = [], {}
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_start_worker,
+                             initargs=(str(root), mode, corner.name, counter, lock,
+                                       tau_ready, tau_box)) as pool:
+        tau_future = pool.submit(_guarded, tau_job, corner.name, mode, run)
+        futures = {pool.submit(_guarded, cell_job, cell.short, corner.name, mode, run): cell
+                   for cell in cells}
+        content, error = tau_future.result()
+        if error:
+            tau_box["error"] = error
+            failures.append(("fanout chains", error))
+        else:
+            store.write(store.tau_path(root, mode, corner.name), content)
+            tau_box["s_ref"] = effort.fit_tau(content).s_ref
+            counts["fanout chains"] = content["counts"]
+        tau_ready.set()
+
+        for future in as_completed(futures):
+            cell = futures[future]
+            content, error = future.result()
+            if error:
+                failures.append((cell.short, error))
+                continue
+            store.write(store.data_path(root, mode, corner.name, cell.name), content)
+            counts[cell.short] = content["counts"]
+    manager.shutdown()
+
+    for name, count in counts.items():
+        print(f"  {name:<16} loads {count['loads']:>3}  runs {count['runs']:>5}")
+    print(f"sweep {run}: {time.time() - started:.1f} s wall", flush=True)
+    if failures:
+        lines = "\n".join(f"  {name}: {error}" for name, error in failures)
+        raise SweepError(f"sweep {run} failed for {len(failures)} job(s):\n{lines}")
+    return run
+
+
+def _guarded(job, *arguments):
+    """Run a job and return (content, error text), so one failure spares the others."""
+    try:
+        return job(*arguments), None
+    except Exception as error:
+        detail = "".join(traceback.format_exception_only(error)).strip()
+        _say(f"failed: {detail}")
+        return None, detail

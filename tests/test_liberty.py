@@ -1,0 +1,463 @@
+# ------------------------------------------------------------------------------
+# test_liberty.py    Liberty writer, build refusals and merge
+# ------------------------------------------------------------------------------
+import json
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from cornereffort import liberty
+from cornereffort.cells import Arc, CELLS
+from cornereffort.liberty import LibertyError
+
+PDK_LIB = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib")
+KIT     = PDK_LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+HOT_KIT = PDK_LIB / "sky130_fd_sc_hd__tt_100C_1v80.lib"
+DFXTP   = CELLS["dfxtp_1"]
+INV     = CELLS["inv_1"]
+
+SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+LOADS = [0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058]
+
+
+# ==============================================================================
+# Fake header
+# ==============================================================================
+DEL_1_7_7 = '''lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }'''
+
+OPERATING = '''operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.000000000;
+        tree_type : "balanced_tree";
+    }'''
+
+STATEMENTS = (
+    'time_unit : "1ns";',
+    'voltage_unit : "1V";',
+    'leakage_power_unit : "1nW";',
+    'current_unit : "1mA";',
+    'capacitive_load_unit(1.0000000000, "pf");',
+    'default_operating_conditions : "tt_025C_1v80";',
+    OPERATING,
+    DEL_1_7_7,
+    'voltage_map("VGND", 0.0000000000);',
+    'voltage_map("VNB", 0.0000000000);',
+    'voltage_map("VPB", 1.8000000000);',
+    'voltage_map("VPWR", 1.8000000000);',
+    'input_threshold_pct_fall : 50.000000000;',
+    'input_threshold_pct_rise : 50.000000000;',
+    'nom_process : 1.0000000000;',
+    'nom_temperature : 25.000000000;',
+    'nom_voltage : 1.8000000000;',
+    'output_threshold_pct_fall : 50.000000000;',
+    'output_threshold_pct_rise : 50.000000000;',
+    'slew_derate_from_library : 1.0000000000;',
+    'slew_lower_threshold_pct_fall : 20.000000000;',
+    'slew_lower_threshold_pct_rise : 20.000000000;',
+    'slew_upper_threshold_pct_fall :  80.00000000;',
+    'slew_upper_threshold_pct_rise :  80.00000000;',
+)
+
+
+def fake_header(kit=KIT, statements=STATEMENTS):
+    return SimpleNamespace(file=kit, library=kit.stem, process="tt", vdd=1.8,
+                           temperature=25.0, statements=statements,
+                           templates={"del_1_7_7": DEL_1_7_7})
+
+
+# ==============================================================================
+# Fake data
+# ==============================================================================
+def table(offset, rows, columns):
+    # every entry of every table differs
+    return [[offset + 0.1 * row + 0.01 * column + 0.0001 * row * column
+             for column in range(columns)] for row in range(rows)]
+
+
+def fake_arc(arc, rows=7, columns=7):
+    slews = SLEWS + [1.5 + 0.5 * extra for extra in range(1, rows - 6)]
+    return {"related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
+            "timing_sense": arc.timing_sense, "when": arc.when,
+            "index_1": slews[:rows], "index_2": LOADS[:columns],
+            "cell_rise": table(1.0, rows, columns), "cell_fall": table(2.0, rows, columns),
+            "rise_transition": table(3.0, rows, columns),
+            "fall_transition": table(4.0, rows, columns)}
+
+
+def fake_data(cell, mode="extracted", corner="nominal", kit=KIT, rows=7):
+    capacitance = {}
+    for position, pin in enumerate(cell.inputs):
+        base = 0.0019 - 0.0002 * position
+        capacitance[pin] = {"slews": [0.01, 0.1224745, 1.5],
+                            "rise": [base + 0.00001, base + 0.00003, base + 0.00005],
+                            "fall": [base - 0.00009, base - 0.00003, base + 0.00009]}
+    return {"record": {"mode": mode, "corner": corner, "kit_file": str(kit),
+                       "netlist": f"build/netlists/{mode}/{cell.name}.spice",
+                       "netlist_hash": "0" * 64, "decks": {"cell.sp": "0" * 64},
+                       "run": "20260101T000000Z-000000", "cell": cell.name},
+            "cell": cell.name,
+            "area": 20.0192,
+            "capacitance": capacitance,
+            "arcs": [fake_arc(arc, rows) for arc in cell.arcs],
+            "counts": {"loads": 1, "runs": 1}}
+
+
+def write_data(root, data, mode="extracted", corner="nominal"):
+    path = root / mode / corner / f"{data['cell']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    return path
+
+
+# ==============================================================================
+# Reading written text
+# ==============================================================================
+def group(text, opener):
+    # body of the first group whose opening line matches
+    start = re.search(opener, text).end()
+    depth = 1
+    for position in range(start, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            return text[start:position]
+    raise AssertionError(f"group {opener} not closed")
+
+
+def attribute(text, name):
+    return float(re.search(rf"\b{name} : ([-0-9.e+]+);", text)[1])
+
+
+def parse(quoted):
+    return [float(value) for value in quoted.split(",")]
+
+
+def written_table(text, name):
+    body   = group(text, rf"\b{name} \(\"del_1_\d+_\d+\"\) \{{")
+    index  = [parse(re.search(rf'index_{axis}\("([^"]*)"\)', body)[1]) for axis in (1, 2)]
+    values = [parse(row) for row in re.findall(r'"([^"]*)"', body[body.index("values"):])]
+    return index[0], index[1], values
+
+
+def assert_close(written, expected):
+    assert written == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+# ==============================================================================
+# Cell library
+# ==============================================================================
+def test_numbers_keep_ten_digits():
+    assert liberty.number(0.12247448713915890) == "0.1224744871"
+    assert liberty.number(1.5) == "1.5"
+    assert liberty.number(0.00131045) == "0.00131045"
+
+
+def test_tables_read_back():
+    data = fake_data(DFXTP)
+    text = liberty.cell_library(data, fake_header(), DFXTP, "nominal")
+    for name in liberty.TABLES:
+        index_1, index_2, values = written_table(text, name)
+        assert_close(index_1, data["arcs"][0]["index_1"])
+        assert_close(index_2, data["arcs"][0]["index_2"])
+        for written_row, row in zip(values, data["arcs"][0][name], strict=True):
+            assert_close(written_row, row)
+
+
+def test_rise_and_fall_not_swapped():
+    data = fake_data(DFXTP)
+    text = liberty.cell_library(data, fake_header(), DFXTP, "nominal")
+    assert written_table(text, "cell_rise")[2][0][0] == pytest.approx(1.0)
+    assert written_table(text, "cell_fall")[2][0][0] == pytest.approx(2.0)
+    assert written_table(text, "rise_transition")[2][6][6] == pytest.approx(3.6636)
+    assert written_table(text, "fall_transition")[2][6][6] == pytest.approx(4.6636)
+
+
+def test_capacitance_is_mean_at_middle_slew():
+    data = fake_data(DFXTP)
+    text = liberty.cell_library(data, fake_header(), DFXTP, "nominal")
+    for pin in ("CLK", "D"):
+        body = group(text, rf'pin \("{pin}"\) \{{')
+        rise = data["capacitance"][pin]["rise"][1]
+        fall = data["capacitance"][pin]["fall"][1]
+        assert attribute(body, "rise_capacitance") == pytest.approx(rise, rel=1e-9)
+        assert attribute(body, "fall_capacitance") == pytest.approx(fall, rel=1e-9)
+        assert attribute(body, "capacitance") == pytest.approx((rise + fall) / 2, rel=1e-9)
+        assert attribute(body, "max_transition") == 1.5
+    assert 'clock : "true";' in group(text, r'pin \("CLK"\) \{')
+    assert "clock" not in group(text, r'pin \("D"\) \{')
+
+
+def test_header_cell_and_state():
+    text = liberty.cell_library(fake_data(DFXTP), fake_header(), DFXTP, "nominal")
+    assert text.startswith('library ("cornereffort_nominal") {')
+    for statement in STATEMENTS:
+        assert text.count(statement) == 1
+    assert 'ff ("IQ","IQ_N") {\n            clocked_on : "CLK";\n            next_state : "D";' in text
+    assert 'related_bias_pin : "VPB";' in group(text, r'pg_pin \("VPWR"\) \{')
+    assert 'pg_type : "pwell";' in group(text, r'pg_pin \("VNB"\) \{')
+    output = group(text, r'pin \("Q"\) \{')
+    assert 'function : "IQ";' in output
+    assert attribute(output, "max_capacitance") == 0.162058
+    assert 'timing_type : "rising_edge";' in output
+    assert "when" not in output and "sdf_cond" not in output
+    assert not re.search(r"power\w*\s*\(", text) and "leakage" not in text.split("cell (")[1]
+
+
+def test_inverter_arc():
+    text = liberty.cell_library(fake_data(INV), fake_header(), INV, "nominal")
+    output = group(text, r'pin \("Y"\) \{')
+    assert 'function : "!A";' in output
+    assert 'timing_type : "combinational";' in output
+    assert 'timing_sense : "negative_unate";' in output
+    assert "clock" not in text and "ff (" not in text
+
+
+def test_other_size_gets_its_template():
+    text = liberty.cell_library(fake_data(DFXTP, rows=9), fake_header(), DFXTP, "nominal")
+    template = group(text, r'lu_table_template \("del_1_9_7"\) \{')
+    assert 'variable_1 : "input_net_transition";' in template
+    assert 'variable_2 : "total_output_net_capacitance";' in template
+    assert 'index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");' in template
+    assert 'index_2("1, 2, 3, 4, 5, 6, 7");' in template
+    assert 'cell_rise ("del_1_9_7")' in text
+    assert len(written_table(text, "cell_fall")[2]) == 9
+
+
+def test_when_writes_sdf_cond():
+    cell = replace(DFXTP, arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", "!D"),))
+    output = group(liberty.cell_library(fake_data(cell), fake_header(), cell, "nominal"),
+                   r'pin \("Q"\) \{')
+    assert 'when : "!D";' in output and 'sdf_cond : "!D";' in output
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("area"), "'area'"),
+    (lambda data: data["capacitance"].pop("D"), "capacitance of D: not in the data file"),
+    (lambda data: data["arcs"][0]["cell_rise"].pop(), "cell_rise: not 7 rows"),
+    (lambda data: data["arcs"][0]["cell_fall"][3].append(0.5), "cell_fall: a row"),
+    (lambda data: data["arcs"][0]["cell_fall"][3].__setitem__(2, "x"), "'x' is not"),
+    (lambda data: data["arcs"][0].update(timing_sense="positive_unate"), "timing_sense"),
+    (lambda data: data["arcs"][0].update(timing_type="falling_edge"), "no arc CLK:Q"),
+    (lambda data: data["arcs"].append(dict(data["arcs"][0], related_pin="D")), "not in the cell"),
+    (lambda data: data["arcs"].append(dict(data["arcs"][0])), "listed twice"),
+    (lambda data: data["capacitance"]["CLK"]["rise"].pop(), "rise must hold 3 numbers"),
+])
+def test_garbled_data_fails(change, message):
+    data = fake_data(DFXTP)
+    change(data)
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        liberty.cell_library(data, fake_header(), DFXTP, "nominal")
+
+
+def test_missing_base_template_fails():
+    header = fake_header(statements=tuple(s for s in STATEMENTS if s != DEL_1_7_7))
+    header.templates = {}
+    with pytest.raises(LibertyError, match="no lu_table_template del_1_7_7"):
+        liberty.cell_library(fake_data(DFXTP), header, DFXTP, "nominal")
+
+
+# ==============================================================================
+# Build
+# ==============================================================================
+def test_build_writes_each_cell(tmp_path):
+    for cell in (DFXTP, INV):
+        write_data(tmp_path / "data", fake_data(cell))
+    paths = liberty.build("nominal", "extracted", tmp_path / "data", tmp_path / "lib",
+                          fake_header(), [DFXTP, INV])
+    assert paths == [tmp_path / "lib/extracted/nominal" / f"{cell.name}.lib"
+                     for cell in (DFXTP, INV)]
+    assert all(path.read_text().startswith('library ("cornereffort_nominal")') for path in paths)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("mode",     "plain"),
+    ("corner",   "hot"),
+    ("kit_file", str(HOT_KIT)),
+    ("cell",     INV.name),
+])
+def test_build_refuses_other_record(tmp_path, key, value):
+    data = fake_data(DFXTP)
+    data["record"][key] = value
+    path = write_data(tmp_path, data)
+    with pytest.raises(LibertyError, match=rf"{re.escape(str(path))}: record {key}"):
+        liberty.build("nominal", "extracted", tmp_path, tmp_path / "lib", fake_header(), [DFXTP])
+    assert not (tmp_path / "lib").exists()
+
+
+def test_build_refuses_record_without_kit_file(tmp_path):
+    data = fake_data(DFXTP)
+    del data["record"]["kit_file"]
+    write_data(tmp_path, data)
+    with pytest.raises(LibertyError, match="record: no field 'kit_file'"):
+        liberty.build("nominal", "extracted", tmp_path, tmp_path / "lib", fake_header(), [DFXTP])
+
+
+def test_build_missing_data_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match=rf"{DFXTP.name}\.json: data file missing"):
+        liberty.build("nominal", "extracted", tmp_path, tmp_path / "lib", fake_header(), [DFXTP])
+
+
+def test_build_garbled_data_file_fails(tmp_path):
+    path = write_data(tmp_path, fake_data(DFXTP))
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(LibertyError, match="unreadable data file"):
+        liberty.build("nominal", "extracted", tmp_path, tmp_path / "lib", fake_header(), [DFXTP])
+
+
+def test_build_names_file_of_bad_table(tmp_path):
+    data = fake_data(DFXTP)
+    data["arcs"][0]["rise_transition"][0].pop()
+    path = write_data(tmp_path, data)
+    with pytest.raises(LibertyError, match=re.escape(f"{path}: cell {DFXTP.name} arc CLK:Q")):
+        liberty.build("nominal", "extracted", tmp_path, tmp_path / "lib", fake_header(), [DFXTP])
+
+
+# ==============================================================================
+# Merge
+# ==============================================================================
+def cell_libraries(folder, cells=(INV, DFXTP), header=None, rows=7):
+    paths = []
+    for cell in cells:
+        path = folder / f"{cell.name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.cell_library(fake_data(cell, rows=rows), header or fake_header(),
+                                             cell, "nominal"))
+        paths.append(path)
+    return paths
+
+
+def test_merge_two_cells(tmp_path):
+    paths = cell_libraries(tmp_path)
+    text  = liberty.merge(paths, tmp_path / "merged.lib").read_text()
+    assert text.count("library (") == 1
+    assert text.count('time_unit : "1ns";') == 1
+    assert text.count('lu_table_template ("del_1_7_7")') == 1
+    assert text.index(DFXTP.name) < text.index(INV.name)
+    assert group(text, rf'cell \("{INV.name}"\) \{{') == \
+        group(paths[0].read_text(), rf'cell \("{INV.name}"\) \{{')
+
+
+def test_merge_joins_templates(tmp_path):
+    paths  = cell_libraries(tmp_path / "a", cells=(INV,), rows=9)
+    paths += cell_libraries(tmp_path / "b", cells=(DFXTP,))
+    text   = liberty.merge(paths, tmp_path / "merged.lib").read_text()
+    assert text.count('lu_table_template ("del_1_9_7")') == 1
+    assert text.count('lu_table_template ("del_1_7_7")') == 1
+
+
+def test_merge_refuses_unequal_headers(tmp_path):
+    hot = tuple(s.replace("nom_temperature : 25.000000000", "nom_temperature : 100.00000000")
+                for s in STATEMENTS)
+    first  = cell_libraries(tmp_path / "a", cells=(INV,))[0]
+    second = cell_libraries(tmp_path / "b", cells=(DFXTP,), header=fake_header(statements=hot))[0]
+    for paths in ([first, second], [second, first]):
+        with pytest.raises(LibertyError, match=rf"{paths[0]} and {paths[1]}: headers differ "
+                                               r"\(nom_temperature"):
+            liberty.merge(paths, tmp_path / "merged.lib")
+
+
+def test_merge_refuses_same_cell_twice(tmp_path):
+    first  = cell_libraries(tmp_path / "a", cells=(INV,))[0]
+    second = cell_libraries(tmp_path / "b", cells=(INV,))[0]
+    with pytest.raises(LibertyError, match=f"{first} and {second}: both hold cell {INV.name}"):
+        liberty.merge([first, second], tmp_path / "merged.lib")
+
+
+def test_merge_nothing_fails(tmp_path):
+    with pytest.raises(LibertyError, match="no library to merge"):
+        liberty.merge([], tmp_path / "merged.lib")
+
+
+def test_merge_garbled_library_fails(tmp_path):
+    path = cell_libraries(tmp_path, cells=(INV,))[0]
+    path.write_text(path.read_text().rstrip()[:-1])
+    with pytest.raises(LibertyError, match=re.escape(str(path))):
+        liberty.merge([path], tmp_path / "merged.lib")
+
+
+def test_main_merges_corner(tmp_path, capsys):
+    paths = cell_libraries(tmp_path / "extracted/nominal")
+    liberty.main(["merge", "--corner", "nominal", "--mode", "extracted",
+                  "--lib-root", str(tmp_path)])
+    target = tmp_path / "extracted/cornereffort_nominal.lib"
+    assert target.read_text().count("cell (") == 2
+    assert capsys.readouterr().out.splitlines() == \
+        [f"merged {path} into {target}" for path in sorted(paths)]
+
+
+def test_main_without_libraries_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no .lib file"):
+        liberty.main(["merge", "--corner", "nominal", "--mode", "extracted",
+                      "--lib-root", str(tmp_path)])
+
+
+# ==============================================================================
+# OpenSTA and Yosys
+# ==============================================================================
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def merged_library(folder):
+    # the inverter brings a 9 by 7 template of its own
+    paths = cell_libraries(folder / "a", cells=(INV,), rows=9) + \
+        cell_libraries(folder / "b", cells=(DFXTP,))
+    return liberty.merge(paths, folder / "cornereffort_nominal.lib")
+
+
+def opensta_reads(library, folder):
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {library}\n"
+                      "puts \"cells [llength [get_lib_cells */*]]\"\n")
+    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    return output
+
+
+def test_opensta_reads_library(tmp_path):
+    output = opensta_reads(merged_library(tmp_path), tmp_path)
+    assert "cells 2" in output
+
+
+def test_yosys_reads_library(tmp_path):
+    library = merged_library(tmp_path)
+    result  = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {library}; ls =*"],
+                             capture_output=True, text=True, timeout=120)
+    output  = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "ERROR" not in output and "Warning" not in output, output
+    assert DFXTP.name in output and INV.name in output
+
+
+def test_kit_header_library_reads(tmp_path):
+    from cornereffort import kit
+
+    kit_file = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / KIT.name
+    header   = kit.read_header(kit_file)
+    for cell in (DFXTP, INV):
+        write_data(tmp_path / "data", fake_data(cell, kit=kit_file))
+    paths   = liberty.build("nominal", "extracted", tmp_path / "data", tmp_path / "lib",
+                            header, [DFXTP, INV])
+    library = liberty.merge(paths, tmp_path / "cornereffort_nominal.lib")
+
+    text = library.read_text()
+    for statement in header.statements:
+        assert text.count(statement) == 1
+    assert "cells 2" in opensta_reads(library, tmp_path)

@@ -1,0 +1,61 @@
+# cornereffort
+
+cornereffort characterises the flip-flops, latches and clock gates of sky130_fd_sc_hd in ngspice and writes the models that timing engineers load: logical-effort figures (g, p, tau and the saturation load of each arc, rise and fall apart) and NLDM Liberty that OpenSTA and Yosys read. Every number in those models comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header, its index grids and as the reference that the results are compared against.
+
+This release characterises sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfxtp_4 (CLK to Q) at the nominal corner (tt_025C_1v80) on netlists extracted from the kit's layout. What is not built yet is listed in signoff/pending.
+
+## 1. Set-up and use
+
+The two commands below do all the set-up (a virtual environment in .venv with the package installed). The first runs the main job on the default cells and corner, the second passes the tests.
+
+| command | does |
+|---|---|
+| `make` | extracts the netlists, sweeps dfxtp_1 and dfxtp_4 at nominal, writes build/lib/extracted/cornereffort_nominal.lib and build/effort_nominal.csv |
+| `make test` | unit tests, the CI sample characterised afresh, `make verify`, and `signoff run signoff/ci.toml` whole |
+
+The commands behind them can be run on their own:
+
+    cornereffort sweep --cells dfxtp_1,dfxtp_4 --corner nominal
+    cornereffort fit --arc CLK:Q --report effort.csv
+    cornereffort liberty --corner nominal -o build/lib/
+    make lib          # merges the per-cell libraries of a corner
+
+`cornereffort specify` and `cornereffort sheet` exist and exit with "not built yet". Short cell names (dfxtp_1) stand for the kit's full names.
+
+## 2. Tools the project needs
+
+| tool | used for |
+|---|---|
+| ngspice 45 with libngspice | every simulation, in-process |
+| the sky130A PDK in $PDK_ROOT | device models, kit Liberty, LEF |
+| `signoff` | netlist extraction (`signoff extract`) and the project's sign-off |
+| OpenSTA (`sta`) and Yosys | the Liberty writer's tests |
+| Python 3.11 with NumPy | the package |
+
+`signoff run signoff/ci.toml` is the project's sign-off. Its last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make test` fails on SIGNOFF FAIL and SIGNOFF ERROR.
+
+## 3. Simulation engine
+
+ngspice runs in-process through libngspice, called with ctypes from cornereffort/engine.py. InSpice installs too, but its shared mode adds nothing the project needs: the engine needs five calls of the sharedspice API (init, load a circuit, run a command, read a vector, and the output callback), which ctypes gives in about a hundred lines with no dependency and no second layer between the project and ngspice's error text.
+
+Each worker process owns one libngspice instance, one thread and one run folder (build/run/MODE/CORNER/worker-N). The circuit of a cell at a corner is loaded once from cornereffort/decks/cell.sp, and every point is a change of its PWL sources and load by alterparam, then reset and tran. The sweep prints circuit loads and transient runs per cell.
+
+## 4. Data flow
+
+Every stage reads only the files of the stage before it. Every data file records its mode, corner, kit Liberty file, netlist hash, deck hashes and run id, and a later stage refuses a file whose record disagrees.
+
+| stage | command | writes |
+|---|---|---|
+| netlists | `make netlists` | build/netlists/extracted/CELL.spice |
+| sweep | `cornereffort sweep` | build/data/extracted/CORNER/CELL.json, tau.json |
+| fit | `cornereffort fit` | effort.csv and effort.json |
+| liberty | `cornereffort liberty`, `make lib` | build/lib/extracted/CORNER/CELL.lib, build/lib/extracted/cornereffort_CORNER.lib |
+| verify | `make verify` | reports/unseen_CORNER.csv, reports/capacitance_CORNER.csv |
+
+## 5. Pending list
+
+signoff/pending holds one row per part of the specification that is not built or not met yet, as `KEY  reason`. Keys starting with `open:` are the project's own, the others are signoff's. CI prints the list and fails if a row parks an accuracy check (kit median, unseen points, pin capacitance, timed paths) other than as "not built yet". No release is cut while a row stands.
+
+## 6. Reports
+
+reports/benchmark.md holds the time-step study, run counts and wall times, reports/reference.md the kit medians per corner, and the CSV files the unseen-point and capacitance checks of the last committed run. Each names the run that made it.
