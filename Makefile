@@ -17,7 +17,7 @@ jobs_flag = $(if $(JOBS),--jobs $(JOBS),)
 # run from the project root, so a patched copy of the project imports its own package
 CORNEREFFORT = $(PYTHON) -m cornereffort.cli
 
-.PHONY: all venv netlists sweep fit lib verify signoff test unit library clean
+.PHONY: all venv netlists sweep fit lib verify signoff test unit effort-test clean
 
 all:
 	$(MAKE) sweep
@@ -69,6 +69,9 @@ signoff:
 # ==============================================================================
 unit: venv
 	$(PYTHON) -m pytest -q tests
+
+effort-test: venv
+	$(PYTHON) -m pytest -q tests/test_effort_record.py
 
 test: unit
 	$(MAKE) sweep

@@ -13,10 +13,7 @@ class MeasureError(ValueError):
 # ==============================================================================
 def crossing(time, voltage, level, rising, start, end, what):
     """First crossing of level in the given sense within [start, end]."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.shape != voltage.shape or time.size < 2:
-        raise MeasureError(f"{what}: vectors of unequal length or fewer than two points")
+    time, voltage = vectors(time, voltage, what)
     above = voltage >= level
     if rising:
         edges = np.nonzero(~above[:-1] & above[1:])[0]
@@ -36,8 +33,24 @@ def crossing(time, voltage, level, rising, start, end, what):
                        f"between {start * 1e9:.4f} ns and {end * 1e9:.4f} ns")
 
 
+def vectors(time, values, what):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasureError(f"{what}: vectors of unequal length or fewer than two points")
+    return time, values
+
+
+# the simulator's stop time is printed to 12 digits
+END_ALLOWANCE = 1e-15
+
+
 def settled(time, voltage, target, tolerance, at, what):
     """The signal must sit within tolerance of target at time at."""
+    time, voltage = vectors(time, voltage, what)
+    if not time[0] <= at <= time[-1] + END_ALLOWANCE:
+        raise MeasureError(f"{what}: the run ends at {time[-1] * 1e9:.4f} ns, "
+                           f"before {at * 1e9:.4f} ns")
     value = float(np.interp(at, time, voltage))
     if abs(value - target) > tolerance:
         raise MeasureError(f"{what}: {value:.4g} V at {at * 1e9:.4f} ns, "
@@ -82,12 +95,10 @@ def charge(time, current, start, end, what):
     ngspice gives a voltage source's current flowing into its positive node
     from the circuit, so the charge delivered is the negated integral.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    # the simulator's stop time is printed to 12 digits
-    if time.size >= 2 and end > time[-1] >= end - 1e-15:
+    time, current = vectors(time, current, what)
+    if end > time[-1] >= end - END_ALLOWANCE:
         end = time[-1]
-    if time.size < 2 or time[0] > start or time[-1] < end or end <= start:
+    if time[0] > start or time[-1] < end or end <= start:
         raise MeasureError(f"{what}: the run does not cover {start * 1e9:.4f} "
                            f"to {end * 1e9:.4f} ns")
     inside = (time > start) & (time < end)

@@ -71,6 +71,8 @@ def read(path, mode=None, corner=None, cell=None, kit_file=None):
         content = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise StoreError(f"{path}: not a data file ({error})") from None
+    if not isinstance(content, dict):
+        raise StoreError(f"{path}: not a data file (no JSON object)")
     record = content.get("record")
     if not isinstance(record, dict):
         raise StoreError(f"{path}: no record")

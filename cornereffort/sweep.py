@@ -246,8 +246,10 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root="."):
     store.check_mode(mode)
     corner = corners.corner(corner_name, root / "corners.toml")
     cells = cell_table.expand(cell_names)
+    # the control inverter is swept with the first sweep of each corner and mode
     control = cell_table.lookup(cell_table.CONTROL_CELL)
-    if control not in cells:
+    if control not in cells and not store.data_path(root, mode, corner.name,
+                                                    control.name).is_file():
         cells.append(control)
     for cell in cells:
         netlist = store.netlist_path(root, mode, cell.name)

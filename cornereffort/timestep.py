@@ -39,8 +39,12 @@ def worst_change(before, after):
 
 
 def chosen_step(rows):
-    """Largest step whose halving moved no figure by more than the limit."""
-    passing = [row["step"] for row in rows if row["change_ps"] <= LIMIT_PS]
+    """Largest step whose halving, and every smaller step's, moved no figure past the limit."""
+    passing = []
+    for row in sorted(rows, key=lambda row: row["step"]):
+        if row["change_ps"] > LIMIT_PS:
+            break
+        passing.append(row["step"])
     if not passing:
         raise ValueError(f"no step moved every figure by {LIMIT_PS} ps or less on halving")
     return max(passing)

@@ -8,6 +8,8 @@ import statistics
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import cells as cell_table
 from . import corners, effort, kit, store, tables
 
@@ -73,10 +75,13 @@ def unseen_rows(data, model_cell):
 # ==============================================================================
 # Pin capacitance
 # ==============================================================================
-def capacitance_rows(data):
+def capacitance_rows(data, pins):
     """Each pin's charge at the smallest and largest slew against the written value."""
     rows = []
-    for pin, entry in data["capacitance"].items():
+    for pin in pins:
+        if pin not in data["capacitance"]:
+            raise VerifyError(f"{data['cell']}: no capacitance of pin {pin}")
+        entry = data["capacitance"][pin]
         written = store.pin_capacitance(data, pin)
         for edge, value in (("rise", written.rise), ("fall", written.fall)):
             for k in (0, 2):
@@ -102,9 +107,11 @@ def kit_median_pct(data, kit_file):
             if list(reference.index_1) != arc["index_1"] or \
                     list(reference.index_2) != arc["index_2"]:
                 raise VerifyError(f"{data['cell']} {table}: the index differs from {kit_file}")
-            for row, kit_row in zip(arc[table], reference.values):
-                for value, kit_value in zip(row, kit_row):
-                    errors.append(abs(value / kit_value - 1) * 100)
+            values = np.asarray(arc[table], dtype=float)
+            if values.shape != reference.values.shape:
+                raise VerifyError(f"{data['cell']} {table}: {values.shape} entries, "
+                                  f"{kit_file} has {reference.values.shape}")
+            errors += list((np.abs(values / reference.values - 1) * 100).ravel())
     if not errors:
         raise VerifyError(f"{data['cell']}: no table to compare with the kit")
     return statistics.median(errors), len(errors)
@@ -117,8 +124,12 @@ def count_rows(counts, committed_path):
     """Transient runs per cell against the committed figures, at most 10% more."""
     committed = {}
     with open(committed_path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            committed[row["cell"]] = (int(row["loads"]), int(row["runs"]))
+        for number, row in enumerate(csv.DictReader(handle), 2):
+            try:
+                committed[row["cell"]] = (int(row["loads"]), int(row["runs"]))
+            except (KeyError, TypeError, ValueError):
+                raise VerifyError(f"{committed_path}:{number}: not a row of cell, loads "
+                                  f"and runs") from None
     rows = []
     for cell, count in counts.items():
         if cell not in committed:
@@ -134,6 +145,8 @@ def count_rows(counts, committed_path):
 # Reports
 # ==============================================================================
 def write_rows(rows, path, digits=4):
+    if not rows:
+        raise VerifyError(f"{path}: no rows to write")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
@@ -172,7 +185,7 @@ def main(argv=None):
         if cell.name not in models:
             raise VerifyError(f"{arguments.effort}: no effort model for {cell.name}")
         unseen.extend(unseen_rows(data, models[cell.name]))
-        capacitance.extend(capacitance_rows(data))
+        capacitance.extend(capacitance_rows(data, cell.inputs))
         counts[cell.short] = data["counts"]
     tau = store.read(store.tau_path(".", mode, corner.name), mode, corner.name)
     counts["fanout chains"] = tau["counts"]

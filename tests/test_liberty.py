@@ -200,7 +200,7 @@ def test_capacitance_is_mean_at_middle_slew():
 
 def test_header_cell_and_state():
     text = liberty.cell_library(fake_data(DFXTP), fake_header(), DFXTP, "nominal")
-    assert text.startswith('library ("cornereffort_nominal") {')
+    assert text.startswith(liberty.BANNER + '\nlibrary ("cornereffort_nominal") {')
     for statement in STATEMENTS:
         assert text.count(statement) == 1
     assert 'ff ("IQ","IQ_N") {\n            clocked_on : "CLK";\n            next_state : "D";' in text
@@ -277,7 +277,8 @@ def test_build_writes_each_cell(tmp_path):
                           fake_header(), [DFXTP, INV])
     assert paths == [tmp_path / "lib/extracted/nominal" / f"{cell.name}.lib"
                      for cell in (DFXTP, INV)]
-    assert all(path.read_text().startswith('library ("cornereffort_nominal")') for path in paths)
+    assert all(path.read_text().startswith(liberty.BANNER + '\nlibrary ("cornereffort_nominal")')
+               for path in paths)
 
 
 @pytest.mark.parametrize("key, value", [

@@ -1,0 +1,415 @@
+# ------------------------------------------------------------------------------
+# test_verify.py    unseen-point, capacitance, kit and run-count checks
+# ------------------------------------------------------------------------------
+import copy
+import csv
+from pathlib import Path
+
+import pytest
+
+from cornereffort import effort, kit, store, verify
+from cornereffort.verify import VerifyError
+
+CASES = Path(__file__).parent / "cases"
+KIT   = CASES / "kit_tables.lib"
+
+TAU    = effort.Tau(tau=0.005, p_inv=1.2, fo4=0.026, s_ref=0.03)
+CIN    = 0.002
+SLEWS  = [0.02, 0.32]
+LOADS  = [0.001, 0.016]
+SLEW   = 0.08        # geometric midpoint of SLEWS
+LOAD   = 0.004       # geometric midpoint of LOADS
+CELL   = "sky130_fd_sc_hd__dfxtp_1"
+TABLES = {"cell_rise":       ("rise", "delay"),
+          "cell_fall":       ("fall", "delay"),
+          "rise_transition": ("rise", "transition"),
+          "fall_transition": ("fall", "transition")}
+
+# bilinear in slew and load (ns, pF), so the band model and the NLDM lookup
+# both give the exact value at the midpoint
+SURFACES = {"cell_rise":       (0.020, 0.10, 5.0, 20.0),
+            "cell_fall":       (0.015, 0.12, 4.0, 25.0),
+            "rise_transition": (0.010, 0.30, 8.0, 10.0),
+            "fall_transition": (0.008, 0.25, 6.0, 12.0)}
+
+# values at the midpoint, ns
+MIDPOINT = {"cell_rise": 0.0544, "cell_fall": 0.0486,
+            "rise_transition": 0.0692, "fall_transition": 0.05584}
+
+
+def surface(table, slew, load, scale=1.0):
+    a, b, c, d = SURFACES[table]
+    return scale * (a + b * slew + c * load + d * slew * load)
+
+
+def make_arc(scale=1.0):
+    arc = {"related_pin": "CLK", "pin": "Q", "timing_type": "rising_edge",
+           "timing_sense": "non_unate", "when": None, "index_1": SLEWS, "index_2": LOADS,
+           "unseen": {"index_1": [SLEW], "index_2": [LOAD]}}
+    for table in TABLES:
+        arc[table] = [[surface(table, slew, load, scale) for load in LOADS] for slew in SLEWS]
+        arc["unseen"][table] = [[surface(table, SLEW, LOAD, scale)]]
+    return arc
+
+
+def model_of(arc):
+    name = f"{arc['related_pin']}:{arc['pin']}"
+    return {"arcs": {name: {edge: effort.bands(arc, edge, CIN, TAU) for edge in ("rise", "fall")}}}
+
+
+def row_for(rows, table):
+    edge, kind = TABLES[table]
+    found = [row for row in rows if row["edge"] == edge and row["kind"] == kind]
+    assert len(found) == 1
+    return found[0]
+
+
+# ==============================================================================
+# Bound
+# ==============================================================================
+@pytest.mark.parametrize("reference_ps, bound", [
+    (100.0,  5.0),
+    (-100.0, 5.0),
+    (40.0,   2.0),
+    (20.0,   2.0),
+    (0.0,    2.0),
+])
+def test_bound(reference_ps, bound):
+    assert verify.bound_ps(reference_ps) == pytest.approx(bound, rel=1e-12)
+
+
+# ==============================================================================
+# Worst
+# ==============================================================================
+def test_worst_both_orders():
+    small, large = {"name": "small", "size": 1.0}, {"name": "large", "size": 2.5}
+    assert verify.worst([small, large], "size")["name"] == "large"
+    assert verify.worst([large, small], "size")["name"] == "large"
+
+
+def test_worst_negative_values():
+    low, high = {"name": "low", "size": -3.0}, {"name": "high", "size": -0.5}
+    assert verify.worst([low, high], "size")["name"] == "high"
+    assert verify.worst([high, low], "size")["name"] == "high"
+
+
+def test_worst_empty():
+    with pytest.raises(VerifyError, match="size"):
+        verify.worst([], "size")
+
+
+# ==============================================================================
+# Unseen points
+# ==============================================================================
+def test_model_at_midpoint():
+    arc = make_arc()
+    model = model_of(arc)["arcs"]["CLK:Q"]
+    assert effort.model_delay(model["rise"], SLEW, LOAD) == pytest.approx(0.0544, rel=1e-9)
+    assert effort.model_delay(model["fall"], SLEW, LOAD) == pytest.approx(0.0486, rel=1e-9)
+
+
+def test_exact_rows():
+    arc = make_arc()
+    rows = verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model_of(arc))
+    assert len(rows) == 4
+    for table, expected in MIDPOINT.items():
+        row = row_for(rows, table)
+        assert (row["cell"], row["arc"]) == (CELL, "CLK:Q")
+        assert (row["slew_ns"], row["load_pf"]) == (SLEW, LOAD)
+        assert row["ngspice_ps"] == pytest.approx(expected * 1e3, rel=1e-9)
+        assert row["model_ps"] == pytest.approx(expected * 1e3, rel=1e-9)
+        assert abs(row["error_ps"]) < 1e-9
+        assert row["pass"] is True
+
+
+@pytest.mark.parametrize("table", list(TABLES))
+@pytest.mark.parametrize("share, passes", [
+    (0.99,  True),
+    (1.01,  False),
+    (-0.99, True),
+    (-1.01, False),
+])
+def test_five_percent(table, share, passes):
+    # every value near 50 ps, so 5% is above 2 ps
+    arc = make_arc()
+    model = model_of(arc)
+    predicted = MIDPOINT[table]
+    direct = predicted / (1 + share * 0.05)
+    arc["unseen"][table] = [[direct]]
+    assert verify.bound_ps(direct * 1e3) == pytest.approx(0.05 * direct * 1e3, rel=1e-12)
+    assert verify.bound_ps(direct * 1e3) > 2.0
+
+    rows = verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model)
+    row = row_for(rows, table)
+    assert row["error_ps"] == pytest.approx(share * 0.05 * direct * 1e3, rel=1e-6)
+    assert row["error_pct"] == pytest.approx(share * 5, rel=1e-6)
+    assert row["pass"] is passes
+    assert all(other["pass"] for other in rows if other is not row)
+
+
+@pytest.mark.parametrize("table", list(TABLES))
+@pytest.mark.parametrize("share, passes", [
+    (0.99,  True),
+    (1.01,  False),
+    (-0.99, True),
+    (-1.01, False),
+])
+def test_two_ps(table, share, passes):
+    # every value near 15 ps, so 2 ps is above 5%
+    scale = 0.25
+    arc = make_arc(scale)
+    model = model_of(arc)
+    predicted = MIDPOINT[table] * scale
+    direct = predicted - share * 0.002
+    arc["unseen"][table] = [[direct]]
+    assert verify.bound_ps(direct * 1e3) == 2.0
+    assert 0.05 * direct * 1e3 < 2.0
+
+    rows = verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model)
+    row = row_for(rows, table)
+    assert row["error_ps"] == pytest.approx(share * 2.0, rel=1e-6)
+    assert row["pass"] is passes
+    assert all(other["pass"] for other in rows if other is not row)
+
+
+def test_missing_unseen():
+    arc = make_arc()
+    model = model_of(arc)
+    del arc["unseen"]
+    with pytest.raises(VerifyError, match="CLK:Q has no unseen points"):
+        verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model)
+
+
+def test_arc_missing_from_model():
+    arc = make_arc()
+    model = model_of(arc)
+    arc["related_pin"] = "D"
+    with pytest.raises(VerifyError, match="D:Q is not in the effort model"):
+        verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model)
+
+
+def test_edge_missing_from_model():
+    arc = make_arc()
+    model = model_of(arc)
+    del model["arcs"]["CLK:Q"]["fall"]
+    with pytest.raises(VerifyError, match="CLK:Q fall is not in the effort model"):
+        verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model)
+
+
+# ==============================================================================
+# Pin capacitance
+# ==============================================================================
+CAPACITANCE = 0.002     # pF, the middle run
+
+
+def capacitance_data(rise_shift_ff, fall_shift_ff):
+    # shifts of the smallest- and largest-slew runs from the middle one, fF
+    def vector(first, last):
+        return [CAPACITANCE + first * 1e-3, CAPACITANCE, CAPACITANCE + last * 1e-3]
+    return {"cell": CELL,
+            "capacitance": {"CLK": {"slews": [0.01, 0.1224745, 1.5],
+                                    "rise": vector(*rise_shift_ff),
+                                    "fall": vector(*fall_shift_ff)}}}
+
+
+def test_capacitance_rows_exact():
+    rows = verify.capacitance_rows(capacitance_data((0.0, 0.0), (0.0, 0.0)), ["CLK"])
+    assert [(row["edge"], row["slew_ns"]) for row in rows] == \
+        [("rise", 0.01), ("rise", 1.5), ("fall", 0.01), ("fall", 1.5)]
+    for row in rows:
+        assert row["written_ff"] == pytest.approx(2.0, rel=1e-12)
+        assert row["pass"] is True
+
+
+@pytest.mark.parametrize("shift, passes", [
+    (0.099,  True),
+    (0.101,  False),
+    (-0.099, True),
+    (-0.101, False),
+])
+@pytest.mark.parametrize("edge, position", [("rise", 0), ("rise", 1), ("fall", 0), ("fall", 1)])
+def test_capacitance_bound(shift, passes, edge, position):
+    shifts = {"rise": [0.0, 0.0], "fall": [0.0, 0.0]}
+    shifts[edge][position] = shift
+    rows = verify.capacitance_rows(capacitance_data(shifts["rise"], shifts["fall"]), ["CLK"])
+    slew = (0.01, 1.5)[position]
+    row = [r for r in rows if r["edge"] == edge and r["slew_ns"] == slew][0]
+    assert row["difference_ff"] == pytest.approx(shift, rel=1e-9)
+    assert row["pass"] is passes
+    assert all(other["pass"] for other in rows if other is not row)
+
+
+def test_capacitance_missing_pin():
+    with pytest.raises(verify.VerifyError, match="no capacitance of pin D"):
+        verify.capacitance_rows(capacitance_data((0.0, 0.0), (0.0, 0.0)), ["CLK", "D"])
+
+
+@pytest.mark.parametrize("entry", [
+    {"slews": [0.01, 0.12, 1.5], "rise": [0.002, 0.002], "fall": [0.002, 0.002, 0.002]},
+    {"slews": [0.01, 0.12, 1.5], "rise": [0.002, "x", 0.002], "fall": [0.002, 0.002, 0.002]},
+    {"slews": [0.01, 0.12, 1.5], "rise": [0.002, 0.002, 0.002]},
+    {"slews": [0.01, 0.12, 1.5], "rise": [0.002, 0.0, 0.002], "fall": [0.002, 0.002, 0.002]},
+])
+def test_capacitance_garbled(entry):
+    with pytest.raises(store.StoreError, match="capacitance of CLK"):
+        verify.capacitance_rows({"cell": CELL, "capacitance": {"CLK": entry}}, ["CLK"])
+
+
+# ==============================================================================
+# Control cell against the kit
+# ==============================================================================
+KIT_VALUES = {"cell_rise":       [[0.10, 0.20], [0.30, 0.40]],
+              "cell_fall":       [[0.11, 0.21], [0.31, 0.41]],
+              "rise_transition": [[0.05, 0.15], [0.25, 0.35]],
+              "fall_transition": [[0.06, 0.16], [0.26, 0.36]]}
+
+# error of every entry in percent, 1 to 16 in size, so the median is 8.5
+ERRORS_PCT = {"cell_rise":       [[1, -2], [3, -4]],
+              "cell_fall":       [[5, 6], [-7, 8]],
+              "rise_transition": [[9, -10], [11, 12]],
+              "fall_transition": [[-13, 14], [15, 16]]}
+
+
+def control_data():
+    arc = {"related_pin": "A", "pin": "Y", "timing_type": "combinational",
+           "timing_sense": "negative_unate", "when": None,
+           "index_1": [0.01, 0.5], "index_2": [0.0005, 0.05]}
+    for table, values in KIT_VALUES.items():
+        arc[table] = [[value * (1 + error / 100) for value, error in zip(row, errors)]
+                      for row, errors in zip(values, ERRORS_PCT[table])]
+    return {"cell": "case_inv", "arcs": [arc]}
+
+
+def test_kit_median():
+    median, entries = verify.kit_median_pct(control_data(), KIT)
+    assert entries == 16
+    assert median == pytest.approx(8.5, rel=1e-9)
+
+
+def test_kit_median_moves():
+    data = control_data()
+    data["arcs"][0]["cell_rise"][0][0] = 0.10 * 1.30
+    median, _ = verify.kit_median_pct(data, KIT)
+    assert median == pytest.approx(9.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("index, value", [
+    ("index_1", [0.01, 0.6]),
+    ("index_2", [0.0005, 0.04]),
+    ("index_2", [0.0005, 0.05, 0.5]),
+])
+def test_kit_index_differs(index, value):
+    data = control_data()
+    data["arcs"][0][index] = value
+    with pytest.raises(VerifyError, match="index differs"):
+        verify.kit_median_pct(data, KIT)
+
+
+def test_kit_cell_missing():
+    data = control_data()
+    data["cell"] = "case_buf"
+    with pytest.raises(kit.KitError, match="case_buf"):
+        verify.kit_median_pct(data, KIT)
+
+
+def test_kit_no_arcs():
+    with pytest.raises(VerifyError, match="case_inv"):
+        verify.kit_median_pct({"cell": "case_inv", "arcs": []}, KIT)
+
+
+def test_kit_table_short():
+    data = control_data()
+    del data["arcs"][0]["cell_fall"][1]
+    with pytest.raises(VerifyError, match="cell_fall"):
+        verify.kit_median_pct(data, KIT)
+
+
+# ==============================================================================
+# Run counts
+# ==============================================================================
+COMMITTED = "cell,loads,runs\ndfxtp_1,1,200\nfanout chains,1,1\n"
+
+
+def committed(tmp_path, text=COMMITTED):
+    path = tmp_path / "counts.csv"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("runs, passes", [
+    (150, True),
+    (200, True),
+    (220, True),
+    (221, False),
+])
+def test_run_growth(tmp_path, runs, passes):
+    rows = verify.count_rows({"dfxtp_1": {"loads": 1, "runs": runs}}, committed(tmp_path))
+    assert rows == [{"cell": "dfxtp_1", "loads": 1, "runs": runs, "committed_runs": 200,
+                     "pass": passes}]
+
+
+@pytest.mark.parametrize("committed_runs", [10, 30, 70, 130, 1230, 4570])
+def test_run_growth_exact_tenth(tmp_path, committed_runs):
+    # exactly 10% more passes whatever the rounding of 1.1
+    path = committed(tmp_path, f"cell,loads,runs\ndfxtp_1,1,{committed_runs}\n")
+    grown = committed_runs + committed_runs // 10
+    assert verify.count_rows({"dfxtp_1": {"loads": 1, "runs": grown}}, path)[0]["pass"]
+    assert not verify.count_rows({"dfxtp_1": {"loads": 1, "runs": grown + 1}}, path)[0]["pass"]
+
+
+@pytest.mark.parametrize("loads", [0, 2])
+def test_load_count_changed(tmp_path, loads):
+    rows = verify.count_rows({"dfxtp_1": {"loads": loads, "runs": 200}}, committed(tmp_path))
+    assert rows[0]["pass"] is False
+
+
+def test_cell_not_committed(tmp_path):
+    path = committed(tmp_path)
+    counts = {"dfxtp_1": {"loads": 1, "runs": 200}, "dfxtp_4": {"loads": 1, "runs": 200}}
+    with pytest.raises(VerifyError) as caught:
+        verify.count_rows(counts, path)
+    assert str(path) in str(caught.value)
+    assert "dfxtp_4" in str(caught.value)
+
+
+@pytest.mark.parametrize("text", [
+    "cell,loads\ndfxtp_1,1\n",
+    "cell,loads,runs\ndfxtp_1,1,many\n",
+])
+def test_committed_garbled(tmp_path, text):
+    with pytest.raises((KeyError, ValueError)):
+        verify.count_rows({"dfxtp_1": {"loads": 1, "runs": 200}}, committed(tmp_path, text))
+
+
+def test_committed_missing(tmp_path):
+    with pytest.raises(OSError):
+        verify.count_rows({"dfxtp_1": {"loads": 1, "runs": 200}}, tmp_path / "counts.csv")
+
+
+# ==============================================================================
+# Reports
+# ==============================================================================
+def test_write_rows(tmp_path):
+    rows = [{"cell": "dfxtp_1", "error_ps": 1.23456789, "runs": 12, "pass": True},
+            {"cell": "dfxtp_4", "error_ps": -0.000123456, "runs": 7, "pass": False}]
+    path = tmp_path / "reports" / "unseen_nominal.csv"
+    verify.write_rows(rows, path)
+    with open(path, newline="") as handle:
+        read = list(csv.reader(handle))
+    assert read == [["cell", "error_ps", "runs", "pass"],
+                    ["dfxtp_1", "1.235", "12", "True"],
+                    ["dfxtp_4", "-0.0001235", "7", "False"]]
+
+
+def test_write_rows_digits(tmp_path):
+    path = tmp_path / "rows.csv"
+    verify.write_rows([{"value": 2.0 / 3.0}], path, digits=6)
+    assert path.read_text().splitlines() == ["value", "0.666667"]
+
+
+def test_rows_unchanged_by_check():
+    arc = make_arc()
+    data = {"cell": CELL, "arcs": [arc]}
+    before = copy.deepcopy(data)
+    verify.unseen_rows(data, model_of(arc))
+    assert data == before
