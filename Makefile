@@ -59,7 +59,7 @@ lib: venv
 
 verify: fit
 	$(PYTHON) -m cornereffort.verify --corner $(CORNER) --cells $(CELLS) --netlist $(MODE) \
-	    --effort build/effort_$(CORNER).json --reports reports
+	    --effort build/effort_$(CORNER).json --reports reports --counts reports/runs_$(CORNER).csv
 
 signoff:
 	signoff run signoff/ci.toml
