@@ -241,7 +241,8 @@ def tau_job(corner_name, mode, run):
 # ==============================================================================
 # Sweep
 # ==============================================================================
-def sweep(cell_names, corner_name, mode="extracted", jobs=None, root="."):
+def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
+          cell_task=cell_job, tau_task=tau_job):
     root = Path(root).resolve()
     store.check_mode(mode)
     corner = corners.corner(corner_name, root / "corners.toml")
@@ -256,7 +257,7 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root="."):
         if not netlist.is_file():
             raise SweepError(f"{netlist}: netlist not found (run make netlists)")
     run = store.run_id()
-    jobs = jobs or os.cpu_count()
+    jobs = jobs or len(os.sched_getaffinity(0))
 
     # old data files go first, so a failed cell leaves none behind
     for cell in cells:
@@ -274,8 +275,8 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root="."):
     with ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_start_worker,
                              initargs=(str(root), mode, corner.name, counter, lock,
                                        tau_ready, tau_box)) as pool:
-        tau_future = pool.submit(_guarded, tau_job, corner.name, mode, run)
-        futures = {pool.submit(_guarded, cell_job, cell.short, corner.name, mode, run): cell
+        tau_future = pool.submit(_guarded, tau_task, corner.name, mode, run)
+        futures = {pool.submit(_guarded, cell_task, cell.short, corner.name, mode, run): cell
                    for cell in cells}
         content, error = tau_future.result()
         if error:

@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------------------
+# test_sweep.py    sweep with stubbed jobs: a worker crash and old data files
+# ------------------------------------------------------------------------------
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cornereffort import store, sweep
+
+ROOT = Path(__file__).resolve().parents[1]
+DFXTP_1 = "sky130_fd_sc_hd__dfxtp_1"
+DFXTP_4 = "sky130_fd_sc_hd__dfxtp_4"
+INV_1 = "sky130_fd_sc_hd__inv_1"
+
+
+# stubs run in the spawned workers, so they live at module level
+def stub_tau(corner_name, mode, run):
+    chain = json.loads((ROOT / "tests/cases/run_nominal/tau.json").read_text())
+    chain["record"]["run"] = run
+    return chain
+
+
+def stub_cell(cell_short, corner_name, mode, run):
+    if cell_short == "dfxtp_4":
+        raise RuntimeError("stubbed worker crash")
+    return {"record": {"mode": mode, "corner": corner_name, "cell": cell_short, "run": run},
+            "counts": {"loads": 1, "runs": 0}}
+
+
+@pytest.fixture
+def project(tmp_path):
+    shutil.copy(ROOT / "corners.toml", tmp_path)
+    for cell in (DFXTP_1, DFXTP_4, INV_1):
+        netlist = store.netlist_path(tmp_path, "extracted", cell)
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(f".subckt {cell} A\n.ends\n")
+        store.write(store.data_path(tmp_path, "extracted", "nominal", cell), {"old": True})
+    return tmp_path
+
+
+def test_crash_names_cell_and_leaves_no_old_file(project):
+    with pytest.raises(sweep.SweepError) as failure:
+        sweep.sweep("dfxtp_1,dfxtp_4", "nominal", jobs=2, root=project,
+                    cell_task=stub_cell, tau_task=stub_tau)
+    assert "dfxtp_4" in str(failure.value)
+    assert "stubbed worker crash" in str(failure.value)
+    assert "dfxtp_1:" not in str(failure.value)
+
+    # the crashed cell has no data file, the other cell's is new, the control was kept
+    assert not store.data_path(project, "extracted", "nominal", DFXTP_4).exists()
+    written = json.loads(store.data_path(project, "extracted", "nominal", DFXTP_1).read_text())
+    assert written["record"]["cell"] == "dfxtp_1"
+    control = json.loads(store.data_path(project, "extracted", "nominal", INV_1).read_text())
+    assert control == {"old": True}
+    assert store.tau_path(project, "extracted", "nominal").is_file()
+
+
+def test_missing_netlist_fails_before_any_run(project):
+    store.netlist_path(project, "extracted", DFXTP_4).unlink()
+    with pytest.raises(sweep.SweepError, match=f"{DFXTP_4}.spice: netlist not found"):
+        sweep.sweep("dfxtp_4", "nominal", jobs=1, root=project,
+                    cell_task=stub_cell, tau_task=stub_tau)
+    assert store.data_path(project, "extracted", "nominal", DFXTP_4).exists()
+
+
+def test_unknown_cell_and_corner_fail(project):
+    with pytest.raises(ValueError, match="nokit_cell"):
+        sweep.sweep("nokit_cell", "nominal", root=project)
+    with pytest.raises(ValueError, match="warm"):
+        sweep.sweep("dfxtp_1", "warm", root=project)

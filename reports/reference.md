@@ -1,0 +1,29 @@
+# Kit reference per corner
+
+The medians below compare the project's extracted-netlist tables with the kit's shipped tables of the same corner, pooled over cell_rise, cell_fall, rise_transition and fall_transition (196 entries per cell). The control inverter sky130_fd_sc_hd__inv_1 (A to Y) is characterised by the same sweep and deck at every corner, so a corner whose shipped tables disagree with the kit's own device models can be told apart from a fault of the method.
+
+## 1. Runs
+
+The table lists the runs that made the figures. Each is a `cornereffort sweep` of this repository on the extracted netlists, with the simulator settings of reports/benchmark.md.
+
+| corner | kit Liberty | run |
+|---|---|---|
+| low_vdd | ss_n40C_1v28 | 20261220T025843Z-010b3a (dfxtp_1, inv_1, fanout chains) |
+| nominal | tt_025C_1v80 | 20261220T024925Z-d83446 (dfxtp_1, dfxtp_4, inv_1, fanout chains) |
+| hot | tt_100C_1v80 | 20261220T025843Z-42f85d (dfxtp_1, inv_1, fanout chains) |
+
+## 2. Medians
+
+The cells' medians are signoff's reference figures (`signoff run` with `--only reference,arcs` on a configuration that included signoff/cornereffort.limits.toml and the per-cell libraries of dfxtp_1 at the three corners). The control's median is the project's own (cornereffort.verify.kit_median_pct). Applied to the same dfxtp_1 data, that function gives 16.005%, 5.0895% and 4.293%, the figures signoff printed, so both columns use one definition. The arcs check passed at all three corners in that run.
+
+| corner | dfxtp_1 | dfxtp_4 | control inv_1 | bar | verdict |
+|---|---|---|---|---|---|
+| low_vdd | 16.0% | not run | 32.8% | 10% | misses; the control misses by more than the cell |
+| nominal | 5.1% | see CI | 8.7% | 10% | met |
+| hot | 4.3% | not run | 8.1% | 10% | met for dfxtp_1 |
+
+At nominal the CI sample (dfxtp_1 and dfxtp_4 together) is judged by `signoff run signoff/ci.toml` in every CI run, which printed 3.874% for run 20261220T024925Z-d83446.
+
+## 3. Reading
+
+At low_vdd the control inverter, a cell with no sequential behaviour and the smallest netlist, lies twice as far from the kit's table as dfxtp_1 does. The miss therefore follows the corner's shipped tables and not the flip-flop's measurement. Better measurement cannot be expected to close it. Whether low_vdd is judged against these tables, with `unlike_kit` and a stated reason, or against another reference is the specification owner's decision, and the corner stays in signoff/pending until it is made. The plain netlist mode is not built, so its medians are not measured here.
