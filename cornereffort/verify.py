@@ -63,7 +63,7 @@ def unseen_rows(data, model_cell):
                         direct = unseen[table][i][j]
                         error = (predicted - direct) * 1e3
                         rows.append({
-                            "cell": cell, "arc": name, "edge": edge, "kind": kind,
+                            "run": data["record"]["run"], "cell": cell, "arc": name, "edge": edge, "kind": kind,
                             "slew_ns": slew, "load_pf": load,
                             "model_ps": predicted * 1e3, "ngspice_ps": direct * 1e3,
                             "error_ps": error, "error_pct": 100 * error / (direct * 1e3),
@@ -87,7 +87,8 @@ def capacitance_rows(data, pins):
             for k in (0, 2):
                 measured = entry[edge][k]
                 difference = (measured - value) * 1e3
-                rows.append({"cell": data["cell"], "pin": pin, "edge": edge,
+                rows.append({"run": data["record"]["run"], "cell": data["cell"], "pin": pin,
+                             "edge": edge,
                              "slew_ns": entry["slews"][k], "written_ff": value * 1e3,
                              "ngspice_ff": measured * 1e3, "difference_ff": difference,
                              "pass": abs(difference) <= CAPACITANCE_FF})

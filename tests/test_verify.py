@@ -20,6 +20,7 @@ LOADS  = [0.001, 0.016]
 SLEW   = 0.08        # geometric midpoint of SLEWS
 LOAD   = 0.004       # geometric midpoint of LOADS
 CELL   = "sky130_fd_sc_hd__dfxtp_1"
+RECORD = {"run": "20261220T000000Z-000000"}
 TABLES = {"cell_rise":       ("rise", "delay"),
           "cell_fall":       ("fall", "delay"),
           "rise_transition": ("rise", "transition"),
@@ -110,7 +111,7 @@ def test_model_at_midpoint():
 
 def test_exact_rows():
     arc = make_arc()
-    rows = verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model_of(arc))
+    rows = verify.unseen_rows({"cell": CELL, "record": RECORD, "arcs": [arc]}, model_of(arc))
     assert len(rows) == 4
     for table, expected in MIDPOINT.items():
         row = row_for(rows, table)
@@ -139,7 +140,7 @@ def test_five_percent(table, share, passes):
     assert verify.bound_ps(direct * 1e3) == pytest.approx(0.05 * direct * 1e3, rel=1e-12)
     assert verify.bound_ps(direct * 1e3) > 2.0
 
-    rows = verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model)
+    rows = verify.unseen_rows({"cell": CELL, "record": RECORD, "arcs": [arc]}, model)
     row = row_for(rows, table)
     assert row["error_ps"] == pytest.approx(share * 0.05 * direct * 1e3, rel=1e-6)
     assert row["error_pct"] == pytest.approx(share * 5, rel=1e-6)
@@ -165,7 +166,7 @@ def test_two_ps(table, share, passes):
     assert verify.bound_ps(direct * 1e3) == 2.0
     assert 0.05 * direct * 1e3 < 2.0
 
-    rows = verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model)
+    rows = verify.unseen_rows({"cell": CELL, "record": RECORD, "arcs": [arc]}, model)
     row = row_for(rows, table)
     assert row["error_ps"] == pytest.approx(share * 2.0, rel=1e-6)
     assert row["pass"] is passes
@@ -177,7 +178,7 @@ def test_missing_unseen():
     model = model_of(arc)
     del arc["unseen"]
     with pytest.raises(VerifyError, match="CLK:Q has no unseen points"):
-        verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model)
+        verify.unseen_rows({"cell": CELL, "record": RECORD, "arcs": [arc]}, model)
 
 
 def test_arc_missing_from_model():
@@ -185,7 +186,7 @@ def test_arc_missing_from_model():
     model = model_of(arc)
     arc["related_pin"] = "D"
     with pytest.raises(VerifyError, match="D:Q is not in the effort model"):
-        verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model)
+        verify.unseen_rows({"cell": CELL, "record": RECORD, "arcs": [arc]}, model)
 
 
 def test_edge_missing_from_model():
@@ -193,7 +194,7 @@ def test_edge_missing_from_model():
     model = model_of(arc)
     del model["arcs"]["CLK:Q"]["fall"]
     with pytest.raises(VerifyError, match="CLK:Q fall is not in the effort model"):
-        verify.unseen_rows({"cell": CELL, "arcs": [arc]}, model)
+        verify.unseen_rows({"cell": CELL, "record": RECORD, "arcs": [arc]}, model)
 
 
 # ==============================================================================
@@ -206,7 +207,7 @@ def capacitance_data(rise_shift_ff, fall_shift_ff):
     # shifts of the smallest- and largest-slew runs from the middle one, fF
     def vector(first, last):
         return [CAPACITANCE + first * 1e-3, CAPACITANCE, CAPACITANCE + last * 1e-3]
-    return {"cell": CELL,
+    return {"cell": CELL, "record": RECORD,
             "capacitance": {"CLK": {"slews": [0.01, 0.1224745, 1.5],
                                     "rise": vector(*rise_shift_ff),
                                     "fall": vector(*fall_shift_ff)}}}
@@ -252,7 +253,7 @@ def test_capacitance_missing_pin():
 ])
 def test_capacitance_garbled(entry):
     with pytest.raises(store.StoreError, match="capacitance of CLK"):
-        verify.capacitance_rows({"cell": CELL, "capacitance": {"CLK": entry}}, ["CLK"])
+        verify.capacitance_rows({"cell": CELL, "record": RECORD, "capacitance": {"CLK": entry}}, ["CLK"])
 
 
 # ==============================================================================
@@ -409,7 +410,7 @@ def test_write_rows_digits(tmp_path):
 
 def test_rows_unchanged_by_check():
     arc = make_arc()
-    data = {"cell": CELL, "arcs": [arc]}
+    data = {"cell": CELL, "record": RECORD, "arcs": [arc]}
     before = copy.deepcopy(data)
     verify.unseen_rows(data, model_of(arc))
     assert data == before

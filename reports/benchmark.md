@@ -1,0 +1,45 @@
+# Benchmark
+
+The figures below were measured on this project's development machine (8 cores) and, for CI, on the same machine with the run held to two cores by `taskset -c 0,1`. Every figure names the run or command that made it.
+
+## 1. Time-step study
+
+The maximum time step is chosen once by `python -m cornereffort.timestep`, which runs six points of each cell (the four grid corners, the second load at the smallest slew and the grid's middle) at every step and halves the step. A step is accepted when halving it, and every smaller step, moves no delay or transition by more than 0.1 ps. The table gives the run with the settings now in cornereffort/bench.py (`method=gear reltol=1e-5 trtol=0.05`) at nominal.
+
+| cell | max step (ps) | halved to (ps) | worst change (ps) | where | s per run |
+|---|---|---|---|---|---|
+| dfxtp_1 | 40 | 20 | 0.268 | slew 1.5 ns, load 162 fF, rise transition | 0.82 |
+| dfxtp_1 | 20 | 10 | 0.065 | slew 0.01 ns, load 162 fF, rise transition | 0.96 |
+| dfxtp_1 | 10 | 5 | 0.037 | slew 1.5 ns, load 162 fF, fall transition | 1.09 |
+| dfxtp_1 | 5 | 2.5 | 0.018 | slew 0.122 ns, load 9.0 fF, rise transition | 1.49 |
+| dfxtp_4 | 40 | 20 | 0.283 | slew 0.01 ns, load 547 fF, rise transition | 1.04 |
+| dfxtp_4 | 20 | 10 | 0.075 | slew 1.5 ns, load 547 fF, rise transition | 1.29 |
+| dfxtp_4 | 10 | 5 | 0.033 | slew 0.01 ns, load 547 fF, fall transition | 1.58 |
+| dfxtp_4 | 5 | 2.5 | 0.020 | slew 0.01 ns, load 547 fF, fall delay | 2.07 |
+| inv_1 | 40 | 20 | 0.252 | slew 1.5 ns, load 181 fF, rise transition | 0.06 |
+| inv_1 | 20 | 10 | 0.103 | slew 1.5 ns, load 181 fF, fall transition | 0.06 |
+| inv_1 | 10 | 5 | 0.172 | slew 1.5 ns, load 0.5 fF, fall transition | 0.06 |
+| inv_1 | 5 | 2.5 | 0.054 | slew 1.5 ns, load 0.5 fF, fall transition | 0.09 |
+
+The chosen maximum step is therefore 5 ps. The inverter's slowest input with the smallest load sets it, and the flip-flops alone would allow 20 ps.
+
+The tolerances were chosen in the same way. With ngspice's defaults (`method=gear` alone) halving a 10 ps step still moved small-load output slews by 5.6 ps, and at 1.25 ps by 0.14 ps, and the first `signoff run` of a library swept that way found a dfxtp_4 rise slew 2 ps (5.6%) from its own simulation. The sets `reltol=1e-4 trtol=0.05`, `reltol=3e-5 trtol=0.1` and `reltol=1e-5 trtol=0.15` also reach 0.1 ps only at 5 ps. `reltol=1e-5 trtol=0.05` was kept because its changes at 5 ps are the smallest (0.054 ps at most).
+
+## 2. Runs and loads per cell
+
+The counts below come from sweep 20261220T024925Z-d83446 at nominal and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs).
+
+| job | circuit loads | transient runs | runs by measurement |
+|---|---|---|---|
+| dfxtp_1 | 1 | 102 | 3 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation |
+| dfxtp_4 | 1 | 102 | 3 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation |
+| inv_1 (control, first sweep of a corner) | 1 | 88 | 3 window calibration, 49 grid, 36 unseen |
+| fanout chains | 1 | 1 | six chains of inv_1 in one circuit, one transient |
+
+Loading a flip-flop's circuit (models, extracted netlist, sources) takes 11 s. In the same sweep, with four workers on eight cores, a dfxtp_1 grid point took 1.29 s and a dfxtp_4 grid point 1.52 s (each run measures the rise and the fall edge), and an inverter point 0.09 s. The whole sweep of dfxtp_1, dfxtp_4, the control and the chains took 148 s of wall time.
+
+At low_vdd (sweep 20261220T025843Z-010b3a) the same 102 runs of dfxtp_1 took 318 s, because every window is about five times longer.
+
+## 3. CI wall time
+
+`.ci/run` on a clean clone, with an empty HOME and the whole run held to two cores, took 8 min 11 s (the commit before the fault short_charge_window was added). Its parts were the virtual environment and unit tests (under a minute), the sweep (204 s), `make verify` and `signoff run signoff/ci.toml` (the faults check alone 245 s, because long_output_dfxtp_4 sweeps dfxtp_4 again in its copy). The fault short_charge_window adds a sweep of dfxtp_1 of about the same length, so the projection for a 2-core machine is about 12 minutes, inside the CI budget of 45 minutes.
