@@ -64,7 +64,7 @@ The reports under reports/ are short and committed, and each names the run that 
 |---|---|---|
 | benchmark.md | by hand from the runs it names | time-step study, runs and loads per cell, wall times |
 | reference.md | by hand from the runs it names | kit medians per corner, with the control inverter |
-| effort_nominal.csv | `make fit` (cornereffort fit), copied from build/ | effort figures of section 4.4 of the plan, one row per cell, arc and edge |
+| effort_nominal.csv | `make fit` (cornereffort fit), copied from build/ | effort figures (tau, g, p, saturation load), one row per cell, arc and edge |
 | unseen_nominal.csv | `make verify` (cornereffort/verify.py) | effort model and slew tables against direct runs at every unseen midpoint |
 | capacitance_nominal.csv | `make verify` | every pin at the smallest and largest slew against the written value |
 | runs_nominal.csv | by hand from the sweep's counters | committed run counts that `make verify` holds each sweep to |
