@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import hashlib
 import math
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +10,6 @@ from . import measure
 
 DECKS = Path(__file__).parent / "decks"
 POINTS_PER_SOURCE = 12
-MODELS = "libs.tech/combined/sky130.lib.spice"
 
 # Simulator settings, fixed for every run. The maximum step comes from the
 # convergence study in reports/benchmark.md: halving it moved no delay or
@@ -39,16 +37,6 @@ def file_hash(path):
 
 def deck_hashes():
     return {path.name: file_hash(path) for path in sorted(DECKS.glob("*.sp"))}
-
-
-def models_path(kit):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(root) / kit / MODELS
-    if not path.is_file():
-        raise BenchError(f"device models not found: {path}")
-    return path
 
 
 @dataclass(frozen=True)
@@ -126,7 +114,7 @@ def param_lines(pins):
 class Bench:
     """One cell at one corner, loaded once, every point by alterparam."""
 
-    def __init__(self, engine, cell, corner, mode, netlist, ports, kit="sky130A",
+    def __init__(self, engine, cell, corner, mode, netlist, ports, models,
                  progress=print, options=OPTIONS, max_step=MAX_STEP):
         self.engine = engine
         self.cell = cell
@@ -140,7 +128,7 @@ class Bench:
         template = (DECKS / "cell.sp").read_text()
         deck = template.format(
             cell=cell.name, corner=corner.name, mode=mode,
-            models=models_path(kit), section=corner.header.process,
+            models=models, section=corner.header.process,
             netlist=self.netlist.resolve(), temperature=corner.header.temperature,
             options=options, vdd=self.vdd, load="1e-15",
             stimulus_params=param_lines(cell.inputs),

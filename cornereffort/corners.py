@@ -80,6 +80,14 @@ def _directory(path, table):
     return directory
 
 
+def models_path(path=TABLE):
+    # libs.tech/combined loads several times faster than libs.tech/ngspice
+    models = kit_directory(path).parents[1] / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not models.is_file():
+        raise CornerError(f"{path}: device models not found ({models})")
+    return models
+
+
 def lef_path(path=TABLE):
     directory = kit_directory(path)
     return directory / "lef" / f"{directory.name}.lef"

@@ -14,7 +14,7 @@ from . import bench as benches
 from . import cells as cell_table
 from . import corners, effort, kit, store
 from . import measure
-from .bench import Bench, Point, Stimulus, models_path, param_lines, source_lines
+from .bench import Bench, Point, Stimulus, param_lines, source_lines
 
 FANOUTS = (1, 2, 3, 4, 6, 8)
 CHAIN_STAGES = 5
@@ -103,19 +103,24 @@ def _sensitivity(series):
     return abs((math.log(d2) - math.log(d1)) / (math.log(c2) - math.log(c1)))
 
 
-def cell_job(cell_short, corner_name, mode, run):
+def _job_inputs(cell, corner_name, mode):
     root = _worker["root"]
-    engine = _worker["engine"]
-    cell = cell_table.lookup(cell_short)
     corner = corners.corner(corner_name, root / "corners.toml")
     netlist = store.netlist_path(root, mode, cell.name)
     if not netlist.is_file():
         raise SweepError(f"{netlist}: netlist not found (run make netlists)")
-    ports = kit.subckt_ports(netlist, cell.name)
+    return corner, netlist, kit.subckt_ports(netlist, cell.name)
+
+
+def cell_job(cell_short, corner_name, mode, run):
+    root, engine = _worker["root"], _worker["engine"]
+    cell = cell_table.lookup(cell_short)
+    corner, netlist, ports = _job_inputs(cell, corner_name, mode)
     loads_before, runs_before = engine.loads, engine.runs
     started = time.time()
     _say(f"{cell.short} {corner.name}: loading {netlist.name}")
-    bench = Bench(engine, cell, corner, mode, netlist, ports, progress=_say)
+    bench = Bench(engine, cell, corner, mode, netlist, ports,
+                  corners.models_path(root / "corners.toml"), progress=_say)
 
     arcs = []
     for arc in cell.arcs:
@@ -184,19 +189,15 @@ def _instance(name, ports, input_net, output_net, cell):
 
 
 def tau_job(corner_name, mode, run):
-    root = _worker["root"]
-    engine = _worker["engine"]
+    root, engine = _worker["root"], _worker["engine"]
     cell = cell_table.lookup(cell_table.CONTROL_CELL)
-    corner = corners.corner(corner_name, root / "corners.toml")
-    netlist = store.netlist_path(root, mode, cell.name)
-    if not netlist.is_file():
-        raise SweepError(f"{netlist}: netlist not found (run make netlists)")
-    ports = kit.subckt_ports(netlist, cell.name)
+    corner, netlist, ports = _job_inputs(cell, corner_name, mode)
     loads_before, runs_before = engine.loads, engine.runs
     started = time.time()
     template = (benches.DECKS / "fanout.sp").read_text()
     engine.load(template.format(
-        cell=cell.name, corner=corner.name, mode=mode, models=models_path("sky130A"),
+        cell=cell.name, corner=corner.name, mode=mode,
+        models=corners.models_path(root / "corners.toml"),
         section=corner.header.process, netlist=netlist.resolve(),
         temperature=corner.header.temperature, options=benches.OPTIONS, vdd=corner.header.vdd,
         stimulus_params=param_lines(["IN"]), sources=source_lines(["IN"]),

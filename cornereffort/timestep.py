@@ -53,8 +53,8 @@ def chosen_step(rows):
 def study(cell, corner, engine, options=benches.OPTIONS, steps=STEPS):
     netlist = store.netlist_path(".", "extracted", cell.name)
     ports = kit.subckt_ports(netlist, cell.name)
-    bench = Bench(engine, cell, corner, "extracted", netlist, ports, options=options,
-                  max_step=min(steps))
+    bench = Bench(engine, cell, corner, "extracted", netlist, ports, corners.models_path(),
+                  options=options, max_step=min(steps))
     arc = cell.arcs[0]
     index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin, "cell_rise")
     bench.calibrate(list(index.index_1), list(index.index_2))
