@@ -115,7 +115,7 @@ class Bench:
     """One cell at one corner, loaded once, every point by alterparam."""
 
     def __init__(self, engine, cell, corner, mode, netlist, ports, models,
-                 progress=print, options=OPTIONS, max_step=MAX_STEP):
+                 options=OPTIONS, max_step=MAX_STEP):
         self.engine = engine
         self.cell = cell
         self.corner = corner
@@ -123,7 +123,6 @@ class Bench:
         self.netlist = Path(netlist)
         self.vdd = corner.header.vdd
         self.thresholds = corner.header.thresholds
-        self.progress = progress
         self.max_step = max_step
         template = (DECKS / "cell.sp").read_text()
         deck = template.format(
@@ -171,23 +170,22 @@ class Bench:
     # ==========================================================================
     def calibrate(self, slews, loads):
         """Settling times at the smallest and largest load, with a long window."""
-        times = []
+        results = []
         for load in (loads[0], loads[-1]):
             point = Point(slews[0], load)
             for doubling in range(CALIBRATION_DOUBLINGS + 1):
                 try:
-                    result = self.edges(point)
+                    results.append(self.edges(point))
                     break
                 except measure.MeasureError:
                     if doubling == CALIBRATION_DOUBLINGS:
                         raise
                     self.calibration_window *= 2
-            times.append(max(delay + 3 * transition
-                             for delay, transition in result.values()) * 1e-9)
-        self.settle_low, self.settle_high = times
+        self.settle_low, self.settle_high = (
+            max(delay + 3 * transition for delay, transition in result.values()) * 1e-9
+            for result in results)
         self.load_range = (loads[0], loads[-1])
-        first = self.edges(Point(slews[0], loads[0]))
-        self.delay_ref = max(delay for delay, _ in first.values()) * 1e-9
+        self.delay_ref = max(delay for delay, _ in results[0].values()) * 1e-9
 
     # ==========================================================================
     # Output edges

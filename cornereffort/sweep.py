@@ -120,7 +120,7 @@ def cell_job(cell_short, corner_name, mode, run):
     started = time.time()
     _say(f"{cell.short} {corner.name}: loading {netlist.name}")
     bench = Bench(engine, cell, corner, mode, netlist, ports,
-                  corners.models_path(root / "corners.toml"), progress=_say)
+                  corners.models_path(root / "corners.toml"))
 
     arcs = []
     for arc in cell.arcs:

@@ -60,13 +60,13 @@ signoff/pending holds one row per part of the specification that is not built or
 
 The reports under reports/ are short and committed, and each names the run that made it.
 
-| report | written by | holds |
+| report | source | holds |
 |---|---|---|
-| benchmark.md | by hand from the runs it names | time-step study, runs and loads per cell, wall times |
-| reference.md | by hand from the runs it names | kit medians per corner, with the control inverter |
+| benchmark.md | not generated; written from the runs it names | time-step study, runs and loads per cell, wall times |
+| reference.md | not generated; written from the runs it names | kit medians per corner, with the control inverter |
 | effort_nominal.csv | `make fit` (cornereffort fit), copied from build/ | effort figures (tau, g, p, saturation load), one row per cell, arc and edge |
 | unseen_nominal.csv | `make verify` (cornereffort/verify.py) | effort model and slew tables against direct runs at every unseen midpoint |
 | capacitance_nominal.csv | `make verify` | every pin at the smallest and largest slew against the written value |
-| runs_nominal.csv | by hand from the sweep's counters | committed run counts that `make verify` holds each sweep to |
+| runs_nominal.csv | not generated; the counts printed by the sweep | committed run counts that `make verify` holds each sweep to |
 
 `make verify` rewrites the two checks' CSV files on every run, so after a CI run they hold that run's figures.

@@ -27,18 +27,18 @@ The tolerances were chosen in the same way. With ngspice's defaults (`method=gea
 
 ## 2. Runs and loads per cell
 
-The counts below come from sweep 20261220T024925Z-d83446 at nominal and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs).
+The counts below come from sweep 20261220T031722Z-c04af5 at nominal and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs).
 
 | job | circuit loads | transient runs | runs by measurement |
 |---|---|---|---|
-| dfxtp_1 | 1 | 102 | 3 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation |
-| dfxtp_4 | 1 | 102 | 3 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation |
-| inv_1 (control, first sweep of a corner) | 1 | 88 | 3 window calibration, 49 grid, 36 unseen |
+| dfxtp_1 | 1 | 101 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation |
+| dfxtp_4 | 1 | 101 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation |
+| inv_1 (control, first sweep of a corner) | 1 | 87 | 2 window calibration, 49 grid, 36 unseen |
 | fanout chains | 1 | 1 | six chains of inv_1 in one circuit, one transient |
 
-Loading a flip-flop's circuit (models, extracted netlist, sources) takes 11 s. In the same sweep, with four workers on eight cores, a dfxtp_1 grid point took 1.29 s and a dfxtp_4 grid point 1.52 s (each run measures the rise and the fall edge), and an inverter point 0.09 s. The whole sweep of dfxtp_1, dfxtp_4, the control and the chains took 148 s of wall time.
+Loading a flip-flop's circuit (models, extracted netlist, sources) takes 11 s. In sweep 20261220T024925Z-d83446, with four workers on eight otherwise idle cores, a dfxtp_1 grid point took 1.29 s and a dfxtp_4 grid point 1.52 s (each run measures the rise and the fall edge), and an inverter point 0.09 s. That sweep of dfxtp_1, dfxtp_4, the control and the chains took 148 s of wall time.
 
-At low_vdd (sweep 20261220T025843Z-010b3a) the same 102 runs of dfxtp_1 took 318 s, because every window is about five times longer.
+At low_vdd (sweep 20261220T025843Z-010b3a) the same runs of dfxtp_1 took 318 s, because every window is about five times longer.
 
 ## 3. CI wall time
 
