@@ -33,7 +33,7 @@ The counts below come from sweep 20261220T031722Z-c04af5 at nominal and are comm
 |---|---|---|---|
 | dfxtp_1 | 1 | 101 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation |
 | dfxtp_4 | 1 | 101 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation |
-| inv_1 (control, first sweep of a corner) | 1 | 87 | 2 window calibration, 49 grid, 36 unseen |
+| inv_1 (control, first sweep of a corner; sweep 20261220T032155Z-d3e875) | 1 | 87 | 2 window calibration, 49 grid, 36 unseen |
 | fanout chains | 1 | 1 | six chains of inv_1 in one circuit, one transient |
 
 Loading a flip-flop's circuit (models, extracted netlist, sources) takes 11 s. In sweep 20261220T024925Z-d83446, with four workers on eight otherwise idle cores, a dfxtp_1 grid point took 1.29 s and a dfxtp_4 grid point 1.52 s (each run measures the rise and the fall edge), and an inverter point 0.09 s. That sweep of dfxtp_1, dfxtp_4, the control and the chains took 148 s of wall time.
