@@ -184,6 +184,11 @@ def figures(arc, edge, cin, tau):
 # ==============================================================================
 # Saturation
 # ==============================================================================
+def sensitivities(loads, delays):
+    """|S| = |d ln D / d ln C_load| between adjacent simulated points."""
+    return np.abs(np.diff(np.log(delays)) / np.diff(np.log(loads)))
+
+
 def saturation(arc, edge, cin, tau):
     loads = _delay_table(arc, edge)[1]
     where = f"arc {_arc_name(arc)} saturation"
@@ -212,7 +217,7 @@ def saturation(arc, edge, cin, tau):
 
     # sensitivity between adjacent points
     log_load = np.log(load)
-    size = np.abs(np.diff(np.log(delay)) / np.diff(log_load))
+    size = sensitivities(load, delay)
     middle = (log_load[:-1] + log_load[1:]) / 2
 
     below = np.flatnonzero(size < S_LIMIT)

@@ -4,7 +4,6 @@
 import math
 import multiprocessing
 import os
-import sys
 import time
 import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -12,16 +11,13 @@ from pathlib import Path
 
 from . import bench as benches
 from . import cells as cell_table
-from . import corners, effort, kit, store
-from . import measure
+from . import corners, effort, kit, measure, store
 from .bench import Bench, Point, Stimulus, param_lines, source_lines
 
 FANOUTS = (1, 2, 3, 4, 6, 8)
 CHAIN_STAGES = 5
 MEASURED_STAGE = 3
 CHAIN_INPUT_SLEW = 0.05
-SATURATION_LIMIT = 0.05
-SATURATION_HALVINGS = 16
 
 
 class SweepError(RuntimeError):
@@ -48,10 +44,6 @@ def _start_worker(root, mode, corner_name, counter, lock, tau_ready, tau_box):
 
 def _say(text):
     print(f"[worker-{_worker.get('index', 0)}] {text}", flush=True)
-
-
-def _counted(engine):
-    return {"loads": engine.loads, "runs": engine.runs}
 
 
 def geometric_midpoints(index):
@@ -86,12 +78,12 @@ def saturation_sweep(bench, s_ref, largest):
     """Halve the load from the largest index load until |S| < 0.05 on both edges."""
     points = {"rise": {"loads": [], "delays": []}, "fall": {"loads": [], "delays": []}}
     load = largest
-    for halving in range(SATURATION_HALVINGS + 1):
+    for halving in range(effort.HALVINGS + 1):
         result = bench.edges(Point(s_ref, load))
         for edge in ("rise", "fall"):
             points[edge]["loads"].append(load)
             points[edge]["delays"].append(result[edge][0])
-        if halving and all(_sensitivity(points[edge]) < SATURATION_LIMIT
+        if halving and all(_sensitivity(points[edge]) < effort.S_LIMIT
                            for edge in ("rise", "fall")):
             break
         load /= 2
@@ -99,8 +91,7 @@ def saturation_sweep(bench, s_ref, largest):
 
 
 def _sensitivity(series):
-    (c1, c2), (d1, d2) = series["loads"][-2:], series["delays"][-2:]
-    return abs((math.log(d2) - math.log(d1)) / (math.log(c2) - math.log(c1)))
+    return float(effort.sensitivities(series["loads"][-2:], series["delays"][-2:])[-1])
 
 
 def _job_inputs(cell, corner_name, mode):
@@ -226,6 +217,8 @@ def tau_job(corner_name, mode, run):
                                        (0.2e-9 + window, stop, not first_output_rising)):
             delay, slew = measure.edge(time_, vin, vout, vdd, corner.header.thresholds,
                                        not out_rising, out_rising, start, end, what)
+            measure.settled(time_, vout, vdd if out_rising else 0.0, benches.SETTLE_SHARE * vdd,
+                            end, f"{what}, stage {MEASURED_STAGE} before the next edge")
             edge = "rise" if out_rising else "fall"
             data[edge].append(delay * 1e9)
             data[f"{edge}_transition"].append(slew * 1e9)
