@@ -42,4 +42,11 @@ At low_vdd (sweep 20261220T025843Z-010b3a) the same runs of dfxtp_1 took 318 s, 
 
 ## 3. CI wall time
 
-`.ci/run` on a clean clone, with an empty HOME and the whole run held to two cores, took 8 min 11 s (the commit before the fault short_charge_window was added). Its parts were the virtual environment and unit tests (under a minute), the sweep (204 s), `make verify` and `signoff run signoff/ci.toml` (the faults check alone 245 s, because long_output_dfxtp_4 sweeps dfxtp_4 again in its copy). The fault short_charge_window adds a sweep of dfxtp_1 of about the same length, so the projection for a 2-core machine is about 12 minutes, inside the CI budget of 45 minutes.
+`.ci/run` was run on clean clones of main with an empty HOME and the whole run held to two cores (`taskset`), so the sweep ran two workers. The table gives the runs with all five planted faults in signoff/ci.toml.
+
+| commit | sweep | faults check | whole `.ci/run` |
+|---|---|---|---|
+| 7d927d8 | 253 s (sweep 20261220T031433Z-34b199) | 288 s | 9 min 45 s |
+| 9b962c7 | 245 s (sweep 20261220T031627Z-e2bb71) | 279 s | 9 min 27 s |
+
+The rest of the time is the virtual environment and unit tests (under a minute), `make verify` and the other checks of `signoff run` (under a minute). The faults check is long because long_output_dfxtp_4 and short_charge_window each sweep a flip-flop again in their copy. Both runs were made with the machine's other cores busy, so about 10 minutes is the figure for a 2-core machine, inside the CI budget of 45 minutes. The sweep alone leaves room for about four more cells or one more corner at the present run counts before the budget is reached.
