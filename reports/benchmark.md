@@ -49,4 +49,4 @@ At low_vdd (sweep 20261220T025843Z-010b3a) the same runs of dfxtp_1 took 318 s, 
 | 7d927d8 | 253 s (sweep 20261220T031433Z-34b199) | 288 s | 9 min 45 s |
 | 9b962c7 | 245 s (sweep 20261220T031627Z-e2bb71) | 279 s | 9 min 27 s |
 
-The rest of the time is the virtual environment and unit tests (under a minute), `make verify` and the other checks of `signoff run` (under a minute). The faults check is long because long_output_dfxtp_4 and short_charge_window each sweep a flip-flop again in their copy. Both runs were made with the machine's other cores busy, so about 10 minutes is the figure for a 2-core machine, inside the CI budget of 45 minutes. The sweep alone leaves room for about four more cells or one more corner at the present run counts before the budget is reached.
+The rest of the time is the virtual environment and unit tests (under a minute), `make verify` and the other checks of `signoff run` (under a minute). The faults check is long because long_output_dfxtp_4 and short_charge_window each sweep a flip-flop again in their copy. Both runs were made with the machine's other cores busy, so about 10 minutes is the figure for a 2-core machine, inside the CI budget of 45 minutes.
