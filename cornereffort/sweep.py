@@ -94,12 +94,17 @@ def _sensitivity(series):
     return float(effort.sensitivities(series["loads"][-2:], series["delays"][-2:])[-1])
 
 
-def _job_inputs(cell, corner_name, mode):
-    root = _worker["root"]
-    corner = corners.corner(corner_name, root / "corners.toml")
+def netlist_of(root, mode, cell):
     netlist = store.netlist_path(root, mode, cell.name)
     if not netlist.is_file():
         raise SweepError(f"{netlist}: netlist not found (run make netlists)")
+    return netlist
+
+
+def _job_inputs(cell, corner_name, mode):
+    root = _worker["root"]
+    corner = corners.corner(corner_name, root / "corners.toml")
+    netlist = netlist_of(root, mode, cell)
     return corner, netlist, kit.subckt_ports(netlist, cell.name)
 
 
@@ -247,9 +252,7 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
                                                     control.name).is_file():
         cells.append(control)
     for cell in cells:
-        netlist = store.netlist_path(root, mode, cell.name)
-        if not netlist.is_file():
-            raise SweepError(f"{netlist}: netlist not found (run make netlists)")
+        netlist_of(root, mode, cell)
     run = store.run_id()
     jobs = jobs or len(os.sched_getaffinity(0))
 

@@ -63,8 +63,8 @@ def unseen_rows(data, model_cell):
                         direct = unseen[table][i][j]
                         error = (predicted - direct) * 1e3
                         rows.append({
-                            "run": data["record"]["run"], "cell": cell, "arc": name, "edge": edge, "kind": kind,
-                            "slew_ns": slew, "load_pf": load,
+                            "run": data["record"]["run"], "cell": cell, "arc": name,
+                            "edge": edge, "kind": kind, "slew_ns": slew, "load_pf": load,
                             "model_ps": predicted * 1e3, "ngspice_ps": direct * 1e3,
                             "error_ps": error, "error_pct": 100 * error / (direct * 1e3),
                             "bound_ps": bound_ps(direct * 1e3),
