@@ -179,40 +179,29 @@ def measure_edge(input_wave, output_wave, thresholds, input_rising, output_risin
                         input_rising, output_rising, 0.5 * NS, 3.5 * NS, "edge")
 
 
-@pytest.mark.parametrize("derate", [1.0, 0.5])
-def test_rising_output_sky130(derate):
-    # 50% at 1.05 and 1.24 ns, 20% at 1.216 ns, 80% at 1.30 ns
-    thresholds = dataclasses.replace(SKY130, slew_derate=derate)
-    delay, transition = measure_edge(INPUT_RISE, OUTPUT_RISE, thresholds, True, True)
-    assert delay == pytest.approx(0.19 * NS, rel=1e-9, abs=0)
-    assert transition == pytest.approx(0.084 * NS / derate, rel=1e-9, abs=0)
+# hand calculations, thresholds at 50/20/80 and skewed:
+#   sky130 rise: 50% at 1.05 and 1.24 ns, 20% at 1.216 ns, 80% at 1.30 ns
+#   sky130 fall: 80% at 1.216 ns, 20% at 1.30 ns
+#   skewed rise: input 45% at 1.045 ns; output 40% at 1.232, 10% at 1.208, 90% at 1.32 ns
+#   skewed fall: input 55% falling at 1.045 ns; output 60% at 1.232, 70% at 1.224, 30% at 1.28 ns
+HAND_EDGES = [
+    ("sky130 rise", SKY130, INPUT_RISE, OUTPUT_RISE, True,  True,  0.19,  0.084),
+    ("sky130 fall", SKY130, INPUT_RISE, OUTPUT_FALL, True,  False, 0.19,  0.084),
+    ("skewed rise", SKEWED, INPUT_RISE, OUTPUT_RISE, True,  True,  0.187, 0.112),
+    ("skewed fall", SKEWED, INPUT_FALL, OUTPUT_FALL, False, False, 0.187, 0.056),
+]
 
 
 @pytest.mark.parametrize("derate", [1.0, 0.5])
-def test_falling_output_sky130(derate):
-    # 80% at 1.216 ns, 20% at 1.30 ns
-    thresholds = dataclasses.replace(SKY130, slew_derate=derate)
-    delay, transition = measure_edge(INPUT_RISE, OUTPUT_FALL, thresholds, True, False)
-    assert delay == pytest.approx(0.19 * NS, rel=1e-9, abs=0)
-    assert transition == pytest.approx(0.084 * NS / derate, rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("derate", [1.0, 0.5])
-def test_rising_output_skewed(derate):
-    # input 45% at 1.045 ns; output 40% at 1.232, 10% at 1.208, 90% at 1.32 ns
-    thresholds = dataclasses.replace(SKEWED, slew_derate=derate)
-    delay, transition = measure_edge(INPUT_RISE, OUTPUT_RISE, thresholds, True, True)
-    assert delay == pytest.approx(0.187 * NS, rel=1e-9, abs=0)
-    assert transition == pytest.approx(0.112 * NS / derate, rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("derate", [1.0, 0.5])
-def test_falling_output_skewed(derate):
-    # input 55% falling at 1.045 ns; output 60% at 1.232, 70% at 1.224, 30% at 1.28 ns
-    thresholds = dataclasses.replace(SKEWED, slew_derate=derate)
-    delay, transition = measure_edge(INPUT_FALL, OUTPUT_FALL, thresholds, False, False)
-    assert delay == pytest.approx(0.187 * NS, rel=1e-9, abs=0)
-    assert transition == pytest.approx(0.056 * NS / derate, rel=1e-9, abs=0)
+@pytest.mark.parametrize("name, base, input_wave, output_wave, input_rising, output_rising, "
+                         "delay_ns, transition_ns", HAND_EDGES, ids=[e[0] for e in HAND_EDGES])
+def test_edge_hand_calculation(name, base, input_wave, output_wave, input_rising, output_rising,
+                               delay_ns, transition_ns, derate):
+    thresholds = dataclasses.replace(base, slew_derate=derate)
+    delay, transition = measure_edge(input_wave, output_wave, thresholds, input_rising,
+                                     output_rising)
+    assert delay == pytest.approx(delay_ns * NS, rel=1e-9, abs=0)
+    assert transition == pytest.approx(transition_ns * NS / derate, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("input_wave, output_wave, input_rising, output_rising", [

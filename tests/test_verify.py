@@ -123,13 +123,12 @@ def test_exact_rows():
         assert row["pass"] is True
 
 
+# errors as a share of the bound: just inside and just past, both signs
+SHARES = [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)]
+
+
 @pytest.mark.parametrize("table", list(TABLES))
-@pytest.mark.parametrize("share, passes", [
-    (0.99,  True),
-    (1.01,  False),
-    (-0.99, True),
-    (-1.01, False),
-])
+@pytest.mark.parametrize("share, passes", SHARES)
 def test_five_percent(table, share, passes):
     # every value near 50 ps, so 5% is above 2 ps
     arc = make_arc()
@@ -149,12 +148,7 @@ def test_five_percent(table, share, passes):
 
 
 @pytest.mark.parametrize("table", list(TABLES))
-@pytest.mark.parametrize("share, passes", [
-    (0.99,  True),
-    (1.01,  False),
-    (-0.99, True),
-    (-1.01, False),
-])
+@pytest.mark.parametrize("share, passes", SHARES)
 def test_two_ps(table, share, passes):
     # every value near 15 ps, so 2 ps is above 5%
     scale = 0.25
