@@ -2,7 +2,7 @@
 # Makefile    netlists, sweep, fit, library, verify, sign-off
 # ------------------------------------------------------------------------------
 PYTHON  ?= .venv/bin/python
-CELLS   ?= dfxtp_1,dfxtp_4
+CELLS   ?= dfxtp_1,dfxtp_4,dfrtn_1,sdfxtp_2,dlxtn_1,dlclkp_4
 CORNER  ?= nominal
 MODE    ?= extracted
 JOBS    ?=
@@ -50,7 +50,7 @@ sweep: netlists
 	$(CORNEREFFORT) sweep --cells $(CELLS) --corner $(CORNER) --netlist $(MODE) $(jobs_flag)
 
 fit: venv
-	$(CORNEREFFORT) fit --arc CLK:Q --cells $(CELLS) --corner $(CORNER) \
+	$(CORNEREFFORT) fit --cells $(CELLS) --corner $(CORNER) \
 	    --netlist $(MODE) --report build/effort_$(CORNER).csv
 
 lib: venv

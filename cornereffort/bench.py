@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import measure
+from .cells import EDGE_TYPES
 
 DECKS = Path(__file__).parent / "decks"
 POINTS_PER_SOURCE = 12
@@ -135,10 +136,9 @@ class Bench:
             ports=" ".join(ports), output=cell.outputs[0])
         engine.load(deck)
         self.calibration_window = CALIBRATION_WINDOW
-        self.settle_low = None
-        self.settle_high = None
-        self.load_range = None
+        self.settles = {}
         self.delay_ref = None
+        self.clock_arc = next((arc for arc in cell.arcs if arc.timing_type in EDGE_TYPES), None)
 
     def what(self, measurement, point):
         return (f"{self.cell.name} at {self.corner.name}, {measurement}, "
@@ -147,13 +147,16 @@ class Bench:
     def ramp_time(self, slew, rising):
         return ramp_time(self.thresholds, slew, rising)
 
-    def settle(self, load):
-        """Time allowed after an input edge for the output to settle (s)."""
-        if self.settle_low is None:
+    def settle(self, load, arc=None):
+        """Time allowed after an input edge for the output to settle (s).
+
+        Without an arc, the longest of the arcs calibrated so far.
+        """
+        chosen = [found for label, found in self.settles.items()
+                  if arc is None or label == arc.label]
+        if not chosen:
             return self.calibration_window
-        low, high = self.load_range
-        share = max(0.0, (load - low) / (high - low))
-        return 1.5 * (self.settle_low + (self.settle_high - self.settle_low) * share) + 0.2e-9
+        return max(found.window(load) for found in chosen)
 
     def simulate(self, stimulus, load, stop, vectors):
         params = stimulus.params(stop)
@@ -165,62 +168,91 @@ class Bench:
         measure.settled(run["time"], run[node.lower()], target, SETTLE_SHARE * self.vdd, at,
                         f"{what}, {node} before the next edge")
 
+    def stimulus(self, levels, what):
+        missing = sorted(set(self.cell.inputs) - set(levels))
+        if missing:
+            raise BenchError(f"{what}: no level for input {', '.join(missing)}")
+        return Stimulus(self.cell.inputs, self.vdd, levels)
+
     # ==========================================================================
     # Window calibration
     # ==========================================================================
-    def calibrate(self, slews, loads):
-        """Settling times at the smallest and largest load, with a long window."""
+    def calibrate(self, arc, slews, loads):
+        """Settling times of one arc at the smallest and largest load, every side state."""
         results = []
         for load in (loads[0], loads[-1]):
             point = Point(slews[0], load)
             for doubling in range(CALIBRATION_DOUBLINGS + 1):
                 try:
-                    results.append(self.edges(point))
+                    results.append(self.side_edges(arc, point))
                     break
                 except measure.MeasureError:
                     if doubling == CALIBRATION_DOUBLINGS:
                         raise
                     self.calibration_window *= 2
-        self.settle_low, self.settle_high = (
-            max(delay + 3 * transition for delay, transition in result.values()) * 1e-9
-            for result in results)
-        self.load_range = (loads[0], loads[-1])
-        self.delay_ref = max(delay for delay, _ in results[0].values()) * 1e-9
+        low, high = (max(delay + 3 * transition for state in result
+                         for delay, transition in state.values()) * 1e-9
+                     for result in results)
+        self.settles[arc.label] = Settle(low, high, loads[0], loads[-1])
+        if self.delay_ref is None:
+            self.delay_ref = max(delay for state in results[0]
+                                 for delay, _ in state.values()) * 1e-9
 
     # ==========================================================================
     # Output edges
     # ==========================================================================
-    def edges(self, point):
-        """Delay and transition (ns) of the output's rise and fall at one point."""
-        if self.cell.state.get("group") == "ff":
-            return self._clock_to_output(point)
-        return self._combinational(point)
+    def edges(self, arc, point):
+        """Delay and transition (ns) of each output edge, slowest side state."""
+        return self.slowest(arc, point)[0]
 
-    def _clock_to_output(self, point):
-        clock = self.cell.clock
-        data = self.cell.state["next_state"]
-        output = self.cell.outputs[0]
-        what = self.what("clock to output", point)
-        ramp = self.ramp_time(point.slew, True)
+    def slowest(self, arc, point):
+        """The slowest side state's edges and, per edge, which state it was."""
+        return slowest(self.side_edges(arc, point), arc.edges)
+
+    def side_edges(self, arc, point):
+        """Delay and transition (ns) of each output edge, one dict per side state."""
+        if arc.timing_type in EDGE_TYPES:
+            run = self._clock_to_output
+        elif arc.timing_type in ("clear", "preset"):
+            run = self._clear
+        elif arc.timing_type == "combinational":
+            run = self._combinational
+        else:
+            raise BenchError(f"{self.cell.name} arc {arc.label}: no bench for timing_type "
+                             f"{arc.timing_type}")
+        return [run(arc, point, state) for state in arc.side_states]
+
+    def _state_text(self, arc, state):
+        text = ", ".join(f"{pin}={level}" for pin, level in state.items())
+        return f"{arc.label}" + (f" ({text})" if text else "")
+
+    def _clock_to_output(self, arc, point, state):
+        clock, data, output = arc.related_pin, arc.data, arc.pin
+        active = EDGE_TYPES[arc.timing_type]
+        what = self.what(f"clock to output {self._state_text(arc, state)}", point)
+        active_ramp = self.ramp_time(point.slew, active)
+        inactive_ramp = self.ramp_time(point.slew, not active)
+        rise_ramp = self.ramp_time(point.slew, True)
         fall_ramp = self.ramp_time(point.slew, False)
-        window = ramp + self.settle(point.load)
-        stimulus = Stimulus(self.cell.inputs, self.vdd, {clock: 0, data: 0})
+        window = max(rise_ramp, fall_ramp) + self.settle(point.load, arc)
+        stimulus = self.stimulus({**self.cell.levels, **state, clock: int(not active), data: 0},
+                                 what)
 
         # store a 0 first, then capture 1 and 0
         t = 0.2e-9
-        stimulus.ramp(clock, t, ramp, True)
+        stimulus.ramp(clock, t, active_ramp, active)
         t += window
-        stimulus.ramp(clock, t, fall_ramp, False)
-        stimulus.ramp(data, t + fall_ramp + 0.1e-9, ramp, True)
+        stimulus.ramp(clock, t, inactive_ramp, not active)
+        stimulus.ramp(data, t + inactive_ramp + 0.1e-9, rise_ramp, True)
         t += window
         rise_start = t
-        stimulus.ramp(clock, t, ramp, True)
+        stimulus.ramp(clock, t, active_ramp, active)
         t += window
-        stimulus.ramp(clock, t, fall_ramp, False)
-        stimulus.ramp(data, t + fall_ramp + 0.1e-9, fall_ramp, False)
+        stimulus.ramp(clock, t, inactive_ramp, not active)
+        stimulus.ramp(data, t + inactive_ramp + 0.1e-9, fall_ramp, False)
         t += window
         fall_start = t
-        stimulus.ramp(clock, t, ramp, True)
+        stimulus.ramp(clock, t, active_ramp, active)
         stop = t + window
 
         run = self.simulate(stimulus, point.load, stop, [clock, output])
@@ -228,22 +260,20 @@ class Bench:
         self.check_settled(run, output, True, fall_start, what)
         self.check_settled(run, output, False, stop, what)
         time, vin, vout = run["time"], run[clock.lower()], run[output.lower()]
-        rise = measure.edge(time, vin, vout, self.vdd, self.thresholds, True, True,
+        rise = measure.edge(time, vin, vout, self.vdd, self.thresholds, active, True,
                             rise_start, fall_start, f"{what}, {output} rise")
-        fall = measure.edge(time, vin, vout, self.vdd, self.thresholds, True, False,
+        fall = measure.edge(time, vin, vout, self.vdd, self.thresholds, active, False,
                             fall_start, stop, f"{what}, {output} fall")
         return {"rise": (rise[0] * 1e9, rise[1] * 1e9), "fall": (fall[0] * 1e9, fall[1] * 1e9)}
 
-    def _combinational(self, point):
-        arc = self.cell.arcs[0]
-        related = arc.related_pin
-        output = arc.pin
-        what = self.what("input to output", point)
+    def _combinational(self, arc, point, state):
+        related, output = arc.related_pin, arc.pin
+        what = self.what(f"input to output {self._state_text(arc, state)}", point)
         ramp = self.ramp_time(point.slew, True)
         fall_ramp = self.ramp_time(point.slew, False)
-        window = max(ramp, fall_ramp) + self.settle(point.load)
+        window = max(ramp, fall_ramp) + self.settle(point.load, arc)
         negative = arc.timing_sense == "negative_unate"
-        stimulus = Stimulus(self.cell.inputs, self.vdd, {related: 0})
+        stimulus = self.stimulus({**self.cell.levels, **state, related: 0}, what)
 
         t = 0.2e-9
         first_start = t
@@ -265,6 +295,47 @@ class Bench:
         rise, fall = (second, first) if negative else (first, second)
         return {"rise": (rise[0] * 1e9, rise[1] * 1e9), "fall": (fall[0] * 1e9, fall[1] * 1e9)}
 
+    def _clear(self, arc, point, state):
+        """A clear after a stored 1 (a preset after a stored 0), side inputs moved first."""
+        related, output = arc.related_pin, arc.pin
+        what = self.what(f"{arc.timing_type} {self._state_text(arc, state)}", point)
+        if self.clock_arc is None:
+            raise BenchError(f"{what}: the cell has no clock arc to store a state")
+        clock, data = self.clock_arc.related_pin, self.clock_arc.data
+        active = EDGE_TYPES[self.clock_arc.timing_type]
+        stored = 1 if arc.timing_type == "clear" else 0
+        rest = self.cell.levels
+        asserting = not rest[related]
+        window = max(self.ramp_time(point.slew, True), self.ramp_time(point.slew, False))
+        stimulus = self.stimulus({**rest, data: stored}, what)
+
+        # store, then bring the clock and data to the side state
+        t = 0.2e-9
+        stimulus.ramp(clock, t, self.ramp_time(point.slew, active), active)
+        t += window + self.settle(point.load)
+        moved = False
+        for pin, after in ((clock, int(active)), (data, stored)):
+            if state.get(pin, after) != after:
+                high = bool(state[pin])
+                stimulus.ramp(pin, t, self.ramp_time(point.slew, high), high)
+                t += window + 0.1e-9
+                moved = True
+        if moved:
+            t += self.settle(point.load)
+
+        start = t
+        stimulus.ramp(related, t, self.ramp_time(point.slew, asserting), asserting)
+        stop = t + window + self.settle(point.load, arc)
+
+        run = self.simulate(stimulus, point.load, stop, [related, output])
+        self.check_settled(run, output, bool(stored), start, what)
+        self.check_settled(run, output, not stored, stop, what)
+        time, vin, vout = run["time"], run[related.lower()], run[output.lower()]
+        found = measure.edge(time, vin, vout, self.vdd, self.thresholds, asserting, not stored,
+                             start, stop, f"{what}, {output} edge")
+        edge = "fall" if stored else "rise"
+        return {edge: (found[0] * 1e9, found[1] * 1e9)}
+
     # ==========================================================================
     # Pin capacitance
     # ==========================================================================
@@ -274,30 +345,68 @@ class Bench:
             raise BenchError("capacitance needs the calibrated clock-to-output delay")
         point = Point(slew, 0.0005)
         what = self.what(f"capacitance of {pin}", point)
-        ramp = self.ramp_time(slew, True)
-        fall_ramp = self.ramp_time(slew, False)
-        rise_window = ramp + CHARGE_DELAYS * self.delay_ref
-        fall_window = fall_ramp + CHARGE_DELAYS * self.delay_ref
-        clock = self.cell.clock
-        initial = {name: 0 for name in self.cell.inputs}
-        stimulus = Stimulus(self.cell.inputs, self.vdd, initial)
 
-        # the clock stores D = 0 first, so later clock edges leave Q at 0
+        def window(high):
+            return self.ramp_time(slew, high) + CHARGE_DELAYS * self.delay_ref
+
+        levels = self.cell.levels
+        stimulus = self.stimulus(levels, what)
+
+        # a stored 0 first, so the output stays put while the pin moves
         t = 0.2e-9
-        if pin == clock:
-            stimulus.ramp(clock, t, ramp, True)
-            t += rise_window
-            stimulus.ramp(clock, t, fall_ramp, False)
-            t += fall_window
-        rise_start = t
-        stimulus.ramp(pin, t, ramp, True)
-        t += rise_window
-        fall_start = t
-        stimulus.ramp(pin, t, fall_ramp, False)
-        stop = t + fall_window
+        if self.clock_arc is not None:
+            clock = self.clock_arc.related_pin
+            active = EDGE_TYPES[self.clock_arc.timing_type]
+            stimulus.ramp(clock, t, self.ramp_time(slew, active), active)
+            t += window(active)
+            stimulus.ramp(clock, t, self.ramp_time(slew, not active), not active)
+            t += window(not active)
+        first_high = not levels[pin]
+        first_start = t
+        stimulus.ramp(pin, t, self.ramp_time(slew, first_high), first_high)
+        t += window(first_high)
+        second_start = t
+        stimulus.ramp(pin, t, self.ramp_time(slew, not first_high), not first_high)
+        stop = t + window(not first_high)
 
         source = f"v{pin.lower()}#branch"
         run = self.simulate(stimulus, point.load, stop, [source])
-        rise = measure.charge(run["time"], run[source], rise_start, fall_start, what)
-        fall = -measure.charge(run["time"], run[source], fall_start, stop, what)
+        first = measure.charge(run["time"], run[source], first_start, second_start, what)
+        second = measure.charge(run["time"], run[source], second_start, stop, what)
+        rise, fall = (first, -second) if first_high else (second, -first)
         return rise / self.vdd * 1e12, fall / self.vdd * 1e12
+
+
+# ==============================================================================
+# Side states
+# ==============================================================================
+@dataclass(frozen=True)
+class Settle:
+    low: float
+    high: float
+    load_low: float
+    load_high: float
+
+    def window(self, load):
+        share = max(0.0, (load - self.load_low) / (self.load_high - self.load_low))
+        return 1.5 * (self.low + (self.high - self.low) * share) + 0.2e-9
+
+
+def slowest(results, edges):
+    """Per output edge, the side state with the largest delay.
+
+    Returns the (delay, transition) of that state and its index; a tie keeps
+    the first state.
+    """
+    if not results:
+        raise BenchError("no side state was measured")
+    picked, index = {}, {}
+    for edge in edges:
+        values = []
+        for position, result in enumerate(results):
+            if edge not in result:
+                raise BenchError(f"side state {position} has no {edge} edge")
+            values.append(result[edge][0])
+        best = max(range(len(values)), key=lambda position: values[position])
+        picked[edge], index[edge] = results[best][edge], best
+    return picked, index

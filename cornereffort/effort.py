@@ -124,7 +124,7 @@ def fit_tau(tau_data):
 def _delay_table(arc, edge):
     if edge not in EDGES:
         raise EffortError(f"edge {edge!r} is not rise or fall")
-    where = f"arc {_arc_name(arc)}"
+    where = f"arc {arc_label(arc)}"
     table = f"cell_{edge}"
     try:
         slews, loads, delays = tables.check_table(_need(arc, "index_1", where),
@@ -191,8 +191,8 @@ def sensitivities(loads, delays):
 
 def saturation(arc, edge, cin, tau):
     loads = _delay_table(arc, edge)[1]
-    where = f"arc {_arc_name(arc)} saturation"
-    points = _need(arc, "saturation", f"arc {_arc_name(arc)}")
+    where = f"arc {arc_label(arc)} saturation"
+    points = _need(arc, "saturation", f"arc {arc_label(arc)}")
     slew = float(_need(points, "slew", where))
     load = _vector(_need(points, edge, where), "loads", f"{where} {edge}")
     delay = _vector(points[edge], "delays", f"{where} {edge}")
@@ -245,9 +245,11 @@ def _pins(arc):
     return arc.related_pin, arc.pin
 
 
-def _arc_name(arc):
+def arc_label(arc):
     related_pin, pin = _pins(arc)
-    return f"{related_pin}:{pin}"
+    when = arc.get("when") if isinstance(arc, dict) else arc.when
+    return f"{related_pin}:{pin}" if when is None else f"{related_pin}:{pin} when {when}"
+
 
 
 def _pin_matches(word, pin, aliases, own):
@@ -267,10 +269,11 @@ def arc_matches(cell, arc, pattern):
             and _pin_matches(output, pin, OUTPUT_PINS, cell.outputs))
 
 
-def _edges(arc):
+def arc_edges(arc):
     # a clear arc only falls, a preset arc only rises
-    kind = _need(arc, "timing_type", f"arc {_arc_name(arc)}")
+    kind = _need(arc, "timing_type", f"arc {arc_label(arc)}")
     return {"clear": ("fall",), "preset": ("rise",)}.get(kind, EDGES)
+
 
 
 # ==============================================================================
@@ -290,14 +293,14 @@ def _fit_cell(data, tau, arc_filter, head):
     for arc in _need(data, "arcs", "data"):
         if not arc_matches(cell, arc, arc_filter):
             continue
-        name = _arc_name(arc)
+        name = arc_label(arc)
         if name in entry["arcs"]:
             raise EffortError(f"arc {name} appears twice")
         related_pin = arc["related_pin"]
         cin = entry["cin"][related_pin] = pin_cap(data, related_pin)
         entry["arcs"][name] = {}
 
-        for edge in _edges(arc):
+        for edge in arc_edges(arc):
             model = bands(arc, edge, cin, tau)
             figure = figures(arc, edge, cin, tau)
             found = saturation(arc, edge, cin, tau)

@@ -124,16 +124,22 @@ def data_arcs(data, cell, where):
             raise LibertyError(f"{where}: no arc {arc.name} {arc.timing_type} when {arc.when}")
         sense = found[key].get("timing_sense")
         if sense != arc.timing_sense:
-            raise LibertyError(f"{where}: arc {arc.name} timing_sense is {sense!r}, "
+            raise LibertyError(f"{where}: arc {arc.label} timing_sense is {sense!r}, "
                                f"cells.py has {arc.timing_sense!r}")
         record = found.pop(key)
-        for table in TABLES:
-            grid(record, table, f"{where} arc {arc.name}")
+        for table in arc_tables(arc):
+            grid(record, table, f"{where} arc {arc.label}")
         arcs.append((arc, record))
     if found:
         extra = ", ".join(f"{key[0]}:{key[1]} {key[2]}" for key in found)
         raise LibertyError(f"{where}: arcs not in the cell table ({extra})")
     return arcs
+
+
+def arc_tables(arc):
+    # a clear or preset arc has only the edge it drives
+    return tuple(table for table in TABLES
+                 if any(edge in table.split("_") for edge in arc.edges))
 
 
 def timing_lines(arc, record, where, templates, header):
@@ -149,8 +155,8 @@ def timing_lines(arc, record, where, templates, header):
         lines += [f'{pad}{INDENT}when : "{arc.when}";',
                   f'{pad}{INDENT}sdf_cond : "{arc.when}";']
 
-    for table in TABLES:
-        index_1, index_2, values = grid(record, table, f"{where} arc {arc.name}")
+    for table in arc_tables(arc):
+        index_1, index_2, values = grid(record, table, f"{where} arc {arc.label}")
         name = template_name(len(index_1), len(index_2))
         if name not in templates:
             templates[name] = sized_template(header, templates, len(index_1), len(index_2))
@@ -172,8 +178,9 @@ def cell_text(data, header, cell, templates):
     area = numbers([field(data, "area", where)], f"{where} area")[0]
     pad  = INDENT * 2
 
-    # area and supplies
+    # area, cell attributes and supplies
     lines = [f'cell ("{cell.name}") {{', f"{pad}area : {number(area)};"]
+    lines += [f'{pad}{name} : "{value}";' for name, value in cell.attributes]
     for name, kind, bias in PG_PINS:
         lines.append(f'{pad}pg_pin ("{name}") {{')
         lines.append(f'{pad}{INDENT}pg_type : "{kind}";')
@@ -200,6 +207,7 @@ def cell_text(data, header, cell, templates):
         lines.append(f'{pad}{INDENT}direction : "input";')
         if pin == cell.clock:
             lines.append(f'{pad}{INDENT}clock : "true";')
+        lines += pin_attribute_lines(cell, pin)
         lines += [f"{pad}{INDENT}capacitance : {number((rise + fall) / 2)};",
                   f"{pad}{INDENT}rise_capacitance : {number(rise)};",
                   f"{pad}{INDENT}fall_capacitance : {number(fall)};",
@@ -213,11 +221,15 @@ def cell_text(data, header, cell, templates):
         own = [(arc, record) for arc, record in arcs if arc.pin == pin]
         if not own:
             raise LibertyError(f"{where}: no arc ends on output {pin}")
-        function = field(cell.functions, pin, f"{where} functions")
+        extra = pin_attribute_lines(cell, pin)
+        if pin in cell.functions:
+            extra.insert(0, f'{pad}{INDENT}function : "{cell.functions[pin]}";')
+        elif not any("state_function" in line for line in extra):
+            raise LibertyError(f"{where}: output {pin} has neither function nor state_function")
         loads    = [record["index_2"][-1] for arc, record in own]
         lines += [f'{pad}pin ("{pin}") {{',
                   f'{pad}{INDENT}direction : "output";',
-                  f'{pad}{INDENT}function : "{function}";',
+                  *extra,
                   f"{pad}{INDENT}max_capacitance : {number(max(loads))};",
                   f'{pad}{INDENT}related_power_pin : "VPWR";',
                   f'{pad}{INDENT}related_ground_pin : "VGND";']
@@ -225,8 +237,21 @@ def cell_text(data, header, cell, templates):
             lines += timing_lines(arc, record, where, templates, header)
         lines.append(f"{pad}}}")
 
+    # internal nodes of a statetable
+    for pin in cell.internal:
+        lines += [f'{pad}pin ("{pin}") {{',
+                  f'{pad}{INDENT}direction : "internal";',
+                  f'{pad}{INDENT}internal_node : "{pin}";',
+                  f'{pad}{INDENT}related_power_pin : "VPWR";',
+                  f'{pad}{INDENT}related_ground_pin : "VGND";',
+                  f"{pad}}}"]
+
     lines.append(f"{INDENT}}}")
     return "\n".join(lines)
+
+
+def pin_attribute_lines(cell, pin):
+    return [f'{INDENT * 3}{name} : "{value}";' for name, value in cell.pin_attributes.get(pin, ())]
 
 
 # ==============================================================================

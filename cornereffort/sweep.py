@@ -60,31 +60,34 @@ def record(root, mode, corner, cell_name, netlist, run):
 # ==============================================================================
 # Cell job
 # ==============================================================================
-def grid_tables(bench, slews, loads, label):
-    tables = {name: [[None] * len(loads) for _ in slews]
-              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+def grid_tables(bench, arc, slews, loads, label):
+    tables = {}
+    for edge in arc.edges:
+        for name in (f"cell_{edge}", f"{edge}_transition", f"side_state_{edge}"):
+            tables[name] = [[None] * len(loads) for _ in slews]
     started = time.time()
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
-            result = bench.edges(Point(slew, load))
-            tables["cell_rise"][i][j], tables["rise_transition"][i][j] = result["rise"]
-            tables["cell_fall"][i][j], tables["fall_transition"][i][j] = result["fall"]
+            result, picked = bench.slowest(arc, Point(slew, load))
+            for edge in arc.edges:
+                tables[f"cell_{edge}"][i][j], tables[f"{edge}_transition"][i][j] = result[edge]
+                tables[f"side_state_{edge}"][i][j] = picked[edge]
+    runs = len(slews) * len(loads) * len(arc.side_states)
     _say(f"{bench.cell.short} {bench.corner.name}: {label}, {len(slews) * len(loads)} points, "
-         f"{time.time() - started:.1f} s")
+         f"{runs} runs, {time.time() - started:.1f} s")
     return tables
 
 
-def saturation_sweep(bench, s_ref, largest):
-    """Halve the load from the largest index load until |S| < 0.05 on both edges."""
-    points = {"rise": {"loads": [], "delays": []}, "fall": {"loads": [], "delays": []}}
+def saturation_sweep(bench, arc, s_ref, largest):
+    """Halve the load from the largest index load until |S| < 0.05 on every edge."""
+    points = {edge: {"loads": [], "delays": []} for edge in arc.edges}
     load = largest
     for halving in range(effort.HALVINGS + 1):
-        result = bench.edges(Point(s_ref, load))
-        for edge in ("rise", "fall"):
+        result = bench.edges(arc, Point(s_ref, load))
+        for edge in arc.edges:
             points[edge]["loads"].append(load)
             points[edge]["delays"].append(result[edge][0])
-        if halving and all(_sensitivity(points[edge]) < effort.S_LIMIT
-                           for edge in ("rise", "fall")):
+        if halving and all(_sensitivity(points[edge]) < effort.S_LIMIT for edge in arc.edges):
             break
         load /= 2
     return {"slew": s_ref, **points}
@@ -121,17 +124,17 @@ def cell_job(cell_short, corner_name, mode, run):
     arcs = []
     for arc in cell.arcs:
         index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin,
-                               "cell_rise", arc.timing_type if cell.clock else None)
+                               f"cell_{arc.edges[0]}", arc.timing_type if cell.clock else None)
         slews, loads = list(index.index_1), list(index.index_2)
-        bench.calibrate(slews, loads)
+        bench.calibrate(arc, slews, loads)
         entry = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
                  "timing_sense": arc.timing_sense, "when": arc.when,
-                 "index_1": slews, "index_2": loads}
-        entry.update(grid_tables(bench, slews, loads, f"{arc.name} grid"))
+                 "side_states": list(arc.side_states), "index_1": slews, "index_2": loads}
+        entry.update(grid_tables(bench, arc, slews, loads, f"{arc.label} grid"))
         middle_slews, middle_loads = geometric_midpoints(slews), geometric_midpoints(loads)
         entry["unseen"] = {"index_1": middle_slews, "index_2": middle_loads,
-                           **grid_tables(bench, middle_slews, middle_loads,
-                                         f"{arc.name} unseen midpoints")}
+                           **grid_tables(bench, arc, middle_slews, middle_loads,
+                                         f"{arc.label} unseen midpoints")}
         arcs.append(entry)
 
     capacitance = {}
@@ -149,8 +152,8 @@ def cell_job(cell_short, corner_name, mode, run):
         if "error" in _worker["tau_box"]:
             raise SweepError(f"saturation needs s_ref: {_worker['tau_box']['error']}")
         s_ref = _worker["tau_box"]["s_ref"]
-        for entry in arcs:
-            entry["saturation"] = saturation_sweep(bench, s_ref, entry["index_2"][-1])
+        for arc, entry in zip(cell.arcs, arcs):
+            entry["saturation"] = saturation_sweep(bench, arc, s_ref, entry["index_2"][-1])
         _say(f"{cell.short} {corner.name}: saturation at s_ref {s_ref * 1e3:.2f} ps")
 
     data = {"record": record(root, mode, corner, cell.name, netlist, run),

@@ -24,9 +24,9 @@ def study_points(slews, loads):
             Point(slews[len(slews) // 2], loads[len(loads) // 2])]
 
 
-def figures(result):
-    """Delays and transitions of both edges, in ps, in a fixed order."""
-    return [value * 1e3 for edge in ("rise", "fall") for value in result[edge]]
+def figures(result, edges=("rise", "fall")):
+    """Delays and transitions of the arc's edges, in ps, in a fixed order."""
+    return [value * 1e3 for edge in edges for value in result[edge]]
 
 
 def worst_change(before, after):
@@ -56,17 +56,18 @@ def study(cell, corner, engine, options=benches.OPTIONS, steps=STEPS):
     bench = Bench(engine, cell, corner, "extracted", netlist, ports, corners.models_path(),
                   options=options, max_step=min(steps))
     arc = cell.arcs[0]
-    index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin, "cell_rise")
-    bench.calibrate(list(index.index_1), list(index.index_2))
+    index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin,
+                           f"cell_{arc.edges[0]}", arc.timing_type if cell.clock else None)
+    bench.calibrate(arc, list(index.index_1), list(index.index_2))
     points = study_points(index.index_1, index.index_2)
     names = [f"slew {p.slew:g} ns load {p.load:g} pF {edge} {kind}"
-             for p in points for edge in ("rise", "fall") for kind in ("delay", "transition")]
+             for p in points for edge in arc.edges for kind in ("delay", "transition")]
 
     rows, previous = [], None
     for step in sorted(steps, reverse=True):
         bench.max_step = step
         started = time.time()
-        values = [v for point in points for v in figures(bench.edges(point))]
+        values = [v for point in points for v in figures(bench.edges(arc, point), arc.edges)]
         seconds = (time.time() - started) / len(points)
         if previous is not None:
             change, position = worst_change(previous, values)

@@ -43,13 +43,14 @@ def unseen_rows(data, model_cell):
     rows = []
     cell = data["cell"]
     for arc in data["arcs"]:
-        name = f"{arc['related_pin']}:{arc['pin']}"
+        name = effort.arc_label(arc)
         if name not in model_cell["arcs"]:
             raise VerifyError(f"{cell}: arc {name} is not in the effort model")
         unseen = arc.get("unseen")
         if not isinstance(unseen, dict):
             raise VerifyError(f"{cell}: arc {name} has no unseen points")
-        for edge, (delay_table, transition_table) in EDGES.items():
+        for edge in effort.arc_edges(arc):
+            delay_table, transition_table = EDGES[edge]
             if edge not in model_cell["arcs"][name]:
                 raise VerifyError(f"{cell}: arc {name} {edge} is not in the effort model")
             model = model_cell["arcs"][name][edge]
@@ -102,20 +103,24 @@ def kit_median_pct(data, kit_file):
     """Median of |table / kit - 1| over the delay and transition tables, in percent."""
     errors = []
     for arc in data["arcs"]:
-        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            reference = kit.read_table(kit_file, data["cell"], arc["pin"], arc["related_pin"],
-                                       table)
-            if list(reference.index_1) != arc["index_1"] or \
-                    list(reference.index_2) != arc["index_2"]:
-                raise VerifyError(f"{data['cell']} {table}: the index differs from {kit_file}")
-            values = np.asarray(arc[table], dtype=float)
-            if values.shape != reference.values.shape:
-                raise VerifyError(f"{data['cell']} {table}: {values.shape} entries, "
-                                  f"{kit_file} has {reference.values.shape}")
-            errors += list((np.abs(values / reference.values - 1) * 100).ravel())
+        for edge in effort.arc_edges(arc):
+            for table in EDGES[edge]:
+                errors += _kit_errors(data["cell"], arc, table, kit_file)
     if not errors:
         raise VerifyError(f"{data['cell']}: no table to compare with the kit")
     return statistics.median(errors), len(errors)
+
+
+def _kit_errors(cell, arc, table, kit_file):
+    reference = kit.read_table(kit_file, cell, arc["pin"], arc["related_pin"], table,
+                               arc["timing_type"])
+    if list(reference.index_1) != arc["index_1"] or list(reference.index_2) != arc["index_2"]:
+        raise VerifyError(f"{cell} {table}: the index differs from {kit_file}")
+    values = np.asarray(arc[table], dtype=float)
+    if values.shape != reference.values.shape:
+        raise VerifyError(f"{cell} {table}: {values.shape} entries, "
+                          f"{kit_file} has {reference.values.shape}")
+    return list((np.abs(values / reference.values - 1) * 100).ravel())
 
 
 # ==============================================================================
@@ -188,6 +193,9 @@ def main(argv=None):
         unseen.extend(unseen_rows(data, models[cell.name]))
         capacitance.extend(capacitance_rows(data, cell.inputs))
         counts[cell.short] = data["counts"]
+        median, entries = kit_median_pct(data, corner.header.file)
+        print(f"kit {cell.short}: {median:.2f}% median against the kit over {entries} entries "
+              f"(signoff's reference check judges the library)")
     tau = store.read(store.tau_path(".", mode, corner.name), mode, corner.name)
     counts["fanout chains"] = tau["counts"]
 

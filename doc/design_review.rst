@@ -20,7 +20,7 @@ The first review found seven faults, each checked against the kit files or a run
    * - R1
      - One straight line d/tau = g·h + p over all index loads misses the smallest loads by 7 to 12% on arcs whose delay bends (dlclkp_4 CLK to GCLK fall, dfrtn_1 RESET_B to Q fall in the kit's tables).
      - g and p per load band at each index slew, linear in slew between them (cornereffort/effort.py). The reported g and p are those of the band holding h = 4 at s_ref.
-     - tests/test_effort.py (band choice for unequal neighbouring slopes in both orders, model equals bilinear lookup off the grid); the unseen-point check of ``make verify`` on dfxtp_1 and dfxtp_4 (reports/unseen_nominal.csv, worst delay error 1.7%). The two hard arcs are not built yet (open:cell/dlclkp_4, open:cell/dfrtn_1). The saturation hand check passes on dfxtp_4 CLK:Q fall (1.7%) and misses 2% on the other three arcs, listed in signoff/pending (tests/test_effort_record.py).
+     - tests/test_effort.py (band choice for unequal neighbouring slopes in both orders, model equals bilinear lookup off the grid); the unseen-point check of ``make verify`` on every arc of the six cells at nominal (reports/unseen_nominal.csv, sweep 20261220T090211Z-12684c). In the first load band the model's worst delay error is -1.99% (-9.9 ps at slew 0.988 ns) on dlclkp_4 CLK:GCLK fall and -2.00% (-11.1 ps at slew 0.988 ns) on dfrtn_1 RESET_B:Q fall, against a bound of 5%. The saturation hand check (tests/test_effort_record.py) passes on 5 of 17 arc edges and misses 2% on 12, listed in signoff/pending.
    * - R2
      - The constraint bracket of twice the slew plus 2 ns misses the low_vdd removal, recovery, setup and pulse widths, and halving alone resolves only 1.5 ps.
      - Half-width from slews and the measured clock-to-output delay plus 2 ns, three counted doublings, Illinois regula falsi to 0.5 ps in 20 steps.
@@ -28,7 +28,7 @@ The first review found seven faults, each checked against the kit files or a run
    * - R3
      - Pin charge counted only during a fast ramp misses the internal clock inverters, so the clock pin reads 0.2 to 0.3 fF low at the smallest slew.
      - Charge from the ramp's start for the ramp plus five clock-to-output delays, the same at every slew; the value written from the middle slew (cornereffort/bench.py).
-     - reports/capacitance_nominal.csv: every pin of dfxtp_1 and dfxtp_4 at the smallest and largest slew within 0.001 fF of the written value. The planted fault short_charge_window (charge counted during the ramp only) fails the 0.1 fF check of ``make verify``. dlclkp_4 and the low_vdd capacitance check are not built yet.
+     - reports/capacitance_nominal.csv: every pin of the six cells at the smallest and largest slew within 0.023 fF of the written value (dfxtp_1 CLK within 0.0003 fF, dlclkp_4 CLK within 0.014 fF). The planted fault short_charge_window (charge counted during the ramp only) fails the 0.1 fF check of ``make verify``. The low_vdd capacitance check is not built yet.
    * - R4
      - The timed-path check mixed plain path netlists with an extracted library.
      - Path netlists from the same per-cell netlists and mode as the library; every data file records its mode.
@@ -75,3 +75,29 @@ The second reading found four cases. Each held for the plan as written. The case
      - The whole-timed-path gate times one arc of one flip-flop type; the users' main path, dlclkp_4 driving a bank of clock pins and then CLK to Q, is never compared with ngspice.
      - A case with dlclkp_4 driving a bank of the library's flip-flops, CLK to GCLK to Q arrivals against ngspice at every corner.
      - Not built yet (open:check/timed_paths).
+
+3. Cases of the four-cell extension
+===================================
+
+Characterising dfrtn_1, sdfxtp_2, dlxtn_1 and dlclkp_4 at nominal raised three cases. Each was checked against the kit files or a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - C5
+     - The kit's timing groups for the dfrtn_1 clear and the sdfxtp_2 CLK to Q carry no ``when``, so a side input (CLK_N and D of the clear, SCD or D of the scan flop) is free, and a table taken at one side state need not be the slowest. At nominal the clear of dfrtn_1 was 268.1 ps with CLK_N high and 263.6 ps with it low (slew 0.122 ns, load 9.35 fF).
+     - Every level of the free side inputs is simulated at every point, and each table entry is that of the slowest side state (cornereffort/bench.py, ``slowest``). The side state picked is recorded per entry in the cell's data file. The cost is four runs a point for the clear and two for each sdfxtp_2 group.
+     - tests/test_bench.py (the larger delay is picked in both orders, per edge, with its own transition, in a fake simulator too); signoff's arcs check, which requires the slowest side state, passed 83 of 83 items.
+   * - C6
+     - The kit's dfrtn_1 RESET_B to Q clear group also holds cell_rise and rise_transition tables, which no clear can produce.
+     - A clear arc writes only cell_fall and fall_transition, and its effort figures are the falling edge's alone.
+     - tests/test_liberty.py; reports/reference.md (the kit's rise tables are not compared).
+   * - C7
+     - Yosys's dfflibmap maps a positive-edge flip-flop with asynchronous set onto dfrtn_1 with inverters on its clock, set, data and output, and the written library holds no inverter to map them to.
+     - The mapping test counts any cell that is not one of the library's as unmapped, so such a design fails it rather than passing with unmapped gates.
+     - tests/test_mapping.py (a flip-flop with an asynchronous load is reported unmapped). The shift register of the timed-path check must not use an asynchronous set.

@@ -1,15 +1,17 @@
 # ------------------------------------------------------------------------------
-# test_bench.py    ramps, PWL stimulus and deck text, no simulator
+# test_bench.py    stimulus, edge sequences and side states, no simulator
 # ------------------------------------------------------------------------------
 import dataclasses
 import math
 import re
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from cornereffort import bench, sweep
-from cornereffort.bench import POINTS_PER_SOURCE, BenchError, Stimulus
+from cornereffort.bench import POINTS_PER_SOURCE, Bench, BenchError, Point, Stimulus
+from cornereffort.cells import CELLS, DEFAULT_CELLS, EDGE_TYPES
 from cornereffort.kit import Thresholds
 
 NS  = 1e-9
@@ -235,3 +237,284 @@ def test_chain_fanouts():
     dummies = sum(sweep.CHAIN_STAGES * fanout - (sweep.CHAIN_STAGES - 1)
                   for fanout in sweep.FANOUTS)
     assert len(lines) == stages + dummies
+
+
+# ==============================================================================
+# Slowest side state
+# ==============================================================================
+SLOW = {"rise": (0.42, 0.071), "fall": (0.35, 0.064)}
+FAST = {"rise": (0.40, 0.090), "fall": (0.31, 0.080)}
+
+
+@pytest.mark.parametrize("states, position", [([SLOW, FAST], 0), ([FAST, SLOW], 1)])
+def test_slowest_takes_largest_delay(states, position):
+    # the fast state has the larger transitions, which must not be taken
+    picked, index = bench.slowest(states, ("rise", "fall"))
+    assert picked == SLOW
+    assert index == {"rise": position, "fall": position}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slowest_per_edge(reverse):
+    rise_slow = {"rise": (0.50, 0.05), "fall": (0.20, 0.09)}
+    fall_slow = {"rise": (0.40, 0.08), "fall": (0.30, 0.04)}
+    states = [fall_slow, rise_slow] if reverse else [rise_slow, fall_slow]
+    picked, index = bench.slowest(states, ("rise", "fall"))
+    assert picked == {"rise": (0.50, 0.05), "fall": (0.30, 0.04)}
+    assert index == ({"rise": 1, "fall": 0} if reverse else {"rise": 0, "fall": 1})
+
+
+def test_slowest_tie_keeps_first():
+    first  = {"rise": (0.40, 0.05), "fall": (0.30, 0.07)}
+    second = {"rise": (0.40, 0.09), "fall": (0.30, 0.02)}
+    assert bench.slowest([first, second], ("rise", "fall")) == (first, {"rise": 0, "fall": 0})
+    assert bench.slowest([second, first], ("rise", "fall")) == (second, {"rise": 0, "fall": 0})
+
+
+def test_slowest_clear_edge_only():
+    states = [{"fall": (0.21, 0.03)}, {"fall": (0.26, 0.02)}, {"fall": (0.24, 0.05)}]
+    assert bench.slowest(states, ("fall",)) == ({"fall": (0.26, 0.02)}, {"fall": 1})
+
+
+def test_slowest_without_states_fails():
+    with pytest.raises(BenchError, match="no side state was measured"):
+        bench.slowest([], ("rise", "fall"))
+
+
+def test_slowest_missing_edge_fails():
+    with pytest.raises(BenchError, match="side state 1 has no fall edge"):
+        bench.slowest([SLOW, {"rise": (0.5, 0.05)}], ("rise", "fall"))
+
+
+# ==============================================================================
+# Fake simulator
+# ==============================================================================
+OUTPUT_DELAY = {"rise": 0.30 * NS, "fall": 0.20 * NS}
+OUTPUT_RAMP  = 0.05 * NS
+PIN_CAP      = {"rise": 2.0e-15, "fall": 3.5e-15}
+POINT        = Point(0.1, 0.01)
+MID          = VDD / 2
+
+
+def input_corners(params, pin):
+    return [(params[f"{pin.lower()}_t{k}"], params[f"{pin.lower()}_v{k}"])
+            for k in range(POINTS_PER_SOURCE)]
+
+
+def moves(corners):
+    """(start, end, rising) of every ramp in a list of PWL corners."""
+    return [(t0, t1, v1 > v0) for (t0, v0), (t1, v1) in zip(corners, corners[1:]) if v1 != v0]
+
+
+def crossings(corners, rising):
+    found = []
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        if (v0 < MID <= v1) if rising else (v0 >= MID > v1):
+            found.append(t0 + (MID - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+def level_at(corners, time):
+    return float(np.interp(time, [t for t, _ in corners], [v for _, v in corners]))
+
+
+def react(short, levels, moved, state):
+    """Stored and output levels after one input crosses mid-rail."""
+    if short in ("dfxtp_1", "dfxtp_4") and moved == ("CLK", True):
+        state["Q"] = levels["D"]
+    elif short == "dfrtn_1":
+        if not levels["RESET_B"]:
+            state["Q"] = 0
+        elif moved == ("CLK_N", False):
+            state["Q"] = levels["D"]
+    elif short == "sdfxtp_2" and moved == ("CLK", True):
+        state["Q"] = levels["SCD"] if levels["SCE"] else levels["D"]
+    elif short == "dlxtn_1" and not levels["GATE_N"]:
+        state["Q"] = levels["D"]
+    elif short == "dlclkp_4":
+        if not levels["CLK"]:
+            state["M0"] = levels["GATE"]
+        state["GCLK"] = int(levels["CLK"] and state["M0"])
+
+
+class FakeEngine:
+    """Digital cell model with fixed output delays, PWL in and PWL out."""
+
+    def __init__(self, cell, lag=None):
+        self.cell = cell
+        self.lag = lag or (lambda levels: 0.0)
+        self.runs = []
+
+    def output(self, sources):
+        events = sorted((time, pin, rising) for pin, corners in sources.items()
+                        for rising in (True, False) for time in crossings(corners, rising))
+        levels = {pin: int(corners[0][1] > MID) for pin, corners in sources.items()}
+        state = {"Q": 0, "M0": 0, "GCLK": 0}
+        react(self.cell.short, levels, None, state)
+        name = self.cell.outputs[0]
+        corners = [(0.0, state[name] * VDD)]
+        for time, pin, rising in events:
+            levels[pin] = int(rising)
+            before = state[name]
+            react(self.cell.short, levels, (pin, rising), state)
+            if state[name] != before:
+                start = time + OUTPUT_DELAY["rise" if state[name] else "fall"] + self.lag(levels)
+                assert start > corners[-1][0], "output edges overlap"
+                corners += [(start, before * VDD), (start + OUTPUT_RAMP, state[name] * VDD)]
+        return corners
+
+    def current(self, corners):
+        # a triangle over each ramp, so the trapezoid charge is exact
+        points = [(0.0, 0.0)]
+        for start, end, rising in moves(corners):
+            delivered = PIN_CAP["rise" if rising else "fall"] * (VDD if rising else -VDD)
+            points += [(start, 0.0), ((start + end) / 2, -2 * delivered / (end - start)),
+                       (end, 0.0)]
+        return points
+
+    def run(self, params, stop, max_step, vectors):
+        sources = {pin: input_corners(params, pin) for pin in self.cell.inputs}
+        self.runs.append({"params": params, "stop": stop, "vectors": vectors,
+                          "sources": sources})
+        waves = {pin.lower(): corners for pin, corners in sources.items()}
+        waves[self.cell.outputs[0].lower()] = self.output(sources)
+        for pin, corners in sources.items():
+            waves[f"v{pin.lower()}#branch"] = self.current(corners)
+
+        times = {0.0, stop, *np.linspace(0.0, stop, 401)}
+        times |= {t for name in vectors for t, _ in waves[name.lower()] if t < stop}
+        time = np.array(sorted(times))
+        result = {"time": time}
+        for name in vectors:
+            corners = waves[name.lower()]
+            result[name.lower()] = np.interp(time, [t for t, _ in corners],
+                                             [v for _, v in corners])
+        return result
+
+
+def fake_bench(short, lag=None):
+    cell = CELLS[short]
+    made = object.__new__(Bench)
+    made.engine = FakeEngine(cell, lag)
+    made.cell = cell
+    made.corner = SimpleNamespace(name="nominal")
+    made.vdd = VDD
+    made.thresholds = SKY130
+    made.max_step = bench.MAX_STEP
+    made.settles = {}
+    made.calibration_window = bench.CALIBRATION_WINDOW
+    made.delay_ref = 0.3 * NS
+    made.clock_arc = next((arc for arc in cell.arcs if arc.timing_type in EDGE_TYPES), None)
+    return made
+
+
+def expected(edge, lag=0.0):
+    # delay to the output's 50% point, transition over 20 to 80% of the ramp
+    return ((OUTPUT_DELAY[edge] + lag + OUTPUT_RAMP / 2) / NS, 0.6 * OUTPUT_RAMP / NS)
+
+
+# ==============================================================================
+# Edge sequences
+# ==============================================================================
+@pytest.mark.parametrize("short, position", [(short, position) for short in DEFAULT_CELLS
+                                             for position in range(len(CELLS[short].arcs))])
+def test_fake_runs_measure_every_arc(short, position):
+    made = fake_bench(short)
+    arc = CELLS[short].arcs[position]
+    results = made.side_edges(arc, POINT)
+    assert len(results) == len(arc.side_states) == len(made.engine.runs)
+    assert all(run["params"]["load"] == pytest.approx(POINT.load * 1e-12, rel=1e-12)
+               for run in made.engine.runs)
+    for result in results:
+        assert sorted(result) == sorted(arc.edges)
+        for edge in arc.edges:
+            assert result[edge] == pytest.approx(expected(edge), rel=1e-6)
+
+
+def test_clear_sequence_per_side_state():
+    made = fake_bench("dfrtn_1")
+    clear = CELLS["dfrtn_1"].arcs[1]
+    made.side_edges(clear, POINT)
+    assert len(made.engine.runs) == 4
+    for state, run in zip(clear.side_states, made.engine.runs):
+        sources = run["sources"]
+        reset = sources["RESET_B"]
+        assert len(crossings(reset, False)) == 1
+        assert crossings(reset, True) == []
+        start = moves(reset)[0][0]
+
+        # side inputs in place before the clear and still after it
+        for pin in ("CLK_N", "D"):
+            assert level_at(sources[pin], start) == state[pin] * VDD
+            assert all(v == state[pin] * VDD for t, v in sources[pin] if t >= start)
+
+        # the one active clock edge stored a 1
+        stored = crossings(sources["CLK_N"], False)
+        assert len(stored) == 1 and stored[0] < start
+        assert level_at(sources["D"], stored[0]) == VDD
+
+
+@pytest.mark.parametrize("position, scan, data, other", [(0, 0, "D", "SCD"),
+                                                         (1, 1, "SCD", "D")])
+def test_scan_group_data_pin(position, scan, data, other):
+    made = fake_bench("sdfxtp_2")
+    arc = CELLS["sdfxtp_2"].arcs[position]
+    made.side_edges(arc, POINT)
+    for state, run in zip(arc.side_states, made.engine.runs):
+        sources = run["sources"]
+        assert {v for _, v in sources["SCE"]} == {scan * VDD}
+        assert {v for _, v in sources[other]} == {state[other] * VDD}
+        assert len(crossings(sources[data], True)) == 1
+        assert len(crossings(sources[data], False)) == 1
+
+
+@pytest.mark.parametrize("slow_level", [0, 1])
+def test_slowest_side_state_picked_for_when_leaving_side_input_free(slow_level):
+    # with SCE held, D is free, one of its levels is made 40 ps slower
+    arc = CELLS["sdfxtp_2"].arcs[1]
+    made = fake_bench("sdfxtp_2", lag=lambda levels: 0.04 * NS * (levels["D"] == slow_level))
+    picked, index = made.slowest(arc, POINT)
+    assert index == {"rise": slow_level, "fall": slow_level}
+    for edge in ("rise", "fall"):
+        assert picked[edge] == pytest.approx(expected(edge, 0.04 * NS), rel=1e-6)
+
+
+# ==============================================================================
+# Pin capacitance
+# ==============================================================================
+@pytest.mark.parametrize("short, pin", [(short, pin) for short in DEFAULT_CELLS
+                                        for pin in CELLS[short].inputs])
+def test_capacitance_moves_only_its_pin(short, pin):
+    made = fake_bench(short)
+    rise, fall = made.capacitance(pin, 0.1)
+    assert (rise, fall) == pytest.approx((PIN_CAP["rise"] * 1e12, PIN_CAP["fall"] * 1e12),
+                                         rel=1e-9)
+
+    sources = made.engine.runs[0]["sources"]
+    rest = made.cell.levels
+    clock = made.clock_arc.related_pin if made.clock_arc else None
+    store = moves(sources[clock])[:2] if clock else []
+    if clock:
+        active = EDGE_TYPES[made.clock_arc.timing_type]
+        assert [rising for _, _, rising in store] == [active, not active]
+
+    # the pin leaves its rest level, then returns
+    own = moves(sources[pin])[len(store) if pin == clock else 0:]
+    assert sources[pin][0][1] == rest[pin] * VDD
+    assert [rising for _, _, rising in own] == [not rest[pin], bool(rest[pin])]
+    assert level_at(sources[pin], own[0][0]) == rest[pin] * VDD
+    if store:
+        assert own[0][0] > store[-1][1]
+
+    for other in made.cell.inputs:
+        if other not in (pin, clock):
+            assert moves(sources[other]) == []
+    if clock and clock != pin:
+        assert len(moves(sources[clock])) == 2
+
+
+def test_capacitance_without_reference_fails():
+    made = fake_bench("dfxtp_1")
+    made.delay_ref = None
+    with pytest.raises(BenchError, match="calibrated clock-to-output delay"):
+        made.capacitance("D", 0.1)

@@ -88,12 +88,17 @@ def table(offset, rows, columns):
 
 def fake_arc(arc, rows=7, columns=7):
     slews = SLEWS + [1.5 + 0.5 * extra for extra in range(1, rows - 6)]
-    return {"related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
-            "timing_sense": arc.timing_sense, "when": arc.when,
-            "index_1": slews[:rows], "index_2": LOADS[:columns],
-            "cell_rise": table(1.0, rows, columns), "cell_fall": table(2.0, rows, columns),
-            "rise_transition": table(3.0, rows, columns),
-            "fall_transition": table(4.0, rows, columns)}
+    record = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
+              "timing_sense": arc.timing_sense, "when": arc.when,
+              "index_1": slews[:rows], "index_2": LOADS[:columns],
+              "cell_rise": table(1.0, rows, columns), "cell_fall": table(2.0, rows, columns),
+              "rise_transition": table(3.0, rows, columns),
+              "fall_transition": table(4.0, rows, columns)}
+    # the sweep stores only the edge that a clear or preset drives
+    undriven = {"clear": "rise", "preset": "fall"}.get(arc.timing_type)
+    if undriven:
+        del record[f"cell_{undriven}"], record[f"{undriven}_transition"]
+    return record
 
 
 def fake_data(cell, mode="extracted", corner="nominal", kit=KIT, rows=7):
@@ -462,3 +467,124 @@ def test_kit_header_library_reads(tmp_path):
     for statement in header.statements:
         assert text.count(statement) == 1
     assert "cells 2" in opensta_reads(library, tmp_path)
+
+
+# ==============================================================================
+# Sequential cells and clock gate
+# ==============================================================================
+DFRTN  = CELLS["dfrtn_1"]
+SDFXTP = CELLS["sdfxtp_2"]
+DLXTN  = CELLS["dlxtn_1"]
+DLCLKP = CELLS["dlclkp_4"]
+SIX    = tuple(CELLS[short] for short in
+               ("dfxtp_1", "dfxtp_4", "dfrtn_1", "sdfxtp_2", "dlxtn_1", "dlclkp_4"))
+
+
+def written(cell, data=None):
+    return liberty.cell_library(data or fake_data(cell), fake_header(), cell, "nominal")
+
+
+def timing_groups(text, related_pin):
+    bodies = []
+    for match in re.finditer(r"\btiming \(\) \{", text):
+        body = group(text[match.start():], r"timing \(\) \{")
+        if f'related_pin : "{related_pin}";' in body:
+            bodies.append(body)
+    return bodies
+
+
+def tables_in(body):
+    return re.findall(r'(\w+) \("del_1_\d+_\d+"\) \{', body)
+
+
+def test_clock_gate_cell():
+    text = written(DLCLKP)
+    cell = group(text, rf'cell \("{DLCLKP.name}"\) \{{')
+    assert 'clock_gating_integrated_cell : "latch_posedge";' in cell
+    table = group(cell, r'statetable \("CLK GATE","M0"\) \{')
+    assert 'table : "L L : - : L,L H : - : H,H - : - : N";' in table
+
+    internal = group(cell, r'pin \("M0"\) \{')
+    assert 'direction : "internal";' in internal
+    assert 'clock_gate_clock_pin : "true";' in group(cell, r'pin \("CLK"\) \{')
+    assert 'clock_gate_enable_pin : "true";' in group(cell, r'pin \("GATE"\) \{')
+
+    output = group(cell, r'pin \("GCLK"\) \{')
+    assert 'direction : "output";' in output
+    assert 'clock_gate_out_pin : "true";' in output
+    assert 'state_function : "(CLK*M0)";' in output
+    assert not re.search(r"^\s*function :", output, re.MULTILINE)
+
+
+@pytest.mark.parametrize("data_tables", ["driven", "all four"])
+def test_clear_arc_writes_its_fall_only(data_tables):
+    # tables the clear cannot drive are left out even when the data holds them
+    data = fake_data(DFRTN)
+    if data_tables == "all four":
+        data["arcs"][1] = dict(fake_arc(DFRTN.arcs[0]), related_pin="RESET_B",
+                               timing_type="clear", timing_sense="positive_unate", when=None)
+    text = written(DFRTN, data)
+    state = group(text, r'ff \("IQ","IQ_N"\) \{')
+    assert 'clear : "!RESET_B";' in state and 'clocked_on : "!CLK_N";' in state
+
+    (clear,) = timing_groups(text, "RESET_B")
+    assert 'timing_type : "clear";' in clear
+    assert 'timing_sense : "positive_unate";' in clear
+    assert tables_in(clear) == ["cell_fall", "fall_transition"]
+    (clock,) = timing_groups(text, "CLK_N")
+    assert 'timing_type : "falling_edge";' in clock
+    assert tables_in(clock) == list(liberty.TABLES)
+
+
+def test_clear_arc_without_fall_table_fails():
+    data = fake_data(DFRTN)
+    del data["arcs"][1]["fall_transition"]
+    with pytest.raises(LibertyError, match="arc RESET_B:Q: no field 'fall_transition'"):
+        written(DFRTN, data)
+
+
+def test_scan_groups_carry_when():
+    groups = timing_groups(group(written(SDFXTP), r'pin \("Q"\) \{'), "CLK")
+    conditions = [(re.search(r'\bwhen : "([^"]*)";', body)[1],
+                   re.search(r'\bsdf_cond : "([^"]*)";', body)[1]) for body in groups]
+    assert conditions == [("!SCE", "!SCE"), ("SCE", "SCE")]
+    assert all('timing_type : "rising_edge";' in body for body in groups)
+    assert all(tables_in(body) == list(liberty.TABLES) for body in groups)
+
+
+def test_scan_group_missing_fails():
+    data = fake_data(SDFXTP)
+    data["arcs"].pop(1)
+    with pytest.raises(LibertyError, match="no arc CLK:Q rising_edge when SCE"):
+        written(SDFXTP, data)
+
+
+def test_latch_cell():
+    text = written(DLXTN)
+    state = group(text, r'latch \("IQ","IQ_N"\) \{')
+    assert 'enable : "!GATE_N";' in state and 'data_in : "D";' in state
+    assert 'clock : "true";' in group(text, r'pin \("GATE_N"\) \{')
+
+    (through,) = timing_groups(text, "D")
+    assert 'timing_type : "combinational";' in through
+    assert 'timing_sense : "positive_unate";' in through
+    (opening,) = timing_groups(text, "GATE_N")
+    assert 'timing_type : "falling_edge";' in opening
+
+
+@pytest.mark.parametrize("cell", [
+    replace(DFXTP, functions={}),
+    replace(DLCLKP, pin_attributes={**DLCLKP.pin_attributes,
+                                    "GCLK": (("clock_gate_out_pin", "true"),)}),
+], ids=["dfxtp_1", "dlclkp_4"])
+def test_output_without_function_fails(cell):
+    output = cell.outputs[0]
+    with pytest.raises(LibertyError,
+                       match=f"output {output} has neither function nor state_function"):
+        written(cell)
+
+
+def test_opensta_reads_six_cells(tmp_path):
+    paths = cell_libraries(tmp_path / "cells", cells=SIX)
+    library = liberty.merge(paths, tmp_path / "cornereffort_nominal.lib")
+    assert "cells 6" in opensta_reads(library, tmp_path)

@@ -2,7 +2,17 @@
 
 cornereffort characterises the flip-flops, latches and clock gates of sky130_fd_sc_hd in ngspice and writes the models that timing engineers load: logical-effort figures (g, p, tau and the saturation load of each arc, rise and fall apart) and NLDM Liberty that OpenSTA and Yosys read. Every number in those models comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header, its index grids and as the reference that the results are compared against.
 
-This release characterises sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfxtp_4 (CLK to Q) at the nominal corner (tt_025C_1v80) on netlists extracted from the kit's layout. What is not built yet is listed in signoff/pending.
+This release characterises six cells at the nominal corner (tt_025C_1v80) on netlists extracted from the kit's layout. The arcs below are written with delay and output slew tables on the kit's grid of each table, rise and fall apart. Constraints (setup, hold, recovery, removal, pulse width) and the other corners are not built yet. What is not built yet is listed in signoff/pending.
+
+| cell | state group | arcs |
+|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1, dfxtp_4 | ff, clocked_on CLK | CLK to Q rising_edge |
+| sky130_fd_sc_hd__dfrtn_1 | ff, clocked_on !CLK_N, clear !RESET_B | CLK_N to Q falling_edge; RESET_B to Q clear, positive_unate |
+| sky130_fd_sc_hd__sdfxtp_2 | ff, next_state (D&!SCE) \| (SCD&SCE) | CLK to Q rising_edge, one group with `when` and `sdf_cond` !SCE and one with SCE |
+| sky130_fd_sc_hd__dlxtn_1 | latch, enable !GATE_N, data_in D | GATE_N to Q falling_edge; D to Q combinational, positive_unate, latch open |
+| sky130_fd_sc_hd__dlclkp_4 | clock_gating_integrated_cell latch_posedge, statetable | CLK to GCLK combinational, positive_unate, GATE high |
+
+Side inputs are held at the levels that make the arc. Where a timing group leaves a side input free (SCD or D of sdfxtp_2, CLK_N and D of the dfrtn_1 clear), every level is simulated and each table entry is that of the slowest side state.
 
 ## 1. Set-up and use
 
@@ -10,17 +20,17 @@ The two commands below do all the set-up (a virtual environment in .venv with th
 
 | command | does |
 |---|---|
-| `make` | extracts the netlists, sweeps dfxtp_1 and dfxtp_4 at nominal, writes build/lib/extracted/cornereffort_nominal.lib and build/effort_nominal.csv |
+| `make` | extracts the netlists, sweeps the six cells at nominal, writes build/lib/extracted/cornereffort_nominal.lib and build/effort_nominal.csv |
 | `make test` | unit tests, the CI sample characterised afresh, `make verify`, and `signoff run signoff/ci.toml` whole |
 
 The commands behind them can be run on their own:
 
-    cornereffort sweep --cells dfxtp_1,dfxtp_4 --corner nominal
+    cornereffort sweep --cells dfxtp_1,dlclkp_4 --corner nominal
     cornereffort fit --arc CLK:Q --report effort.csv
     cornereffort liberty --corner nominal -o build/lib/
     make lib          # merges the per-cell libraries of a corner
 
-`cornereffort specify` and `cornereffort sheet` exist and exit with "not built yet". Short cell names (dfxtp_1) stand for the kit's full names.
+`cornereffort specify` and `cornereffort sheet` exist and exit with "not built yet". Short cell names (dfxtp_1) stand for the kit's full names. In `--arc`, CLK stands for the clock or enable pin (CLK, CLK_N, GATE_N) and Q for the output (Q, GCLK); without `--arc` every arc is fitted. A timing group with a `when` is named with it (`CLK:Q when !SCE`).
 
 ## 2. Tools the project needs
 
@@ -29,7 +39,7 @@ The commands behind them can be run on their own:
 | ngspice 45 with libngspice | every simulation, in-process |
 | the sky130A PDK in $PDK_ROOT | device models, kit Liberty, LEF |
 | `signoff` | netlist extraction (`signoff extract`) and the project's sign-off |
-| OpenSTA (`sta`) and Yosys | the Liberty writer's tests |
+| OpenSTA (`sta`) and Yosys | the Liberty writer's tests and the mapping test (tests/test_mapping.py) |
 | Python 3.11 with NumPy | the package |
 
 `signoff run signoff/ci.toml` is the project's sign-off. Its last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make test` fails on SIGNOFF FAIL and SIGNOFF ERROR.

@@ -27,16 +27,20 @@ The tolerances were chosen in the same way. With ngspice's defaults (`method=gea
 
 ## 2. Runs and loads per cell
 
-The counts below come from sweep 20261220T031722Z-c04af5 at nominal and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs).
+The counts below come from sweep 20261220T090211Z-12684c at nominal and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs). A timing group that leaves side inputs free runs one transient per side state at every point (four for the dfrtn_1 clear, two for each sdfxtp_2 group).
 
-| job | circuit loads | transient runs | runs by measurement |
-|---|---|---|---|
-| dfxtp_1 | 1 | 101 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation |
-| dfxtp_4 | 1 | 101 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation |
-| inv_1 (control, first sweep of a corner; sweep 20261220T032155Z-d3e875) | 1 | 87 | 2 window calibration, 49 grid, 36 unseen |
-| fanout chains | 1 | 1 | six chains of inv_1 in one circuit, one transient |
+| job | circuit loads | transient runs | runs by measurement | wall time (s) |
+|---|---|---|---|---|
+| dfxtp_1 | 1 | 101 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation | 186 |
+| dfxtp_4 | 1 | 101 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation | 205 |
+| dfrtn_1 | 1 | 488 | CLK_N:Q 87 (2, 49, 36), RESET_B:Q 348 (8, 196, 144) over four side states, 9 capacitance, 44 saturation | 577 |
+| sdfxtp_2 | 1 | 392 | two groups of 174 (4, 98, 72) over two side states each, 12 capacitance, 32 saturation | 841 |
+| dlxtn_1 | 1 | 196 | GATE_N:Q 87, D:Q 87, 6 capacitance, 16 saturation | 200 |
+| dlclkp_4 | 1 | 103 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 10 saturation | 84 |
+| inv_1 (control, first sweep of a corner) | 1 | 87 | 2 window calibration, 49 grid, 36 unseen | 47 |
+| fanout chains | 1 | 1 | six chains of inv_1 in one circuit, one transient | 41 |
 
-Loading a flip-flop's circuit (models, extracted netlist, sources) takes 11 s. In sweep 20261220T024925Z-d83446, with four workers on eight otherwise idle cores, a dfxtp_1 grid point took 1.29 s and a dfxtp_4 grid point 1.52 s (each run measures the rise and the fall edge), and an inverter point 0.09 s. That sweep of dfxtp_1, dfxtp_4, the control and the chains took 148 s of wall time.
+Loading a flip-flop's circuit (models, extracted netlist, sources) takes 11 to 12 s. The sweep ran seven workers on eight cores, so the wall times are those of one worker each, and the whole sweep took 842 s, set by sdfxtp_2. A grid point of sdfxtp_2 took 2.4 s a run, against 1.8 s for dfxtp_1 in the same sweep (the scan multiplexer adds devices, and the machine was fully loaded), and an inverter point 0.12 s. In the earlier sweep 20261220T024925Z-d83446, with four workers on eight otherwise idle cores, a dfxtp_1 grid point took 1.29 s.
 
 At low_vdd (sweep 20261220T025843Z-010b3a) the same runs of dfxtp_1 took 318 s, because every window is about five times longer.
 

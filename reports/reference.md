@@ -9,7 +9,7 @@ The table lists the runs that made the figures. Each is a `cornereffort sweep` o
 | corner | kit Liberty | run |
 |---|---|---|
 | low_vdd | ss_n40C_1v28 | 20261220T025843Z-010b3a (dfxtp_1, inv_1, fanout chains) |
-| nominal | tt_025C_1v80 | 20261220T024925Z-d83446 (dfxtp_1, dfxtp_4, inv_1, fanout chains) |
+| nominal | tt_025C_1v80 | 20261220T090211Z-12684c (the six cells, inv_1, fanout chains); earlier 20261220T024925Z-d83446 (dfxtp_1, dfxtp_4, inv_1) |
 | hot | tt_100C_1v80 | 20261220T025843Z-42f85d (dfxtp_1, inv_1, fanout chains) |
 
 ## 2. Medians
@@ -22,7 +22,19 @@ The cells' medians are signoff's reference figures (`signoff run` with `--only r
 | nominal | 5.1% | see CI | 8.7% | 10% | met |
 | hot | 4.3% | not run | 8.1% | 10% | met for dfxtp_1 |
 
-At nominal the CI sample (dfxtp_1 and dfxtp_4 together) is judged by `signoff run signoff/ci.toml` in every CI run, which printed 3.874% for run 20261220T024925Z-d83446.
+At nominal the CI sample is judged by `signoff run signoff/ci.toml` in every CI run. For sweep 20261220T090211Z-12684c the six cells pool to a median of 4.816% over 1,666 entries, read from signoff's models/reference.nominal.csv of that run. The table below gives each cell's median from the same file. The project's `make verify` prints the same per-cell figures (cornereffort.verify.kit_median_pct), to the second decimal.
+
+| cell | arcs compared | entries | median |
+|---|---|---|---|
+| dfxtp_1 | CLK to Q | 196 | 5.09% |
+| dfxtp_4 | CLK to Q | 196 | 3.44% |
+| dfrtn_1 | CLK_N to Q, RESET_B to Q (fall only) | 294 | 7.46% |
+| sdfxtp_2 | CLK to Q when !SCE, CLK to Q when SCE | 392 | 3.35% |
+| dlxtn_1 | GATE_N to Q, D to Q | 392 | 7.75% |
+| dlclkp_4 | CLK to GCLK | 196 | 4.20% |
+| inv_1 (control) | A to Y | 196 | 8.70% |
+
+The kit's RESET_B to Q group of dfrtn_1 also holds cell_rise and rise_transition tables, which a clear cannot produce. The project writes only the falling tables, so those kit tables are not compared. Both timing groups of sdfxtp_2 are compared with the kit's single CLK to Q group, which has no `when`.
 
 ## 3. Reading
 
