@@ -251,7 +251,6 @@ def arc_label(arc):
     return f"{related_pin}:{pin}" if when is None else f"{related_pin}:{pin} when {when}"
 
 
-
 def _pin_matches(word, pin, aliases, own):
     return word == pin or (word == aliases[0] and pin in aliases and pin in own)
 
@@ -273,7 +272,6 @@ def arc_edges(arc):
     # a clear arc only falls, a preset arc only rises
     kind = _need(arc, "timing_type", f"arc {arc_label(arc)}")
     return {"clear": ("fall",), "preset": ("rise",)}.get(kind, EDGES)
-
 
 
 # ==============================================================================

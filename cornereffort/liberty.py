@@ -221,11 +221,12 @@ def cell_text(data, header, cell, templates):
         own = [(arc, record) for arc, record in arcs if arc.pin == pin]
         if not own:
             raise LibertyError(f"{where}: no arc ends on output {pin}")
+        if pin not in cell.functions and \
+                "state_function" not in dict(cell.pin_attributes.get(pin, ())):
+            raise LibertyError(f"{where}: output {pin} has neither function nor state_function")
         extra = pin_attribute_lines(cell, pin)
         if pin in cell.functions:
             extra.insert(0, f'{pad}{INDENT}function : "{cell.functions[pin]}";')
-        elif not any("state_function" in line for line in extra):
-            raise LibertyError(f"{where}: output {pin} has neither function nor state_function")
         loads    = [record["index_2"][-1] for arc, record in own]
         lines += [f'{pad}pin ("{pin}") {{',
                   f'{pad}{INDENT}direction : "output";',
