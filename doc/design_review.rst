@@ -66,7 +66,7 @@ The second reading found four cases. Each held for the plan as written. The case
    * - C2
      - The pending list cannot become empty, because low_vdd misses the 10% bar, the plain netlist misses 25% with no measurement that could close it, and the next release's items stand on the list.
      - The control inverter was run at every corner before any further sweep: at low_vdd it lies 32.8% from the kit's table against dfxtp_1's 16.0%, so the miss follows the corner's shipped tables.
-     - Still open and listed (open:corner/low_vdd, open:netlist/plain, open:release/*). The reference for low_vdd and for plain netlists is the specification owner's to settle.
+     - Still open and listed (open:corner/low_vdd, open:netlist/plain, open:release/*). The locked limits now mark low_vdd ``unlike_kit``, and the project's kit-shift check is to judge it (not built yet). The reference for plain netlists is the specification owner's to settle.
    * - C3
      - Minimum pulse width asks only that the output changes state, so a pulse that leaves the slave latch near its balance point passes, and Q arrives far later than the clock-to-output table says.
      - The settled state and at most 10% push-out against a long pulse, for both captured values; a full-swing GCLK pulse on the clock gate.

@@ -38,4 +38,4 @@ The kit's RESET_B to Q group of dfrtn_1 also holds cell_rise and rise_transition
 
 ## 3. Reading
 
-At low_vdd the control inverter, a cell with no sequential behaviour and the smallest netlist, lies twice as far from the kit's table as dfxtp_1 does. The miss therefore follows the corner's shipped tables and not the flip-flop's measurement. Better measurement cannot be expected to close it. Whether low_vdd is judged against these tables, with `unlike_kit` and a stated reason, or against another reference is the specification owner's decision, and the corner stays in signoff/pending until it is made. The plain netlist mode is not built, so its medians are not measured here.
+At low_vdd the control inverter, a cell with no sequential behaviour and the smallest netlist, lies twice as far from the kit's table as dfxtp_1 does. The miss therefore follows the corner's shipped tables and not the flip-flop's measurement. Better measurement cannot be expected to close it. The locked limits now mark low_vdd `unlike_kit` with that reason, so signoff's reference check does not compare the corner. The project's kit-shift check, with a second simulation of every cell, is to stand in for it there, and until it is built the corner stays in signoff/pending. The plain netlist mode is not built, so its medians are not measured here.
