@@ -46,11 +46,12 @@ At low_vdd (sweep 20261220T025843Z-010b3a) the same runs of dfxtp_1 took 318 s, 
 
 ## 3. CI wall time
 
-`.ci/run` was run on clean clones of main with an empty HOME and the whole run held to two cores (`taskset`), so the sweep ran two workers. The table gives the runs with all five planted faults in signoff/ci.toml.
+`.ci/run` was run on clean clones of main with an empty HOME and the whole run held to two cores (`taskset`), so the sweep ran two workers. The first two rows are runs of the two-cell sample with five planted faults, and the last row is the six-cell sample with six.
 
-| commit | sweep | faults check | whole `.ci/run` |
-|---|---|---|---|
-| 7d927d8 | 253 s (sweep 20261220T031433Z-34b199) | 288 s | 9 min 45 s |
-| 9b962c7 | 245 s (sweep 20261220T031627Z-e2bb71) | 279 s | 9 min 27 s |
+| commit | cells | sweep | faults check | whole `.ci/run` |
+|---|---|---|---|---|
+| 7d927d8 | dfxtp_1, dfxtp_4 | 253 s (sweep 20261220T031433Z-34b199) | 288 s | 9 min 45 s |
+| 9b962c7 | dfxtp_1, dfxtp_4 | 245 s (sweep 20261220T031627Z-e2bb71) | 279 s | 9 min 27 s |
+| 10b7398 | the six cells | 1,340 s (sweep 20261220T092248Z-68e5a1) | 454 s | 31 min 8 s |
 
-The rest of the time is the virtual environment and unit tests (under a minute), `make verify` and the other checks of `signoff run` (under a minute). The faults check is long because long_output_dfxtp_4 and short_charge_window each sweep a flip-flop again in their copy. Both runs were made with the machine's other cores busy, so about 10 minutes is the figure for a 2-core machine, inside the CI budget of 45 minutes.
+The rest of the time is the virtual environment and unit tests (under a minute), `make verify` and the other checks of `signoff run` (about 80 s for the six cells). The faults check is long because long_output_dfxtp_4 and short_charge_window each sweep a flip-flop again in their copy. In the six-cell sweep the two workers' jobs summed to 2,565 s, so the sweep's 1,340 s is close to half of that, and sdfxtp_2 (986 s) was the longest job. About 31 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
