@@ -13,6 +13,11 @@ class CellError(ValueError):
     pass
 
 
+def output_edges(timing_type):
+    # a clear only pulls the output low, a preset only high
+    return {"clear": ("fall",), "preset": ("rise",)}.get(timing_type, ("rise", "fall"))
+
+
 @dataclass(frozen=True)
 class Arc:
     related_pin: str
@@ -34,8 +39,7 @@ class Arc:
 
     @property
     def edges(self):
-        # a clear only pulls the output low, a preset only high
-        return {"clear": ("fall",), "preset": ("rise",)}.get(self.timing_type, ("rise", "fall"))
+        return output_edges(self.timing_type)
 
     @property
     def side_states(self):

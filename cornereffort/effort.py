@@ -269,9 +269,7 @@ def arc_matches(cell, arc, pattern):
 
 
 def arc_edges(arc):
-    # a clear arc only falls, a preset arc only rises
-    kind = _need(arc, "timing_type", f"arc {arc_label(arc)}")
-    return {"clear": ("fall",), "preset": ("rise",)}.get(kind, EDGES)
+    return cells.output_edges(_need(arc, "timing_type", f"arc {arc_label(arc)}"))
 
 
 # ==============================================================================
