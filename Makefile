@@ -6,6 +6,7 @@ CELLS   ?= dfxtp_1,dfxtp_4,dfrtn_1,sdfxtp_2,dlxtn_1,dlclkp_4
 CORNER  ?= nominal
 MODE    ?= extracted
 JOBS    ?=
+CHECKS  ?= yes
 CONTROL  = inv_1
 LIBRARY  = sky130_fd_sc_hd
 
@@ -13,6 +14,7 @@ comma   := ,
 cell_list = $(subst $(comma), ,$(CELLS)) $(CONTROL)
 full_names = $(addprefix $(LIBRARY)__,$(cell_list))
 jobs_flag = $(if $(JOBS),--jobs $(JOBS),)
+checks_flag = $(if $(filter no,$(CHECKS)),--no-checks,)
 
 # run from the project root, so a patched copy of the project imports its own package
 CORNEREFFORT = $(PYTHON) -m cornereffort.cli
@@ -47,7 +49,8 @@ netlists: venv
 # Characterisation
 # ==============================================================================
 sweep: netlists
-	$(CORNEREFFORT) sweep --cells $(CELLS) --corner $(CORNER) --netlist $(MODE) $(jobs_flag)
+	$(CORNEREFFORT) sweep --cells $(CELLS) --corner $(CORNER) --netlist $(MODE) \
+	    $(jobs_flag) $(checks_flag)
 
 fit: venv
 	$(CORNEREFFORT) fit --cells $(CELLS) --corner $(CORNER) \

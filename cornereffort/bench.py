@@ -12,12 +12,19 @@ from .cells import EDGE_TYPES
 DECKS = Path(__file__).parent / "decks"
 POINTS_PER_SOURCE = 12
 
-# Simulator settings, fixed for every run. The maximum step comes from the
+# Simulator settings of the delay runs. The maximum step comes from the
 # convergence study in reports/benchmark.md: halving it moved no delay or
-# slew by more than 0.1 ps. The default tolerances left 2 to 5 ps of noise on
-# 25 ps output slews whatever the step, so both are tightened.
+# slew of any arc by more than 0.1 ps. The inverter's slow input at the
+# smallest load needs 5 ps, and every flip-flop, latch and clock gate allows
+# 20 ps. The default tolerances left 2 to 5 ps of noise on 25 ps output
+# slews whatever the step, so both are tightened.
 OPTIONS = "method=gear reltol=1e-5 trtol=0.05"
 MAX_STEP = 5e-12
+STORAGE_MAX_STEP = 20e-12
+
+
+def cell_max_step(cell):
+    return STORAGE_MAX_STEP if cell.clock else MAX_STEP
 
 # output must sit within this share of the swing before the next edge
 SETTLE_SHARE = 0.02
@@ -73,6 +80,9 @@ class Stimulus:
         self.corners[pin].append((start, self.level(pin)))
         self.corners[pin].append((start + duration, target))
 
+    def point(self, pin, time, volts):
+        self.corners[pin].append((time, volts))
+
     def params(self, stop):
         values = {}
         for pin, corners in self.corners.items():
@@ -113,10 +123,10 @@ def param_lines(pins):
 # Bench
 # ==============================================================================
 class Bench:
-    """One cell at one corner, loaded once, every point by alterparam."""
+    """One cell at one corner, loaded once, every point by alter."""
 
     def __init__(self, engine, cell, corner, mode, netlist, ports, models,
-                 options=OPTIONS, max_step=MAX_STEP):
+                 options=OPTIONS, max_step=None):
         self.engine = engine
         self.cell = cell
         self.corner = corner
@@ -124,7 +134,8 @@ class Bench:
         self.netlist = Path(netlist)
         self.vdd = corner.header.vdd
         self.thresholds = corner.header.thresholds
-        self.max_step = max_step
+        self.max_step = max_step or cell_max_step(cell)
+        self.options = options
         template = (DECKS / "cell.sp").read_text()
         deck = template.format(
             cell=cell.name, corner=corner.name, mode=mode,
@@ -158,10 +169,11 @@ class Bench:
             return self.calibration_window
         return max(found.window(load) for found in chosen)
 
-    def simulate(self, stimulus, load, stop, vectors):
+    def simulate(self, stimulus, load, stop, vectors, max_step=None, options=None):
         params = stimulus.params(stop)
         params["load"] = load * 1e-12
-        return self.engine.run(params, stop, self.max_step, vectors)
+        return self.engine.run(params, stop, max_step or self.max_step, vectors,
+                               options or self.options)
 
     def check_settled(self, run, node, high, at, what):
         target = self.vdd if high else 0.0

@@ -2,11 +2,13 @@
 # cells.py    pins, state groups and arcs of each characterised cell
 # ------------------------------------------------------------------------------
 import itertools
+import re
 from dataclasses import dataclass, field
 
 LIBRARY = "sky130_fd_sc_hd"
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR")
 EDGE_TYPES = {"rising_edge": True, "falling_edge": False}
+BOTH = ("rise", "fall")
 
 
 class CellError(ValueError):
@@ -16,6 +18,14 @@ class CellError(ValueError):
 def output_edges(timing_type):
     # a clear only pulls the output low, a preset only high
     return {"clear": ("fall",), "preset": ("rise",)}.get(timing_type, ("rise", "fall"))
+
+
+def side_states(held, free):
+    """Every level of the free side inputs, each with the held ones."""
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(free)):
+        states.append({**dict(held), **dict(zip(free, levels))})
+    return tuple(states)
 
 
 @dataclass(frozen=True)
@@ -43,11 +53,30 @@ class Arc:
 
     @property
     def side_states(self):
-        """Every level of the free side inputs, each with the held ones."""
-        states = []
-        for levels in itertools.product((0, 1), repeat=len(self.free)):
-            states.append({**dict(self.held), **dict(zip(self.free, levels))})
-        return tuple(states)
+        return side_states(self.held, self.free)
+
+
+@dataclass(frozen=True)
+class Check:
+    """A setup, hold, recovery, removal or pulse-width table of one pin."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    edges: tuple                # constrained edges the kit tabulates (a pulse: rise is high)
+    when: str | None = None
+    held: tuple = ()
+    free: tuple = ()
+
+    @property
+    def label(self):
+        name = f"{self.pin} {self.timing_type}"
+        if self.pin != self.related_pin:
+            name = f"{self.pin} {self.timing_type} {self.related_pin}"
+        return name if self.when is None else f"{name} when {self.when}"
+
+    @property
+    def side_states(self):
+        return side_states(self.held, self.free)
 
 
 @dataclass(frozen=True)
@@ -63,6 +92,7 @@ class Cell:
     attributes: tuple = ()          # cell-level Liberty attributes
     pin_attributes: dict = field(default_factory=dict)
     internal: tuple = ()            # internal pins named by a statetable
+    checks: tuple = ()
 
     @property
     def name(self):
@@ -87,6 +117,9 @@ def _dfxtp(short):
                "clocked_on": "CLK", "next_state": "D"},
         functions={"Q": "IQ"},
         arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", data="D"),),
+        checks=(Check("D", "CLK", "setup_rising", BOTH),
+                Check("D", "CLK", "hold_rising", BOTH),
+                Check("CLK", "CLK", "min_pulse_width", BOTH)),
     )
 
 
@@ -102,6 +135,12 @@ DFRTN_1 = Cell(
     arcs=(Arc("CLK_N", "Q", "falling_edge", "non_unate", data="D",
               held=(("RESET_B", 1),)),
           Arc("RESET_B", "Q", "clear", "positive_unate", free=("CLK_N", "D"))),
+    checks=(Check("D", "CLK_N", "setup_falling", BOTH, held=(("RESET_B", 1),)),
+            Check("D", "CLK_N", "hold_falling", BOTH, held=(("RESET_B", 1),)),
+            Check("RESET_B", "CLK_N", "recovery_falling", ("rise",), held=(("D", 1),)),
+            Check("RESET_B", "CLK_N", "removal_falling", ("rise",), held=(("D", 1),)),
+            Check("CLK_N", "CLK_N", "min_pulse_width", BOTH, held=(("RESET_B", 1),)),
+            Check("RESET_B", "RESET_B", "min_pulse_width", ("fall",), free=("CLK_N", "D"))),
 )
 
 SDFXTP_2 = Cell(
@@ -117,6 +156,18 @@ SDFXTP_2 = Cell(
               held=(("SCE", 0),), free=("SCD",)),
           Arc("CLK", "Q", "rising_edge", "non_unate", when="SCE", data="SCD",
               held=(("SCE", 1),), free=("D",))),
+    # the deselected multiplexer input moves SCD's hold by up to 9 ps, so it is left free
+    checks=(Check("D", "CLK", "setup_rising", BOTH, when="!SCE", held=(("SCE", 0),),
+                  free=("SCD",)),
+            Check("D", "CLK", "hold_rising", BOTH, when="!SCE", held=(("SCE", 0),),
+                  free=("SCD",)),
+            Check("SCD", "CLK", "setup_rising", BOTH, when="SCE", held=(("SCE", 1),),
+                  free=("D",)),
+            Check("SCD", "CLK", "hold_rising", BOTH, when="SCE", held=(("SCE", 1),),
+                  free=("D",)),
+            Check("SCE", "CLK", "setup_rising", BOTH, free=("D", "SCD")),
+            Check("SCE", "CLK", "hold_rising", BOTH, free=("D", "SCD")),
+            Check("CLK", "CLK", "min_pulse_width", BOTH, held=(("SCE", 0),))),
 )
 
 # The latch is open while GATE_N is low, so GATE_N falling is its active edge.
@@ -131,6 +182,9 @@ DLXTN_1 = Cell(
     functions={"Q": "IQ"},
     arcs=(Arc("GATE_N", "Q", "falling_edge", "non_unate", data="D"),
           Arc("D", "Q", "combinational", "positive_unate", held=(("GATE_N", 0),))),
+    checks=(Check("D", "GATE_N", "setup_rising", BOTH),
+            Check("D", "GATE_N", "hold_rising", BOTH),
+            Check("GATE_N", "GATE_N", "min_pulse_width", ("fall",))),
 )
 
 DLCLKP_4 = Cell(
@@ -148,6 +202,9 @@ DLCLKP_4 = Cell(
                     "GCLK": (("clock_gate_out_pin", "true"),
                              ("state_function", "(CLK*M0)"))},
     internal=("M0",),
+    checks=(Check("GATE", "CLK", "setup_rising", BOTH),
+            Check("GATE", "CLK", "hold_rising", BOTH),
+            Check("CLK", "CLK", "min_pulse_width", ("fall",))),
 )
 
 CELLS = {
@@ -170,6 +227,45 @@ CELLS = {
 
 DEFAULT_CELLS = ("dfxtp_1", "dfxtp_4", "dfrtn_1", "sdfxtp_2", "dlxtn_1", "dlclkp_4")
 CONTROL_CELL = "inv_1"
+
+
+# ==============================================================================
+# Boolean functions
+# ==============================================================================
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|*+()]))")
+
+
+def evaluate(expression, levels):
+    """Value (0 or 1) of a Liberty function.
+
+    Operators are !, & or *, | or +, and parentheses; two operands side by
+    side are ANDed, as Liberty reads a space between them.
+    """
+    words = []
+    position = 0
+    previous = None
+    while position < len(expression.rstrip()):
+        match = _TOKEN.match(expression, position)
+        if not match:
+            raise CellError(f"function {expression!r}: cannot read at {expression[position:]!r}")
+        name, operator = match.groups()
+        starts_operand = name is not None or operator in ("(", "!")
+        if starts_operand and previous in ("operand", ")"):
+            words.append(" and ")
+        if name is not None:
+            if name not in levels:
+                raise CellError(f"function {expression!r}: no level for {name}")
+            words.append(str(int(bool(levels[name]))))
+            previous = "operand"
+        else:
+            words.append({"!": " not ", "&": " and ", "*": " and ", "|": " or ",
+                          "+": " or "}.get(operator, operator))
+            previous = operator
+        position = match.end()
+    try:
+        return int(bool(eval("".join(words), {"__builtins__": {}}, {})))
+    except SyntaxError:
+        raise CellError(f"function {expression!r}: not a well-formed expression") from None
 
 
 def lookup(name):

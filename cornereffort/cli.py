@@ -16,7 +16,8 @@ NOT_BUILT = {
 
 def _sweep(arguments):
     from .sweep import sweep
-    sweep(arguments.cells, arguments.corner, arguments.netlist, arguments.jobs)
+    sweep(arguments.cells, arguments.corner, arguments.netlist, arguments.jobs,
+          checks=not arguments.no_checks)
 
 
 def _fit(arguments):
@@ -65,6 +66,8 @@ def parser():
     sweep.add_argument("--corner", default="nominal")
     sweep.add_argument("--netlist", default="extracted", choices=store.MODES)
     sweep.add_argument("--jobs", type=int, default=None)
+    sweep.add_argument("--no-checks", action="store_true",
+                       help="delays, slews and capacitance only; the library gets no constraints")
     sweep.set_defaults(handler=_sweep)
 
     fit = commands.add_parser("fit", help="fit the effort model")

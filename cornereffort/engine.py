@@ -36,6 +36,8 @@ _FAILURE = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix
                       r"could not find|no such vector|unknown parameter|cannot recover",
                       re.IGNORECASE)
 
+_PWL_PARAM = re.compile(r"([a-z0-9_]+?)_([tv])(\d+)")
+
 _instance = None
 
 
@@ -45,6 +47,27 @@ def library_path():
         raise EngineError("libngspice not found: install ngspice's shared library "
                           "or set CORNEREFFORT_NGSPICE to its path")
     return path
+
+
+def alter_lines(params):
+    """alter commands for PWL corners named PIN_tK and PIN_vK and for the load."""
+    sources, lines = {}, []
+    for name, value in params.items():
+        match = _PWL_PARAM.fullmatch(name)
+        if match:
+            sources.setdefault(match[1], {})[(int(match[3]), match[2])] = value
+        elif name == "load":
+            lines.append(f"alter cload = {value:.12g}")
+        else:
+            raise EngineError(f"parameter {name!r} is neither a PWL corner nor the load")
+    for pin, corners in sources.items():
+        count = len(corners) // 2
+        if sorted(corners) != sorted((k, kind) for k in range(count) for kind in "tv"):
+            raise EngineError(f"source v{pin}: PWL corners are not complete pairs")
+        values = " ".join(f"{corners[(k, 't')]:.12g} {corners[(k, 'v')]:.12g}"
+                          for k in range(count))
+        lines.append(f"alter @v{pin}[pwl] = [ {values} ]")
+    return lines
 
 
 class Engine:
@@ -113,11 +136,18 @@ class Engine:
             raise EngineError(f"ngspice could not load the circuit ({lines[0]}): {detail}")
         self.loads += 1
 
-    def run(self, params, stop, max_step, vectors):
-        """Alter parameters, reset, run one transient and return the vectors asked for."""
-        for name, value in params.items():
-            self.command(f"alterparam {name}={value:.12g}")
-        self.command("reset")
+    def run(self, params, stop, max_step, vectors, options=None):
+        """Alter the sources and the load, run one transient, return the vectors asked for.
+
+        A PWL source takes its whole corner list by alter, which spares the
+        reset that alterparam needs (a reset rebuilds the extracted netlist,
+        about 0.1 s a run). Options are set before every run because alter
+        leaves them as the last run set them.
+        """
+        for line in alter_lines(params):
+            self.command(line)
+        if options:
+            self.command(f"option {options}")
         self.command(f"tran {max_step:.6g} {stop:.12g} 0 {max_step:.6g}")
         self.runs += 1
         result = {"time": self.vector("time")}

@@ -329,10 +329,7 @@ def _cell(path, cell):
     return group
 
 
-def read_table(path, cell, pin, related_pin, table, timing_type=None):
-    path = Path(path)
-    kind = f" timing_type {timing_type}" if timing_type else ""
-    where = f"cell {cell} pin {pin} related_pin {related_pin}{kind} table {table}"
+def _timing_groups(path, cell, pin, related_pin, timing_type, where):
     group = _cell(str(path), cell)
     if group is None:
         raise KitError(f"{path}: {where}: the cell is missing")
@@ -355,6 +352,27 @@ def read_table(path, cell, pin, related_pin, table, timing_type=None):
         arcs.append(child)
     if not arcs:
         raise KitError(f"{path}: {where}: no timing group matches")
+    return arcs
+
+
+def read_number(path, cell, pin, related_pin, timing_type, name):
+    """A number attribute of one timing group, as violation_delay_degrade_pct."""
+    path = Path(path)
+    where = f"cell {cell} pin {pin} related_pin {related_pin} timing_type {timing_type}"
+    groups = _timing_groups(path, cell, pin, related_pin, timing_type, where)
+    if len(groups) > 1:
+        raise KitError(f"{path}: {where}: {len(groups)} timing groups match")
+    found = _first(groups[0].children, name)
+    if found is None:
+        raise KitError(f"{path}: {where}: the timing group has no {name}")
+    return _numbers(path, f"{where} {name}", _unquote(found.value))[0]
+
+
+def read_table(path, cell, pin, related_pin, table, timing_type=None):
+    path = Path(path)
+    kind = f" timing_type {timing_type}" if timing_type else ""
+    where = f"cell {cell} pin {pin} related_pin {related_pin}{kind} table {table}"
+    arcs = _timing_groups(path, cell, pin, related_pin, timing_type, where)
     found = [_first(arc.children, table) for arc in arcs]
     found = [item for item in found if item is not None and item.children is not None]
     if not found:

@@ -96,6 +96,28 @@ def sized_template(header, templates, rows, columns):
     ])
 
 
+def constraint_template(templates, rows, columns, where):
+    """The kit's constraint template of this size, written anew where it is missing."""
+    name = f"vio_{rows}_{columns}_1" if columns else f"constraint_{rows}_0_1"
+    variables = ["related_pin_transition"] + (["constrained_pin_transition"] if columns else [])
+    if name in templates:
+        numbered = dict(re.findall(r'variable_([12])\s*:\s*"?(\w+)"?\s*;', templates[name]))
+        found = [numbered[key] for key in sorted(numbered)]
+        if found != variables:
+            raise LibertyError(f"{where}: lu_table_template {name} has variables {found}, "
+                               f"not {variables}")
+        return name
+    pad = INDENT * 2
+    lines = [f'lu_table_template ("{name}") {{']
+    lines += [f'{pad}variable_{k} : "{variable}";' for k, variable in enumerate(variables, 1)]
+    lines.append(f'{pad}index_1("{", ".join(str(point) for point in range(1, rows + 1))}");')
+    if columns:
+        lines.append(f'{pad}index_2("{", ".join(str(point) for point in range(1, columns + 1))}");')
+    lines.append(f"{INDENT}}}")
+    templates[name] = "\n".join(lines)
+    return name
+
+
 # ==============================================================================
 # Cell group
 # ==============================================================================
@@ -107,16 +129,27 @@ def pin_capacitance(data, pin, where):
     return written.slews, written.rise, written.fall
 
 
+KEY_FIELDS = ("related_pin", "pin", "timing_type", "when")
+
+
+def keyed(records, kind, where, label):
+    """Data records by related pin, pin, timing type and condition, each once."""
+    if not isinstance(records, list):
+        raise LibertyError(f"{where}: {kind}s is not a list")
+    found = {}
+    for position, record in enumerate(records):
+        place = f"{where} {kind}s[{position}]"
+        key = tuple(field(record, name, place) for name in KEY_FIELDS)
+        if key in found:
+            raise LibertyError(f"{place}: {kind} {label(*key)} is listed twice")
+        found[key] = record
+    return found
+
+
 def data_arcs(data, cell, where):
     # the data and the cell table must hold exactly the same arcs
-    found = {}
-    for position, arc in enumerate(field(data, "arcs", where)):
-        place = f"{where} arcs[{position}]"
-        key   = tuple(field(arc, name, place)
-                      for name in ("related_pin", "pin", "timing_type", "when"))
-        if key in found:
-            raise LibertyError(f"{place}: arc {key[0]}:{key[1]} {key[2]} is listed twice")
-        found[key] = arc
+    found = keyed(field(data, "arcs", where), "arc", where,
+                  lambda related, pin, kind, when: f"{related}:{pin} {kind}")
     arcs = []
     for arc in cell.arcs:
         key = (arc.related_pin, arc.pin, arc.timing_type, arc.when)
@@ -134,6 +167,74 @@ def data_arcs(data, cell, where):
         extra = ", ".join(f"{key[0]}:{key[1]} {key[2]}" for key in found)
         raise LibertyError(f"{where}: arcs not in the cell table ({extra})")
     return arcs
+
+
+def data_checks(data, cell, where):
+    """Constraint records in the order of the cell table; none where the sweep skipped them."""
+    records = field(data, "checks", where)
+    if records is None:
+        return None
+    keyed_checks = keyed(records, "check", where,
+                         lambda related, pin, kind, when: f"{pin} {kind} {related}")
+    checks = []
+    for check in cell.checks:
+        key = (check.related_pin, check.pin, check.timing_type, check.when)
+        if key not in keyed_checks:
+            raise LibertyError(f"{where}: no check {check.label}")
+        entry = keyed_checks.pop(key)
+        for edge in check.edges:
+            constraint_grid(field(entry, f"{edge}_constraint", where),
+                            f"{where} check {check.label} {edge}_constraint")
+        checks.append((check, entry))
+    if keyed_checks:
+        extra = ", ".join(f"{key[1]} {key[2]}" for key in keyed_checks)
+        raise LibertyError(f"{where}: checks not in the cell table ({extra})")
+    return checks
+
+
+def constraint_grid(table, where):
+    index_1 = numbers(field(table, "index_1", where), f"{where} index_1")
+    index_2 = field(table, "index_2", where)
+    values = field(table, "values", where)
+    if index_2:
+        numbers(index_2, f"{where} index_2")
+        if not isinstance(values, list) or len(values) != len(index_1):
+            raise LibertyError(f"{where}: not {len(index_1)} rows")
+        for row in values:
+            if len(numbers(row, where)) != len(index_2):
+                raise LibertyError(f"{where}: a row is not {len(index_2)} long")
+    elif len(numbers(values, where)) != len(index_1):
+        raise LibertyError(f"{where}: not {len(index_1)} values")
+    return index_1, index_2, values
+
+
+def check_lines(check, entry, where, templates):
+    pad   = INDENT * 3
+    lines = [f"{pad}timing () {{",
+             f'{pad}{INDENT}related_pin : "{check.related_pin}";',
+             f'{pad}{INDENT}timing_type : "{check.timing_type}";']
+    if check.when is not None:
+        if not WHEN_TEXT.fullmatch(check.when):
+            raise LibertyError(f"{where}: check {check.label} when {check.when!r} "
+                               f"is not plain !, &, |")
+        lines += [f'{pad}{INDENT}when : "{check.when}";',
+                  f'{pad}{INDENT}sdf_cond : "{check.when}";']
+    for edge in check.edges:
+        index_1, index_2, values = constraint_grid(entry[f"{edge}_constraint"],
+                                                   f"{where} check {check.label}")
+        name = constraint_template(templates, len(index_1), len(index_2),
+                                   f"{where} check {check.label}")
+        lines += [f'{pad}{INDENT}{edge}_constraint ("{name}") {{',
+                  f'{pad}{INDENT * 2}index_1("{vector(index_1)}");']
+        if index_2:
+            rows = f", \\\n{pad}{INDENT * 3}".join(f'"{vector(row)}"' for row in values)
+            lines += [f'{pad}{INDENT * 2}index_2("{vector(index_2)}");',
+                      f"{pad}{INDENT * 2}values({rows});"]
+        else:
+            lines.append(f'{pad}{INDENT * 2}values("{vector(values)}");')
+        lines.append(f"{pad}{INDENT}}}")
+    lines.append(f"{pad}}}")
+    return lines
 
 
 def arc_tables(arc):
@@ -175,6 +276,7 @@ def cell_text(data, header, cell, templates):
     if field(data, "cell", where) != cell.name:
         raise LibertyError(f"{where}: data holds cell {data['cell']!r}")
     arcs = data_arcs(data, cell, where)
+    checks = data_checks(data, cell, where)
     area = numbers([field(data, "area", where)], f"{where} area")[0]
     pad  = INDENT * 2
 
@@ -213,8 +315,11 @@ def cell_text(data, header, cell, templates):
                   f"{pad}{INDENT}fall_capacitance : {number(fall)};",
                   f"{pad}{INDENT}max_transition : {number(max(last_slews))};",
                   f'{pad}{INDENT}related_power_pin : "VPWR";',
-                  f'{pad}{INDENT}related_ground_pin : "VGND";',
-                  f"{pad}}}"]
+                  f'{pad}{INDENT}related_ground_pin : "VGND";']
+        for check, entry in checks or ():
+            if check.pin == pin:
+                lines += check_lines(check, entry, where, templates)
+        lines.append(f"{pad}}}")
 
     # outputs
     for pin in cell.outputs:

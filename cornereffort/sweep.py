@@ -13,6 +13,7 @@ from . import bench as benches
 from . import cells as cell_table
 from . import corners, effort, kit, measure, store
 from .bench import Bench, Point, Stimulus, param_lines, source_lines
+from .constraints import Constraints
 
 FANOUTS = (1, 2, 3, 4, 6, 8)
 CHAIN_STAGES = 5
@@ -97,6 +98,45 @@ def _sensitivity(series):
     return float(effort.sensitivities(series["loads"][-2:], series["delays"][-2:])[-1])
 
 
+def check_tables(bench, corner, load):
+    """Constraint tables of every check of the cell, on the kit's grids."""
+    cell = bench.cell
+    constraints = Constraints(bench, 0.0, load)
+    entries = []
+    for check in cell.checks:
+        started, runs_before = time.time(), constraints.runs
+        entry = {"pin": check.pin, "related_pin": check.related_pin,
+                 "timing_type": check.timing_type, "when": check.when,
+                 "side_states": list(check.side_states), "load": load}
+        for edge in check.edges:
+            kit_table = kit.read_table(corner.header.file, cell.name, check.pin,
+                                       check.related_pin, f"{edge}_constraint", check.timing_type)
+            constraints.degrade = kit.read_number(
+                corner.header.file, cell.name, check.pin, check.related_pin, check.timing_type,
+                "violation_delay_degrade_pct") / 100
+            index_1, index_2 = list(kit_table.index_1), list(kit_table.index_2)
+            points = [[(a, b) for b in index_2] if index_2 else [(a,)] for a in index_1]
+            values, states, runs = [], [], []
+            for row in points:
+                values.append([]), states.append([]), runs.append([])
+                for slews in row:
+                    before = constraints.runs
+                    value, state, _ = constraints.value(check, edge, list(slews))
+                    values[-1].append(value)
+                    states[-1].append(state)
+                    runs[-1].append(constraints.runs - before)
+            if not index_2:
+                values, states, runs = ([row[0] for row in table]
+                                        for table in (values, states, runs))
+            entry[f"{edge}_constraint"] = {"index_1": index_1, "index_2": index_2,
+                                           "values": values, "side_state": states,
+                                           "runs": runs, "degrade": constraints.degrade}
+        entries.append(entry)
+        _say(f"{cell.short} {corner.name}: {check.label}, "
+             f"{constraints.runs - runs_before} runs, {time.time() - started:.1f} s")
+    return entries
+
+
 def netlist_of(root, mode, cell):
     netlist = store.netlist_path(root, mode, cell.name)
     if not netlist.is_file():
@@ -111,7 +151,7 @@ def _job_inputs(cell, corner_name, mode):
     return corner, netlist, kit.subckt_ports(netlist, cell.name)
 
 
-def cell_job(cell_short, corner_name, mode, run):
+def cell_job(cell_short, corner_name, mode, run, checks=True):
     root, engine = _worker["root"], _worker["engine"]
     cell = cell_table.lookup(cell_short)
     corner, netlist, ports = _job_inputs(cell, corner_name, mode)
@@ -156,9 +196,14 @@ def cell_job(cell_short, corner_name, mode, run):
             entry["saturation"] = saturation_sweep(bench, arc, s_ref, entry["index_2"][-1])
         _say(f"{cell.short} {corner.name}: saturation at s_ref {s_ref * 1e3:.2f} ps")
 
+    # constraints at the output's smallest index load
+    constraint_tables = None
+    if checks and cell.checks:
+        constraint_tables = check_tables(bench, corner, arcs[0]["index_2"][0])
+
     data = {"record": record(root, mode, corner, cell.name, netlist, run),
             "cell": cell.name, "area": kit.lef_area(cell.name, corners.lef_path(root / "corners.toml")),
-            "capacitance": capacitance, "arcs": arcs,
+            "capacitance": capacitance, "arcs": arcs, "checks": constraint_tables,
             "counts": {"loads": engine.loads - loads_before, "runs": engine.runs - runs_before}}
     _say(f"{cell.short} {corner.name}: done, {data['counts']['loads']} load, "
          f"{data['counts']['runs']} runs, {time.time() - started:.1f} s")
@@ -211,7 +256,7 @@ def tau_job(corner_name, mode, run):
     stop = 0.2e-9 + 2 * window
     nodes = [f"n{h}_{s}" for h in FANOUTS for s in (MEASURED_STAGE - 1, MEASURED_STAGE)]
     params = stimulus.params(stop)
-    result = engine.run(params, stop, benches.MAX_STEP, nodes)
+    result = engine.run(params, stop, benches.MAX_STEP, nodes, benches.OPTIONS)
 
     vdd = corner.header.vdd
     data = {"rise": [], "fall": [], "rise_transition": [], "fall_transition": []}
@@ -244,7 +289,7 @@ def tau_job(corner_name, mode, run):
 # Sweep
 # ==============================================================================
 def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
-          cell_task=cell_job, tau_task=tau_job):
+          cell_task=cell_job, tau_task=tau_job, checks=True):
     root = Path(root).resolve()
     store.check_mode(mode)
     corner = corners.corner(corner_name, root / "corners.toml")
@@ -276,7 +321,8 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
                              initargs=(str(root), mode, corner.name, counter, lock,
                                        tau_ready, tau_box)) as pool:
         tau_future = pool.submit(_guarded, tau_task, corner.name, mode, run)
-        futures = {pool.submit(_guarded, cell_task, cell.short, corner.name, mode, run): cell
+        futures = {pool.submit(_guarded, cell_task, cell.short, corner.name, mode, run,
+                               checks): cell
                    for cell in cells}
         content, error = tau_future.result()
         if error:

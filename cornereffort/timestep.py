@@ -55,20 +55,23 @@ def study(cell, corner, engine, options=benches.OPTIONS, steps=STEPS):
     ports = kit.subckt_ports(netlist, cell.name)
     bench = Bench(engine, cell, corner, "extracted", netlist, ports, corners.models_path(),
                   options=options, max_step=min(steps))
-    arc = cell.arcs[0]
-    index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin,
-                           f"cell_{arc.edges[0]}", arc.timing_type if cell.clock else None)
-    bench.calibrate(arc, list(index.index_1), list(index.index_2))
-    points = study_points(index.index_1, index.index_2)
-    names = [f"slew {p.slew:g} ns load {p.load:g} pF {edge} {kind}"
-             for p in points for edge in arc.edges for kind in ("delay", "transition")]
-
+    studied = []
+    for arc in cell.arcs:
+        index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin,
+                               f"cell_{arc.edges[0]}", arc.timing_type if cell.clock else None)
+        bench.calibrate(arc, list(index.index_1), list(index.index_2))
+        studied.append((arc, study_points(index.index_1, index.index_2)))
+    names = [f"{arc.label}, slew {p.slew:g} ns load {p.load:g} pF {edge} {kind}"
+             for arc, points in studied for p in points
+             for edge in arc.edges for kind in ("delay", "transition")]
+    runs = sum(len(points) * len(arc.side_states) for arc, points in studied)
     rows, previous = [], None
     for step in sorted(steps, reverse=True):
         bench.max_step = step
         started = time.time()
-        values = [v for point in points for v in figures(bench.edges(arc, point), arc.edges)]
-        seconds = (time.time() - started) / len(points)
+        values = [v for arc, points in studied for point in points
+                  for v in figures(bench.edges(arc, point), arc.edges)]
+        seconds = (time.time() - started) / runs
         if previous is not None:
             change, position = worst_change(previous, values)
             rows.append({"cell": cell.short, "step": step * 2, "halved_to": step,

@@ -23,8 +23,8 @@ The first review found seven faults, each checked against the kit files or a run
      - tests/test_effort.py (band choice for unequal neighbouring slopes in both orders, model equals bilinear lookup off the grid); the unseen-point check of ``make verify`` on every arc of the six cells at nominal (reports/unseen_nominal.csv, sweep 20261220T090211Z-12684c). In the first load band the model's worst delay error is -1.99% (-9.9 ps at slew 0.988 ns) on dlclkp_4 CLK:GCLK fall and -2.00% (-11.1 ps at slew 0.988 ns) on dfrtn_1 RESET_B:Q fall, against a bound of 5%. The saturation hand check (tests/test_effort_record.py) passes on 5 of 17 arc edges and misses 2% on 12, listed in signoff/pending.
    * - R2
      - The constraint bracket of twice the slew plus 2 ns misses the low_vdd removal, recovery, setup and pulse widths, and halving alone resolves only 1.5 ps.
-     - Half-width from slews and the measured clock-to-output delay plus 2 ns, three counted doublings, Illinois regula falsi to 0.5 ps in 20 steps.
-     - Not built yet (open:search/constraints).
+     - Half-width from slews and the measured clock-to-output delay plus 2 ns, three counted doublings, Illinois regula falsi to 0.5 ps in 20 steps (cornereffort/search.py).
+     - tests/test_search.py (a stub boundary at 3.2 ns found to 0.5 ps, a stub that never passes fails naming the point and the last bracket, a boundary just inside and just past the third doubling, a negative constraint). The study run 20261220T120535Z-1fc925 (reports/constraints_low_vdd.md) found the dfrtn_1 recovery at -2.014 ns and removal at 2.930 ns at low_vdd, slews 0.01 ns, with no doubling.
    * - R3
      - Pin charge counted only during a fast ramp misses the internal clock inverters, so the clock pin reads 0.2 to 0.3 fF low at the smallest slew.
      - Charge from the ramp's start for the ramp plus five clock-to-output delays, the same at every slew; the value written from the middle slew (cornereffort/bench.py).
@@ -35,7 +35,7 @@ The first review found seven faults, each checked against the kit files or a run
      - The record and its refusal are built (tests/test_store.py, tests/test_liberty.py). The path check is not built yet (open:check/timed_paths).
    * - R5
      - Run counts over budget, a circuit of many benches 7 to 20 times slower, and a maximum step tied to the shortest edge.
-     - One circuit per cell and corner, every point by alterparam; the maximum step from a convergence study; run counts reported per cell.
+     - One circuit per cell and corner, every point by a change of its sources and load (alter, see C11); the maximum step from a convergence study; run counts reported per cell.
      - reports/benchmark.md (study, runs per cell, wall times); ``make verify`` compares the sweep's counts with reports/runs_nominal.csv and fails on a change of load count or 10% more runs (tests/test_verify.py).
    * - R6
      - At ss_n40C_1v28 the extracted dfxtp_1 lies 18% from the kit at the median, and the trial had been run at tt only.
@@ -62,7 +62,7 @@ The second reading found four cases. Each held for the plan as written. The case
    * - C1
      - The constraint criterion (delay push-out and reaching the new state) cannot judge an output that must not move. A clock gate whose GATE falls just before CLK rises must keep GCLK low, and a runt just under the threshold would count as a pass; dfrtn_1 removal (Q stays 0) and latch setup (Q moved before the closing edge) have the same gap.
      - Each check gets its own criterion: D to Q push-out for latch setup; for an output that must not move, a stated peak limit and the correct final state; bisection where no delay exists.
-     - Not built yet (open:search/criterion).
+     - Built in cornereffort/constraints.py with a peak limit of 10% of the supply and the final state within 2% of the rail. The outputs that must not move are Q in the dfrtn_1 removal and the dlxtn_1 hold, and GCLK where the gate captures a low enable. tests/test_constraints.py tests each limit from both sides. Signoff's arcs check passed every setup, hold, recovery and removal item. It tries one point of each table, where the cell must work 5% past the written value and be disturbed 30% short of it, so it is a rough check.
    * - C2
      - The pending list cannot become empty, because low_vdd misses the 10% bar, the plain netlist misses 25% with no measurement that could close it, and the next release's items stand on the list.
      - The control inverter was run at every corner before any further sweep: at low_vdd it lies 32.8% from the kit's table against dfxtp_1's 16.0%, so the miss follows the corner's shipped tables.
@@ -70,7 +70,7 @@ The second reading found four cases. Each held for the plan as written. The case
    * - C3
      - Minimum pulse width asks only that the output changes state, so a pulse that leaves the slave latch near its balance point passes, and Q arrives far later than the clock-to-output table says.
      - The settled state and at most 10% push-out against a long pulse, for both captured values; a full-swing GCLK pulse on the clock gate.
-     - Not built yet (open:search/pulse_width).
+     - Built in cornereffort/constraints.py. The flip-flops and the latch store either value and the larger width is written. The clock gate's GCLK must rise to the rail and stay there when the enable is high, and fall and stay low when it is low. Signoff's arcs check passed every pulse width after C9.
    * - C4
      - The whole-timed-path gate times one arc of one flip-flop type; the users' main path, dlclkp_4 driving a bank of clock pins and then CLK to Q, is never compared with ngspice.
      - A case with dlclkp_4 driving a bank of the library's flip-flops, CLK to GCLK to Q arrivals against ngspice at every corner.
@@ -101,3 +101,37 @@ Characterising dfrtn_1, sdfxtp_2, dlxtn_1 and dlclkp_4 at nominal raised three c
      - Yosys's dfflibmap maps a positive-edge flip-flop with asynchronous set onto dfrtn_1 with inverters on its clock, set, data and output, and the written library holds no inverter to map them to.
      - The mapping test counts any cell that is not one of the library's as unmapped, so such a design fails it rather than passing with unmapped gates.
      - tests/test_mapping.py (a flip-flop with an asynchronous load is reported unmapped). The shift register of the timed-path check must not use an asynchronous set.
+
+4. Cases of the constraint search
+=================================
+
+Building the constraint search raised five cases. Each was checked with a stub or a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - C8
+     - The push-out has no value where the output never reaches its new state, and far from the boundary it is flat. On stub push-out curves, Illinois regula falsi alone took 16 to 25 steps from a 5.6 ns half-width, more than the 20 allowed.
+     - Regula falsi runs only between two ends that both have a delay, and bisection is used otherwise (C1's rule). A step that removes less than a tenth of the bracket is followed by a bisection.
+     - tests/test_search.py (push-out stubs found to 0.5 ps within 20 steps, and a smooth push-out in fewer steps than bisection). In sweep 20261220T120345Z-93ac87 the searches of dfxtp_1 took 11 to 18 runs.
+   * - C9
+     - The clear's pulse width depends on the clock. With CLK_N low the master latch holds the stored 1 and needs a longer clear. The first sweep held CLK_N high and wrote 179.1 ps, and signoff's arcs check found the cell still failing at 190.8 ps with CLK_N low.
+     - RESET_B's pulse width is searched at the four levels of CLK_N and D, as the clear arc is, and the largest is written.
+     - Study 20261220T123259Z-6a4691 gives 300.8 ps with CLK_N and D low (slew 0.01 ns), and signoff's arcs check, which tries the clear pulse from CLK_N low, then passed.
+   * - C10
+     - The multiplexer input that SCE deselects moves the scan flop's constraints. At slews of 1.5 ns the SCD hold for a rising SCD is -286.2 ps with D low and -277.5 ps with D high (studies 20261220T122208Z-fa31ee and 20261220T122320Z-02c822). The D checks move by at most 0.4 ps with SCD.
+     - The D and SCD checks leave the deselected input free, and the largest value over its two levels is written, as for the delays.
+     - The data file records the side state of every entry.
+   * - C11
+     - At the delay runs' settings (reltol 1e-5, trtol 0.05, 5 ps step) and with a reset before every run, a constraint run took about 0.6 s, and the six cells' searches alone would have filled the CI budget.
+     - Every run now changes its PWL sources and load by ``alter``, which needs no reset (delays agree with the earlier runs to within 1e-6 ns). Constraint runs use reltol 1e-4, trtol 1 and a 20 ps step, set before each run.
+     - reports/benchmark.md: constraint values at the four corners of the dfxtp_1 grid within 4.1 ps of the delay settings, and about 0.2 s a run.
+   * - C12
+     - The kit's pulse widths at slews of 0.5 and 1.5 ns equal the full ramp (0.833 and 2.5 ns), so its characteriser asks for a pulse that reaches the rail. A pulse shorter than its ramp turns back before the rail and can still pass.
+     - The written width is the least simulated pulse that passes, measured between threshold crossings. dfxtp_1's CLK high pulse is 451.6 ps at a slew of 1.5 ns. A design that needs full-swing pulses adds the ramp itself.
+     - Signoff's arcs check tries pulse widths at a slew of 10 ps only, where the cell works 5% above the written width and is disturbed 30% short of it. The widths at 0.5 and 1.5 ns are checked by no run but the search itself.

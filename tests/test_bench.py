@@ -372,7 +372,7 @@ class FakeEngine:
                        (end, 0.0)]
         return points
 
-    def run(self, params, stop, max_step, vectors):
+    def run(self, params, stop, max_step, vectors, options=None):
         sources = {pin: input_corners(params, pin) for pin in self.cell.inputs}
         self.runs.append({"params": params, "stop": stop, "vectors": vectors,
                           "sources": sources})
@@ -401,6 +401,7 @@ def fake_bench(short, lag=None):
     made.vdd = VDD
     made.thresholds = SKY130
     made.max_step = bench.MAX_STEP
+    made.options = bench.OPTIONS
     made.settles = {}
     made.calibration_window = bench.CALIBRATION_WINDOW
     made.delay_ref = 0.3 * NS
@@ -518,3 +519,9 @@ def test_capacitance_without_reference_fails():
     made.delay_ref = None
     with pytest.raises(BenchError, match="calibrated clock-to-output delay"):
         made.capacitance("D", 0.1)
+
+
+def test_max_step_by_cell():
+    assert bench.cell_max_step(CELLS["inv_1"]) == bench.MAX_STEP == 5e-12
+    for short in DEFAULT_CELLS:
+        assert bench.cell_max_step(CELLS[short]) == bench.STORAGE_MAX_STEP == 20e-12

@@ -1,9 +1,11 @@
 # ------------------------------------------------------------------------------
 # test_cells.py    cell table, rest levels, arcs and side states
 # ------------------------------------------------------------------------------
+import itertools
+
 import pytest
 
-from cornereffort.cells import CELLS, EDGE_TYPES
+from cornereffort.cells import CELLS, EDGE_TYPES, CellError, evaluate
 
 EVERY_CELL = sorted(CELLS)
 EVERY_ARC  = [(short, position) for short in EVERY_CELL
@@ -101,3 +103,36 @@ def test_held_levels_in_every_state():
     assert CELLS["dlxtn_1"].arcs[1].side_states == ({"GATE_N": 0},)
     assert CELLS["dlclkp_4"].arcs[0].side_states == ({"GATE": 1},)
     assert CELLS["dfrtn_1"].arcs[0].side_states == ({"RESET_B": 1},)
+
+
+# ==============================================================================
+# Boolean functions
+# ==============================================================================
+SCAN_NEXT = CELLS["sdfxtp_2"].state["next_state"]
+SCAN_LEVELS = [dict(zip(("D", "SCD", "SCE"), levels))
+               for levels in itertools.product((0, 1), repeat=3)]
+
+
+@pytest.mark.parametrize("expression", [SCAN_NEXT, "(D*!SCE) + (SCD*SCE)", "D&!SCE|SCD&SCE"])
+def test_scan_next_state(expression):
+    assert SCAN_NEXT == "(D&!SCE) | (SCD&SCE)"
+    for levels in SCAN_LEVELS:
+        expected = levels["SCD"] if levels["SCE"] else levels["D"]
+        assert evaluate(expression, levels) == expected, levels
+
+
+def test_missing_level_fails():
+    with pytest.raises(CellError, match="no level for SCD"):
+        evaluate(SCAN_NEXT, {"D": 1, "SCE": 0})
+
+
+@pytest.mark.parametrize("expression", ["D & ? SCE", "D & | SCE", "(D & SCE"])
+def test_garbled_function_fails(expression):
+    with pytest.raises(CellError, match="function"):
+        evaluate(expression, {"D": 1, "SCE": 0})
+
+
+@pytest.mark.parametrize("d, sce", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_operands_side_by_side_are_anded(d, sce):
+    assert evaluate("D SCE", {"D": d, "SCE": sce}) == (d & sce)
+    assert evaluate("!D (SCE)", {"D": d, "SCE": sce}) == ((1 - d) & sce)

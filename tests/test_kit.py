@@ -171,6 +171,44 @@ def test_garbled_table_fails(tmp_path):
 
 
 # ==============================================================================
+# Timing group numbers
+# ==============================================================================
+PULSE = 'timing_type : "min_pulse_width";'
+DEGRADE = "violation_delay_degrade_pct"
+PULSE_WHERE = r"cell case_buf pin A related_pin A timing_type min_pulse_width"
+
+
+def _pulse_number(path):
+    return kit.read_number(path, "case_buf", "A", "A", "min_pulse_width", DEGRADE)
+
+
+def test_read_number(tmp_path):
+    path = _variant(tmp_path, PULSE, f"{PULSE}\n                {DEGRADE} : 12.5;")
+    assert _pulse_number(path) == 12.5
+    assert kit.read_number(NOMINAL, DFXTP, "D", "CLK", "setup_rising", DEGRADE) == 10.0
+
+
+def test_missing_number_fails():
+    with pytest.raises(KitError, match=rf"kit_header\.lib: {PULSE_WHERE}: "
+                                       rf"the timing group has no {DEGRADE}"):
+        _pulse_number(CASES / "kit_header.lib")
+
+
+def test_two_matching_groups_fail(tmp_path):
+    second = f'timing () {{ related_pin : "A"; {PULSE} {DEGRADE} : 5.0; }}'
+    path = _variant(tmp_path, 'direction : "input";', f'direction : "input";\n{second}')
+    with pytest.raises(KitError, match=rf"variant\.lib: {PULSE_WHERE}: 2 timing groups match"):
+        _pulse_number(path)
+
+
+def test_word_for_number_fails(tmp_path):
+    path = _variant(tmp_path, PULSE, f"{PULSE}\n                {DEGRADE} : ten;")
+    with pytest.raises(KitError, match=rf"variant\.lib: {PULSE_WHERE} {DEGRADE} "
+                                       r"is not a list of numbers \(ten\)"):
+        _pulse_number(path)
+
+
+# ==============================================================================
 # LEF and ports
 # ==============================================================================
 def test_lef_area():

@@ -101,6 +101,25 @@ def fake_arc(arc, rows=7, columns=7):
     return record
 
 
+def fake_check(check, base=0.05):
+    # every entry differs, and setup rows grow with the constrained slew
+    entry = {"pin": check.pin, "related_pin": check.related_pin,
+             "timing_type": check.timing_type, "when": check.when,
+             "side_states": list(check.side_states), "load": 0.0005}
+    slews = [0.01, 0.5, 1.5]
+    for offset, edge in enumerate(check.edges):
+        if check.timing_type == "min_pulse_width":
+            values = [base + 0.1 * i + 0.01 * offset for i in range(3)]
+            index_2 = []
+        else:
+            values = [[base - 0.03 * i + 0.07 * j + 0.011 * offset for j in range(3)]
+                      for i in range(3)]
+            index_2 = slews
+        entry[f"{edge}_constraint"] = {"index_1": slews, "index_2": index_2, "values": values,
+                                       "degrade": 0.1}
+    return entry
+
+
 def fake_data(cell, mode="extracted", corner="nominal", kit=KIT, rows=7):
     capacitance = {}
     for position, pin in enumerate(cell.inputs):
@@ -116,6 +135,7 @@ def fake_data(cell, mode="extracted", corner="nominal", kit=KIT, rows=7):
             "area": 20.0192,
             "capacitance": capacitance,
             "arcs": [fake_arc(arc, rows) for arc in cell.arcs],
+            "checks": [fake_check(check) for check in cell.checks],
             "counts": {"loads": 1, "runs": 1}}
 
 
@@ -485,11 +505,20 @@ def written(cell, data=None):
 
 
 def timing_groups(text, related_pin):
+    # delay groups only; constraint groups are read by check_groups
     bodies = []
     for match in re.finditer(r"\btiming \(\) \{", text):
         body = group(text[match.start():], r"timing \(\) \{")
-        if f'related_pin : "{related_pin}";' in body:
+        if f'related_pin : "{related_pin}";' in body and "_constraint (" not in body:
             bodies.append(body)
+    return bodies
+
+
+def check_groups(text, pin):
+    bodies = []
+    for match in re.finditer(r"\btiming \(\) \{", group(text, rf'pin \("{pin}"\) \{{')):
+        body = group(group(text, rf'pin \("{pin}"\) \{{')[match.start():], r"timing \(\) \{")
+        bodies.append(body)
     return bodies
 
 
@@ -588,3 +617,174 @@ def test_opensta_reads_six_cells(tmp_path):
     paths = cell_libraries(tmp_path / "cells", cells=SIX)
     library = liberty.merge(paths, tmp_path / "cornereffort_nominal.lib")
     assert "cells 6" in opensta_reads(library, tmp_path)
+
+
+# ==============================================================================
+# Constraint groups
+# ==============================================================================
+CHECKED = [short for short in sorted(CELLS) if CELLS[short].checks]
+
+VIO_3_3_1 = '''lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }'''
+
+SWAPPED_VIO = VIO_3_3_1.replace('"related', '"x').replace('"constrained', '"related') \
+    .replace('"x', '"constrained')
+
+# same swap, with the variable_2 line written first
+REORDERED_VIO = VIO_3_3_1.replace("variable_1", "variable_x") \
+    .replace("variable_2", "variable_1").replace("variable_x", "variable_2")
+
+
+def check_key(body):
+    when = re.search(r'\bwhen : "([^"]*)";', body)
+    return (re.search(r'related_pin : "([^"]*)";', body)[1],
+            re.search(r'timing_type : "([^"]*)";', body)[1],
+            when[1] if when else None)
+
+
+def constraint_tables(body):
+    # edge -> template, index_1, index_2 and rows; a 1-D table is one row
+    tables = {}
+    for match in re.finditer(r'\b(rise|fall)_constraint \("(\w+)"\) \{', body):
+        inner   = group(body[match.start():], r'_constraint \("\w+"\) \{')
+        index_2 = re.search(r'index_2\("([^"]*)"\)', inner)
+        tables[match[1]] = (match[2],
+                            parse(re.search(r'index_1\("([^"]*)"\)', inner)[1]),
+                            parse(index_2[1]) if index_2 else [],
+                            [parse(row) for row in
+                             re.findall(r'"([^"]*)"', inner[inner.index("values"):])])
+    return tables
+
+
+@pytest.mark.parametrize("short", CHECKED)
+def test_every_check_written(short):
+    cell = CELLS[short]
+    data = fake_data(cell)
+    text = written(cell, data)
+    for pin in cell.inputs:
+        expected = [(check.related_pin, check.timing_type, check.when)
+                    for check in cell.checks if check.pin == pin]
+        assert [check_key(body) for body in check_groups(text, pin)] == expected
+    for pin in cell.outputs:
+        assert "_constraint (" not in group(text, rf'pin \("{pin}"\) \{{')
+
+    for check, entry in zip(cell.checks, data["checks"], strict=True):
+        (body,) = [body for body in check_groups(text, check.pin)
+                   if check_key(body) == (check.related_pin, check.timing_type, check.when)]
+        tables = constraint_tables(body)
+        assert list(tables) == list(check.edges)
+        for edge, (template, index_1, index_2, rows) in tables.items():
+            table = entry[f"{edge}_constraint"]
+            assert template == ("constraint_3_0_1" if check.timing_type == "min_pulse_width"
+                                else "vio_3_3_1")
+            assert_close(index_1, table["index_1"])
+            assert_close(index_2, table["index_2"])
+            expected = table["values"] if table["index_2"] else [table["values"]]
+            assert len(rows) == len(expected)
+            for row, data_row in zip(rows, expected):
+                assert_close(row, data_row)
+
+
+def test_scan_checks_carry_when():
+    text = written(SDFXTP)
+    for pin, when in (("D", "!SCE"), ("SCD", "SCE")):
+        bodies = check_groups(text, pin)
+        assert len(bodies) == 2
+        for body in bodies:
+            assert f'when : "{when}";' in body and f'sdf_cond : "{when}";' in body
+    for pin in ("SCE", "CLK"):
+        assert not any(re.search(r"\b(when|sdf_cond) :", body)
+                       for body in check_groups(text, pin))
+
+
+def test_constraint_table_shapes():
+    data = fake_data(DFXTP)
+    text = written(DFXTP, data)
+    setup, hold = check_groups(text, "D")
+    (width,) = check_groups(text, "CLK")
+
+    pulse = group(width, r'rise_constraint \("constraint_3_0_1"\) \{')
+    assert re.findall(r"\b(\w+)\(", pulse) == ["index_1", "values"]
+    template = group(text, r'lu_table_template \("constraint_3_0_1"\) \{')
+    assert re.findall(r'variable_\d : "(\w+)";', template) == ["related_pin_transition"]
+
+    vio = group(setup, r'rise_constraint \("vio_3_3_1"\) \{')
+    assert re.findall(r"\b(\w+)\(", vio) == ["index_1", "index_2", "values"]
+    template = group(text, r'lu_table_template \("vio_3_3_1"\) \{')
+    assert re.findall(r'variable_\d : "(\w+)";', template) == \
+        ["related_pin_transition", "constrained_pin_transition"]
+
+    # rows are related pin slews, columns constrained pin slews
+    rows   = constraint_tables(setup)["rise"][3]
+    values = data["checks"][0]["rise_constraint"]["values"]
+    assert rows[0][2] == pytest.approx(values[0][2]) and rows[2][0] == pytest.approx(values[2][0])
+    assert rows[0][2] != pytest.approx(rows[2][0])
+
+
+def test_kit_constraint_template_reused():
+    templates = {"vio_3_3_1": VIO_3_3_1}
+    assert liberty.constraint_template(templates, 3, 3, "cell A") == "vio_3_3_1"
+    assert templates == {"vio_3_3_1": VIO_3_3_1}
+    assert liberty.constraint_template(templates, 3, 0, "cell A") == "constraint_3_0_1"
+    assert 'index_1("1, 2, 3");' in templates["constraint_3_0_1"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda checks: checks.pop(1), "no check D hold_rising CLK"),
+    (lambda checks: checks.append(dict(checks[0], timing_type="recovery_rising")),
+     "checks not in the cell table (D recovery_rising)"),
+    (lambda checks: checks.append(dict(checks[0])), "check D setup_rising CLK is listed twice"),
+    (lambda checks: checks[0]["fall_constraint"]["values"][1].pop(),
+     "check D setup_rising CLK fall_constraint: a row is not 3 long"),
+    (lambda checks: checks[2]["rise_constraint"]["values"].pop(),
+     "check CLK min_pulse_width rise_constraint: not 3 values"),
+    (lambda checks: checks[1]["rise_constraint"]["values"][2].__setitem__(0, "x"),
+     "check D hold_rising CLK rise_constraint: 'x' is not a number"),
+], ids=["missing", "extra", "twice", "short row", "short pulse", "word"])
+def test_garbled_checks_fail(change, message):
+    data = fake_data(DFXTP)
+    change(data["checks"])
+    with pytest.raises(LibertyError, match=re.escape(message)) as error:
+        written(DFXTP, data)
+    assert f"cell {DFXTP.name}" in str(error.value)
+
+
+def test_constraint_template_with_other_variables_fails():
+    with pytest.raises(LibertyError, match=r"^cell A: lu_table_template vio_3_3_1 has variables "
+                                           r"\['constrained_pin_transition'"):
+        liberty.constraint_template({"vio_3_3_1": SWAPPED_VIO}, 3, 3, "cell A")
+
+
+def test_reordered_template_with_other_variables_fails():
+    with pytest.raises(LibertyError, match="lu_table_template vio_3_3_1 has variables"):
+        liberty.constraint_template({"vio_3_3_1": REORDERED_VIO}, 3, 3, "cell A")
+
+
+def test_header_template_with_other_variables_names_check():
+    header = fake_header()
+    header.templates = {**header.templates, "vio_3_3_1": SWAPPED_VIO}
+    with pytest.raises(LibertyError, match="lu_table_template vio_3_3_1") as error:
+        liberty.cell_library(fake_data(DFXTP), header, DFXTP, "nominal")
+    assert f"cell {DFXTP.name}" in str(error.value)
+    assert "D setup_rising" in str(error.value)
+
+
+def test_skipped_checks_write_delays_only():
+    data = fake_data(SDFXTP)
+    data["checks"] = None
+    text = written(SDFXTP, data)
+    for pin in SDFXTP.inputs:
+        assert check_groups(text, pin) == []
+    assert "_constraint" not in text and "vio_3_3_1" not in text
+    assert len(timing_groups(text, "CLK")) == 2
+
+
+def test_data_without_checks_fails():
+    data = fake_data(DFXTP)
+    del data["checks"]
+    with pytest.raises(LibertyError, match=rf"cell {DFXTP.name}: no field 'checks'"):
+        written(DFXTP, data)

@@ -22,7 +22,7 @@ def stub_tau(corner_name, mode, run):
     return chain
 
 
-def stub_cell(cell_short, corner_name, mode, run):
+def stub_cell(cell_short, corner_name, mode, run, checks=True):
     if cell_short == "dfxtp_4":
         raise RuntimeError("stubbed worker crash")
     return {"record": {"mode": mode, "corner": corner_name, "cell": cell_short, "run": run},

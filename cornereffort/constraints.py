@@ -1,0 +1,538 @@
+# ------------------------------------------------------------------------------
+# constraints.py    setup, hold, recovery, removal and pulse-width benches
+# ------------------------------------------------------------------------------
+import dataclasses
+
+import numpy as np
+
+from . import measure, search
+from .bench import SETTLE_SHARE, BenchError
+from .cells import EDGE_TYPES, evaluate
+from .search import Sample
+
+# an output that must not move may stray this share of the supply from its rail
+PEAK_SHARE = 0.10
+EDGE_GAP = 0.1e-9
+START = 0.2e-9
+
+# Simulator settings of the constraint runs, from the study in reports/benchmark.md.
+# A pass or fail is decided on a 10% push-out, so the delay runs' tolerances
+# for 0.1 ps slews are not needed, and they would triple the time of a run.
+OPTIONS = "method=gear reltol=1e-4 trtol=1"
+MAX_STEP = 20e-12
+# the state before the measured edges is set up by edges at the kit's smallest slew
+PREP_SLEW = 0.01
+
+RELATED_EDGE = {"setup_rising": True, "hold_rising": True, "setup_falling": False,
+                "hold_falling": False, "recovery_rising": True, "removal_rising": True,
+                "recovery_falling": False, "removal_falling": False}
+
+
+class ConstraintError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# Input edges placed by their threshold crossing
+# ==============================================================================
+class Sequence:
+    def __init__(self, bench, levels, what, window):
+        self.bench = bench
+        self.vdd = bench.vdd
+        self.thresholds = bench.thresholds
+        self.stimulus = bench.stimulus(levels, what)
+        self.window = window
+        self.cursor = START
+
+    def prep(self, pin, high, settle=True):
+        """A fast edge that sets up the state, at the cursor; the cursor moves past it."""
+        ramp = self.bench.ramp_time(PREP_SLEW, high)
+        self.stimulus.ramp(pin, self.cursor, ramp, high)
+        self.cursor += ramp + (self.window if settle else EDGE_GAP)
+
+    def share(self, high):
+        # part of a full ramp before its threshold crossing
+        t = self.thresholds
+        return t.input_rise if high else 1 - t.input_fall
+
+    def edge(self, pin, cross, slew, high):
+        ramp = self.bench.ramp_time(slew, high)
+        start = cross - self.share(high) * ramp
+        self.stimulus.ramp(pin, start, ramp, high)
+        return start
+
+    def pulse(self, pin, cross, width, slew, high):
+        """A pulse whose two threshold crossings lie width apart.
+
+        A pulse shorter than its ramps turns back before the far rail, so
+        its edges keep their slope and the peak falls short.
+        """
+        out_ramp = self.bench.ramp_time(slew, high)
+        back_ramp = self.bench.ramp_time(slew, not high)
+        first = self.share(high)
+        back = 1 - self.share(not high)
+        start = cross - first * out_ramp
+        rest = self.stimulus.level(pin)
+        peak_time = (cross + width + back * back_ramp + start * back_ramp / out_ramp) / \
+            (1 + back_ramp / out_ramp)
+        excursion = (peak_time - start) / out_ramp
+        if excursion < 1:
+            level = rest + (1 if high else -1) * excursion * self.vdd
+            self.stimulus.point(pin, start, rest)
+            self.stimulus.point(pin, peak_time, level)
+            self.stimulus.point(pin, peak_time + excursion * back_ramp, rest)
+        else:
+            self.stimulus.ramp(pin, start, out_ramp, high)
+            self.stimulus.ramp(pin, cross + width - (1 - back) * back_ramp, back_ramp, not high)
+        return start
+
+
+# ==============================================================================
+# Output outcomes
+# ==============================================================================
+def moved(bench, run, output, high, trigger, begin, stop):
+    """The output ends at its new rail: delay from the trigger's crossing to its last crossing."""
+    time, volts = run["time"], run[output.lower()]
+    target = bench.vdd if high else 0.0
+    if time[-1] < stop - measure.END_ALLOWANCE or \
+            abs(float(np.interp(stop, time, volts)) - target) > SETTLE_SHARE * bench.vdd:
+        return Sample(reached=False)
+    t = bench.thresholds
+    level = (t.output_rise if high else t.output_fall) * bench.vdd
+    inside = (time >= begin) & (time <= stop)
+    above = volts >= level
+    crossings = np.nonzero((~above[:-1] & above[1:]) if high else (above[:-1] & ~above[1:]))[0]
+    crossings = [k for k in crossings if inside[k] or inside[k + 1]]
+    if not crossings:
+        return Sample(reached=False)
+    k = crossings[-1]
+    at = time[k] + (level - volts[k]) * (time[k + 1] - time[k]) / (volts[k + 1] - volts[k])
+    return Sample(reached=True, delay=float(at) - trigger)
+
+
+def stayed(bench, run, output, high, begin, stop):
+    """The output never strays more than PEAK_SHARE from its rail and ends on it."""
+    time, volts = run["time"], run[output.lower()]
+    target = bench.vdd if high else 0.0
+    if time[-1] < stop - measure.END_ALLOWANCE:
+        return Sample(reached=False)
+    inside = (time >= begin) & (time <= stop)
+    peak = float(np.max(np.abs(volts[inside] - target))) if inside.any() else 0.0
+    final = abs(float(np.interp(stop, time, volts)) - target)
+    return Sample(reached=peak <= PEAK_SHARE * bench.vdd and final <= SETTLE_SHARE * bench.vdd)
+
+
+def settled_low(bench, run, output, begin, stop):
+    """The output falls within PEAK_SHARE of ground and stays there to the end."""
+    time, volts = run["time"], run[output.lower()]
+    if time[-1] < stop - measure.END_ALLOWANCE:
+        return Sample(reached=False)
+    limit = PEAK_SHARE * bench.vdd
+    inside = np.nonzero((time >= begin) & (time <= stop) & (volts <= limit))[0]
+    if not inside.size:
+        return Sample(reached=False)
+    after = (time >= time[inside[0]]) & (time <= stop)
+    final = float(np.interp(stop, time, volts))
+    return Sample(reached=float(np.max(volts[after])) <= limit and
+                  final <= SETTLE_SHARE * bench.vdd)
+
+
+# ==============================================================================
+# Constraint benches
+# ==============================================================================
+class Constraints:
+    """The checks of one cell on a loaded, calibrated bench."""
+
+    def __init__(self, bench, degrade, load):
+        if bench.clock_arc is None and bench.cell.state.get("group") != "statetable":
+            raise BenchError(f"{bench.cell.name}: constraints need a clock arc")
+        self.bench = bench
+        self.cell = bench.cell
+        self.degrade = degrade
+        self.load = load
+        self.runs = 0
+        self.max_step = MAX_STEP
+        self.options = OPTIONS
+
+    def window(self):
+        return self.bench.settle(self.load)
+
+    def simulate(self, sequence, stop, output):
+        self.runs += 1
+        return self.bench.simulate(sequence.stimulus, self.load, stop, [output],
+                                   self.max_step, self.options)
+
+    def what(self, check, edge, slews, state):
+        text = ", ".join(f"{pin}={level}" for pin, level in state.items())
+        slew_text = ", ".join(f"{slew:.6g}" for slew in slews)
+        return (f"{self.cell.name} at {self.bench.corner.name}, {check.label} {edge}"
+                + (f" ({text})" if text else "") + f", slews ({slew_text}) ns")
+
+    # ==========================================================================
+    # Search over side states
+    # ==========================================================================
+    def value(self, check, edge, slews):
+        """Constraint (ns) of one table entry: the largest over the side states."""
+        results = []
+        for state in check.side_states:
+            for captured in self.captured_values(check, state):
+                what = self.what(check, edge, slews, {**state, **captured})
+                measure_at = self.probe(check, edge, slews, state, captured, what)
+                if measure_at is None:
+                    continue
+                start = search.half_width([s * 1e-9 for s in slews], self.bench.delay_ref)
+                lower = 0.0 if check.timing_type == "min_pulse_width" else None
+                try:
+                    found = search.find(measure_at, start, self.degrade, what, lower=lower)
+                except search.SearchError as error:
+                    raise ConstraintError(str(error)) from None
+                results.append((found.value * 1e9, {**state, **captured}, found))
+        if not results:
+            raise ConstraintError(f"{self.what(check, edge, slews, {})}: no side state "
+                                  f"moves the output")
+        return worst(results)
+
+    def captured_values(self, check, state):
+        # pulse widths store either level; other checks have one case per state
+        if check.timing_type == "min_pulse_width" and check.pin != self.reset_pin():
+            return ({"stored": 0}, {"stored": 1})
+        return ({},)
+
+    def asserted(self, reset):
+        return next(level for level in (0, 1)
+                    if evaluate(self.cell.state["clear"], {reset: level}))
+
+    def reset_pin(self):
+        clear = self.cell.state.get("clear")
+        return clear.lstrip("!") if clear else None
+
+    def probe(self, check, edge, slews, state, captured, what):
+        group = self.cell.state.get("group")
+        rising = edge == "rise"
+        if check.timing_type == "min_pulse_width":
+            if check.pin == self.reset_pin():
+                return self.clear_pulse(check, rising, slews[0], state, what)
+            if group == "ff":
+                return self.clock_pulse(check, rising, slews[0], state, captured["stored"], what)
+            if group == "latch":
+                return self.enable_pulse(check, rising, slews[0], captured["stored"], what)
+            if group == "statetable":
+                return self.gate_pulse(check, rising, slews[0], captured["stored"], what)
+        elif check.timing_type.startswith(("recovery", "removal")):
+            return self.reset_release(check, slews, what)
+        elif check.timing_type.startswith(("setup", "hold")):
+            if group == "ff":
+                return self.flop_data(check, rising, slews, state, what)
+            if group == "latch":
+                return self.latch_data(check, rising, slews, what)
+            if group == "statetable":
+                return self.gate_enable(check, rising, slews, what)
+        raise BenchError(f"{what}: no bench for {check.timing_type} on a {group} cell")
+
+    # ==========================================================================
+    # Placing the constrained and the related edge
+    # ==========================================================================
+    def order(self, offset, begin, related_first):
+        """Crossings (related, constrained) of the two edges.
+
+        The offset runs from the edge that comes first at a positive offset,
+        the related one where related_first, to the other.
+        """
+        if offset >= 0:
+            first, second = begin, begin + offset
+        else:
+            first, second = begin - offset, begin
+        return (first, second) if related_first else (second, first)
+
+    def lead(self, slews):
+        return max(self.bench.ramp_time(slew, high) for slew in slews for high in (True, False))
+
+    def sequence(self, levels, what):
+        return Sequence(self.bench, levels, what, self.window())
+
+    def pair(self, sequence, check, slews, offset, related_first, related_high, pin_high):
+        """The related and the constrained edge at the offset, after the set-up; one run."""
+        lead = self.lead(slews)
+        begin = sequence.cursor + lead
+        related_at, pin_at = self.order(offset, begin, related_first)
+        related_start = sequence.edge(check.related_pin, related_at, slews[0], related_high)
+        pin_start = sequence.edge(check.pin, pin_at, slews[1], pin_high)
+        stop = max(related_at, pin_at) + lead + sequence.window
+        run = self.simulate(sequence, stop, self.cell.outputs[0])
+        return run, Placed(related_at, related_start, pin_at, pin_start, stop)
+
+    # ==========================================================================
+    # Flip-flop data pins
+    # ==========================================================================
+    def flop_data(self, check, rising, slews, state, what):
+        clock, output, pin = check.related_pin, self.cell.outputs[0], check.pin
+        active = RELATED_EDGE[check.timing_type]
+        new, old = int(rising), int(not rising)
+        next_state = self.cell.state["next_state"]
+        levels = {**self.cell.levels, **state}
+        captured_old = evaluate(next_state, {**levels, pin: old})
+        captured_new = evaluate(next_state, {**levels, pin: new})
+        if captured_old == captured_new:
+            return None
+        setup = check.timing_type.startswith("setup")
+        target = captured_new if setup else captured_old
+
+        def measure_at(offset):
+            # store the value the measured edge must change
+            stored = old if setup else new
+            sequence = self.sequence({**levels, clock: int(not active), pin: stored}, what)
+            sequence.prep(clock, active)
+            sequence.prep(clock, not active, settle=setup)
+            if not setup:
+                sequence.prep(pin, bool(old))
+            run, at = self.pair(sequence, check, slews, offset, not setup, active, rising)
+            return moved(self.bench, run, output, bool(target), at.related, at.related_start,
+                         at.stop)
+        return measure_at
+
+    # ==========================================================================
+    # Reset release
+    # ==========================================================================
+    def reset_release(self, check, slews, what):
+        clock, output, reset = check.related_pin, self.cell.outputs[0], check.pin
+        active = RELATED_EDGE[check.timing_type]
+        asserted = self.asserted(reset)
+        recovery = check.timing_type.startswith("recovery")
+
+        def measure_at(offset):
+            # the clear holds the output low from the start, so no clock edge stores it
+            sequence = self.sequence({**self.cell.levels, **dict(check.held),
+                                      clock: int(not active), reset: asserted}, what)
+            run, at = self.pair(sequence, check, slews, offset, not recovery, active,
+                                not asserted)
+            if recovery:
+                return moved(self.bench, run, output, True, at.related, at.related_start, at.stop)
+            return stayed(self.bench, run, output, False, at.first_start, at.stop)
+        return measure_at
+
+    # ==========================================================================
+    # Latch data pin and clock gate enable
+    # ==========================================================================
+    def latch_data(self, check, rising, slews, what):
+        enable, output, pin = check.related_pin, self.cell.outputs[0], check.pin
+        closing = RELATED_EDGE[check.timing_type]
+        new, old = int(rising), int(not rising)
+        setup = check.timing_type.startswith("setup")
+
+        def measure_at(offset):
+            # the latch is open from the start, so the output follows the data
+            sequence = self.sequence({**self.cell.levels, enable: int(not closing), pin: old},
+                                     what)
+            run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising)
+            if setup:
+                return moved(self.bench, run, output, bool(new), at.pin, at.pin_start, at.stop)
+            return stayed(self.bench, run, output, bool(old), at.first_start, at.stop)
+        return measure_at
+
+    def gate_enable(self, check, rising, slews, what):
+        clock, output, pin = check.related_pin, self.cell.outputs[0], check.pin
+        closing = RELATED_EDGE[check.timing_type]
+        new, old = int(rising), int(not rising)
+        setup = check.timing_type.startswith("setup")
+        enabled = new if setup else old
+
+        def measure_at(offset):
+            # the latch is open while the clock is low, so it holds the old enable
+            sequence = self.sequence({**self.cell.levels, clock: int(not closing), pin: old},
+                                     what)
+            run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising)
+            if enabled:
+                return moved(self.bench, run, output, True, at.related, at.related_start, at.stop)
+            return stayed(self.bench, run, output, False, at.first_start, at.stop)
+        return measure_at
+
+    # ==========================================================================
+    # Pulse widths
+    # ==========================================================================
+    def pulse_run(self, sequence, pin, width, slew, high):
+        """The pulse after the set-up; one run. Gives the run, the first crossing,
+        the pulse's start and the stop time."""
+        lead = self.lead([slew])
+        begin = sequence.cursor + lead
+        start = sequence.pulse(pin, begin, width, slew, high)
+        stop = begin + width + lead + sequence.window
+        return self.simulate(sequence, stop, self.cell.outputs[0]), begin, start, stop
+
+    def clock_pulse(self, check, high, slew, state, stored, what):
+        clock, output = check.pin, self.cell.outputs[0]
+        arc = self.bench.clock_arc
+        data = arc.data
+        active = EDGE_TYPES[arc.timing_type]
+
+        def measure_at(width):
+            # the other value stored, the clock left where the pulse starts
+            sequence = self.sequence({**self.cell.levels, **state, clock: int(not active),
+                                      data: 1 - stored}, what)
+            sequence.prep(clock, active)
+            if high == active:
+                sequence.prep(clock, not active, settle=False)
+            sequence.prep(data, bool(stored))
+            run, begin, start, stop = self.pulse_run(sequence, clock, width, slew, high)
+            trigger = begin if high == active else begin + width
+            return moved(self.bench, run, output, bool(stored), trigger, start, stop)
+        return measure_at
+
+    def clear_pulse(self, check, high, slew, state, what):
+        reset, output = check.pin, self.cell.outputs[0]
+        arc = self.bench.clock_arc
+        clock, data = arc.related_pin, arc.data
+        active = EDGE_TYPES[arc.timing_type]
+        asserted = self.asserted(reset)
+        if high != bool(asserted):
+            raise BenchError(f"{what}: a pulse width of {reset} must be its asserted level")
+
+        def measure_at(width):
+            # a stored 1, the clock and data moved to the side state, then the clear pulse
+            sequence = self.sequence({**self.cell.levels, clock: int(not active), data: 1,
+                                      reset: 1 - asserted}, what)
+            sequence.prep(clock, active)
+            sequence.prep(clock, not active)
+            for pin in (clock, data):
+                level = state.get(pin, sequence.stimulus.level(pin) > 0)
+                if bool(level) != (sequence.stimulus.level(pin) > 0):
+                    sequence.prep(pin, bool(level))
+            run, begin, start, stop = self.pulse_run(sequence, reset, width, slew, high)
+            return moved(self.bench, run, output, False, begin, start, stop)
+        return measure_at
+
+    def enable_pulse(self, check, high, slew, stored, what):
+        enable, output = check.pin, self.cell.outputs[0]
+        arc = self.bench.clock_arc
+        data = arc.data
+        opening = EDGE_TYPES[arc.timing_type]
+
+        def measure_at(width):
+            # open with the other value, close, move the data, then the pulse
+            sequence = self.sequence({**self.cell.levels, enable: int(opening),
+                                      data: 1 - stored}, what)
+            sequence.prep(enable, not opening, settle=False)
+            sequence.prep(data, bool(stored))
+            run, begin, start, stop = self.pulse_run(sequence, enable, width, slew, high)
+            trigger = begin if high == opening else begin + width
+            return moved(self.bench, run, output, bool(stored), trigger, start, stop)
+        return measure_at
+
+    def gate_pulse(self, check, high, slew, stored, what):
+        clock, output = check.pin, self.cell.outputs[0]
+        gate = next(pin for pin in self.cell.inputs if pin != clock)
+
+        def measure_at(width):
+            # transparent with the other enable, clock high, move the enable, then the pulse
+            sequence = self.sequence({**self.cell.levels, clock: 0, gate: 1 - stored}, what)
+            sequence.prep(clock, True)
+            sequence.prep(gate, bool(stored))
+            run, begin, start, stop = self.pulse_run(sequence, clock, width, slew, high)
+            if stored:
+                return moved(self.bench, run, output, True, begin + width, start, stop)
+            return settled_low(self.bench, run, output, start, stop)
+        return measure_at
+
+
+@dataclasses.dataclass(frozen=True)
+class Placed:
+    """Threshold crossings and ramp starts (s) of the two edges of one run."""
+    related: float
+    related_start: float
+    pin: float
+    pin_start: float
+    stop: float
+
+    @property
+    def first_start(self):
+        return min(self.related_start, self.pin_start)
+
+
+def worst(results):
+    """The largest constraint of the side states; a tie keeps the first."""
+    best = max(range(len(results)), key=lambda position: results[position][0])
+    return results[best]
+
+
+# ==============================================================================
+# One point of chosen checks, for studies
+# ==============================================================================
+def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
+          delay_settings=False, state=None):
+    """Constraints of the named checks at one slew point, each with its run count."""
+    from pathlib import Path
+
+    from . import cells, corners, kit, store
+    from .bench import Bench
+    from .engine import Engine
+
+    root = Path(root).resolve()
+    cell = cells.lookup(cell_name)
+    corner = corners.corner(corner_name, root / "corners.toml")
+    netlist = store.netlist_path(root, mode, cell.name)
+    run = store.run_id()
+    folder = store.run_dir(root, mode, corner.name, f"study-{run}")
+    folder.mkdir(parents=True, exist_ok=True)
+    engine = Engine(folder / "ngspice.log")
+    bench = Bench(engine, cell, corner, mode, netlist, kit.subckt_ports(netlist, cell.name),
+                  corners.models_path(root / "corners.toml"))
+    for arc in cell.arcs:
+        index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin,
+                               f"cell_{arc.edges[0]}", arc.timing_type)
+        bench.calibrate(arc, list(index.index_1), list(index.index_2))
+    checks = [check for check in cell.checks if check.label in labels]
+    if state:
+        # a side input held at another level than the cell table's
+        checks = [dataclasses.replace(check, held=tuple({**dict(check.held), **state}.items()))
+                  for check in checks]
+    missing = sorted(set(labels) - {check.label for check in checks})
+    if missing:
+        raise ConstraintError(f"{cell.name}: no check {', '.join(missing)}")
+    found = Constraints(bench, 0.0, index.index_2[0])
+    if delay_settings:
+        found.options, found.max_step = bench.options, bench.max_step
+    rows = []
+    for check in checks:
+        for edge in check.edges:
+            found.degrade = kit.read_number(corner.header.file, cell.name, check.pin,
+                                            check.related_pin, check.timing_type,
+                                            "violation_delay_degrade_pct") / 100
+            before = found.runs
+            value, state, result = found.value(check, edge, slews[:2 if check.pin !=
+                                                                check.related_pin else 1])
+            rows.append((check.label, edge, value, state, found.runs - before, result))
+    return run, rows
+
+
+def main(arguments=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python -m cornereffort.constraints",
+                                     description="constraints of chosen checks at one point")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--corner", default="nominal")
+    parser.add_argument("--slews", default="0.01,0.01", help="related,constrained (ns)")
+    parser.add_argument("--check", action="append", required=True,
+                        help="a check's label, e.g. 'RESET_B recovery_falling CLK_N'")
+    parser.add_argument("--state", default="", help="side inputs to hold, e.g. SCD=1")
+    parser.add_argument("--delay-settings", action="store_true",
+                        help="the delay runs' tolerances and step instead of the constraints'")
+    options = parser.parse_args(arguments)
+    slews = [float(value) for value in options.slews.split(",")]
+    state = {pin: int(level) for pin, level in
+             (item.split("=") for item in options.state.split(",") if item)}
+    run, rows = study(options.cell, options.corner, slews, options.check,
+                      delay_settings=options.delay_settings, state=state)
+    settings = "delay" if options.delay_settings else "constraint"
+    print(f"study {run}: {options.cell} at {options.corner}, slews {options.slews} ns, "
+          f"{settings} settings")
+    print(f"{'check':<36} {'edge':<5} {'value (ps)':>10} {'runs':>5} {'doublings':>9} "
+          f"{'reference (ps)':>14}  side state")
+    for label, edge, value, state, runs, result in rows:
+        reference = f"{result.reference * 1e12:.1f}" if result.reference else "-"
+        print(f"{label:<36} {edge:<5} {value * 1e3:>10.1f} {runs:>5} {result.doublings:>9} "
+              f"{reference:>14}  {state}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

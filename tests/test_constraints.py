@@ -1,0 +1,347 @@
+# ------------------------------------------------------------------------------
+# test_constraints.py    constraint benches on a fake flip-flop and latch
+# ------------------------------------------------------------------------------
+import dataclasses
+
+import numpy as np
+import pytest
+
+from cornereffort import constraints, search
+from cornereffort.constraints import Constraints, Sequence
+from cornereffort.search import Sample
+
+from test_bench import MID, NS, SKEWED, SKY130, VDD, crossings, fake_bench, input_corners
+
+SETUP = 0.083 * NS
+HOLD = -0.031 * NS
+DELAY = 0.30 * NS
+RAMP = 0.05 * NS
+
+
+# ==============================================================================
+# Pulses
+# ==============================================================================
+def pulse_corners(thresholds, width, slew, high):
+    made = fake_bench("dfxtp_1")
+    made.thresholds = thresholds
+    sequence = Sequence(made, {"CLK": int(not high), "D": 0}, "pulse", 0.5 * NS)
+    sequence.pulse("CLK", 2 * NS, width, slew, high)
+    return sequence.stimulus.corners["CLK"]
+
+
+def threshold_crossings(corners, level, rising):
+    found = []
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        if (v0 < level <= v1) if rising else (v0 >= level > v1):
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+@pytest.mark.parametrize("thresholds", [SKY130, SKEWED], ids=["sky130", "skewed"])
+@pytest.mark.parametrize("high", [True, False])
+@pytest.mark.parametrize("width", [0.04 * NS, 0.12 * NS, 0.5 * NS])
+def test_pulse_crossings_lie_width_apart(thresholds, high, width):
+    # slew 0.1 ns makes a full ramp of 0.167 ns on sky130
+    corners = pulse_corners(thresholds, width, 0.1, high)
+    first_level = (thresholds.input_rise if high else thresholds.input_fall) * VDD
+    back_level = (thresholds.input_fall if high else thresholds.input_rise) * VDD
+    (first,) = threshold_crossings(corners, first_level, high)
+    (back,) = threshold_crossings(corners, back_level, not high)
+    assert first == pytest.approx(2 * NS, abs=1e-15)
+    assert back - first == pytest.approx(width, abs=1e-15)
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_short_pulse_turns_back_short_of_the_rail(high):
+    # 0.05 ns on a 0.1667 ns ramp peaks at 0.5 + 0.05 / (2 * 0.1667) of the swing
+    corners = pulse_corners(SKY130, 0.05 * NS, 0.1, high)
+    levels = [v for _, v in corners]
+    peak = max(levels) if high else VDD - min(levels)
+    assert peak == pytest.approx(VDD * (0.5 + 0.05 / (2 * 0.1 / 0.6)), rel=1e-9)
+    assert levels[-1] == (0.0 if high else VDD)
+
+
+def test_zero_width_pulse_touches_the_threshold():
+    corners = pulse_corners(SKY130, 0.0, 0.1, True)
+    assert max(v for _, v in corners) == pytest.approx(VDD / 2, rel=1e-9)
+
+
+def test_long_pulse_reaches_the_rail():
+    corners = pulse_corners(SKY130, 0.5 * NS, 0.1, True)
+    assert max(v for _, v in corners) == VDD
+    assert [v for _, v in corners] == [0.0, 0.0, VDD, VDD, 0.0]
+
+
+# ==============================================================================
+# Output outcomes
+# ==============================================================================
+def run_of(corners, stop=3 * NS):
+    time = np.linspace(0.0, stop, 3001)
+    return {"time": time, "q": np.interp(time, [t for t, _ in corners], [v for _, v in corners])}
+
+
+def rising_q(at=1.0 * NS):
+    return [(0.0, 0.0), (at - RAMP / 2, 0.0), (at + RAMP / 2, VDD), (3 * NS, VDD)]
+
+
+def test_moved_delay_from_trigger_to_last_crossing():
+    made = fake_bench("dfxtp_1")
+    found = constraints.moved(made, run_of(rising_q()), "Q", True, 0.7 * NS, 0.5 * NS, 3 * NS)
+    assert found.reached
+    assert found.delay == pytest.approx(0.3 * NS, abs=2e-12)
+
+
+def test_moved_takes_the_last_crossing_of_a_glitch():
+    made = fake_bench("dfxtp_1")
+    corners = [(0.0, 0.0), (0.9 * NS, 0.0), (0.95 * NS, VDD), (1.0 * NS, 0.0),
+               (1.4 * NS, 0.0), (1.45 * NS, VDD), (3 * NS, VDD)]
+    found = constraints.moved(made, run_of(corners), "Q", True, 0.7 * NS, 0.5 * NS, 3 * NS)
+    assert found.delay == pytest.approx(0.725 * NS, abs=2e-12)
+
+
+@pytest.mark.parametrize("final, reached", [(VDD * (1 - 0.0199), True),
+                                            (VDD * (1 - 0.0201), False)])
+def test_moved_final_level_limit(final, reached):
+    made = fake_bench("dfxtp_1")
+    corners = rising_q()[:-1] + [(2 * NS, VDD), (3 * NS, final)]
+    found = constraints.moved(made, run_of(corners), "Q", True, 0.7 * NS, 0.5 * NS, 3 * NS)
+    assert found.reached is reached
+
+
+def test_moved_without_crossing_fails():
+    made = fake_bench("dfxtp_1")
+    found = constraints.moved(made, run_of([(0.0, 0.0), (3 * NS, 0.0)]), "Q", True,
+                              0.7 * NS, 0.5 * NS, 3 * NS)
+    assert found == Sample(reached=False)
+
+
+def test_run_ending_early_fails():
+    made = fake_bench("dfxtp_1")
+    short = run_of(rising_q(), stop=2 * NS)
+    assert not constraints.moved(made, short, "Q", True, 0.7 * NS, 0.5 * NS, 3 * NS).reached
+    assert not constraints.stayed(made, short, "Q", True, 0.5 * NS, 3 * NS).reached
+
+
+@pytest.mark.parametrize("peak, reached", [(0.0999 * VDD, True), (0.1001 * VDD, False)])
+def test_stayed_peak_limit(peak, reached):
+    made = fake_bench("dfxtp_1")
+    corners = [(0.0, 0.0), (1.0 * NS, 0.0), (1.1 * NS, peak), (1.2 * NS, 0.0), (3 * NS, 0.0)]
+    assert constraints.stayed(made, run_of(corners), "Q", False, 0.5 * NS, 3 * NS).reached \
+        is reached
+
+
+def test_stayed_ignores_what_came_before():
+    made = fake_bench("dfxtp_1")
+    corners = [(0.0, VDD), (0.4 * NS, VDD), (0.45 * NS, 0.0), (3 * NS, 0.0)]
+    assert constraints.stayed(made, run_of(corners), "Q", False, 0.5 * NS, 3 * NS).reached
+
+
+@pytest.mark.parametrize("bump, reached", [(0.0999 * VDD, True), (0.1001 * VDD, False)])
+def test_settled_low_after_its_fall(bump, reached):
+    made = fake_bench("dlclkp_4")
+    corners = [(0.0, VDD), (1.0 * NS, VDD), (1.1 * NS, 0.0), (1.5 * NS, 0.0),
+               (1.6 * NS, bump), (1.7 * NS, 0.0), (3 * NS, 0.0)]
+    assert constraints.settled_low(made, run_of(corners), "Q", 0.5 * NS, 3 * NS).reached \
+        is reached
+
+
+def test_settled_low_never_falling_fails():
+    made = fake_bench("dlclkp_4")
+    corners = [(0.0, VDD), (3 * NS, VDD)]
+    assert not constraints.settled_low(made, run_of(corners), "Q", 0.5 * NS, 3 * NS).reached
+
+
+# ==============================================================================
+# Worst side state
+# ==============================================================================
+@pytest.mark.parametrize("values, position", [([0.12, 0.15], 1), ([0.15, 0.12], 0),
+                                              ([-0.2, -0.1], 1), ([0.1, 0.1], 0)])
+def test_worst_is_the_largest(values, position):
+    results = [(value, {"D": k}, None) for k, value in enumerate(values)]
+    assert constraints.worst(results) is results[position]
+
+
+# ==============================================================================
+# A fake flip-flop with a known window
+# ==============================================================================
+class WindowEngine:
+    """A flip-flop that captures D only when it is stable from SETUP before
+    to HOLD after the clock's crossing, and else goes to mid-rail.
+
+    Q moves DELAY after the clock crossing with a RAMP long edge.
+    """
+
+    def __init__(self, cell, clock="CLK", active=True, data="D"):
+        self.cell = cell
+        self.clock, self.active, self.data = clock, active, data
+        self.runs = 0
+
+    def output(self, sources):
+        data = sources[self.data]
+
+        def level(at):
+            return int(np.interp(at, [t for t, _ in data], [v for _, v in data]) > MID)
+
+        q = 0.0
+        corners = [(0.0, q)]
+        for at in crossings(sources[self.clock], self.active):
+            early, late = level(at - SETUP), level(at + HOLD)
+            target = early * VDD if early == late else MID
+            if target != q:
+                start = at + DELAY - RAMP / 2
+                corners += [(start, q), (start + RAMP, target)]
+                q = target
+        return corners
+
+    def run(self, params, stop, max_step, vectors, options=None):
+        self.runs += 1
+        sources = {pin: input_corners(params, pin) for pin in self.cell.inputs}
+        output = self.output(sources)
+        time = np.array(sorted({*np.linspace(0.0, stop, 2001), *(t for t, _ in output if t < stop)}))
+        name = self.cell.outputs[0].lower()
+        return {"time": time, name: np.interp(time, [t for t, _ in output] + [stop + 1],
+                                              [v for _, v in output] + [output[-1][1]])}
+
+
+def window_bench(short, **keywords):
+    made = fake_bench(short)
+    made.engine = WindowEngine(made.cell, **keywords)
+    made.delay_ref = DELAY
+    return made
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("slews", [(0.01, 0.01), (0.5, 0.1), (0.1, 1.5)])
+def test_flop_setup_and_hold_found(edge, slews):
+    made = window_bench("dfxtp_1")
+    checks = {check.timing_type: check for check in made.cell.checks}
+    found = Constraints(made, 0.1, 0.0005)
+    setup, _, _ = found.value(checks["setup_rising"], edge, list(slews))
+    hold, _, _ = found.value(checks["hold_rising"], edge, list(slews))
+    assert setup * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
+    assert hold * NS == pytest.approx(HOLD, abs=search.RESOLUTION)
+    assert hold < 0 < setup
+
+
+def test_negative_edge_flop_setup_found():
+    made = window_bench("dfrtn_1", clock="CLK_N", active=False)
+    check = next(check for check in made.cell.checks if check.timing_type == "setup_falling")
+    value, state, _ = Constraints(made, 0.1, 0.0005).value(check, "rise", [0.1, 0.1])
+    assert value * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
+    assert state == {"RESET_B": 1}
+
+
+def test_check_that_moves_nothing_fails():
+    # SCE chooses between D and SCD; with both held low it changes nothing
+    made = window_bench("sdfxtp_2")
+    check = next(check for check in made.cell.checks if check.pin == "SCE")
+    still = dataclasses.replace(check, free=(), held=(("D", 0), ("SCD", 0)))
+    with pytest.raises(constraints.ConstraintError, match=r"sdfxtp_2 at nominal, SCE "
+                                                          r"setup_rising CLK rise.*no side state"):
+        Constraints(made, 0.1, 0.0005).value(still, "rise", [0.01, 0.01])
+
+
+def test_search_failure_names_the_point():
+    # a flip-flop whose output never moves
+    made = window_bench("dfxtp_1")
+    made.engine.output = lambda sources: [(0.0, 0.0)]
+    check = next(check for check in made.cell.checks if check.timing_type == "setup_rising")
+    with pytest.raises(constraints.ConstraintError, match=r"dfxtp_1 at nominal, D setup_rising "
+                                                          r"CLK rise, slews \(0.5, 0.1\) ns: no "
+                                                          r"bracket"):
+        Constraints(made, 0.1, 0.0005).value(check, "rise", [0.5, 0.1])
+
+
+# ==============================================================================
+# A fake latch and clock gate with the same window
+# ==============================================================================
+class LatchEngine(WindowEngine):
+    """A latch open from the start that closes at GATE_N's rising crossing.
+
+    Q follows D until SETUP before that crossing, ignores D from HOLD after
+    it, and goes to mid-rail for a D edge between the two.
+    """
+
+    def output(self, sources):
+        data = sources["D"]
+        (closing,) = crossings(sources["GATE_N"], True)
+        q = VDD if data[0][1] > MID else 0.0
+        corners = [(0.0, q)]
+        edges = sorted((at, rising) for rising in (True, False) for at in crossings(data, rising))
+        for at, rising in edges:
+            if at >= closing + HOLD:
+                continue
+            target, start = (VDD if rising else 0.0), at + DELAY - RAMP / 2
+            if at > closing - SETUP:
+                target, start = MID, closing + DELAY - RAMP / 2
+            corners += [(start, q), (start + RAMP, target)]
+            q = target
+        return corners
+
+
+class GateEngine(WindowEngine):
+    """A clock gate whose latch follows GATE until SETUP before CLK rises and
+    ignores it from HOLD after; GCLK follows CLK when the latch holds a 1."""
+
+    def output(self, sources):
+        gate = sources["GATE"]
+        (rising_clock,) = crossings(sources["CLK"], True)
+        enable = 1.0 if gate[0][1] > MID else 0.0
+        for at, rising in sorted((at, rising) for rising in (True, False)
+                                 for at in crossings(gate, rising)):
+            if at <= rising_clock - SETUP:
+                enable = float(rising)
+            elif at < rising_clock + HOLD:
+                enable = 0.5
+        corners = [(0.0, 0.0)]
+        if enable:
+            start = rising_clock + DELAY - RAMP / 2
+            corners += [(start, 0.0), (start + RAMP, enable * VDD)]
+        return corners
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("short, engine", [("dlxtn_1", LatchEngine), ("dlclkp_4", GateEngine)])
+def test_latch_and_clock_gate_setup_and_hold_found(short, engine, edge):
+    # the latch's setup is its D to Q push-out; the gate's GCLK must pass or stay low
+    made = fake_bench(short)
+    made.engine = engine(made.cell)
+    made.delay_ref = DELAY
+    checks = {check.timing_type: check for check in made.cell.checks}
+    found = Constraints(made, 0.1, 0.0005)
+    setup, _, _ = found.value(checks["setup_rising"], edge, [0.1, 0.1])
+    hold, _, _ = found.value(checks["hold_rising"], edge, [0.1, 0.1])
+    assert setup * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
+    assert hold * NS == pytest.approx(HOLD, abs=search.RESOLUTION)
+
+
+class ResetEngine(WindowEngine):
+    """dfrtn_1 held clear from the start: a CLK_N fall captures D only when
+    RESET_B rose SETUP before it, and leaves Q low when RESET_B rises REMOVAL
+    after it; between the two Q goes to mid-rail."""
+
+    def output(self, sources):
+        (release,) = crossings(sources["RESET_B"], True)
+        (clock,) = crossings(sources["CLK_N"], False)
+        corners = [(0.0, 0.0)]
+        if release < clock + REMOVAL:
+            target = VDD if release <= clock - SETUP else MID
+            start = clock + DELAY - RAMP / 2
+            corners += [(start, 0.0), (start + RAMP, target)]
+        return corners
+
+
+REMOVAL = 0.047 * NS
+
+
+def test_recovery_and_removal_found():
+    made = fake_bench("dfrtn_1")
+    made.engine = ResetEngine(made.cell)
+    made.delay_ref = DELAY
+    checks = {check.timing_type: check for check in made.cell.checks}
+    found = Constraints(made, 0.1, 0.0005)
+    recovery, state, _ = found.value(checks["recovery_falling"], "rise", [0.1, 0.1])
+    removal, _, _ = found.value(checks["removal_falling"], "rise", [0.1, 0.1])
+    assert recovery * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
+    assert removal * NS == pytest.approx(REMOVAL, abs=search.RESOLUTION)
+    assert state == {"D": 1}

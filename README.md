@@ -2,7 +2,7 @@
 
 cornereffort characterises the flip-flops, latches and clock gates of sky130_fd_sc_hd in ngspice and writes the models that timing engineers load: logical-effort figures (g, p, tau and the saturation load of each arc, rise and fall apart) and NLDM Liberty that OpenSTA and Yosys read. Every number in those models comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header, its index grids and as the reference that the results are compared against.
 
-This release characterises six cells at the nominal corner (tt_025C_1v80) on netlists extracted from the kit's layout. The arcs below are written with delay and output slew tables on the kit's grid of each table, rise and fall apart. Constraints (setup, hold, recovery, removal, pulse width) and the other corners are not built yet. What is not built yet is listed in signoff/pending.
+This release characterises six cells at the nominal corner (tt_025C_1v80) on netlists extracted from the kit's layout. The arcs below are written with delay and output slew tables on the kit's grid of each table, rise and fall apart, and the constraints of the second table on the kit's constraint grids. The other corners are not built yet. What is not built yet is listed in signoff/pending.
 
 | cell | state group | arcs |
 |---|---|---|
@@ -14,6 +14,17 @@ This release characterises six cells at the nominal corner (tt_025C_1v80) on net
 
 Side inputs are held at the levels that make the arc. Where a timing group leaves a side input free (SCD or D of sdfxtp_2, CLK_N and D of the dfrtn_1 clear), every level is simulated and each table entry is that of the slowest side state.
 
+The constraints are written with the kit's timing types, rise and fall as the kit tabulates them.
+
+| cell | setup and hold | recovery and removal | min_pulse_width |
+|---|---|---|---|
+| dfxtp_1, dfxtp_4 | D to CLK, setup_rising, hold_rising | | CLK high and low |
+| dfrtn_1 | D to CLK_N, setup_falling, hold_falling (RESET_B high) | RESET_B rise to CLK_N, recovery_falling, removal_falling | CLK_N high and low, RESET_B low |
+| sdfxtp_2 | D (`when` !SCE), SCD (`when` SCE) and SCE to CLK, setup_rising, hold_rising | | CLK high and low |
+| dlxtn_1 | D to GATE_N, setup_rising, hold_rising | | GATE_N low |
+| dlclkp_4 | GATE to CLK, setup_rising, hold_rising | | CLK low |
+
+Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
 ## 1. Set-up and use
 
 The two commands below do all the set-up (a virtual environment in .venv with the package installed). The first runs the main job on the default cells and corner, the second passes the tests.
@@ -29,6 +40,9 @@ The commands behind them can be run on their own:
     cornereffort fit --arc CLK:Q --report effort.csv
     cornereffort liberty --corner nominal -o build/lib/
     make lib          # merges the per-cell libraries of a corner
+    make sweep CHECKS=no                                   # delays and capacitance only
+    python -m cornereffort.constraints --cell dfrtn_1 --corner low_vdd \
+        --slews 0.01,0.01 --check "RESET_B removal_falling CLK_N"   # one point of a check
 
 `cornereffort specify` and `cornereffort sheet` exist and exit with "not built yet". Short cell names (dfxtp_1) stand for the kit's full names. In `--arc`, CLK stands for the clock or enable pin (CLK, CLK_N, GATE_N) and Q for the output (Q, GCLK); without `--arc` every arc is fitted. A timing group with a `when` is named with it (`CLK:Q when !SCE`).
 
@@ -48,7 +62,7 @@ The commands behind them can be run on their own:
 
 ngspice runs in-process through libngspice, called with ctypes from cornereffort/engine.py. InSpice installs too, but its shared mode adds nothing the project needs: the engine needs five calls of the sharedspice API (init, load a circuit, run a command, read a vector, and the output callback), which ctypes gives in about a hundred lines with no dependency and no second layer between the project and ngspice's error text.
 
-Each worker process owns one libngspice instance, one thread and one run folder (build/run/MODE/CORNER/worker-N). The circuit of a cell at a corner is loaded once from cornereffort/decks/cell.sp, and every point is a change of its PWL sources and load by alterparam, then reset and tran. The sweep prints circuit loads and transient runs per cell.
+Each worker process owns one libngspice instance, one thread and one run folder (build/run/MODE/CORNER/worker-N). The circuit of a cell at a corner is loaded once from cornereffort/decks/cell.sp, and every point is a change of its PWL sources and load by `alter`, then tran. `alter` replaces a PWL source's whole corner list and needs no reset, which would rebuild the extracted netlist at every run. The simulator options are set before every run, because constraint runs use looser tolerances than delay runs (reports/benchmark.md). The sweep prints circuit loads and transient runs per cell.
 
 ## 4. Data flow
 
@@ -78,5 +92,6 @@ The reports under reports/ are short and committed, and each names the run that 
 | unseen_nominal.csv | `make verify` (cornereffort/verify.py) | effort model and slew tables against direct runs at every unseen midpoint |
 | capacitance_nominal.csv | `make verify` | every pin at the smallest and largest slew against the written value |
 | runs_nominal.csv | not generated; the counts printed by the sweep | committed run counts that `make verify` holds each sweep to |
+| constraints_low_vdd.md | not generated; written from the study run it names (`python -m cornereffort.constraints`) | dfrtn_1 recovery and removal at low_vdd, smallest slews |
 
 `make verify` rewrites the two checks' CSV files on every run, so after a CI run they hold that run's figures.

@@ -4,7 +4,7 @@ The figures below were measured on this project's development machine (8 cores) 
 
 ## 1. Time-step study
 
-The maximum time step is chosen once by `python -m cornereffort.timestep`, which runs six points of each cell (the four grid corners, the second load at the smallest slew and the grid's middle) at every step and halves the step. A step is accepted when halving it, and every smaller step, moves no delay or transition by more than 0.1 ps. The table gives the run with the settings now in cornereffort/bench.py (`method=gear reltol=1e-5 trtol=0.05`) at nominal.
+The maximum time step of the delay runs is chosen by `python -m cornereffort.timestep`, which runs six points of every arc of a cell (the four grid corners, the second load at the smallest slew and the grid's middle, every side state) at each step and halves the step. A step is accepted when halving it, and every smaller step, moves no delay or transition by more than 0.1 ps. The first table gives the run with the settings now in cornereffort/bench.py (`method=gear reltol=1e-5 trtol=0.05`) at nominal. The dfxtp_1, dfxtp_4 and inv_1 rows studied the first arc of each cell only, the other rows every arc.
 
 | cell | max step (ps) | halved to (ps) | worst change (ps) | where | s per run |
 |---|---|---|---|---|---|
@@ -16,33 +16,58 @@ The maximum time step is chosen once by `python -m cornereffort.timestep`, which
 | dfxtp_4 | 20 | 10 | 0.075 | slew 1.5 ns, load 547 fF, rise transition | 1.29 |
 | dfxtp_4 | 10 | 5 | 0.033 | slew 0.01 ns, load 547 fF, fall transition | 1.58 |
 | dfxtp_4 | 5 | 2.5 | 0.020 | slew 0.01 ns, load 547 fF, fall delay | 2.07 |
+| dfrtn_1 | 40 | 20 | 0.221 | CLK_N:Q, slew 1.5 ns, load 175 fF, rise transition | 0.67 |
+| dfrtn_1 | 20 | 10 | 0.070 | RESET_B:Q, slew 1.5 ns, load 0.5 fF, fall delay | 0.70 |
+| dfrtn_1 | 10 | 5 | 0.049 | RESET_B:Q, slew 0.01 ns, load 175 fF, fall transition | 0.94 |
+| sdfxtp_2 | 40 | 20 | 0.271 | CLK:Q when SCE, slew 0.01 ns, load 309 fF, rise transition | 1.40 |
+| sdfxtp_2 | 20 | 10 | 0.079 | CLK:Q when !SCE, slew 0.01 ns, load 309 fF, rise transition | 1.59 |
+| sdfxtp_2 | 10 | 5 | 0.037 | CLK:Q when SCE, slew 0.01 ns, load 309 fF, fall transition | 1.92 |
+| dlxtn_1 | 40 | 20 | 0.248 | D:Q, slew 1.5 ns, load 162 fF, rise transition | 0.49 |
+| dlxtn_1 | 20 | 10 | 0.069 | D:Q, slew 0.01 ns, load 162 fF, rise transition | 0.54 |
+| dlxtn_1 | 10 | 5 | 0.045 | GATE_N:Q, slew 0.01 ns, load 162 fF, fall transition | 0.66 |
+| dlclkp_4 | 40 | 20 | 0.193 | CLK:GCLK, slew 0.01 ns, load 508 fF, rise transition | 0.32 |
+| dlclkp_4 | 20 | 10 | 0.089 | CLK:GCLK, slew 1.5 ns, load 508 fF, rise transition | 0.42 |
+| dlclkp_4 | 10 | 5 | 0.040 | CLK:GCLK, slew 1.5 ns, load 0.5 fF, rise delay | 0.43 |
 | inv_1 | 40 | 20 | 0.252 | slew 1.5 ns, load 181 fF, rise transition | 0.06 |
 | inv_1 | 20 | 10 | 0.103 | slew 1.5 ns, load 181 fF, fall transition | 0.06 |
 | inv_1 | 10 | 5 | 0.172 | slew 1.5 ns, load 0.5 fF, fall transition | 0.06 |
 | inv_1 | 5 | 2.5 | 0.054 | slew 1.5 ns, load 0.5 fF, fall transition | 0.09 |
 
-The chosen maximum step is therefore 5 ps. The inverter's slowest input with the smallest load sets it, and the flip-flops alone would allow 20 ps.
+The maximum step is therefore 20 ps for the six storage cells and 5 ps for the control inverter and its fanout chains, whose slowest input with the smallest load sets it. The rows of the four later cells were run while a sweep shared the machine, so their times are high. Until sweep 20261220T120345Z-93ac87 every cell ran at 5 ps.
 
 The tolerances were chosen in the same way. With ngspice's defaults (`method=gear` alone) halving a 10 ps step still moved small-load output slews by 5.6 ps, and at 1.25 ps by 0.14 ps, and the first `signoff run` of a library swept that way found a dfxtp_4 rise slew 2 ps (5.6%) from its own simulation. The sets `reltol=1e-4 trtol=0.05`, `reltol=3e-5 trtol=0.1` and `reltol=1e-5 trtol=0.15` also reach 0.1 ps only at 5 ps. `reltol=1e-5 trtol=0.05` was kept because its changes at 5 ps are the smallest (0.054 ps at most).
 
+Constraint runs decide a pass or a fail on a 10% push-out, so they use `reltol=1e-4 trtol=1` and a 20 ps step (cornereffort/constraints.py), which take about a third of the time of the delay settings. The next table compares the two on dfxtp_1 at the four corners of its constraint grid (studies 20261220T120542Z-f74058 to 20261220T121515Z-0cd376, made with `python -m cornereffort.constraints`, with and without `--delay-settings`). The pulse widths use the first slew alone.
+
+| slews (ns) | setup rise | setup fall | hold rise | hold fall | CLK high | CLK low |
+|---|---|---|---|---|---|---|
+| 0.01, 0.01 | 71.9 / 72.9 | 114.0 / 113.8 | -30.6 / -31.2 | -34.0 / -33.5 | 161.7 / 161.4 | 235.4 / 234.5 |
+| 0.01, 1.5 | 254.3 / 254.6 | 666.6 / 666.7 | -164.3 / -164.6 | -498.3 / -496.9 | as above | as above |
+| 1.5, 0.01 | -7.7 / -5.9 | -61.9 / -62.6 | 27.0 / 25.2 | 127.2 / 129.1 | 451.6 / 453.2 | 918.9 / 918.8 |
+| 1.5, 1.5 | 136.0 / 135.4 | 476.3 / 475.2 | -100.4 / -98.9 | -367.9 / -363.8 | as above | as above |
+
+Each cell gives the constraint in ps with the constraint settings, then with the delay settings of that time (`reltol=1e-5 trtol=0.05`, 5 ps step). The largest difference is 4.1 ps (hold fall at 1.5 ns), against the 30% margin by which signoff's arcs check finds the cell disturbed.
+
 ## 2. Runs and loads per cell
 
-The counts below come from sweep 20261220T090211Z-12684c at nominal and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs). A timing group that leaves side inputs free runs one transient per side state at every point (four for the dfrtn_1 clear, two for each sdfxtp_2 group).
+The counts below come from sweep 20261220T124112Z-12d0d3 at nominal and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs). The delay runs are those of the earlier sweep 20261220T090211Z-12684c, and the constraint searches come on top. A timing group that leaves side inputs free runs one transient per side state at every point (four for the dfrtn_1 clear, two for each sdfxtp_2 group), and a check that does so runs one search per side state.
 
-| job | circuit loads | transient runs | runs by measurement | wall time (s) |
-|---|---|---|---|---|
-| dfxtp_1 | 1 | 101 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation | 186 |
-| dfxtp_4 | 1 | 101 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 8 saturation | 205 |
-| dfrtn_1 | 1 | 488 | CLK_N:Q 87 (2, 49, 36), RESET_B:Q 348 (8, 196, 144) over four side states, 9 capacitance, 44 saturation | 577 |
-| sdfxtp_2 | 1 | 392 | two groups of 174 (4, 98, 72) over two side states each, 12 capacitance, 32 saturation | 841 |
-| dlxtn_1 | 1 | 196 | GATE_N:Q 87, D:Q 87, 6 capacitance, 16 saturation | 200 |
-| dlclkp_4 | 1 | 103 | 2 window calibration, 49 grid, 36 unseen, 6 capacitance, 10 saturation | 84 |
-| inv_1 (control, first sweep of a corner) | 1 | 87 | 2 window calibration, 49 grid, 36 unseen | 47 |
-| fanout chains | 1 | 1 | six chains of inv_1 in one circuit, one transient | 41 |
+| job | circuit loads | transient runs | delay, slew, capacitance and saturation runs | constraint runs | constraint entries | runs per entry | wall time (s) | of it constraints (s) |
+|---|---|---|---|---|---|---|---|---|
+| dfxtp_1 | 1 | 805 | 101 | 704 | 42 | 16.8 | 261 | 127 |
+| dfxtp_4 | 1 | 818 | 101 | 717 | 42 | 17.1 | 316 | 160 |
+| dfrtn_1 | 1 | 1,644 | 488 | 1,156 | 63 | 18.3 | 569 | 204 |
+| sdfxtp_2 | 1 | 3,826 | 392 | 3,434 | 114 | 30.1 | 1,467 | 875 |
+| dlxtn_1 | 1 | 855 | 196 | 659 | 39 | 16.9 | 190 | 60 |
+| dlclkp_4 | 1 | 753 | 103 | 650 | 39 | 16.7 | 155 | 85 |
+| inv_1 (control, first sweep of a corner) | 1 | 87 | 87 | | | | 47 | |
+| fanout chains | 1 | 1 | 1 | | | | 65 | |
 
-Loading a flip-flop's circuit (models, extracted netlist, sources) takes 11 to 12 s. The sweep ran seven workers on eight cores, so the wall times are those of one worker each, and the whole sweep took 842 s, set by sdfxtp_2. A grid point of sdfxtp_2 took 2.4 s a run, against 1.8 s for dfxtp_1 in the same sweep (the scan multiplexer adds devices, and the machine was fully loaded), and an inverter point 0.12 s. In the earlier sweep 20261220T024925Z-d83446, with four workers on eight otherwise idle cores, a dfxtp_1 grid point took 1.29 s.
+One search, at one side state and one stored value, took 10 to 19 runs: two for the ends of the bracket and the narrowing steps (an entry with several searches gives their mean). A table entry of setup or hold runs one search, or two where a side input is free (sdfxtp_2 D, SCD and SCE), and a pulse width runs two, one for each stored value, or eight for the RESET_B pulse over the four levels of CLK_N and D. So dfxtp_1 averages 14.5 runs an entry in setup, 15.3 in hold and 27.8 in pulse width, and sdfxtp_2 29.4 and 31.2 in setup and hold. A constraint run took 0.18 to 0.26 s.
 
-At low_vdd (sweep 20261220T025843Z-010b3a) the same runs of dfxtp_1 took 318 s, because every window is about five times longer.
+The sweep ran seven workers on eight cores, so the wall times are those of one worker each, and the whole sweep took 1,468 s, set by sdfxtp_2. Loading a flip-flop's circuit (models, extracted netlist, sources) takes 11 to 12 s. The inverter's time is that of sweep 20261220T090211Z-12684c, as this sweep found its data in place.
+
+At low_vdd (sweep 20261220T025843Z-010b3a, 5 ps step, no constraints) the delay runs of dfxtp_1 took 318 s, because every window is about five times longer.
 
 ## 3. CI wall time
 

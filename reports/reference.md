@@ -34,6 +34,10 @@ At nominal the CI sample is judged by `signoff run signoff/ci.toml` in every CI 
 | dlclkp_4 | CLK to GCLK | 196 | 4.20% |
 | inv_1 (control) | A to Y | 196 | 8.70% |
 
+Sweep 20261220T124112Z-12d0d3, which runs the storage cells at a 20 ps maximum step (reports/benchmark.md), gives 4.818% over the same 1,666 entries. Its per-cell medians from `make verify` match the table to the second decimal except dfxtp_1 (5.08%), dfxtp_4 (3.42%) and dlclkp_4 (4.21%).
+
+The same run also compares the constraints, which signoff's reference check prints but does not judge, because characterisers define them differently. Over 339 entries the median is 13.85% from the kit's. Setup and hold lie a median of 17 to 39 ps from the kit's (at most 118 ps), recovery 21 ps and removal 44 ps. The pulse widths differ most, by up to 2.1 ns, because the kit's widths at slews of 0.5 and 1.5 ns equal the full ramp, while the project writes the least pulse that passes (doc/design_review.rst, C12).
+
 The kit's RESET_B to Q group of dfrtn_1 also holds cell_rise and rise_transition tables, which a clear cannot produce. The project writes only the falling tables, so those kit tables are not compared. Both timing groups of sdfxtp_2 are compared with the kit's single CLK to Q group, which has no `when`.
 
 ## 3. Reading
