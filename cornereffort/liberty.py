@@ -208,17 +208,21 @@ def constraint_grid(table, where):
     return index_1, index_2, values
 
 
+def condition_lines(when, where, pad):
+    if when is None:
+        return []
+    # Liberty and SDF read !, & and | alike, so the condition is written twice as is
+    if not WHEN_TEXT.fullmatch(when):
+        raise LibertyError(f"{where} when {when!r} is not plain !, &, |")
+    return [f'{pad}{INDENT}when : "{when}";', f'{pad}{INDENT}sdf_cond : "{when}";']
+
+
 def check_lines(check, entry, where, templates):
     pad   = INDENT * 3
     lines = [f"{pad}timing () {{",
              f'{pad}{INDENT}related_pin : "{check.related_pin}";',
              f'{pad}{INDENT}timing_type : "{check.timing_type}";']
-    if check.when is not None:
-        if not WHEN_TEXT.fullmatch(check.when):
-            raise LibertyError(f"{where}: check {check.label} when {check.when!r} "
-                               f"is not plain !, &, |")
-        lines += [f'{pad}{INDENT}when : "{check.when}";',
-                  f'{pad}{INDENT}sdf_cond : "{check.when}";']
+    lines += condition_lines(check.when, f"{where}: check {check.label}", pad)
     for edge in check.edges:
         index_1, index_2, values = constraint_grid(entry[f"{edge}_constraint"],
                                                    f"{where} check {check.label}")
@@ -249,12 +253,7 @@ def timing_lines(arc, record, where, templates, header):
              f'{pad}{INDENT}related_pin : "{arc.related_pin}";',
              f'{pad}{INDENT}timing_type : "{arc.timing_type}";',
              f'{pad}{INDENT}timing_sense : "{arc.timing_sense}";']
-    if arc.when is not None:
-        # Liberty and SDF read !, & and | alike, so the condition is written twice as is
-        if not WHEN_TEXT.fullmatch(arc.when):
-            raise LibertyError(f"{where}: arc {arc.name} when {arc.when!r} is not plain !, &, |")
-        lines += [f'{pad}{INDENT}when : "{arc.when}";',
-                  f'{pad}{INDENT}sdf_cond : "{arc.when}";']
+    lines += condition_lines(arc.when, f"{where}: arc {arc.name}", pad)
 
     for table in arc_tables(arc):
         index_1, index_2, values = grid(record, table, f"{where} arc {arc.label}")
