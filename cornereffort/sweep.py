@@ -301,6 +301,8 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
         cells.append(control)
     for cell in cells:
         netlist_of(root, mode, cell)
+    # the longest jobs first, so that a few workers finish together
+    cells.sort(key=lambda cell: -searches(cell, checks))
     run = store.run_id()
     jobs = jobs or len(os.sched_getaffinity(0))
 
@@ -351,6 +353,14 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
         lines = "\n".join(f"  {name}: {error}" for name, error in failures)
         raise SweepError(f"sweep {run} failed for {len(failures)} job(s):\n{lines}")
     return run
+
+
+def searches(cell, checks=True):
+    """Side states over every arc, and searches over every check: a cell's share of the work."""
+    count = sum(len(arc.side_states) for arc in cell.arcs)
+    if checks:
+        count += sum(len(check.side_states) * len(check.edges) for check in cell.checks)
+    return count
 
 
 def _guarded(job, *arguments):

@@ -105,7 +105,7 @@ Characterising dfrtn_1, sdfxtp_2, dlxtn_1 and dlclkp_4 at nominal raised three c
 4. Cases of the constraint search
 =================================
 
-Building the constraint search raised five cases. Each was checked with a stub or a run.
+Building the constraint search raised six cases. Each was checked with a stub or a run.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +135,8 @@ Building the constraint search raised five cases. Each was checked with a stub o
      - The kit's pulse widths at slews of 0.5 and 1.5 ns equal the full ramp (0.833 and 2.5 ns), so its characteriser asks for a pulse that reaches the rail. A pulse shorter than its ramp turns back before the rail and can still pass.
      - The written width is the least simulated pulse that passes, measured between threshold crossings. dfxtp_1's CLK high pulse is 451.6 ps at a slew of 1.5 ns. A design that needs full-swing pulses adds the ramp itself.
      - Signoff's arcs check tries pulse widths at a slew of 10 ps only, where the cell works 5% above the written width and is disturbed 30% short of it. The widths at 0.5 and 1.5 ns are checked by no run but the search itself.
+   * - C13
+     - Signoff's arcs check tries one point of each constraint table, where the cell must work 5% past the written value and be disturbed 30% short of it, and notes that a tighter bound is the project's to prove. Its reference check prints the constraints' median distance from the kit's (13.85% in sweep 20261220T124112Z-12d0d3) and does not judge it.
+     - The project's own evidence is the search itself (every entry is bracketed to 0.5 ps on the simulated cell), fake cells with known windows that the benches find to 0.5 ps (flip-flop on either edge, latch, clock gate, recovery and removal), and the settings study of reports/benchmark.md.
+     - No second simulation of the constraint tables at other points is built, and the pulse-width benches have no fake cell.
+

@@ -70,3 +70,11 @@ def test_unknown_cell_and_corner_fail(project):
         sweep.sweep("nokit_cell", "nominal", root=project)
     with pytest.raises(ValueError, match="warm"):
         sweep.sweep("dfxtp_1", "warm", root=project)
+
+
+def test_longest_cells_first():
+    from cornereffort import cells
+    order = sorted(cells.CELLS.values(), key=lambda cell: -sweep.searches(cell))
+    assert [cell.short for cell in order[:2]] == ["sdfxtp_2", "dfrtn_1"]
+    assert order[-1].short == "inv_1"
+    assert sweep.searches(cells.CELLS["dfxtp_1"], checks=False) == 1
