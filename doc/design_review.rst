@@ -137,6 +137,6 @@ Building the constraint search raised six cases. Each was checked with a stub or
      - Signoff's arcs check tries pulse widths at a slew of 10 ps only, where the cell works 5% above the written width and is disturbed 30% short of it. The widths at 0.5 and 1.5 ns are checked by no run but the search itself.
    * - C13
      - Signoff's arcs check tries one point of each constraint table, where the cell must work 5% past the written value and be disturbed 30% short of it, and notes that a tighter bound is the project's to prove. Its reference check prints the constraints' median distance from the kit's (13.85% in sweep 20261220T124112Z-12d0d3) and does not judge it.
-     - The project's own evidence is the search itself (every entry is bracketed to 0.5 ps on the simulated cell), fake cells with known windows that the benches find to 0.5 ps (flip-flop on either edge, latch, clock gate, recovery and removal), and the settings study of reports/benchmark.md.
-     - No second simulation of the constraint tables at other points is built, and the pulse-width benches have no fake cell.
+     - The project's own evidence is the search itself (every entry is bracketed to 0.5 ps on the simulated cell), fake cells with known windows that the benches find to 0.5 ps (flip-flop on either edge, latch, clock gate, recovery and removal, the flip-flop's high and low clock pulse), and the settings study of reports/benchmark.md.
+     - No second simulation of the constraint tables at other points is built, and the pulse benches of the latch, the clock gate and the clear have no fake cell.
 

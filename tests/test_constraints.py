@@ -345,3 +345,46 @@ def test_recovery_and_removal_found():
     assert recovery * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
     assert removal * NS == pytest.approx(REMOVAL, abs=search.RESOLUTION)
     assert state == {"D": 1}
+
+
+# ==============================================================================
+# Pulse widths on a fake flip-flop
+# ==============================================================================
+HIGH_PULSE = 0.161 * NS
+LOW_PULSE = 0.237 * NS
+
+
+class PulseEngine(WindowEngine):
+    """A rising-edge flip-flop that captures D at a CLK rise only after a low
+    phase of at least LOW_PULSE, and keeps it only if the high phase that
+    follows lasts HIGH_PULSE; a capture that fails leaves Q at mid-rail."""
+
+    def output(self, sources):
+        clock, data = sources["CLK"], sources["D"]
+        rises, falls = crossings(clock, True), crossings(clock, False)
+        q = 0.0
+        corners = [(0.0, q)]
+        for at in rises:
+            before = [t for t in falls if t < at]
+            after = [t for t in falls if t > at]
+            low_ok = not before or at - before[-1] >= LOW_PULSE
+            high_ok = not after or after[0] - at >= HIGH_PULSE
+            level = VDD if np.interp(at, [t for t, _ in data], [v for _, v in data]) > MID \
+                else 0.0
+            target = level if low_ok and high_ok else MID
+            if target != q:
+                start = at + DELAY - RAMP / 2
+                corners += [(start, q), (start + RAMP, target)]
+                q = target
+        return corners
+
+
+@pytest.mark.parametrize("edge, width", [("rise", HIGH_PULSE), ("fall", LOW_PULSE)])
+def test_clock_pulse_widths_found(edge, width):
+    made = fake_bench("dfxtp_1")
+    made.engine = PulseEngine(made.cell)
+    made.delay_ref = DELAY
+    check = next(check for check in made.cell.checks if check.timing_type == "min_pulse_width")
+    value, state, _ = Constraints(made, 0.1, 0.0005).value(check, edge, [0.01])
+    assert value * NS == pytest.approx(width, abs=search.RESOLUTION)
+    assert state["stored"] in (0, 1)
