@@ -117,7 +117,9 @@ def stayed(bench, run, output, high, begin, stop):
     if time[-1] < stop - measure.END_ALLOWANCE:
         return Sample(reached=False)
     inside = (time >= begin) & (time <= stop)
-    peak = float(np.max(np.abs(volts[inside] - target))) if inside.any() else 0.0
+    if not inside.any():
+        return Sample(reached=False)
+    peak = float(np.max(np.abs(volts[inside] - target)))
     final = abs(float(np.interp(stop, time, volts)) - target)
     return Sample(reached=peak <= PEAK_SHARE * bench.vdd and final <= SETTLE_SHARE * bench.vdd)
 
@@ -215,18 +217,19 @@ class Constraints:
             if group == "ff":
                 return self.clock_pulse(check, rising, slews[0], state, captured["stored"], what)
             if group == "latch":
-                return self.enable_pulse(check, rising, slews[0], captured["stored"], what)
+                return self.enable_pulse(check, rising, slews[0], state, captured["stored"],
+                                         what)
             if group == "statetable":
-                return self.gate_pulse(check, rising, slews[0], captured["stored"], what)
+                return self.gate_pulse(check, rising, slews[0], state, captured["stored"], what)
         elif check.timing_type.startswith(("recovery", "removal")):
-            return self.reset_release(check, slews, what)
+            return self.reset_release(check, slews, state, what)
         elif check.timing_type.startswith(("setup", "hold")):
             if group == "ff":
                 return self.flop_data(check, rising, slews, state, what)
             if group == "latch":
-                return self.latch_data(check, rising, slews, what)
+                return self.latch_data(check, rising, slews, state, what)
             if group == "statetable":
-                return self.gate_enable(check, rising, slews, what)
+                return self.gate_enable(check, rising, slews, state, what)
         raise BenchError(f"{what}: no bench for {check.timing_type} on a {group} cell")
 
     # ==========================================================================
@@ -293,7 +296,7 @@ class Constraints:
     # ==========================================================================
     # Reset release
     # ==========================================================================
-    def reset_release(self, check, slews, what):
+    def reset_release(self, check, slews, state, what):
         clock, output, reset = check.related_pin, self.cell.outputs[0], check.pin
         active = RELATED_EDGE[check.timing_type]
         asserted = self.asserted(reset)
@@ -301,8 +304,8 @@ class Constraints:
 
         def measure_at(offset):
             # the clear holds the output low from the start, so no clock edge stores it
-            sequence = self.sequence({**self.cell.levels, **dict(check.held),
-                                      clock: int(not active), reset: asserted}, what)
+            sequence = self.sequence({**self.cell.levels, **state, clock: int(not active),
+                                      reset: asserted}, what)
             run, at = self.pair(sequence, check, slews, offset, not recovery, active,
                                 not asserted)
             if recovery:
@@ -313,7 +316,7 @@ class Constraints:
     # ==========================================================================
     # Latch data pin and clock gate enable
     # ==========================================================================
-    def latch_data(self, check, rising, slews, what):
+    def latch_data(self, check, rising, slews, state, what):
         enable, output, pin = check.related_pin, self.cell.outputs[0], check.pin
         closing = RELATED_EDGE[check.timing_type]
         new, old = int(rising), int(not rising)
@@ -321,15 +324,15 @@ class Constraints:
 
         def measure_at(offset):
             # the latch is open from the start, so the output follows the data
-            sequence = self.sequence({**self.cell.levels, enable: int(not closing), pin: old},
-                                     what)
+            sequence = self.sequence({**self.cell.levels, **state, enable: int(not closing),
+                                      pin: old}, what)
             run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising)
             if setup:
                 return moved(self.bench, run, output, bool(new), at.pin, at.pin_start, at.stop)
             return stayed(self.bench, run, output, bool(old), at.first_start, at.stop)
         return measure_at
 
-    def gate_enable(self, check, rising, slews, what):
+    def gate_enable(self, check, rising, slews, state, what):
         clock, output, pin = check.related_pin, self.cell.outputs[0], check.pin
         closing = RELATED_EDGE[check.timing_type]
         new, old = int(rising), int(not rising)
@@ -338,8 +341,8 @@ class Constraints:
 
         def measure_at(offset):
             # the latch is open while the clock is low, so it holds the old enable
-            sequence = self.sequence({**self.cell.levels, clock: int(not closing), pin: old},
-                                     what)
+            sequence = self.sequence({**self.cell.levels, **state, clock: int(not closing),
+                                      pin: old}, what)
             run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising)
             if enabled:
                 return moved(self.bench, run, output, True, at.related, at.related_start, at.stop)
@@ -400,7 +403,7 @@ class Constraints:
             return moved(self.bench, run, output, False, begin, start, stop)
         return measure_at
 
-    def enable_pulse(self, check, high, slew, stored, what):
+    def enable_pulse(self, check, high, slew, state, stored, what):
         enable, output = check.pin, self.cell.outputs[0]
         arc = self.bench.clock_arc
         data = arc.data
@@ -408,7 +411,7 @@ class Constraints:
 
         def measure_at(width):
             # open with the other value, close, move the data, then the pulse
-            sequence = self.sequence({**self.cell.levels, enable: int(opening),
+            sequence = self.sequence({**self.cell.levels, **state, enable: int(opening),
                                       data: 1 - stored}, what)
             sequence.prep(enable, not opening, settle=False)
             sequence.prep(data, bool(stored))
@@ -417,13 +420,14 @@ class Constraints:
             return moved(self.bench, run, output, bool(stored), trigger, start, stop)
         return measure_at
 
-    def gate_pulse(self, check, high, slew, stored, what):
+    def gate_pulse(self, check, high, slew, state, stored, what):
         clock, output = check.pin, self.cell.outputs[0]
         gate = next(pin for pin in self.cell.inputs if pin != clock)
 
         def measure_at(width):
             # transparent with the other enable, clock high, move the enable, then the pulse
-            sequence = self.sequence({**self.cell.levels, clock: 0, gate: 1 - stored}, what)
+            sequence = self.sequence({**self.cell.levels, **state, clock: 0, gate: 1 - stored},
+                                     what)
             sequence.prep(clock, True)
             sequence.prep(gate, bool(stored))
             run, begin, start, stop = self.pulse_run(sequence, clock, width, slew, high)

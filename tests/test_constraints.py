@@ -388,3 +388,9 @@ def test_clock_pulse_widths_found(edge, width):
     value, state, _ = Constraints(made, 0.1, 0.0005).value(check, edge, [0.01])
     assert value * NS == pytest.approx(width, abs=search.RESOLUTION)
     assert state["stored"] in (0, 1)
+
+
+def test_stayed_without_points_in_the_window_fails():
+    made = fake_bench("dfxtp_1")
+    run = {"time": np.array([0.0, 3 * NS]), "q": np.array([0.0, 0.0])}
+    assert not constraints.stayed(made, run, "Q", False, 1 * NS, 2 * NS).reached
