@@ -71,12 +71,13 @@ At low_vdd (sweep 20261220T025843Z-010b3a, 5 ps step, no constraints) the delay 
 
 ## 3. CI wall time
 
-`.ci/run` was run on clean clones of main with an empty HOME and the whole run held to two cores (`taskset`), so the sweep ran two workers. The first two rows are runs of the two-cell sample with five planted faults, and the last row is the six-cell sample with six.
+`.ci/run` was run on clean clones of main with an empty HOME and the whole run held to two cores (`taskset`), so the sweep ran two workers. The first two rows are runs of the two-cell sample with five planted faults, the third the six-cell sample with six, and the last the six cells with their constraints.
 
 | commit | cells | sweep | faults check | whole `.ci/run` |
 |---|---|---|---|---|
 | 7d927d8 | dfxtp_1, dfxtp_4 | 253 s (sweep 20261220T031433Z-34b199) | 288 s | 9 min 45 s |
 | 9b962c7 | dfxtp_1, dfxtp_4 | 245 s (sweep 20261220T031627Z-e2bb71) | 279 s | 9 min 27 s |
 | 10b7398 | the six cells | 1,340 s (sweep 20261220T092248Z-68e5a1) | 454 s | 31 min 8 s |
+| 7ae6f25 | the six cells with constraints | 1,711 s (sweep 20261220T131516Z-6083f3) | 316 s | 35 min 7 s |
 
-The rest of the time is the virtual environment and unit tests (under a minute), `make verify` and the other checks of `signoff run` (about 80 s for the six cells). The faults check is long because long_output_dfxtp_4 and short_charge_window each sweep a flip-flop again in their copy. In the six-cell sweep the two workers' jobs summed to 2,565 s, so the sweep's 1,340 s is close to half of that, and sdfxtp_2 (986 s) was the longest job. About 31 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
+The last run was made on the two cores it is budgeted for, so no projection is needed. Its two workers' jobs summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
