@@ -479,10 +479,12 @@ def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
     engine = Engine(folder / "ngspice.log")
     bench = Bench(engine, cell, corner, mode, netlist, kit.subckt_ports(netlist, cell.name),
                   corners.models_path(root / "corners.toml"))
+    loads = []
     for arc in cell.arcs:
         index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin,
                                f"cell_{arc.edges[0]}", arc.timing_type)
         bench.calibrate(arc, list(index.index_1), list(index.index_2))
+        loads.append(index.index_2[0])
     checks = [check for check in cell.checks if check.label in labels]
     if state:
         # a side input held at another level than the cell table's
@@ -491,7 +493,8 @@ def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
     missing = sorted(set(labels) - {check.label for check in checks})
     if missing:
         raise ConstraintError(f"{cell.name}: no check {', '.join(missing)}")
-    found = Constraints(bench, 0.0, index.index_2[0])
+    # the first arc's smallest load, as in the sweep
+    found = Constraints(bench, 0.0, loads[0])
     if delay_settings:
         found.options, found.max_step = bench.options, bench.max_step
     rows = []

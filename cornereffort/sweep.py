@@ -118,7 +118,9 @@ def check_tables(bench, corner, load):
             points = [[(a, b) for b in index_2] if index_2 else [(a,)] for a in index_1]
             values, states, runs = [], [], []
             for row in points:
-                values.append([]), states.append([]), runs.append([])
+                values.append([])
+                states.append([])
+                runs.append([])
                 for slews in row:
                     before = constraints.runs
                     value, state, _ = constraints.value(check, edge, list(slews))
