@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure
+from . import kit, measure
 from .cells import EDGE_TYPES
 
 DECKS = Path(__file__).parent / "decks"
@@ -37,6 +37,13 @@ CALIBRATION_DOUBLINGS = 3
 
 class BenchError(RuntimeError):
     pass
+
+
+def kit_grid(corner, cell, arc):
+    """Index slews (ns) and loads (pF) of the kit's delay table of one arc."""
+    index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin,
+                           f"cell_{arc.edges[0]}", arc.timing_type if cell.clock else None)
+    return list(index.index_1), list(index.index_2)
 
 
 def file_hash(path):

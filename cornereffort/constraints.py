@@ -1,12 +1,15 @@
 # ------------------------------------------------------------------------------
 # constraints.py    setup, hold, recovery, removal and pulse-width benches
 # ------------------------------------------------------------------------------
+import argparse
 import dataclasses
+from pathlib import Path
 
 import numpy as np
 
-from . import measure, search
-from .bench import SETTLE_SHARE, BenchError
+from . import cells, corners, kit, measure, search, store
+from .bench import SETTLE_SHARE, Bench, BenchError, kit_grid
+from .engine import Engine
 from .cells import EDGE_TYPES, evaluate
 from .search import Sample
 
@@ -463,12 +466,6 @@ def worst(results):
 def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
           delay_settings=False, state=None):
     """Constraints of the named checks at one slew point, each with its run count."""
-    from pathlib import Path
-
-    from . import cells, corners, kit, store
-    from .bench import Bench
-    from .engine import Engine
-
     root = Path(root).resolve()
     cell = cells.lookup(cell_name)
     corner = corners.corner(corner_name, root / "corners.toml")
@@ -481,10 +478,9 @@ def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
                   corners.models_path(root / "corners.toml"))
     loads = []
     for arc in cell.arcs:
-        index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin,
-                               f"cell_{arc.edges[0]}", arc.timing_type)
-        bench.calibrate(arc, list(index.index_1), list(index.index_2))
-        loads.append(index.index_2[0])
+        slews, grid_loads = kit_grid(corner, cell, arc)
+        bench.calibrate(arc, slews, grid_loads)
+        loads.append(grid_loads[0])
     checks = [check for check in cell.checks if check.label in labels]
     if state:
         # a side input held at another level than the cell table's
@@ -511,8 +507,6 @@ def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
 
 
 def main(arguments=None):
-    import argparse
-
     parser = argparse.ArgumentParser(prog="python -m cornereffort.constraints",
                                      description="constraints of chosen checks at one point")
     parser.add_argument("--cell", required=True)

@@ -165,9 +165,7 @@ def cell_job(cell_short, corner_name, mode, run, checks=True):
 
     arcs = []
     for arc in cell.arcs:
-        index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin,
-                               f"cell_{arc.edges[0]}", arc.timing_type if cell.clock else None)
-        slews, loads = list(index.index_1), list(index.index_2)
+        slews, loads = benches.kit_grid(corner, cell, arc)
         bench.calibrate(arc, slews, loads)
         entry = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
                  "timing_sense": arc.timing_sense, "when": arc.when,

@@ -57,10 +57,9 @@ def study(cell, corner, engine, options=benches.OPTIONS, steps=STEPS):
                   options=options, max_step=min(steps))
     studied = []
     for arc in cell.arcs:
-        index = kit.read_table(corner.header.file, cell.name, arc.pin, arc.related_pin,
-                               f"cell_{arc.edges[0]}", arc.timing_type if cell.clock else None)
-        bench.calibrate(arc, list(index.index_1), list(index.index_2))
-        studied.append((arc, study_points(index.index_1, index.index_2)))
+        slews, loads = benches.kit_grid(corner, cell, arc)
+        bench.calibrate(arc, slews, loads)
+        studied.append((arc, study_points(slews, loads)))
     names = [f"{arc.label}, slew {p.slew:g} ns load {p.load:g} pF {edge} {kind}"
              for arc, points in studied for p in points
              for edge in arc.edges for kind in ("delay", "transition")]
