@@ -51,7 +51,8 @@ def file_hash(path):
 
 
 def deck_hashes():
-    return {path.name: file_hash(path) for path in sorted(DECKS.glob("*.sp"))}
+    # the sweep's own decks; second.sp belongs to the kit-shift check
+    return {name: file_hash(DECKS / name) for name in ("cell.sp", "fanout.sp")}
 
 
 @dataclass(frozen=True)

@@ -93,6 +93,7 @@ class Cell:
     pin_attributes: dict = field(default_factory=dict)
     internal: tuple = ()            # internal pins named by a statetable
     checks: tuple = ()
+    midpoints: bool = False         # the kit's grid gains the midpoint of every interval
 
     @property
     def name(self):
@@ -222,6 +223,10 @@ CELLS = {
         rest=(("A", 0),),
         functions={"Y": "!A"},
         arcs=(Arc("A", "Y", "combinational", "negative_unate"),),
+        # On the kit's 7 by 7 grid the inverter's cell_fall missed the second
+        # simulation by 7.3% between index points at nominal, and its
+        # rise_transition by 6.6% at low_vdd.
+        midpoints=True,
     ),
 }
 

@@ -39,8 +39,7 @@ def _fit(arguments):
 
 def _liberty(arguments):
     corner = corners.corner(arguments.corner)
-    cells = [cell for cell in cell_table.expand(arguments.cells)
-             if cell.short != cell_table.CONTROL_CELL]
+    cells = cell_table.expand(arguments.cells)
     written = liberty.build(corner.name, arguments.netlist, "build/data", arguments.output,
                             corner.header, cells)
     for path in written:

@@ -8,6 +8,7 @@ import re
 from pathlib import Path
 
 from . import store
+from .cells import CONTROL_CELL
 
 TABLES        = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 BASE_TEMPLATE = "del_1_7_7"
@@ -415,6 +416,14 @@ def check_record(path, data, mode, corner, cell, header):
         raise LibertyError(f"{path}: record kit_file is {kit_file}, the corner reads {header.file}")
 
 
+def library_path(out_root, mode, corner, cell):
+    # the control inverter stays out of the merged library
+    folder = Path(out_root) / mode / corner
+    if cell.short == CONTROL_CELL:
+        folder = folder / "control"
+    return folder / f"{cell.name}.lib"
+
+
 def build(corner, mode, data_root, out_root, header, cells):
     written = []
     for cell in cells:
@@ -426,7 +435,7 @@ def build(corner, mode, data_root, out_root, header, cells):
         except LibertyError as error:
             raise LibertyError(f"{source}: {error}") from None
 
-        target = Path(out_root) / mode / corner / f"{cell.name}.lib"
+        target = library_path(out_root, mode, corner, cell)
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
         written.append(target)

@@ -51,6 +51,14 @@ def geometric_midpoints(index):
     return [math.sqrt(a * b) for a, b in zip(index, index[1:])]
 
 
+def cell_grid(cell, slews, loads):
+    """The kit's index, with every interval's midpoint where the cell asks for it."""
+    added = {"index_1": [], "index_2": []}
+    if cell.midpoints:
+        added = {"index_1": geometric_midpoints(slews), "index_2": geometric_midpoints(loads)}
+    return sorted(slews + added["index_1"]), sorted(loads + added["index_2"]), added
+
+
 def record(root, mode, corner, cell_name, netlist, run):
     return {"mode": mode, "corner": corner.name, "kit_file": str(corner.header.file),
             "netlist": str(Path(netlist).relative_to(root)),
@@ -165,11 +173,12 @@ def cell_job(cell_short, corner_name, mode, run, checks=True):
 
     arcs = []
     for arc in cell.arcs:
-        slews, loads = benches.kit_grid(corner, cell, arc)
+        slews, loads, added = cell_grid(cell, *benches.kit_grid(corner, cell, arc))
         bench.calibrate(arc, slews, loads)
         entry = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
                  "timing_sense": arc.timing_sense, "when": arc.when,
-                 "side_states": list(arc.side_states), "index_1": slews, "index_2": loads}
+                 "side_states": list(arc.side_states), "index_1": slews, "index_2": loads,
+                 "added": added}
         entry.update(grid_tables(bench, arc, slews, loads, f"{arc.label} grid"))
         middle_slews, middle_loads = geometric_midpoints(slews), geometric_midpoints(loads)
         entry["unseen"] = {"index_1": middle_slews, "index_2": middle_loads,
@@ -178,15 +187,15 @@ def cell_job(cell_short, corner_name, mode, run, checks=True):
         arcs.append(entry)
 
     capacitance = {}
-    if cell.clock:
-        slews = arcs[0]["index_1"]
-        chosen = [slews[0], slews[len(slews) // 2], slews[-1]]
-        for pin in cell.inputs:
-            values = [bench.capacitance(pin, slew) for slew in chosen]
-            capacitance[pin] = {"slews": chosen, "rise": [v[0] for v in values],
-                                "fall": [v[1] for v in values]}
-        _say(f"{cell.short} {corner.name}: capacitance of {', '.join(cell.inputs)}")
+    slews = arcs[0]["index_1"]
+    chosen = [slews[0], slews[len(slews) // 2], slews[-1]]
+    for pin in cell.inputs:
+        values = [bench.capacitance(pin, slew) for slew in chosen]
+        capacitance[pin] = {"slews": chosen, "rise": [v[0] for v in values],
+                            "fall": [v[1] for v in values]}
+    _say(f"{cell.short} {corner.name}: capacitance of {', '.join(cell.inputs)}")
 
+    if cell.clock:
         # saturation waits for the fanout chains of this corner
         _worker["tau_ready"].wait()
         if "error" in _worker["tau_box"]:

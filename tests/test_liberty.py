@@ -300,8 +300,10 @@ def test_build_writes_each_cell(tmp_path):
         write_data(tmp_path / "data", fake_data(cell))
     paths = liberty.build("nominal", "extracted", tmp_path / "data", tmp_path / "lib",
                           fake_header(), [DFXTP, INV])
-    assert paths == [tmp_path / "lib/extracted/nominal" / f"{cell.name}.lib"
-                     for cell in (DFXTP, INV)]
+    # the control inverter is written beside the cells, out of the merge's reach
+    assert paths == [tmp_path / "lib/extracted/nominal" / f"{DFXTP.name}.lib",
+                     tmp_path / "lib/extracted/nominal/control" / f"{INV.name}.lib"]
+    assert sorted((tmp_path / "lib/extracted/nominal").glob("*.lib")) == paths[:1]
     assert all(path.read_text().startswith(liberty.BANNER + '\nlibrary ("cornereffort_nominal")')
                for path in paths)
 

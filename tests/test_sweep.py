@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from cornereffort import store, sweep
+from cornereffort import cells, store, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 DFXTP_1 = "sky130_fd_sc_hd__dfxtp_1"
@@ -78,3 +78,20 @@ def test_longest_cells_first():
     assert [cell.short for cell in order[:2]] == ["sdfxtp_2", "dfrtn_1"]
     assert order[-1].short == "inv_1"
     assert sweep.searches(cells.CELLS["dfxtp_1"], checks=False) == 1
+
+
+# ==============================================================================
+# Grid
+# ==============================================================================
+def test_control_grid_gains_midpoints():
+    slews, loads = [0.01, 0.04, 0.16], [0.001, 0.004]
+    grid_slews, grid_loads, added = sweep.cell_grid(cells.lookup("inv_1"), slews, loads)
+    assert grid_slews == pytest.approx([0.01, 0.02, 0.04, 0.08, 0.16])
+    assert grid_loads == pytest.approx([0.001, 0.002, 0.004])
+    assert added == {"index_1": pytest.approx([0.02, 0.08]), "index_2": pytest.approx([0.002])}
+
+
+def test_cell_grid_is_the_kits():
+    slews, loads = [0.01, 0.04, 0.16], [0.001, 0.004]
+    assert sweep.cell_grid(cells.lookup("dfxtp_1"), slews, loads) == \
+        (slews, loads, {"index_1": [], "index_2": []})
