@@ -1,0 +1,768 @@
+# ------------------------------------------------------------------------------
+# second.py    second ngspice simulation of a written library
+# ------------------------------------------------------------------------------
+import argparse
+import csv
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import cells, corners, kit, tables
+
+DECK          = Path(__file__).parent / "decks" / "second.sp"
+POINTS        = 20
+SEED          = 130
+DRAWS         = 1000     # draws allowed per arc to find its off-grid points
+STEP_LOGIC    = 5e-12    # halved at inv_1 nominal (1.4 ns, 0.6 fF): 0.06 ps at most
+STEP_STORAGE  = 20e-12   # halved at dfxtp_1 low_vdd (3.64 ns, 31 fF): 0.07 ps at most
+SETTLE        = 4        # window after a ramp, in written delays plus transitions
+TRIGGER_SHARE = 0.01     # input crossing may miss its ramp position by this share of the ramp
+PRINTED       = 1e-6     # relative resolution of the times that meas prints
+BOUND_PCT     = 5.0
+BOUND_PS      = 2.0
+TABLES        = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SUPPLIES      = ("VPWR", "VPB", "VGND", "VNB")
+STATE_GROUPS  = ("ff", "latch", "statetable", "ff_bank", "latch_bank")
+
+# level of the related pin after its active edge
+EDGE_TYPES = {"rising_edge": 1, "falling_edge": 0}
+
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+
+COLUMNS = ("cell", "arc", "timing_type", "table", "slew_ns", "load_pf", "side", "liberty_ps",
+           "ngspice_ps", "error_ps", "error_pct", "bound_ps", "pass")
+
+_NAME = re.compile(r"[A-Za-z_]\w*")
+_RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s+targ=\s*(\S+)\s+trig=\s*(\S+)")
+_FAILED = re.compile(r"meas\s+tran\s+(\w+)\s.*failed!")
+_MEASURE_ERROR = re.compile(r"Error:\s*measure\s+(\w+)")
+_RUN = re.compile(r"^run\s+(\w+)\s*$")
+
+
+class SecondError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# Written library
+# ==============================================================================
+@dataclass(frozen=True, eq=False)
+class Arc:
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str | None
+    tables: dict            # table name -> kit.Table, library units
+    time_unit: float = 1e-9
+    load_unit: float = 1e-12
+
+    @property
+    def label(self):
+        name = f"{self.related_pin}:{self.pin}"
+        return name if self.when is None else f"{name} when {self.when}"
+
+    def lookup(self, table, point):
+        found = self.tables[table]
+        return tables.lookup(found.index_1, found.index_2, found.values, *point)
+
+
+@dataclass(frozen=True, eq=False)
+class Library:
+    path: Path
+    cell: str
+    inputs: tuple
+    outputs: dict           # pin -> function, None where the pin has none
+    state: dict             # state group name -> its attributes and variables
+    arcs: tuple
+    thresholds: dict        # Liberty attribute -> fraction of the supply
+    derate: float
+    time_unit: float        # s
+    load_unit: float        # F
+    vdd: float
+    temperature: float
+
+
+def _attributes(group):
+    return {child.name: child.value for child in group.children if child.children is None}
+
+
+def _number(path, where, key, found):
+    if key not in found:
+        raise SecondError(f"{path}: {where} has no {key}")
+    try:
+        return float(kit._unquote(found[key]))
+    except ValueError:
+        raise SecondError(f"{path}: {where} {key} is not a number ({found[key]})") from None
+
+
+def _names(text):
+    return [kit._unquote(word) for word in text.split(",")]
+
+
+def _table(path, where, group):
+    found = _attributes(group)
+    for key in ("index_1", "index_2", "values"):
+        if key not in found:
+            raise SecondError(f"{path}: {where}: no {key}")
+    try:
+        index_1 = kit._numbers(path, f"{where} index_1", found["index_1"])
+        index_2 = kit._numbers(path, f"{where} index_2", found["index_2"])
+        rows = [kit._numbers(path, f"{where} values", row)
+                for row in re.findall(r'"([^"]*)"', found["values"])]
+        values = np.array(rows, dtype=float)
+        tables.check_table(index_1, index_2, values)
+    except kit.KitError as error:
+        raise SecondError(str(error)) from None
+    except (ValueError, tables.TableError) as error:
+        raise SecondError(f"{path}: {where}: {error}") from None
+    if index_1[0] <= 0 or index_2[0] <= 0:
+        raise SecondError(f"{path}: {where}: index values must be positive")
+    return kit.Table(index_1, index_2, values)
+
+
+def _timing_arcs(path, cell, pin, group, units):
+    arcs = []
+    for timing in group.children:
+        if timing.name != "timing" or timing.children is None:
+            continue
+        found = {child.name: child for child in timing.children
+                 if child.name in TABLES and child.children is not None}
+        if not found:
+            continue
+        attributes = {key: kit._unquote(value) for key, value in _attributes(timing).items()}
+        where = f"cell {cell} pin {pin}"
+        if "related_pin" not in attributes:
+            raise SecondError(f"{path}: {where}: a timing group has no related_pin")
+        related = attributes["related_pin"]
+        where = f"{where} related_pin {related}"
+        arcs.append(Arc(cell=cell, pin=pin, related_pin=related,
+                        timing_type=attributes.get("timing_type", "combinational"),
+                        timing_sense=attributes.get("timing_sense", ""),
+                        when=attributes.get("when"),
+                        tables={name: _table(path, f"{where} table {name}", item)
+                                for name, item in found.items()},
+                        time_unit=units["time_unit"], load_unit=units["capacitive_load_unit"]))
+    return arcs
+
+
+def read_library(path, cell, header=None):
+    """The cell's pins, state group, delay arcs and the header facts they need."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeError) as error:
+        reason = getattr(error, "strerror", None) or str(error)
+        raise SecondError(f"{path}: cannot read the library ({reason})") from None
+    try:
+        parser = kit._Parser(path, text)
+        library, _ = parser.statement(parser.skip(0))
+    except kit.KitError as error:
+        raise SecondError(str(error)) from None
+    if library.name != "library" or library.children is None:
+        raise SecondError(f"{path}: does not open with a library group")
+
+    # header facts
+    found = _attributes(library)
+    thresholds = {key: _number(path, "header", key, found) / 100 for key in THRESHOLDS}
+    derate = _number(path, "header", "slew_derate_from_library", found)
+    units = {}
+    for key in ("time_unit", "capacitive_load_unit"):
+        if key not in found:
+            raise SecondError(f"{path}: header has no {key}")
+        try:
+            units[key] = kit._unit(path, key, found[key])
+        except kit.KitError as error:
+            raise SecondError(str(error)) from None
+    vdd = _number(path, "header", "nom_voltage", found)
+    temperature = _number(path, "header", "nom_temperature", found)
+    if header is not None:
+        if abs(vdd - header.vdd) > 1e-9:
+            raise SecondError(f"{path}: nom_voltage is {vdd} V, the corner "
+                              f"({header.library}) has {header.vdd} V")
+        if abs(temperature - header.temperature) > 1e-9:
+            raise SecondError(f"{path}: nom_temperature is {temperature} C, the corner "
+                              f"({header.library}) has {header.temperature} C")
+
+    # cell group
+    groups = [child for child in library.children if child.name == "cell"
+              and child.children is not None and kit._unquote(child.value) == cell]
+    if not groups:
+        raise SecondError(f"{path}: no cell {cell}")
+    inputs, outputs, state, arcs = [], {}, {}, []
+    for child in groups[0].children:
+        if child.children is None:
+            continue
+        if child.name in STATE_GROUPS:
+            state[child.name] = {**{key: kit._unquote(value)
+                                    for key, value in _attributes(child).items()},
+                                 "variables": tuple(_names(child.value))}
+        if child.name != "pin":
+            continue
+        pin_attributes = {key: kit._unquote(value) for key, value in _attributes(child).items()}
+        direction = pin_attributes.get("direction")
+        for pin in _names(child.value):
+            if direction == "input":
+                inputs.append(pin)
+            elif direction == "output":
+                outputs[pin] = pin_attributes.get("function")
+                arcs.extend(_timing_arcs(path, cell, pin, child, units))
+    if not arcs:
+        raise SecondError(f"{path}: cell {cell} has no delay or transition table")
+
+    return Library(path=path, cell=cell, inputs=tuple(inputs), outputs=outputs, state=state,
+                   arcs=tuple(arcs), thresholds=thresholds, derate=derate,
+                   time_unit=units["time_unit"], load_unit=units["capacitive_load_unit"],
+                   vdd=vdd, temperature=temperature)
+
+
+# ==============================================================================
+# Points
+# ==============================================================================
+def points(arc, count=POINTS, seed=SEED):
+    """Log-uniform slews and loads over the delay table's index range, none on the grid."""
+    delay = arc.tables.get("cell_rise") or arc.tables.get("cell_fall")
+    if delay is None:
+        raise SecondError(f"{arc.cell} arc {arc.label}: no cell_rise or cell_fall table "
+                          f"to take the index range from")
+    index_1 = {value for table in arc.tables.values() for value in table.index_1}
+    index_2 = {value for table in arc.tables.values() for value in table.index_2}
+    first = (delay.index_1[0], delay.index_2[0])
+    ratio = (delay.index_1[-1] / first[0], delay.index_2[-1] / first[1])
+
+    # the stream depends on the cell and arc only, never on other arcs
+    stream = np.random.default_rng([seed, zlib.crc32(f"{arc.cell} {arc.label}".encode())])
+    found = []
+    for _ in range(DRAWS):
+        if len(found) == count:
+            break
+        shares = stream.uniform(size=2)
+        slew, load = (float(first[k] * ratio[k] ** shares[k]) for k in (0, 1))
+        if slew in index_1 or load in index_2:
+            continue
+        found.append((slew, load))
+    if len(found) < count:
+        raise SecondError(f"{arc.cell} arc {arc.label}: {len(found)} off-grid points "
+                          f"in {DRAWS} draws, {count} needed")
+    return found
+
+
+# ==============================================================================
+# Side states
+# ==============================================================================
+@dataclass(frozen=True)
+class Side:
+    text: str
+    initial: dict           # pin -> level at time zero
+    events: tuple           # (phase, pin, level), each a ramp at the phase start
+    measured: tuple         # (phase, output edge), triggered by the related pin's event
+    phases: int
+
+
+def _levels(pins):
+    return [dict(zip(pins, values)) for values in itertools.product((0, 1), repeat=len(pins))]
+
+
+def _side_text(levels, data=None):
+    words = [f"{data} data"] if data else []
+    words += [f"{pin}={level}" for pin, level in levels.items()]
+    return ", ".join(words) or "none"
+
+
+def _not_built(library, arc, why):
+    return SecondError(f"{library.path}: cell {library.cell} arc {arc.label} "
+                       f"({arc.timing_type}): {why} is not built yet")
+
+
+def _evaluate(library, arc, expression, levels):
+    try:
+        return cells.evaluate(expression, levels)
+    except cells.CellError as error:
+        raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: {error}") from None
+
+
+def combinational_sides(library, arc):
+    function = library.outputs[arc.pin]
+    related = arc.related_pin
+    others = [pin for pin in library.inputs if pin != related]
+    sides = []
+    for levels in _levels(others):
+        at = [{**levels, related: level} for level in (0, 1)]
+        if arc.when and not all(_evaluate(library, arc, arc.when, state) for state in at):
+            continue
+        low, high = (_evaluate(library, arc, function, state) for state in at)
+        if low == high:
+            continue
+
+        # related level that drives the output high
+        driving = 1 if high else 0
+        sense = "positive_unate" if driving else "negative_unate"
+        if arc.timing_sense in ("positive_unate", "negative_unate") and arc.timing_sense != sense:
+            raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label} is "
+                              f"{arc.timing_sense}, but {function} is {sense} "
+                              f"with {_side_text(levels)}")
+        sides.append(Side(text=_side_text(levels),
+                          initial={**levels, related: 1 - driving},
+                          events=((1, related, driving), (2, related, 1 - driving)),
+                          measured=((1, "rise"), (2, "fall")),
+                          phases=3))
+    return sides
+
+
+def flip_flop_sides(library, arc):
+    group = library.state["ff"]
+    variables = group["variables"]
+    function = library.outputs[arc.pin]
+    clock = arc.related_pin
+    active = EDGE_TYPES[arc.timing_type]
+    for key in ("clocked_on", "next_state"):
+        if key not in group:
+            raise SecondError(f"{library.path}: cell {library.cell} ff group has no {key}")
+
+    def output(state):
+        levels = {variables[0]: state}
+        if len(variables) > 1:
+            levels[variables[1]] = 1 - state
+        return _evaluate(library, arc, function, levels)
+
+    if output(0) == output(1):
+        raise SecondError(f"{library.path}: cell {library.cell} pin {arc.pin} function "
+                          f"{function} does not follow the stored state")
+    raised = 1 if output(1) else 0
+
+    # One data input toggles between the clock edges, and every other input
+    # takes each level that keeps clear and preset released.
+    others = [pin for pin in library.inputs if pin != clock]
+    sides = []
+    for data in others:
+        rest = [pin for pin in others if pin != data]
+        for levels in _levels(rest):
+            states = {(edge, level): {**levels, data: level, clock: edge}
+                      for edge in (0, 1) for level in (0, 1)}
+            if arc.when and not all(_evaluate(library, arc, arc.when, state)
+                                    for state in states.values()):
+                continue
+            if any(_evaluate(library, arc, group[key], state) for key in ("clear", "preset")
+                   if key in group for state in states.values()):
+                continue
+            if not all(_evaluate(library, arc, group["clocked_on"], states[(edge, level)])
+                       == (edge == active) for edge in (0, 1) for level in (0, 1)):
+                continue
+            following = [_evaluate(library, arc, group["next_state"], states[(active, level)])
+                         for level in (0, 1)]
+            if following[0] == following[1]:
+                continue
+
+            # data level that stores the state driving the output high
+            driving = following.index(raised)
+            sides.append(Side(
+                text=_side_text(levels, data),
+                initial={**levels, clock: 1 - active, data: 1 - driving},
+                events=((1, clock, active),
+                        (2, clock, 1 - active), (2, data, driving),
+                        (3, clock, active),
+                        (4, clock, 1 - active), (4, data, 1 - driving),
+                        (5, clock, active)),
+                measured=((3, "rise"), (5, "fall")),
+                phases=6))
+    return sides
+
+
+# Group kinds: a new kind needs its test, its planner, the tables it fills
+# and its maximum time step.
+KINDS = {
+    "combinational": (combinational_sides, TABLES, STEP_LOGIC),
+    "flip_flop":     (flip_flop_sides,     TABLES, STEP_STORAGE),
+}
+
+
+def kind(library, arc):
+    if len(arc.related_pin.split()) != 1:
+        raise _not_built(library, arc, "an arc with several related pins")
+    if arc.related_pin not in library.inputs:
+        raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: "
+                          f"related pin {arc.related_pin} is not an input")
+    function = library.outputs.get(arc.pin)
+    if arc.timing_type == "combinational":
+        if function and set(_NAME.findall(function)) <= set(library.inputs):
+            return "combinational"
+        raise _not_built(library, arc, "a combinational arc through stored state")
+    if arc.timing_type in EDGE_TYPES:
+        if set(library.state) == {"ff"}:
+            variables = set(library.state["ff"]["variables"])
+            if function and set(_NAME.findall(function)) <= variables:
+                return "flip_flop"
+            raise _not_built(library, arc, f"an edge arc to function {function}")
+        groups = ", ".join(library.state) or "no state"
+        raise _not_built(library, arc, f"an edge arc of a cell with {groups} groups")
+    raise _not_built(library, arc, f"timing_type {arc.timing_type}")
+
+
+def plan(library, arc):
+    """Side states and maximum step of one arc, after its kind and tables are checked."""
+    planner, required, step = KINDS[kind(library, arc)]
+    missing = [name for name in required if name not in arc.tables]
+    if missing:
+        raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: "
+                          f"no {', '.join(missing)} table")
+    sides = planner(library, arc)
+    if not sides:
+        raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: "
+                          f"no side state makes the arc")
+    return sides, step
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+@dataclass(frozen=True, eq=False)
+class Measurement:
+    name: str
+    arc: Arc
+    point: tuple            # slew, load in library units
+    side: Side
+    table: str
+    start: float            # window, s
+    end: float
+    trigger: float | None   # input threshold crossing of a delay, s
+    ramp: float
+    text: str
+
+
+@dataclass(frozen=True, eq=False)
+class Run:
+    name: str
+    arc: Arc
+    point: tuple
+    side: Side
+    lines: tuple
+    measurements: tuple
+
+
+def where(arc, point):
+    slew, load = point[0] * arc.time_unit * 1e9, point[1] * arc.load_unit * 1e12
+    return f"{arc.cell} arc {arc.label} at slew {slew:.6g} ns, load {load:.6g} pF"
+
+
+def ramps(library, slew):
+    """Full 0 to 100% ramp (s) of a rising (1) and a falling (0) input edge."""
+    share = library.thresholds
+    span = {1: share["slew_upper_threshold_pct_rise"] - share["slew_lower_threshold_pct_rise"],
+            0: share["slew_upper_threshold_pct_fall"] - share["slew_lower_threshold_pct_fall"]}
+    return {edge: slew * library.time_unit * library.derate / span[edge] for edge in (0, 1)}
+
+
+def phase_length(library, arc, point):
+    written = {name: arc.lookup(name, point) * library.time_unit for name in arc.tables}
+    delay = max(abs(written[name]) for name in ("cell_rise", "cell_fall") if name in written)
+    transition = max((abs(written[name]) for name in ("rise_transition", "fall_transition")
+                      if name in written), default=0.0)
+    return max(ramps(library, point[0]).values()) + SETTLE * (delay + transition)
+
+
+def waveforms(library, side, ramp, phase):
+    """PWL corners of every input, (time, volts)."""
+    stop = side.phases * phase
+    corners_by_pin = {}
+    for pin in library.inputs:
+        level = side.initial[pin]
+        corners = [(0.0, level * library.vdd)]
+        for step, _, new in sorted(event for event in side.events if event[1] == pin):
+            start = step * phase
+            corners += [(start, level * library.vdd), (start + ramp[new], new * library.vdd)]
+            level = new
+        corners.append((stop, level * library.vdd))
+        corners_by_pin[pin] = corners
+    return corners_by_pin
+
+
+def _edge_word(edge):
+    return "RISE" if edge == "rise" else "FALL"
+
+
+def measurements(library, arc, point, side, name, ramp, phase):
+    thresholds, vdd = library.thresholds, library.vdd
+    output = f"v({arc.pin.lower()})"
+    related = f"v({arc.related_pin.lower()})"
+    found = []
+    for step, edge in side.measured:
+        start, end = step * phase, (step + 1) * phase
+        level = next(new for at, pin, new in side.events if at == step and pin == arc.related_pin)
+        input_edge = "rise" if level else "fall"
+        share = thresholds[f"input_threshold_pct_{input_edge}"]
+        crossing = start + (share if level else 1 - share) * ramp[level]
+        middle = thresholds[f"output_threshold_pct_{edge}"] * vdd
+        lower = thresholds[f"slew_lower_threshold_pct_{edge}"] * vdd
+        upper = thresholds[f"slew_upper_threshold_pct_{edge}"] * vdd
+        first, last = (lower, upper) if edge == "rise" else (upper, lower)
+        word = _edge_word(edge)
+        delay = (f"meas tran {name}_cell_{edge} "
+                 f"TRIG {related} VAL={share * vdd:.6g} TD={start:.10g} {_edge_word(input_edge)}=1 "
+                 f"TARG {output} VAL={middle:.6g} TD={start:.10g} {word}=1")
+        transition = (f"meas tran {name}_{edge}_transition "
+                      f"TRIG {output} VAL={first:.6g} TD={start:.10g} {word}=1 "
+                      f"TARG {output} VAL={last:.6g} TD={start:.10g} {word}=1")
+        for table, text, expected in ((f"cell_{edge}", delay, crossing),
+                                      (f"{edge}_transition", transition, None)):
+            found.append(Measurement(name=f"{name}_{table}", arc=arc, point=point, side=side,
+                                     table=table, start=start, end=end, trigger=expected,
+                                     ramp=ramp[level], text=text))
+    return found
+
+
+def runs(library, arc, sides, chosen, index, max_step):
+    """One transient per point and side state, with its alter and meas lines."""
+    found = []
+    for number, point in enumerate(chosen):
+        ramp = ramps(library, point[0])
+        phase = phase_length(library, arc, point)
+        for count, side in enumerate(sides):
+            name = f"a{index}p{number}s{count}"
+            lines = [f"* {where(arc, point)}, side {side.text}", f"echo run {name}"]
+            for pin, corners in waveforms(library, side, ramp, phase).items():
+                times = [t for t, _ in corners]
+                if any(later <= earlier for earlier, later in zip(times, times[1:])):
+                    raise SecondError(f"{where(arc, point)}: the written tables leave no time "
+                                      f"between the edges of {pin}")
+                values = " ".join(f"{t:.10g} {v:.6g}" for t, v in corners)
+                lines.append(f"alter @v{pin.lower()}[pwl] = [ {values} ]")
+            for pin in library.outputs:
+                load = point[1] if pin == arc.pin else arc.tables["cell_rise"].index_2[0]
+                lines.append(f"alter c{pin.lower()} {load * library.load_unit:.10g}")
+            lines.append(f"tran {max_step:.6g} {side.phases * phase:.10g} 0 {max_step:.6g}")
+            taken = measurements(library, arc, point, side, name, ramp, phase)
+            lines += [item.text for item in taken]
+            found.append(Run(name=name, arc=arc, point=point, side=side, lines=tuple(lines),
+                             measurements=tuple(taken)))
+    return found
+
+
+def deck(library, header, netlist, models, every):
+    try:
+        ports = kit.subckt_ports(netlist, library.cell)
+    except kit.KitError as error:
+        raise SecondError(str(error)) from None
+    known = set(library.inputs) | set(library.outputs) | set(SUPPLIES)
+    strange = [port for port in ports if port not in known]
+    if strange:
+        raise SecondError(f"{netlist}: .subckt {library.cell} port {', '.join(strange)} is "
+                          f"neither a pin of {library.path} nor a supply")
+    absent = [pin for pin in (*library.inputs, *library.outputs) if pin not in ports]
+    if absent:
+        raise SecondError(f"{netlist}: .subckt {library.cell} has no port "
+                          f"{', '.join(absent)}")
+    sources = [f"{'v' + pin.lower():<9}{pin:<6}0  pwl(0 0 1e-9 0)" for pin in library.inputs]
+    loads = [f"{'c' + pin.lower():<9}{pin:<6}0  1e-15" for pin in library.outputs]
+    saved = " ".join(f"v({pin.lower()})" for pin in (*library.inputs, *library.outputs))
+    return DECK.read_text().format(
+        cell=library.cell, library=header.library, models=models, section=header.process,
+        netlist=Path(netlist).resolve(), temperature=header.temperature, vdd=header.vdd,
+        sources="\n".join(sources), ports=" ".join(ports), loads="\n".join(loads),
+        saved=saved, runs="\n\n".join("\n".join(run.lines) for run in every))
+
+
+# ==============================================================================
+# ngspice
+# ==============================================================================
+def simulate(deck_path, log_path):
+    """Run the deck in its own ngspice process, one thread."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    Path(log_path).unlink(missing_ok=True)
+
+    # -n keeps every .spiceinit out, and the model check is skipped because
+    # it adds seconds to each load and changes no result
+    command = ["ngspice", "-b", "-n", "-D", "ng_nomodcheck", "-o", Path(log_path).name,
+               Path(deck_path).name]
+    try:
+        finished = subprocess.run(command, cwd=Path(deck_path).parent, env=environment,
+                                  capture_output=True, text=True)
+    except OSError as error:
+        raise SecondError(f"cannot start ngspice ({error.strerror}) for {deck_path}") from None
+    if finished.returncode != 0:
+        tail = " | ".join((finished.stderr or finished.stdout).strip().splitlines()[-3:])
+        raise SecondError(f"ngspice exited with {finished.returncode} on {deck_path}, "
+                          f"see {log_path} ({tail})")
+    try:
+        return Path(log_path).read_text(errors="replace")
+    except OSError as error:
+        raise SecondError(f"ngspice wrote no log {log_path} ({error.strerror})") from None
+
+
+def parse(text, every, log_path):
+    """Measured values (s) by name; any failure names its cell, arc and point."""
+    by_name = {run.name: run for run in every}
+    measured = {item.name: item for run in every for item in run.measurements}
+    values, failed, current = {}, set(), None
+    for line in text.splitlines():
+        started = _RUN.match(line.strip())
+        if started:
+            current = by_name.get(started.group(1))
+            continue
+        result = _RESULT.match(line)
+        if result and result.group(1) in measured:
+            try:
+                values[result.group(1)] = tuple(float(word) for word in result.group(2, 3, 4))
+            except ValueError:
+                raise SecondError(f"{log_path}: unreadable result {line.strip()!r}") from None
+            continue
+        named = _FAILED.search(line) or _MEASURE_ERROR.search(line)
+        if named:
+            failed.add(named.group(1).lower())
+            continue
+        if "Error" in line or "aborted" in line or "too small" in line:
+            place = (f"run {current.name}, {where(current.arc, current.point)}, "
+                     f"side {current.side.text}" if current else "while loading the deck")
+            raise SecondError(f"ngspice reports {line.strip()!r} in {place}, see {log_path}")
+
+    found = {}
+    for name, item in measured.items():
+        place = f"{where(item.arc, item.point)} side {item.side.text} {item.table}"
+        if name in failed:
+            raise SecondError(f"{place}: ngspice reports the measurement {name} failed, "
+                              f"see {log_path}")
+        if name not in values:
+            raise SecondError(f"{place}: measurement {name} is missing from the output, "
+                              f"see {log_path}")
+        value, target, trigger = values[name]
+        if trigger < item.start or target > item.end:
+            raise SecondError(f"{place}: {name} crossed outside its window "
+                              f"({item.start:.4g} to {item.end:.4g} s), see {log_path}")
+        allowed = TRIGGER_SHARE * item.ramp + PRINTED * abs(trigger)
+        if item.trigger is not None and abs(trigger - item.trigger) > allowed:
+            raise SecondError(f"{place}: {name} input crossed at {trigger:.6g} s, the ramp "
+                              f"puts it at {item.trigger:.6g} s, see {log_path}")
+        found[name] = value
+    return found
+
+
+# ==============================================================================
+# Comparison
+# ==============================================================================
+def bound_ps(reference_ps):
+    return max(BOUND_PCT / 100 * abs(reference_ps), BOUND_PS)
+
+
+def slowest(results):
+    """(side text, value) with the largest value; ties keep the first."""
+    if not results:
+        raise SecondError("no side state to pick the slowest from")
+    return max(results, key=lambda item: item[1])
+
+
+def compare(library, every, values):
+    grouped = {}
+    for run in every:
+        for item in run.measurements:
+            value = values[item.name]
+            if item.table.endswith("transition"):
+                value /= library.derate
+            key = (id(run.arc), run.point, item.table)
+            grouped.setdefault(key, (run.arc, run.point, item.table, []))[3].append(
+                (run.side.text, value))
+
+    rows = []
+    for arc, point, table, results in grouped.values():
+        side, value = slowest(results)
+        liberty_ps = arc.lookup(table, point) * library.time_unit * 1e12
+        ngspice_ps = value * 1e12
+        error = liberty_ps - ngspice_ps
+        rows.append({
+            "cell": arc.cell, "arc": arc.label, "timing_type": arc.timing_type, "table": table,
+            "slew_ns": point[0] * library.time_unit * 1e9,
+            "load_pf": point[1] * library.load_unit * 1e12, "side": side,
+            "liberty_ps": liberty_ps, "ngspice_ps": ngspice_ps, "error_ps": error,
+            "error_pct": 100 * error / ngspice_ps if ngspice_ps else math.copysign(math.inf, error),
+            "bound_ps": bound_ps(ngspice_ps), "pass": abs(error) <= bound_ps(ngspice_ps)})
+    return rows
+
+
+def prepare(library_path, cell, header, netlist, models, folder, count, seed, max_step=None):
+    """Read the library, plan every arc and write the filled deck."""
+    library = read_library(library_path, cell, header)
+    planned = [(arc, *plan(library, arc)) for arc in library.arcs]
+    every = []
+    for index, (arc, sides, step) in enumerate(planned):
+        every += runs(library, arc, sides, points(arc, count, seed), index, max_step or step)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{cell}.sp"
+    deck_path.write_text(deck(library, header, netlist, models, every))
+    return library, every, deck_path
+
+
+def judge(library, cell, header, netlist, models, folder, points=POINTS, seed=SEED):
+    """Rows of every delay and transition table of the cell against its own ngspice run."""
+    written, every, deck_path = prepare(library, cell, header, netlist, models, folder,
+                                        points, seed)
+    log_path = deck_path.with_suffix(".log")
+    values = parse(simulate(deck_path, log_path), every, log_path)
+    return compare(written, every, values)
+
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+def write_rows(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as table_file:
+        writer = csv.DictWriter(table_file, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cornereffort.second")
+    parser.add_argument("--library", required=True)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--netlist", default=None)
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--csv", default=None)
+    parser.add_argument("--points", type=int, default=POINTS)
+    arguments = parser.parse_args(argv)
+
+    cell = arguments.cell
+    if "__" not in cell:
+        cell = f"{cells.LIBRARY}__{cell}"
+    netlist = Path(arguments.netlist or f"build/netlists/extracted/{cell}.spice")
+    folder = Path(arguments.folder or
+                  f"build/run/second/{netlist.parent.name}/{arguments.corner}/{cell}")
+    try:
+        corner = corners.corner(arguments.corner)
+        started = time.time()
+        rows = judge(arguments.library, cell, corner.header, netlist, corners.models_path(),
+                     folder, arguments.points)
+    except (SecondError, corners.CornerError, kit.KitError) as error:
+        print(f"second: {error}", file=sys.stderr)
+        return 2
+    seconds = time.time() - started
+
+    for label in dict.fromkeys(row["arc"] for row in rows):
+        chosen = [row for row in rows if row["arc"] == label]
+        row = max(chosen, key=lambda row: abs(row["error_ps"]) - row["bound_ps"])
+        verdict = "pass" if all(row["pass"] for row in chosen) else "FAIL"
+        print(f"{verdict} {cell} {label}: worst {row['table']} {row['error_ps']:+.2f} ps "
+              f"({row['error_pct']:+.2f}%, bound {row['bound_ps']:.2f} ps) at slew "
+              f"{row['slew_ns']:.4g} ns, load {row['load_pf'] * 1e3:.4g} fF, side {row['side']}")
+    print(f"{len(rows)} rows from one ngspice run in {seconds:.1f} s ({folder})")
+    if arguments.csv:
+        write_rows(rows, arguments.csv)
+    return 0 if all(row["pass"] for row in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
