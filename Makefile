@@ -7,6 +7,7 @@ CORNER  ?= nominal
 MODE    ?= extracted
 JOBS    ?=
 CHECKS  ?= yes
+CONFIG  ?= signoff/ci.toml
 CONTROL  = inv_1
 LIBRARY  = sky130_fd_sc_hd
 
@@ -19,7 +20,7 @@ checks_flag = $(if $(filter no,$(CHECKS)),--no-checks,)
 # run from the project root, so a patched copy of the project imports its own package
 CORNEREFFORT = $(PYTHON) -m cornereffort.cli
 
-.PHONY: all venv netlists sweep fit lib verify signoff test unit effort-test clean
+.PHONY: all venv netlists sweep fit lib verify kit-shift signoff corners test unit effort-test clean
 
 all:
 	$(MAKE) sweep
@@ -57,15 +58,27 @@ fit: venv
 	    --netlist $(MODE) --report build/effort_$(CORNER).csv
 
 lib: venv
-	$(CORNEREFFORT) liberty --corner $(CORNER) --cells $(CELLS) --netlist $(MODE) -o build/lib/
+	$(CORNEREFFORT) liberty --corner $(CORNER) --cells $(CELLS),$(CONTROL) --netlist $(MODE) -o build/lib/
 	$(PYTHON) -m cornereffort.liberty merge --corner $(CORNER) --mode $(MODE) --lib-root build/lib
 
 verify: fit
 	$(PYTHON) -m cornereffort.verify --corner $(CORNER) --cells $(CELLS) --netlist $(MODE) \
 	    --effort build/effort_$(CORNER).json --reports reports --counts reports/runs_$(CORNER).csv
 
-signoff:
-	signoff run signoff/ci.toml
+# the kit-shift check of every corner that CONFIG marks unlike_kit
+kit-shift: venv
+	$(PYTHON) -m cornereffort.verify kit-shift --config $(CONFIG)
+
+# signoff's verdict, then the project's kit median of the same libraries against signoff's
+signoff: venv
+	signoff run $(CONFIG)
+	$(PYTHON) -m cornereffort.verify agree --config $(CONFIG)
+
+# dfxtp_1 at low_vdd and hot, delays, slews, capacitance and effort only
+corners:
+	$(MAKE) sweep lib verify CELLS=dfxtp_1 CORNER=low_vdd CHECKS=no
+	$(MAKE) sweep lib verify CELLS=dfxtp_1 CORNER=hot CHECKS=no
+	$(MAKE) kit-shift signoff CONFIG=signoff/ci_corners.toml
 
 # ==============================================================================
 # Tests
@@ -80,6 +93,7 @@ test: unit
 	$(MAKE) sweep
 	$(MAKE) lib verify
 	$(MAKE) signoff
+	$(MAKE) corners
 
 clean:
 	rm -rf build

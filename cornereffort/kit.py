@@ -380,9 +380,54 @@ def read_table(path, cell, pin, related_pin, table, timing_type=None):
     if len(found) > 1:
         raise KitError(f"{path}: {where}: {len(found)} timing groups hold the table, "
                        f"give the timing_type")
+    return _table_values(path, where, found[0])
 
-    # index and values
-    item = found[0]
+
+@dataclass(frozen=True)
+class TimingTable:
+    pin: str
+    related_pin: str
+    timing_type: str
+    when: str
+    name: str
+    table: Table
+
+
+def cell_names(path):
+    """Names of every cell group in a Liberty file."""
+    return [_unquote(name) for name in
+            re.findall(r'^\s*cell\s*\(\s*("?[^")]+"?)\s*\)', _text(path), re.MULTILINE)]
+
+
+def timing_tables(path, cell, names):
+    """Every table of the given names in the timing groups of one cell."""
+    group = _cell(str(path), cell)
+    if group is None:
+        raise KitError(f"{path}: cell {cell} is missing")
+    found = []
+    for pin in group.children:
+        if pin.name != "pin" or pin.children is None:
+            continue
+        for timing in pin.children:
+            if timing.name != "timing" or timing.children is None:
+                continue
+            attributes = {child.name: _unquote(child.value) for child in timing.children
+                          if child.children is None}
+            for item in timing.children:
+                if item.name not in names or item.children is None:
+                    continue
+                where = (f"cell {cell} pin {_unquote(pin.value)} related_pin "
+                         f"{attributes.get('related_pin', '?')} table {item.name}")
+                if "related_pin" not in attributes:
+                    raise KitError(f"{path}: {where}: the timing group has no related_pin")
+                found.append(TimingTable(_unquote(pin.value), attributes["related_pin"],
+                                         attributes.get("timing_type", "combinational"),
+                                         attributes.get("when", ""), item.name,
+                                         _table_values(path, where, item)))
+    return found
+
+
+def _table_values(path, where, item):
     index_1 = _first(item.children, "index_1")
     index_2 = _first(item.children, "index_2")
     values = _first(item.children, "values")

@@ -291,12 +291,31 @@ def test_kit_median_moves():
 @pytest.mark.parametrize("index, value", [
     ("index_1", [0.01, 0.6]),
     ("index_2", [0.0005, 0.04]),
-    ("index_2", [0.0005, 0.05, 0.5]),
+    ("index_2", [0.0001, 0.05]),
 ])
 def test_kit_index_differs(index, value):
     data = control_data()
     data["arcs"][0][index] = value
     with pytest.raises(VerifyError, match="index differs"):
+        verify.kit_median_pct(data, KIT)
+
+
+def test_kit_added_midpoint():
+    # an added load midpoint is written but not compared
+    data = control_data()
+    arc = data["arcs"][0]
+    arc["index_2"] = [0.0005, 0.005, 0.05]
+    for table in KIT_VALUES:
+        arc[table] = [[row[0], 99.0, row[1]] for row in arc[table]]
+    median, entries = verify.kit_median_pct(data, KIT)
+    assert entries == 16
+    assert median == pytest.approx(8.5, rel=1e-9)
+
+
+def test_kit_values_off_index():
+    data = control_data()
+    data["arcs"][0]["index_2"] = [0.0005, 0.005, 0.05]
+    with pytest.raises(VerifyError, match="entries on a 2 by 3 index"):
         verify.kit_median_pct(data, KIT)
 
 

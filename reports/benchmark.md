@@ -35,6 +35,18 @@ The maximum time step of the delay runs is chosen by `python -m cornereffort.tim
 
 The maximum step is therefore 20 ps for the six storage cells and 5 ps for the control inverter and its fanout chains, whose slowest input with the smallest load sets it. The rows of the four later cells were run while a sweep shared the machine, so their times are high. Until sweep 20261220T120345Z-93ac87 every cell ran at 5 ps.
 
+The same study at low_vdd (ss_n40C_1v28), where the kit's grids reach a slew of 5 ns and every edge is about five times slower, confirms both steps (`python -m cornereffort.timestep --cells dfxtp_1,inv_1 --corner low_vdd`, then `--cells inv_1 --steps-ps 10,5,2.5`). The windows follow the corner on their own, because each arc's settling time is calibrated from its measured delay and transition at that corner.
+
+| cell | max step (ps) | halved to (ps) | worst change (ps) | where | s per run |
+|---|---|---|---|---|---|
+| dfxtp_1 | 40 | 20 | 0.112 | slew 5 ns, load 93.9 fF, fall delay | 1.17 |
+| dfxtp_1 | 20 | 10 | 0.062 | slew 5 ns, load 93.9 fF, rise delay | 1.59 |
+| dfxtp_1 | 10 | 5 | 0.097 | slew 5 ns, load 93.9 fF, fall delay | 2.65 |
+| inv_1 | 40 | 20 | 0.905 | slew 5 ns, load 0.5 fF, rise transition | 0.04 |
+| inv_1 | 20 | 10 | 0.273 | slew 5 ns, load 0.5 fF, rise transition | 0.07 |
+| inv_1 | 10 | 5 | 0.049 | slew 5 ns, load 0.5 fF, fall transition | 0.17 |
+| inv_1 | 5 | 2.5 | 0.053 | slew 0.224 ns, load 7.7 fF, rise delay | 0.27 |
+
 The tolerances were chosen in the same way. With ngspice's defaults (`method=gear` alone) halving a 10 ps step still moved small-load output slews by 5.6 ps, and at 1.25 ps by 0.14 ps, and the first `signoff run` of a library swept that way found a dfxtp_4 rise slew 2 ps (5.6%) from its own simulation. The sets `reltol=1e-4 trtol=0.05`, `reltol=3e-5 trtol=0.1` and `reltol=1e-5 trtol=0.15` also reach 0.1 ps only at 5 ps. `reltol=1e-5 trtol=0.05` was kept because its changes at 5 ps are the smallest (0.054 ps at most).
 
 Constraint runs decide a pass or a fail on a 10% push-out, so they use `reltol=1e-4 trtol=1` and a 20 ps step (cornereffort/constraints.py), which take about a third of the time of the delay settings. The next table compares the two on dfxtp_1 at the four corners of its constraint grid (studies 20261220T120542Z-f74058 to 20261220T121515Z-0cd376, made with `python -m cornereffort.constraints`, with and without `--delay-settings`). The pulse widths use the first slew alone.
