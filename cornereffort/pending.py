@@ -7,7 +7,7 @@ from pathlib import Path
 
 # Accuracy gates fail CI when missed and are never parked on the list. A gate
 # that is not built yet stands there only as "not built yet".
-ACCURACY = re.compile(r"(^|[:/])(reference|unseen|capacitance|timed_paths)([:/]|$)")
+ACCURACY = re.compile(r"(^|[:/])(reference|kit_shift|unseen|capacitance|timed_paths)([:/]|$)")
 NOT_BUILT = "not built yet"
 KEY = re.compile(r"[A-Za-z0-9_*][A-Za-z0-9_*:/.&!|-]*")
 

@@ -753,9 +753,9 @@ def main(argv=None):
 
     for label in dict.fromkeys(row["arc"] for row in rows):
         chosen = [row for row in rows if row["arc"] == label]
-        row = max(chosen, key=lambda row: abs(row["error_ps"]) - row["bound_ps"])
+        row = max(chosen, key=lambda row: abs(row["error_ps"]) / row["bound_ps"])
         verdict = "pass" if all(row["pass"] for row in chosen) else "FAIL"
-        print(f"{verdict} {cell} {label}: worst {row['table']} {row['error_ps']:+.2f} ps "
+        print(f"{verdict} {cell} {label}: nearest its bound {row['table']} {row['error_ps']:+.2f} ps "
               f"({row['error_pct']:+.2f}%, bound {row['bound_ps']:.2f} ps) at slew "
               f"{row['slew_ns']:.4g} ns, load {row['load_pf'] * 1e3:.4g} fF, side {row['side']}")
     print(f"{len(rows)} rows from one ngspice run in {seconds:.1f} s ({folder})")

@@ -205,11 +205,11 @@ class Shift:
 
 
 def second_worst(rows, cell):
-    """Second-simulation row with the largest error beyond its bound."""
+    """Second-simulation row with the largest error for its bound."""
     if not rows:
         raise VerifyError(f"{cell}: the second simulation returned no point")
-    return worst([dict(row, margin=abs(row["error_ps"]) - row["bound_ps"]) for row in rows],
-                 "margin")
+    return worst([dict(row, share=abs(row["error_ps"]) / row["bound_ps"]) for row in rows],
+                 "share")
 
 
 def kit_shift(name, corner, cells, control, kit_file, judge, listed=()):
@@ -270,7 +270,7 @@ def kit_shift(name, corner, cells, control, kit_file, judge, listed=()):
             continue
         shift.worst, shift.points, shift.rows = second_worst(rows, shift.cell), len(rows), rows
         shift.largest = worst([dict(row, size=abs(row["error_pct"])) for row in rows], "size")
-        if shift.worst["margin"] > 0:
+        if shift.worst["share"] > 1:
             row = shift.worst
             failures.append(f"{shift.cell} misses the second simulation by "
                             f"{row['error_ps']:+.2f} ps ({row['error_pct']:+.2f}%, bound "
@@ -521,8 +521,8 @@ def _shift_report(corner, shifts, pooled, reports):
         print(f"kit shift {corner}: pooled median {pooled:.2f}% (bound {POOL_BAR_PCT:g}%)")
     judged = [shift for shift in shifts if shift.worst]
     if judged:
-        shift = worst([{"shift": shift, "margin": shift.worst["margin"]} for shift in judged],
-                      "margin")["shift"]
+        shift = worst([{"shift": shift, "share": shift.worst["share"]} for shift in judged],
+                      "share")["shift"]
         print(f"kit shift {corner}: worst second-simulation point in {shift.cell}, "
               f"{shift.worst['arc']} {shift.worst['table']} at slew "
               f"{shift.worst['slew_ns']:.4g} ns, load {shift.worst['load_pf'] * 1e3:.4g} fF")

@@ -40,7 +40,7 @@ The first review found seven faults, each checked against the kit files or a run
    * - R6
      - At ss_n40C_1v28 the extracted dfxtp_1 lies 18% from the kit at the median, and the trial had been run at tt only.
      - Medians measured at every corner with the extracted inv_1 as a control; a corner that misses is left out and listed with both medians.
-     - reports/reference.md: dfxtp_1 at 16.0%, 5.1% and 4.3% and the control at 32.8%, 8.7% and 8.1% (low_vdd, nominal, hot). low_vdd and hot stay out of the library (open:corner/low_vdd, open:corner/hot). The plain mode is not built yet.
+     - reports/reference.md: dfxtp_1 at 16.0%, 5.1% and 4.3% and the control at 32.8%, 8.7% and 8.1% (low_vdd, nominal, hot). The low_vdd part was reversed by the lock's ``unlike_kit`` (section 5). The plain mode is not built yet.
    * - R7
      - Plain and extracted results shared build paths, and a failed worker left the old data file in place.
      - MODE in every build path; records checked by every later stage; a cell's old data file removed before it is swept.
@@ -140,3 +140,49 @@ Building the constraint search raised six cases. Each was checked with a stub or
      - The project's own evidence is the search itself (every entry is bracketed to 0.5 ps on the simulated cell), fake cells with known windows that the benches find to 0.5 ps (flip-flop on either edge, latch, clock gate, recovery and removal, the flip-flop's high and low clock pulse), and the settings study of reports/benchmark.md.
      - No second simulation of the constraint tables at other points is built, and the pulse benches of the latch, the clock gate and the clear have no fake cell.
 
+
+5. The low_vdd reference change
+===============================
+
+The control sweeps showed that the kit's ss_n40C_1v28 tables do not follow the device models that the kit ships for ngspice, so the locked limits mark low_vdd ``unlike_kit`` and the kit-shift check judges that corner in place of signoff's reference check. This reverses R6, which had left the flag unset. The review of that change found eight faults, and the table gives the project's state for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Fault
+     - Fix
+     - State
+   * - K1
+     - The plan said that the lock set ``unlike_kit`` while the locked file did not, and a project file cannot add the key to a locked corner.
+     - The lock sets ``unlike_kit`` on low_vdd in cornereffort.limits.toml with its measured reason. The kit-shift check reads the flag from the loaded signoff configuration and keeps no list of its own.
+     - ``signoff run signoff/ci_corners.toml`` in CI prints the reference check's note that low_vdd was not compared, with the lock's reason. tests/test_kitshift.py runs the check on a configuration without the flag, and no rule runs.
+   * - K2
+     - Only the CI sample was held to the kit-shift rules, so another cell 30% from the kit at low_vdd would pass ``make library``.
+     - ``make library`` runs the check on every cell of the library at every corner marked ``unlike_kit``.
+     - Not built yet: ``make library`` and the other five cells at low_vdd (open:signoff/cornereffort, open:corner/low_vdd). The check itself takes every cell that the configuration lists.
+   * - K3
+     - Constraint tables at low_vdd and hot in CI would put CI near 63 minutes on two cores.
+     - signoff/ci_corners.toml carries delays, slews, capacitance and effort at low_vdd and hot, and signoff notes the constraints as left out. ``make library`` is to judge them.
+     - CI wall time in reports/benchmark.md. The constraints at low_vdd and hot are not built yet (open:corner/low_vdd, open:corner/hot).
+   * - K4
+     - A doubled plain bar at low_vdd had no measured reason, and plain cells were to be compared with an extracted control.
+     - The rules hold for extracted libraries only. The plain limits do not set ``unlike_kit``.
+     - The check refuses a configuration without ``parasitics = "c"`` that marks a corner. The plain mode is not built yet (open:netlist/plain).
+   * - K5
+     - The test command ran only signoff/ci.toml, so a broken low_vdd or hot arc passed CI.
+     - ``make test`` sweeps dfxtp_1 at low_vdd and hot, runs ``make verify`` at both, the kit-shift check and ``signoff run signoff/ci_corners.toml`` whole (``make corners``).
+     - The .ci/run log on a clean clone, in reports/benchmark.md.
+   * - K6
+     - With a pooled 20% alone, one broken cell in a six-cell library still pools under the bar.
+     - Every cell at an ``unlike_kit`` corner, the control included, is held to a second simulation (cornereffort/decks/second.sp, its own process and ``meas`` lines) at 20 random off-grid points per arc, at most 5% or 2 ps.
+     - tests/test_kitshift.py (a stub value just past 5% and just past 2 ps, in both signs, fails and names the cell and point). tests/test_second.py runs the deck on a small inverter library and fails it with cell_rise and cell_fall swapped. The CI run at low_vdd judges dfxtp_1 and the control (reports/kitshift_low_vdd.csv).
+   * - K7
+     - Leaving out the cell furthest from the kit removes correct cells first, and an emptied library reads as a pass.
+     - The pool is taken over every cell that the configuration lists for the corner. Over 20% the corner is left out, with every cell's median listed. An empty pool fails.
+     - tests/test_kitshift.py (a pool just over 20% names every cell's and the control's median, one far cell and one near cell pool to their median, an empty pool and a missing control fail). A cell that is already left out for its second simulation and listed under signoff's key is not pooled, because its tables are known to be wrong.
+   * - K8
+     - The control sets rule 1 but was re-simulated by no check.
+     - The control's tables are held to the second simulation like every cell's.
+     - The control's row in reports/kitshift_low_vdd.csv. On the kit's 7 by 7 grid its tables missed by up to 7.3% between index points, so its grid gains every interval's midpoint (section 2.4 of the architecture).

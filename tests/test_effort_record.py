@@ -9,22 +9,25 @@ import pytest
 
 from cornereffort import effort
 
-RUN = Path(__file__).parent / "cases" / "run_nominal"
+CASES = Path(__file__).parent / "cases"
 CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtn_1",
          "sky130_fd_sc_hd__sdfxtp_2", "sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__dlclkp_4")
+RUNS = {"nominal": CELLS, "low_vdd": CELLS[:1], "hot": CELLS[:1]}
 TABLE = {"rise": "cell_rise", "fall": "cell_fall"}
 
 
-def raw(name):
-    return json.loads((RUN / name).read_text())
+def raw(corner, name):
+    return json.loads((CASES / f"run_{corner}" / name).read_text())
 
 
 def recorded_arcs():
-    # (cell, arc label, edge) of every recorded arc
+    # (corner, cell, arc label, edge) of every recorded arc
     found = []
-    for cell in CELLS:
-        for arc in raw(f"{cell}.json")["arcs"]:
-            found += [(cell, effort.arc_label(arc), edge) for edge in effort.arc_edges(arc)]
+    for corner, cells in RUNS.items():
+        for cell in cells:
+            for arc in raw(corner, f"{cell}.json")["arcs"]:
+                found += [(corner, cell, effort.arc_label(arc), edge)
+                          for edge in effort.arc_edges(arc)]
     return found
 
 
@@ -33,12 +36,16 @@ ARCS = recorded_arcs()
 
 @pytest.fixture(scope="module")
 def fitted():
-    rows, model = effort.fit([RUN / f"{cell}.json" for cell in CELLS], RUN / "tau.json")
-    return {(row["cell"], row["arc"], row["edge"]): row for row in rows}, model
+    rows = {}
+    for corner, cells in RUNS.items():
+        folder = CASES / f"run_{corner}"
+        found, _ = effort.fit([folder / f"{cell}.json" for cell in cells], folder / "tau.json")
+        rows.update({(corner, row["cell"], row["arc"], row["edge"]): row for row in found})
+    return rows
 
 
-def hand_tau():
-    chain = raw("tau.json")
+def hand_tau(corner):
+    chain = raw(corner, "tau.json")
     h = np.array(chain["fanouts"], dtype=float)
     stage = (np.array(chain["rise"]) + np.array(chain["fall"])) / 2
     slope, intercept = np.polyfit(h, stage, 1)
@@ -47,19 +54,19 @@ def hand_tau():
     return slope, intercept / slope, stage[four], s_ref
 
 
-def hand_cin(cell, label):
-    data = raw(f"{cell}.json")
+def hand_cin(corner, cell, label):
+    data = raw(corner, f"{cell}.json")
     pin = label.split(":")[0]
     entry = data["capacitance"][pin]
     return (entry["rise"][1] + entry["fall"][1]) / 2
 
 
-def hand_band(cell, label, edge, slew, load):
+def hand_band(corner, cell, label, edge, slew, load):
     """g and p of the band holding the load, worked from the raw tables."""
-    data = raw(f"{cell}.json")
+    data = raw(corner, f"{cell}.json")
     arc = next(arc for arc in data["arcs"] if effort.arc_label(arc) == label)
-    cin = hand_cin(cell, label)
-    tau = hand_tau()[0]
+    cin = hand_cin(corner, cell, label)
+    tau = hand_tau(corner)[0]
     slews, h = arc["index_1"], np.array(arc["index_2"]) / cin
     j = min(max(int(np.searchsorted(h, load / cin)) - 1, 0), len(h) - 2)
     i = min(max(int(np.searchsorted(slews, slew)) - 1, 0), len(slews) - 2)
@@ -77,12 +84,12 @@ def hand_band(cell, label, edge, slew, load):
 # ==============================================================================
 # Tau
 # ==============================================================================
-def test_tau_against_fo4(fitted):
-    rows, _ = fitted
-    row = rows[ARCS[0]]
+@pytest.mark.parametrize("corner", RUNS)
+def test_tau_against_fo4(fitted, corner):
+    row = fitted[next(arc for arc in ARCS if arc[0] == corner)]
     fo4 = row["tau_ps"] * (4 + row["p_inv"])
     assert fo4 == pytest.approx(row["fo4_ps"], rel=0.02)
-    tau, p_inv, stage_at_four, _ = hand_tau()
+    tau, p_inv, stage_at_four, _ = hand_tau(corner)
     assert row["tau_ps"] == pytest.approx(tau * 1e3, rel=1e-6)
     assert row["fo4_ps"] == pytest.approx(stage_at_four * 1e3, rel=1e-6)
 
@@ -90,24 +97,22 @@ def test_tau_against_fo4(fitted):
 # ==============================================================================
 # g against its band's slope
 # ==============================================================================
-@pytest.mark.parametrize("cell,label,edge", ARCS)
-def test_g_moved(fitted, cell, label, edge):
-    rows, _ = fitted
-    row = rows[(cell, label, edge)]
-    s_ref = hand_tau()[3]
-    cin = hand_cin(cell, label)
-    g, p, _ = hand_band(cell, label, edge, s_ref, 4 * cin)
+@pytest.mark.parametrize("corner,cell,label,edge", ARCS)
+def test_g_moved(fitted, corner, cell, label, edge):
+    row = fitted[(corner, cell, label, edge)]
+    s_ref = hand_tau(corner)[3]
+    cin = hand_cin(corner, cell, label)
+    g, p, _ = hand_band(corner, cell, label, edge, s_ref, 4 * cin)
     assert row["cin_ff"] == pytest.approx(cin * 1e3, rel=1e-6), "g moved: C_in differs"
     assert row["g"] == pytest.approx(g, rel=0.005), "g moved"
     assert row["p"] == pytest.approx(p, rel=0.005), "p moved"
 
 
 def test_edges_apart(fitted):
-    rows, _ = fitted
-    for cell, label, edge in ARCS:
-        if edge == "rise" and (cell, label, "fall") in rows:
-            assert rows[(cell, label, "rise")]["g"] != \
-                pytest.approx(rows[(cell, label, "fall")]["g"], rel=0.05)
+    for corner, cell, label, edge in ARCS:
+        if edge == "rise" and (corner, cell, label, "fall") in fitted:
+            assert fitted[(corner, cell, label, "rise")]["g"] != \
+                pytest.approx(fitted[(corner, cell, label, "fall")]["g"], rel=0.05)
 
 
 # ==============================================================================
@@ -116,26 +121,25 @@ def test_edges_apart(fitted):
 # The band line through two index loads bends less than the delay does at the
 # smallest loads, so the model's |S| at the simulated saturation load can miss
 # 0.05 by more than 2%. The misses are listed in signoff/pending.
-MISSES = {
+MISSES = {("nominal", *arc) for arc in (
     (CELLS[0], "CLK:Q", "rise"), (CELLS[0], "CLK:Q", "fall"), (CELLS[1], "CLK:Q", "rise"),
     (CELLS[2], "CLK_N:Q", "fall"),
     (CELLS[3], "CLK:Q when !SCE", "rise"), (CELLS[3], "CLK:Q when !SCE", "fall"),
     (CELLS[3], "CLK:Q when SCE", "rise"), (CELLS[3], "CLK:Q when SCE", "fall"),
     (CELLS[4], "GATE_N:Q", "fall"), (CELLS[4], "D:Q", "fall"),
     (CELLS[5], "CLK:GCLK", "rise"), (CELLS[5], "CLK:GCLK", "fall"),
-}
+)} | {("hot", CELLS[0], "CLK:Q", "rise"), ("hot", CELLS[0], "CLK:Q", "fall")}
 
 
-@pytest.mark.parametrize("cell,label,edge", [
+@pytest.mark.parametrize("corner,cell,label,edge", [
     pytest.param(*arc, marks=pytest.mark.xfail(
         strict=True, reason="listed miss: the band model's |S| misses 0.05 by more than 2%"))
     if arc in MISSES else arc
     for arc in ARCS])
-def test_saturation_against_model(fitted, cell, label, edge):
-    rows, _ = fitted
-    row = rows[(cell, label, edge)]
+def test_saturation_against_model(fitted, corner, cell, label, edge):
+    row = fitted[(corner, cell, label, edge)]
     if row["saturation_load_ff"] == effort.NOT_REACHED:
         pytest.fail(f"{cell} {label} {edge}: saturation not reached, last |S| recorded")
-    s_ref = hand_tau()[3]
-    g, p, h = hand_band(cell, label, edge, s_ref, row["saturation_load_ff"] * 1e-3)
+    s_ref = hand_tau(corner)[3]
+    g, p, h = hand_band(corner, cell, label, edge, s_ref, row["saturation_load_ff"] * 1e-3)
     assert g * h / (g * h + p) == pytest.approx(0.05, rel=0.02)

@@ -236,6 +236,18 @@ def test_worst_point_both_orders(tmp_path, first, second):
     assert shifts[0].worst["slew_ns"] == (0.22 if second > first else 0.11)
 
 
+@pytest.mark.parametrize("rows", [
+    [row(4.0, 100.0, slew=0.11), row(1.9, 20.0, slew=0.22)],
+    [row(1.9, 20.0, slew=0.22), row(4.0, 100.0, slew=0.11)],
+])
+def test_worst_point_for_its_bound(tmp_path, rows):
+    # 1.9 ps of a 2 ps bound is nearer its bound than 4 ps of a 5 ps bound
+    shifts, _, failures = check(tmp_path, {FLOP: 16.0}, judge=stub({FLOP: rows}))
+    assert failures == []
+    assert shifts[0].worst["slew_ns"] == 0.22
+    assert shifts[0].largest["slew_ns"] == 0.22
+
+
 @pytest.mark.parametrize("flop_ps, latch_ps", [(6.0, 9.0), (9.0, 6.0)])
 def test_worst_cell_both_orders(tmp_path, capsys, flop_ps, latch_ps):
     judge = stub({FLOP: [row(flop_ps, slew=0.11)], LATCH: [row(latch_ps, slew=0.22)]})
@@ -383,3 +395,10 @@ def test_agree_figure_missing(tmp_path):
     _, failures = verify.agree(config, {}, kit_files)
     assert failures == ["nominal: signoff's report has no figure "
                         "kit_median_error_nominal_extracted_pct"]
+
+
+def test_plain_configuration_refused(tmp_path, capsys):
+    config = write_config(tmp_path, 'unlike_kit = "shifted"')
+    config.write_text(config.read_text().replace('parasitics = "c"\n', ""))
+    assert verify.main(["kit-shift", "--config", str(config)]) == 1
+    assert "extracted libraries only" in capsys.readouterr().err

@@ -45,6 +45,8 @@ def test_missing_list_fails(tmp_path):
     ("open:check/unseen",               "dfxtp_4 CLK:Q rise 6.1%",           True),
     ("open:check/capacitance",          "0.12 fF",                           True),
     ("open:check/timed_paths",          "11% on shiftreg",                   True),
+    ("open:check/kit_shift",            "pooled median 21% at low_vdd",      True),
+    ("open:check/kit_shift",            "not built yet: needs the pool",     False),
     ("open:check/timed_paths",          "not built yet: needs specify",      False),
     ("open:check/capacitances_table",   "a row of another kind",             False),
     ("ci:liberty:sky130_fd_sc_hd__dfxtp_4/nominal/present", "6.1% unseen", False),

@@ -2,7 +2,7 @@
 
 cornereffort characterises the flip-flops, latches and clock gates of sky130_fd_sc_hd in ngspice and writes the models that timing engineers load: logical-effort figures (g, p, tau and the saturation load of each arc, rise and fall apart) and NLDM Liberty that OpenSTA and Yosys read. Every number in those models comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header, its index grids and as the reference that the results are compared against.
 
-This release characterises six cells at the nominal corner (tt_025C_1v80) on netlists extracted from the kit's layout. The arcs below are written with delay and output slew tables on the kit's grid of each table, rise and fall apart, and the constraints of the second table on the kit's constraint grids. The other corners are not built yet. What is not built yet is listed in signoff/pending.
+This release characterises six cells at the nominal corner (tt_025C_1v80) on netlists extracted from the kit's layout. The arcs below are written with delay and output slew tables on the kit's grid of each table, rise and fall apart, and the constraints of the second table on the kit's constraint grids. dfxtp_1 is also characterised at low_vdd (ss_n40C_1v28) and hot (tt_100C_1v80), with delays, slews, pin capacitance and effort but no constraints yet. The other cells at those corners are not built yet. What is not built yet is listed in signoff/pending.
 
 | cell | state group | arcs |
 |---|---|---|
@@ -25,6 +25,18 @@ The constraints are written with the kit's timing types, rise and fall as the ki
 | dlclkp_4 | GATE to CLK, setup_rising, hold_rising | | CLK low |
 
 Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
+
+The kit's ss_n40C_1v28 tables do not follow the device models that the kit ships for ngspice, so the locked limits mark low_vdd `unlike_kit`, and signoff does not compare that corner with the kit. The kit-shift check (`make kit-shift`, cornereffort/verify.py) judges it instead, on every corner that the loaded signoff configuration marks so. It passes only when the three rules below hold.
+
+| rule | bound |
+|---|---|
+| the control inverter's median against the kit | above signoff's reference bar of 10%, or the shift is gone and `unlike_kit` must be removed |
+| the median pooled over every cell of the corner | at most 20%, or the corner is left out with every cell's median listed |
+| every cell and the control against the second simulation | at most 5% or 2 ps at 20 random off-grid points per arc, or the cell is left out and listed |
+
+The medians are signoff's reference figure, the absolute relative error of every cell_rise, cell_fall, rise_transition and fall_transition entry against the kit's table of the same arc and index. After every `signoff run`, `make signoff` recomputes that figure from the same libraries at every corner that signoff compares and fails if the two differ by more than 0.01 (percentage points). The second simulation is a plain ngspice batch deck (cornereffort/decks/second.sp), run as its own process and measured by ngspice's own `meas` lines, with the stimulus, side states and thresholds read from the written Liberty and the points drawn log-uniformly over each table's index range from a fixed seed. It shares no code with the engine, the bench or the measurement module.
+
+The control inverter sky130_fd_sc_hd__inv_1 is swept with the first sweep of every corner and written to build/lib/extracted/CORNER/control/, out of the merged library. Its grid holds the kit's index points and the geometric midpoint of every interval (13 by 13), because on the kit's 7 by 7 grid its tables missed the second simulation by up to 7.3% between index points.
 ## 1. Set-up and use
 
 The two commands below do all the set-up (a virtual environment in .venv with the package installed). The first runs the main job on the default cells and corner, the second passes the tests.
@@ -32,7 +44,7 @@ The two commands below do all the set-up (a virtual environment in .venv with th
 | command | does |
 |---|---|
 | `make` | extracts the netlists, sweeps the six cells at nominal, writes build/lib/extracted/cornereffort_nominal.lib and build/effort_nominal.csv |
-| `make test` | unit tests, the CI sample characterised afresh, `make verify`, and `signoff run signoff/ci.toml` whole |
+| `make test` | unit tests, the CI sample characterised afresh (the six cells at nominal, dfxtp_1 at low_vdd and hot), `make verify` at each corner, the kit-shift check at low_vdd, and `signoff run` of signoff/ci.toml and signoff/ci_corners.toml whole |
 
 The commands behind them can be run on their own:
 
@@ -41,6 +53,10 @@ The commands behind them can be run on their own:
     cornereffort liberty --corner nominal -o build/lib/
     make lib          # merges the per-cell libraries of a corner
     make sweep CHECKS=no                                   # delays and capacitance only
+    make corners                                           # dfxtp_1 at low_vdd and hot, judged
+    make kit-shift CONFIG=signoff/ci_corners.toml          # the rules of every unlike_kit corner
+    python -m cornereffort.second --library build/lib/extracted/low_vdd/sky130_fd_sc_hd__dfxtp_1.lib \
+        --cell dfxtp_1 --corner low_vdd                    # the second simulation of one library
     python -m cornereffort.constraints --cell dfrtn_1 --corner low_vdd \
         --slews 0.01,0.01 --check "RESET_B removal_falling CLK_N"   # one point of a check
 
@@ -56,7 +72,7 @@ The commands behind them can be run on their own:
 | OpenSTA (`sta`) and Yosys | the Liberty writer's tests and the mapping test (tests/test_mapping.py) |
 | Python 3.11 with NumPy | the package |
 
-`signoff run signoff/ci.toml` is the project's sign-off. Its last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make test` fails on SIGNOFF FAIL and SIGNOFF ERROR.
+`signoff run signoff/ci.toml` (the six cells at nominal) and `signoff run signoff/ci_corners.toml` (dfxtp_1 at the three corners) are the project's sign-off. The last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make test` fails on SIGNOFF FAIL and SIGNOFF ERROR.
 
 ## 3. Simulation engine
 
@@ -73,8 +89,9 @@ Every stage reads only the files of the stage before it. Every data file records
 | netlists | `make netlists` | build/netlists/extracted/CELL.spice |
 | sweep | `cornereffort sweep` | build/data/extracted/CORNER/CELL.json, tau.json |
 | fit | `cornereffort fit` | effort.csv and effort.json |
-| liberty | `cornereffort liberty`, `make lib` | build/lib/extracted/CORNER/CELL.lib, build/lib/extracted/cornereffort_CORNER.lib |
+| liberty | `cornereffort liberty`, `make lib` | build/lib/extracted/CORNER/CELL.lib, build/lib/extracted/CORNER/control/sky130_fd_sc_hd__inv_1.lib, build/lib/extracted/cornereffort_CORNER.lib |
 | verify | `make verify` | reports/unseen_CORNER.csv, reports/capacitance_CORNER.csv |
+| kit shift | `make kit-shift CONFIG=...` | reports/kitshift_CORNER.csv, reports/second_CORNER.csv |
 
 ## 5. Pending list
 
@@ -89,9 +106,12 @@ The reports under reports/ are short and committed, and each names the run that 
 | benchmark.md | not generated; written from the runs it names | time-step study, runs and loads per cell, wall times |
 | reference.md | not generated; written from the runs it names | kit medians per corner, with the control inverter |
 | effort_nominal.csv | `make fit` (cornereffort fit), copied from build/ | effort figures (tau, g, p, saturation load), one row per cell, arc and edge |
-| unseen_nominal.csv | `make verify` (cornereffort/verify.py) | effort model and slew tables against direct runs at every unseen midpoint |
-| capacitance_nominal.csv | `make verify` | every pin at the smallest and largest slew against the written value |
-| runs_nominal.csv | not generated; the counts printed by the sweep | committed run counts that `make verify` holds each sweep to |
+| effort_corners.csv | `cornereffort fit --cells dfxtp_1 --corner low_vdd,nominal,hot` | the same figures of dfxtp_1 at the three corners |
+| unseen_CORNER.csv | `make verify` (cornereffort/verify.py) | effort model and slew tables against direct runs at every unseen midpoint |
+| capacitance_CORNER.csv | `make verify` | every pin at the smallest and largest slew against the written value |
+| kitshift_low_vdd.csv | `make kit-shift` (cornereffort/verify.py) | each cell's and the control's kit median and worst second-simulation value |
+| second_low_vdd.csv | `make kit-shift` | every second-simulation value against the written table |
+| runs_CORNER.csv | not generated; the counts printed by the sweep | committed run counts that `make verify` holds each sweep to |
 | constraints_low_vdd.md | not generated; written from the study run it names (`python -m cornereffort.constraints`) | dfrtn_1 recovery and removal at low_vdd, smallest slews |
 
-`make verify` rewrites the two checks' CSV files on every run, so after a CI run they hold that run's figures.
+`make verify` and `make kit-shift` rewrite their CSV files on every run, so after a CI run they hold that run's figures.

@@ -72,18 +72,28 @@ The counts below come from sweep 20261220T124112Z-12d0d3 at nominal and are comm
 | sdfxtp_2 | 1 | 3,826 | 392 | 3,434 | 114 | 30.1 | 1,467 | 875 |
 | dlxtn_1 | 1 | 855 | 196 | 659 | 39 | 16.9 | 190 | 60 |
 | dlclkp_4 | 1 | 753 | 103 | 650 | 39 | 16.7 | 155 | 85 |
-| inv_1 (control, first sweep of a corner) | 1 | 87 | 87 | | | | 47 | |
+| inv_1 (control, first sweep of a corner) | 1 | 318 | 318 | | | | 123 | |
 | fanout chains | 1 | 1 | 1 | | | | 65 | |
 
 One search, at one side state and one stored value, took 10 to 19 runs: two for the ends of the bracket and the narrowing steps (an entry with several searches gives their mean). A table entry of setup or hold runs one search, or two where a side input is free (sdfxtp_2 D, SCD and SCE), and a pulse width runs two, one for each stored value, or eight for the RESET_B pulse over the four levels of CLK_N and D. So dfxtp_1 averages 14.5 runs an entry in setup, 15.3 in hold and 27.8 in pulse width, and sdfxtp_2 29.4 and 31.2 in setup and hold. A constraint run took 0.18 to 0.26 s.
 
-The sweep ran seven workers on eight cores, so the wall times are those of one worker each, and the whole sweep took 1,468 s, set by sdfxtp_2. Loading a flip-flop's circuit (models, extracted netlist, sources) takes 11 to 12 s. The inverter's time is that of sweep 20261220T090211Z-12684c, as this sweep found its data in place.
+The sweep ran seven workers on eight cores, so the wall times are those of one worker each, and the whole sweep took 1,468 s, set by sdfxtp_2. Loading a flip-flop's circuit (models, extracted netlist, sources) takes 11 to 12 s. The inverter's row is that of the CI sweep 20261220T161504Z-488750 on two cores, where its grid holds the kit's index points and every interval's midpoint (169 points, 144 unseen midpoints and 6 capacitance runs less one calibration run).
 
-At low_vdd (sweep 20261220T025843Z-010b3a, 5 ps step, no constraints) the delay runs of dfxtp_1 took 318 s, because every window is about five times longer.
+At low_vdd the delay runs of dfxtp_1 took 318 s at a 5 ps step (sweep 20261220T025843Z-010b3a), because every window is about five times longer, and 146 s at the 20 ps step in the CI run (sweep 20261220T164555Z-84ee6b). The next table gives the CI sweeps of the two other corners, each on two workers with no constraints, and the kit-shift check's second simulation.
+
+| corner | job | circuit loads | transient runs | wall time (s) |
+|---|---|---|---|---|
+| low_vdd | dfxtp_1 | 1 | 101 | 146 |
+| low_vdd | inv_1 | 1 | 319 | 88 |
+| low_vdd | fanout chains | 1 | 1 | 37 |
+| low_vdd | second simulation of dfxtp_1 and inv_1 (one ngspice process each, one after the other, run alone on this machine) | 2 | 160 | 49 |
+| hot | dfxtp_1 | 1 | 101 | 94 |
+| hot | inv_1 | 1 | 318 | 45 |
+| hot | fanout chains | 1 | 1 | 39 |
 
 ## 3. CI wall time
 
-`.ci/run` was run on clean clones of main with an empty HOME and the whole run held to two cores (`taskset`), so the sweep ran two workers. The first two rows are runs of the two-cell sample with five planted faults, the third the six-cell sample with six, and the last the six cells with their constraints.
+`.ci/run` was run on clean clones of main with an empty HOME and the whole run held to two cores (`taskset`), so the sweep ran two workers. The first two rows are runs of the two-cell sample with five planted faults, the third the six-cell sample with six, the fourth the six cells with their constraints, and the last adds dfxtp_1 at low_vdd and hot.
 
 | commit | cells | sweep | faults check | whole `.ci/run` |
 |---|---|---|---|---|
@@ -91,5 +101,8 @@ At low_vdd (sweep 20261220T025843Z-010b3a, 5 ps step, no constraints) the delay 
 | 9b962c7 | dfxtp_1, dfxtp_4 | 245 s (sweep 20261220T031627Z-e2bb71) | 279 s | 9 min 27 s |
 | 10b7398 | the six cells | 1,340 s (sweep 20261220T092248Z-68e5a1) | 454 s | 31 min 8 s |
 | 7ae6f25 | the six cells with constraints | 1,711 s (sweep 20261220T131516Z-6083f3) | 316 s | 35 min 7 s |
+| 06a6e73 | the six cells with constraints; dfxtp_1 at low_vdd and hot | 1,483 s (sweep 20261220T161504Z-488750) | 320 s | 36 min 46 s |
 
 The last run was made on the two cores it is budgeted for, so no projection is needed. Its two workers' jobs summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
+
+The run at 06a6e73 adds `make corners`: dfxtp_1 and the control at low_vdd and hot (sweeps 20261220T164555Z-84ee6b, 147 s, and 20261220T164826Z-0cdc86, 95 s), `make verify` at both corners, the kit-shift check at low_vdd (49 s when run alone on this machine) and `signoff run signoff/ci_corners.toml` (25 s of checks), about 5 minutes in all from the low_vdd sweep to the end. The control's 13 by 13 grid added about 75 s to one worker of the nominal sweep, which the sdfxtp_2 worker still outlasts.

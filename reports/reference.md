@@ -4,25 +4,40 @@ The medians below compare the project's extracted-netlist tables with the kit's 
 
 ## 1. Runs
 
-The table lists the runs that made the figures. Each is a `cornereffort sweep` of this repository on the extracted netlists, with the simulator settings of reports/benchmark.md.
+The table lists the runs that made the figures. Each is a `cornereffort sweep` of `.ci/run` on a clean clone of main at commit 06a6e73, on the extracted netlists, with the simulator settings of reports/benchmark.md.
 
 | corner | kit Liberty | run |
 |---|---|---|
-| low_vdd | ss_n40C_1v28 | 20261220T025843Z-010b3a (dfxtp_1, inv_1, fanout chains) |
-| nominal | tt_025C_1v80 | 20261220T090211Z-12684c (the six cells, inv_1, fanout chains); earlier 20261220T024925Z-d83446 (dfxtp_1, dfxtp_4, inv_1) |
-| hot | tt_100C_1v80 | 20261220T025843Z-42f85d (dfxtp_1, inv_1, fanout chains) |
+| low_vdd | ss_n40C_1v28 | 20261220T164555Z-84ee6b (dfxtp_1, inv_1, fanout chains; no constraints) |
+| nominal | tt_025C_1v80 | 20261220T161504Z-488750 (the six cells with their constraints, inv_1, fanout chains) |
+| hot | tt_100C_1v80 | 20261220T164826Z-0cdc86 (dfxtp_1, inv_1, fanout chains; no constraints) |
 
-## 2. Medians
+## 2. dfxtp_1 and the control at every corner
 
-The cells' medians are signoff's reference figures (`signoff run` with `--only reference,arcs` on a configuration that included signoff/cornereffort.limits.toml and the per-cell libraries of dfxtp_1 at the three corners). The control's median is the project's own (cornereffort.verify.kit_median_pct). Applied to the same dfxtp_1 data, that function gives 16.005%, 5.0895% and 4.293%, the figures signoff printed, so both columns use one definition. The arcs check passed at all three corners in that run.
+signoff's reference check judges nominal and hot at 10%. The locked limits mark low_vdd `unlike_kit`, so there the project's kit-shift check (`make kit-shift CONFIG=signoff/ci_corners.toml`) judges the corner by its three rules. The medians of the next table are computed by `cornereffort.verify` from the written libraries (build/lib/extracted/CORNER/). At nominal and hot the same figure from signoff's report of that run agrees to 0.0001 (5.0846% and 4.2869%), which `make signoff` checks on every CI run.
 
-| corner | dfxtp_1 | dfxtp_4 | control inv_1 | bar | verdict |
+| corner | dfxtp_1 | control inv_1 | pooled median | rule or bar | verdict |
 |---|---|---|---|---|---|
-| low_vdd | 16.0% | not run | 32.8% | 10% | misses; the control misses by more than the cell |
-| nominal | 5.1% | see CI | 8.7% | 10% | met |
-| hot | 4.3% | not run | 8.1% | 10% | met for dfxtp_1 |
+| low_vdd | 16.01% | 32.85% | 16.01% (dfxtp_1 alone) | control above 10%, pool at most 20% | both rules met |
+| nominal | 5.08% | 8.70% | | 10% (signoff) | met |
+| hot | 4.29% | 8.12% | | 10% (signoff) | met |
 
-At nominal the CI sample is judged by `signoff run signoff/ci.toml` in every CI run. For sweep 20261220T090211Z-12684c the six cells pool to a median of 4.816% over 1,666 entries, read from signoff's models/reference.nominal.csv of that run. The table below gives each cell's median from the same file. The project's `make verify` prints the same per-cell figures (cornereffort.verify.kit_median_pct), to the second decimal.
+The second simulation (cornereffort/decks/second.sp) re-ran each library at 20 random off-grid points of its arc, both output edges, so 80 values a cell. At low_vdd it is the third kit-shift rule and ran in CI. At nominal and hot it was run on the same libraries with `python -m cornereffort.second`, and no rule asks for it there. The table gives the largest relative error of each cell and the value nearest its bound of 5% or 2 ps.
+
+| corner | cell | largest error | nearest its bound | verdict |
+|---|---|---|---|---|
+| low_vdd | dfxtp_1 | -1.35% (-44.62 ps, cell_rise at 3.545 ns, 0.94 fF) | the same, 0.27 of its bound | met |
+| low_vdd | inv_1 | +1.67% (+8.66 ps, rise_transition at 2.651 ns, 5.36 fF) | the same, 0.33 of its bound | met |
+| nominal | dfxtp_1 | -1.55% (-7.35 ps, cell_rise at 1.137 ns, 1.0 fF) | the same, 0.31 of its bound | met |
+| nominal | inv_1 | -0.76 ps on a 1.5 ps delay (cell_fall at 1.159 ns, 0.54 fF) | the same, 0.38 of its bound | met |
+| hot | dfxtp_1 | -1.37% (-6.28 ps, cell_rise at 1.137 ns, 1.0 fF) | the same, 0.27 of its bound | met |
+| hot | inv_1 | -0.58 ps on a 12 ps delay (cell_fall at 1.159 ns, 0.54 fF) | the same, 0.29 of its bound | met |
+
+The control's grid holds the kit's index points and every interval's geometric midpoint (13 by 13). On the kit's 7 by 7 grid the inverter's tables missed the second simulation between index points, by up to 7.3% (cell_fall at nominal) and 6.6% (rise_transition at low_vdd), while dfxtp_1 on the kit's grid stays within 1.6%. The inverter's fall delay at large input slews and small loads lies near zero, so its relative error there is large and the 2 ps floor of the bound applies.
+
+## 3. The six cells at nominal
+
+At nominal the CI sample is judged by `signoff run signoff/ci.toml` in every CI run. In the run above the six cells pool to a median of 4.818% over 1,666 entries, the figure signoff printed and the one that `make signoff` recomputes from the merged library. The table below gives each cell's median from signoff's models/reference.nominal.csv of sweep 20261220T090211Z-12684c, an earlier run of the same method at a 5 ps step. `make verify` prints the same per-cell figures, to the second decimal, for the CI run, except dfxtp_1 (5.08%), dfxtp_4 (3.42%) and dlclkp_4 (4.21%).
 
 | cell | arcs compared | entries | median |
 |---|---|---|---|
@@ -34,12 +49,10 @@ At nominal the CI sample is judged by `signoff run signoff/ci.toml` in every CI 
 | dlclkp_4 | CLK to GCLK | 196 | 4.20% |
 | inv_1 (control) | A to Y | 196 | 8.70% |
 
-Sweep 20261220T124112Z-12d0d3, which runs the storage cells at a 20 ps maximum step (reports/benchmark.md), gives 4.818% over the same 1,666 entries. Its per-cell medians from `make verify` match the table to the second decimal except dfxtp_1 (5.08%), dfxtp_4 (3.42%) and dlclkp_4 (4.21%).
-
-The same run also compares the constraints, which signoff's reference check prints but does not judge, because characterisers define them differently. Over 339 entries the median is 13.85% from the kit's. Setup and hold lie a median of 17 to 39 ps from the kit's (at most 118 ps), recovery 21 ps and removal 44 ps. The pulse widths differ most, by up to 2.1 ns, because the kit's widths at slews of 0.5 and 1.5 ns equal the full ramp, while the project writes the least pulse that passes (doc/design_review.rst, C12).
+Sweep 20261220T124112Z-12d0d3 also compared the constraints, which signoff's reference check prints but does not judge, because characterisers define them differently. Over 339 entries the median is 13.85% from the kit's. Setup and hold lie a median of 17 to 39 ps from the kit's (at most 118 ps), recovery 21 ps and removal 44 ps. The pulse widths differ most, by up to 2.1 ns, because the kit's widths at slews of 0.5 and 1.5 ns equal the full ramp, while the project writes the least pulse that passes (doc/design_review.rst, C12).
 
 The kit's RESET_B to Q group of dfrtn_1 also holds cell_rise and rise_transition tables, which a clear cannot produce. The project writes only the falling tables, so those kit tables are not compared. Both timing groups of sdfxtp_2 are compared with the kit's single CLK to Q group, which has no `when`.
 
-## 3. Reading
+## 4. Reading
 
-At low_vdd the control inverter, a cell with no sequential behaviour and the smallest netlist, lies twice as far from the kit's table as dfxtp_1 does. The miss therefore follows the corner's shipped tables and not the flip-flop's measurement. Better measurement cannot be expected to close it. The locked limits now mark low_vdd `unlike_kit` with that reason, so signoff's reference check does not compare the corner. The project's kit-shift check, with a second simulation of every cell, is to stand in for it there, and until it is built the corner stays in signoff/pending. The plain netlist mode is not built, so its medians are not measured here.
+At low_vdd the control inverter, a cell with no sequential behaviour and the smallest netlist, lies twice as far from the kit's table as dfxtp_1 does, while the second simulation, which shares no code with the sweep, agrees with both libraries within 1.7%. The miss therefore follows the corner's shipped tables and not the flip-flop's measurement. The other five cells at low_vdd and hot, and every constraint at those corners, are not characterised yet (open:corner/low_vdd, open:corner/hot), so the pooled median at low_vdd is that of dfxtp_1 alone. The plain netlist mode is not built, so its medians are not measured here.
