@@ -114,24 +114,18 @@ def _names(text):
 
 
 def _table(path, where, group):
-    found = _attributes(group)
-    for key in ("index_1", "index_2", "values"):
-        if key not in found:
-            raise SecondError(f"{path}: {where}: no {key}")
     try:
-        index_1 = kit._numbers(path, f"{where} index_1", found["index_1"])
-        index_2 = kit._numbers(path, f"{where} index_2", found["index_2"])
-        rows = [kit._numbers(path, f"{where} values", row)
-                for row in re.findall(r'"([^"]*)"', found["values"])]
-        values = np.array(rows, dtype=float)
-        tables.check_table(index_1, index_2, values)
+        found = kit._table_values(path, where, group)
+        tables.check_table(found.index_1, found.index_2, found.values)
     except kit.KitError as error:
         raise SecondError(str(error)) from None
     except (ValueError, tables.TableError) as error:
         raise SecondError(f"{path}: {where}: {error}") from None
-    if index_1[0] <= 0 or index_2[0] <= 0:
+    if not found.index_2:
+        raise SecondError(f"{path}: {where}: no index_2")
+    if found.index_1[0] <= 0 or found.index_2[0] <= 0:
         raise SecondError(f"{path}: {where}: index values must be positive")
-    return kit.Table(index_1, index_2, values)
+    return found
 
 
 def _timing_arcs(path, cell, pin, group, units):

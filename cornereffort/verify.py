@@ -241,9 +241,9 @@ def kit_shift(name, corner, cells, control, kit_file, judge, listed=()):
     if control is None or not Path(control).is_file():
         failures.append(f"{corner}: the control library {control} is missing")
         return shifts, statistics.median(pool), failures
-    errors = library_errors(control, cell_table.lookup(cell_table.CONTROL_CELL).name, kit_file)
-    shifts.append(Shift(cell_table.lookup(cell_table.CONTROL_CELL).name, "control",
-                        statistics.median(errors), len(errors), None, 0))
+    control_cell = cell_table.lookup(cell_table.CONTROL_CELL).name
+    errors = library_errors(control, control_cell, kit_file)
+    shifts.append(Shift(control_cell, "control", statistics.median(errors), len(errors), None, 0))
 
     # rule 1: the control still shows the shift
     control_shift = shifts[-1]
