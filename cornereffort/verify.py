@@ -212,6 +212,11 @@ def second_worst(rows, cell):
                  "share")
 
 
+def is_listed(key, rows):
+    """Whether a pending row, * allowed, covers the key."""
+    return any(fnmatch.fnmatchcase(key, row) for row in rows)
+
+
 def kit_shift(name, corner, cells, control, kit_file, judge, listed=()):
     """The three rules of a corner marked unlike_kit.
 
@@ -221,13 +226,12 @@ def kit_shift(name, corner, cells, control, kit_file, judge, listed=()):
     pooled median and the failures.
     """
     failures, shifts, pool = [], [], []
-    listed = set(listed)
 
     # cells, their medians and the pool
     for cell, library in cells.items():
         if library is None:
             key = f"{name}:liberty:{cell}/{corner}/present"
-            if not any(fnmatch.fnmatchcase(key, row) for row in listed):
+            if not is_listed(key, listed):
                 failures.append(f"{cell} is in no library of {corner} and not listed ({key})")
             continue
         errors = library_errors(library, cell, kit_file)
@@ -467,12 +471,10 @@ def kit_shift_main(argv):
     for name in flagged:
         corner = corners.corner(name)
         if not config.corners[name]["lib"] and \
-                any(fnmatch.fnmatchcase(f"{config.name}:liberty:{name}/present", key)
-                    for key in listed):
+                is_listed(f"{config.name}:liberty:{name}/present", listed):
             print(f"kit shift {name}: the corner is left out of the library and listed")
             continue
-        cells = corner_libraries(config, name) if config.corners[name]["lib"] else \
-            {cell: None for cell in config.cells}
+        cells = corner_libraries(config, name)
         folder = Path("build/run/second") / mode / name
 
         def judge(library, cell):
