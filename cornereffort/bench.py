@@ -222,11 +222,11 @@ class Bench:
     # Output edges
     # ==========================================================================
     def edges(self, arc, point):
-        """Delay and transition (ns) of each output edge, slowest side state."""
+        """Largest delay and transition (ns) of each output edge over the side states."""
         return self.slowest(arc, point)[0]
 
     def slowest(self, arc, point):
-        """The slowest side state's edges and, per edge, which state it was."""
+        """Largest delay and transition of each edge, and which state gave each."""
         return slowest(self.side_edges(arc, point), arc.edges)
 
     def side_edges(self, arc, point):
@@ -413,20 +413,21 @@ class Settle:
 
 
 def slowest(results, edges):
-    """Per output edge, the side state with the largest delay.
+    """Per output edge, the largest delay and the largest transition apart.
 
-    Returns the (delay, transition) of that state and its index; a tie keeps
-    the first state.
+    Returns (delay, transition) per edge and, per edge, the index of the side
+    state of each; a tie keeps the first state. The state of the largest delay
+    need not have the slowest edge, so each table takes its own worst.
     """
     if not results:
         raise BenchError("no side state was measured")
     picked, index = {}, {}
     for edge in edges:
-        values = []
         for position, result in enumerate(results):
             if edge not in result:
                 raise BenchError(f"side state {position} has no {edge} edge")
-            values.append(result[edge][0])
-        best = max(range(len(values)), key=lambda position: values[position])
-        picked[edge], index[edge] = results[best][edge], best
+        delay = max(range(len(results)), key=lambda position: results[position][edge][0])
+        transition = max(range(len(results)), key=lambda position: results[position][edge][1])
+        picked[edge] = (results[delay][edge][0], results[transition][edge][1])
+        index[edge] = (delay, transition)
     return picked, index

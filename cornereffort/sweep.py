@@ -71,16 +71,18 @@ def record(root, mode, corner, cell_name, netlist, run):
 # ==============================================================================
 def grid_tables(bench, arc, slews, loads, label):
     tables = {}
-    for edge in arc.edges:
-        for name in (f"cell_{edge}", f"{edge}_transition", f"side_state_{edge}"):
-            tables[name] = [[None] * len(loads) for _ in slews]
+    names = [(f"cell_{edge}", f"{edge}_transition") for edge in arc.edges]
+    for name in (name for pair in names for name in pair):
+        for table in (name, f"side_state_{name}"):
+            tables[table] = [[None] * len(loads) for _ in slews]
     started = time.time()
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             result, picked = bench.slowest(arc, Point(slew, load))
-            for edge in arc.edges:
-                tables[f"cell_{edge}"][i][j], tables[f"{edge}_transition"][i][j] = result[edge]
-                tables[f"side_state_{edge}"][i][j] = picked[edge]
+            for edge, pair in zip(arc.edges, names):
+                for position, name in enumerate(pair):
+                    tables[name][i][j] = result[edge][position]
+                    tables[f"side_state_{name}"][i][j] = picked[edge][position]
     runs = len(slews) * len(loads) * len(arc.side_states)
     _say(f"{bench.cell.short} {bench.corner.name}: {label}, {len(slews) * len(loads)} points, "
          f"{runs} runs, {time.time() - started:.1f} s")

@@ -247,11 +247,25 @@ FAST = {"rise": (0.40, 0.090), "fall": (0.31, 0.080)}
 
 
 @pytest.mark.parametrize("states, position", [([SLOW, FAST], 0), ([FAST, SLOW], 1)])
-def test_slowest_takes_largest_delay(states, position):
-    # the fast state has the larger transitions, which must not be taken
+def test_slowest_takes_each_tables_own_worst(states, position):
+    # the state of the larger delay has the faster edges
     picked, index = bench.slowest(states, ("rise", "fall"))
-    assert picked == SLOW
-    assert index == {"rise": position, "fall": position}
+    assert picked == {"rise": (0.42, 0.090), "fall": (0.35, 0.080)}
+    assert index == {"rise": (position, 1 - position), "fall": (position, 1 - position)}
+
+
+# dfrtn_1 RESET_B to Q at nominal, slew 1.452 ns, load 25.11 fF (CLK_N, D)
+CLEAR_STATES = {(0, 0): (0.83439, 0.15938), (0, 1): (0.83446, 0.15945),
+                (1, 0): (0.84032, 0.14482), (1, 1): (0.84026, 0.14479)}
+
+
+@pytest.mark.parametrize("order", [[(0, 0), (0, 1), (1, 0), (1, 1)],
+                                   [(1, 1), (1, 0), (0, 1), (0, 0)]])
+def test_slowest_clear_delay_and_fall_transition_from_different_states(order):
+    states = [{"fall": CLEAR_STATES[state]} for state in order]
+    picked, index = bench.slowest(states, ("fall",))
+    assert picked == {"fall": (0.84032, 0.15945)}
+    assert [order[position] for position in index["fall"]] == [(1, 0), (0, 1)]
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -260,20 +274,21 @@ def test_slowest_per_edge(reverse):
     fall_slow = {"rise": (0.40, 0.08), "fall": (0.30, 0.04)}
     states = [fall_slow, rise_slow] if reverse else [rise_slow, fall_slow]
     picked, index = bench.slowest(states, ("rise", "fall"))
-    assert picked == {"rise": (0.50, 0.05), "fall": (0.30, 0.04)}
-    assert index == ({"rise": 1, "fall": 0} if reverse else {"rise": 0, "fall": 1})
+    assert picked == {"rise": (0.50, 0.08), "fall": (0.30, 0.09)}
+    assert index == ({"rise": (1, 0), "fall": (0, 1)} if reverse
+                     else {"rise": (0, 1), "fall": (1, 0)})
 
 
 def test_slowest_tie_keeps_first():
     first  = {"rise": (0.40, 0.05), "fall": (0.30, 0.07)}
-    second = {"rise": (0.40, 0.09), "fall": (0.30, 0.02)}
-    assert bench.slowest([first, second], ("rise", "fall")) == (first, {"rise": 0, "fall": 0})
-    assert bench.slowest([second, first], ("rise", "fall")) == (second, {"rise": 0, "fall": 0})
+    second = {"rise": (0.40, 0.05), "fall": (0.30, 0.07)}
+    assert bench.slowest([first, second], ("rise", "fall"))[1] == \
+        {"rise": (0, 0), "fall": (0, 0)}
 
 
 def test_slowest_clear_edge_only():
     states = [{"fall": (0.21, 0.03)}, {"fall": (0.26, 0.02)}, {"fall": (0.24, 0.05)}]
-    assert bench.slowest(states, ("fall",)) == ({"fall": (0.26, 0.02)}, {"fall": 1})
+    assert bench.slowest(states, ("fall",)) == ({"fall": (0.26, 0.05)}, {"fall": (1, 2)})
 
 
 def test_slowest_without_states_fails():
@@ -475,7 +490,7 @@ def test_slowest_side_state_picked_for_when_leaving_side_input_free(slow_level):
     arc = CELLS["sdfxtp_2"].arcs[1]
     made = fake_bench("sdfxtp_2", lag=lambda levels: 0.04 * NS * (levels["D"] == slow_level))
     picked, index = made.slowest(arc, POINT)
-    assert index == {"rise": slow_level, "fall": slow_level}
+    assert index == {"rise": (slow_level, 0), "fall": (slow_level, 0)}
     for edge in ("rise", "fall"):
         assert picked[edge] == pytest.approx(expected(edge, 0.04 * NS), rel=1e-6)
 

@@ -95,3 +95,29 @@ def test_cell_grid_is_the_kits():
     slews, loads = [0.01, 0.04, 0.16], [0.001, 0.004]
     assert sweep.cell_grid(cells.lookup("dfxtp_1"), slews, loads) == \
         (slews, loads, {"index_1": [], "index_2": []})
+
+
+# ==============================================================================
+# Grid tables
+# ==============================================================================
+class ClearBench:
+    """The dfrtn_1 clear, its delay's worst state and its transition's worst apart."""
+
+    def __init__(self):
+        self.cell = cells.lookup("dfrtn_1")
+        self.corner = type("Corner", (), {"name": "nominal"})()
+
+    def slowest(self, arc, point):
+        from cornereffort import bench
+        states = [{"fall": (0.834 + point.load, 0.159)}, {"fall": (0.840 + point.load, 0.145)}]
+        return bench.slowest(states, arc.edges)
+
+
+def test_grid_tables_record_each_tables_state():
+    clear = cells.lookup("dfrtn_1").arcs[1]
+    found = sweep.grid_tables(ClearBench(), clear, [1.452], [0.0, 0.025], "clear")
+    assert found["cell_fall"] == [[pytest.approx(0.840), pytest.approx(0.865)]]
+    assert found["fall_transition"] == [[0.159, 0.159]]
+    assert found["side_state_cell_fall"] == [[1, 1]]
+    assert found["side_state_fall_transition"] == [[0, 0]]
+    assert "cell_rise" not in found
