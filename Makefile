@@ -20,7 +20,7 @@ checks_flag = $(if $(filter no,$(CHECKS)),--no-checks,)
 # run from the project root, so a patched copy of the project imports its own package
 CORNEREFFORT = $(PYTHON) -m cornereffort.cli
 
-.PHONY: all venv netlists sweep fit lib verify kit-shift signoff corners test unit effort-test clean
+.PHONY: all venv netlists sweep chains fit lib verify chain-check kit-shift signoff corners test unit effort-test clean
 
 all:
 	$(MAKE) sweep
@@ -53,6 +53,10 @@ sweep: netlists
 	$(CORNEREFFORT) sweep --cells $(CELLS) --corner $(CORNER) --netlist $(MODE) \
 	    $(jobs_flag) $(checks_flag)
 
+# the fanout chains alone (build/data/MODE/CORNER/tau.json)
+chains: netlists
+	$(CORNEREFFORT) sweep --chains --corner $(CORNER) --netlist $(MODE)
+
 fit: venv
 	$(CORNEREFFORT) fit --cells $(CELLS) --corner $(CORNER) \
 	    --netlist $(MODE) --report build/effort_$(CORNER).csv
@@ -64,6 +68,10 @@ lib: venv
 verify: fit
 	$(PYTHON) -m cornereffort.verify --corner $(CORNER) --cells $(CELLS) --netlist $(MODE) \
 	    --effort build/effort_$(CORNER).json --reports reports --counts reports/runs_$(CORNER).csv
+
+# the sweep's tau against a second simulation of the chains (make verify runs it too)
+chain-check: venv
+	$(PYTHON) -m cornereffort.chains --corner $(CORNER) --netlist $(MODE)
 
 # the kit-shift check of every corner that CONFIG marks unlike_kit
 kit-shift: venv

@@ -17,7 +17,7 @@ NOT_BUILT = {
 def _sweep(arguments):
     from .sweep import sweep
     sweep(arguments.cells, arguments.corner, arguments.netlist, arguments.jobs,
-          checks=not arguments.no_checks)
+          checks=not arguments.no_checks, chains_only=arguments.chains)
 
 
 def _fit(arguments):
@@ -67,6 +67,8 @@ def parser():
     sweep.add_argument("--jobs", type=int, default=None)
     sweep.add_argument("--no-checks", action="store_true",
                        help="delays, slews and capacitance only; the library gets no constraints")
+    sweep.add_argument("--chains", action="store_true",
+                       help="the fanout chains alone (tau.json), no cell")
     sweep.set_defaults(handler=_sweep)
 
     fit = commands.add_parser("fit", help="fit the effort model")

@@ -300,29 +300,30 @@ def tau_job(corner_name, mode, run):
 # Sweep
 # ==============================================================================
 def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
-          cell_task=cell_job, tau_task=tau_job, checks=True):
+          cell_task=cell_job, tau_task=tau_job, checks=True, chains_only=False):
     root = Path(root).resolve()
     store.check_mode(mode)
     corner = corners.corner(corner_name, root / "corners.toml")
-    cells = cell_table.expand(cell_names)
+    cells = [] if chains_only else cell_table.expand(cell_names)
     # the control inverter is swept with the first sweep of each corner and mode
     control = cell_table.lookup(cell_table.CONTROL_CELL)
-    if control not in cells and not store.data_path(root, mode, corner.name,
-                                                    control.name).is_file():
+    if not chains_only and control not in cells and \
+            not store.data_path(root, mode, corner.name, control.name).is_file():
         cells.append(control)
     for cell in cells:
         netlist_of(root, mode, cell)
     # the longest jobs first, so that a few workers finish together
     cells.sort(key=lambda cell: -searches(cell, checks))
     run = store.run_id()
-    jobs = jobs or len(os.sched_getaffinity(0))
+    jobs = 1 if chains_only else jobs or len(os.sched_getaffinity(0))
 
     # old data files go first, so a failed cell leaves none behind
     for cell in cells:
         store.data_path(root, mode, corner.name, cell.name).unlink(missing_ok=True)
     store.tau_path(root, mode, corner.name).unlink(missing_ok=True)
 
-    print(f"sweep {run}: {', '.join(cell.short for cell in cells)} at {corner.name} "
+    swept = [cell.short for cell in cells] or ["the fanout chains alone"]
+    print(f"sweep {run}: {', '.join(swept)} at {corner.name} "
           f"({mode}), {jobs} workers", flush=True)
     started = time.time()
     context = multiprocessing.get_context("spawn")

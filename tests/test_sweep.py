@@ -57,6 +57,17 @@ def test_crash_names_cell_and_leaves_no_old_file(project):
     assert store.tau_path(project, "extracted", "nominal").is_file()
 
 
+def test_chains_alone_keep_every_cell_file(project):
+    store.tau_path(project, "extracted", "nominal").write_text("{}")
+    sweep.sweep("dfxtp_1", "nominal", jobs=2, root=project, cell_task=stub_cell,
+                tau_task=stub_tau, chains_only=True)
+    for cell in (DFXTP_1, DFXTP_4, INV_1):
+        assert json.loads(store.data_path(project, "extracted", "nominal", cell).read_text()) \
+            == {"old": True}
+    tau = json.loads(store.tau_path(project, "extracted", "nominal").read_text())
+    assert tau["fanouts"] == list(sweep.FANOUTS)
+
+
 def test_missing_netlist_fails_before_any_run(project):
     store.netlist_path(project, "extracted", DFXTP_4).unlink()
     with pytest.raises(sweep.SweepError, match=f"{DFXTP_4}.spice: netlist not found"):
