@@ -103,6 +103,108 @@ def capacitance_rows(data, pins):
 
 
 # ==============================================================================
+# Hand checks of the effort fit
+# ==============================================================================
+HAND_PCT = 2.0
+SATURATION_KEY = "open:effort/saturation"
+DELAY_TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
+
+
+def hand_tau(tau_data):
+    """tau (ns), p_inv and s_ref (ns) worked from the chains' raw stage delays."""
+    h = np.asarray(tau_data["fanouts"], dtype=float)
+    stage = (np.asarray(tau_data["rise"]) + np.asarray(tau_data["fall"])) / 2
+    slope, intercept = np.polyfit(h, stage, 1)
+    four = list(tau_data["fanouts"]).index(effort.FANOUT)
+    s_ref = (tau_data["rise_transition"][four] + tau_data["fall_transition"][four]) / 2
+    return float(slope), float(intercept / slope), float(s_ref)
+
+
+def hand_cin(data, pin):
+    """The related pin's capacitance (pF) from the data file's middle-slew runs."""
+    entry = data["capacitance"][pin]
+    return (entry["rise"][1] + entry["fall"][1]) / 2
+
+
+def hand_band(arc, edge, cin, tau, slew, load):
+    """g, p and h of the band that holds the load, linear in slew between index rows."""
+    slews, h = list(arc["index_1"]), np.asarray(arc["index_2"], dtype=float) / cin
+    j = min(max(int(np.searchsorted(h, load / cin)) - 1, 0), len(h) - 2)
+    i = min(max(int(np.searchsorted(slews, slew)) - 1, 0), len(slews) - 2)
+    lines = []
+    for row in (i, i + 1):
+        delay = np.asarray(arc[DELAY_TABLES[edge]][row], dtype=float) / tau
+        g = (delay[j + 1] - delay[j]) / (h[j + 1] - h[j])
+        lines.append((g, delay[j] - g * h[j]))
+    share = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    g = lines[0][0] + share * (lines[1][0] - lines[0][0])
+    p = lines[0][1] + share * (lines[1][1] - lines[0][1])
+    return float(g), float(p), load / cin
+
+
+def saturation_key(corner, cell, arc, edge):
+    short = cell.split("__", 1)[-1]
+    return f"{SATURATION_KEY}/{corner}/{short}/{arc.replace(' ', '_')}/{edge}"
+
+
+def hand_rows(data, tau_data, model_cell, corner, listed=()):
+    """The fit's g and p at s_ref and h = 4, and its saturation load, worked by hand."""
+    tau, _, s_ref = hand_tau(tau_data)
+    cell, rows = data["cell"], []
+    for arc in data["arcs"]:
+        name = effort.arc_label(arc)
+        if name not in model_cell["arcs"]:
+            raise VerifyError(f"{cell}: arc {name} is not in the effort model")
+        cin = hand_cin(data, arc["related_pin"])
+        for edge in effort.arc_edges(arc):
+            if edge not in model_cell["arcs"][name]:
+                raise VerifyError(f"{cell}: arc {name} {edge} is not in the effort model")
+            fitted = model_cell["arcs"][name][edge]
+            g, p, _ = hand_band(arc, edge, cin, tau, s_ref, effort.FANOUT * cin)
+            figures = fitted["figures"]
+            g_error = 100 * (figures["g"] / g - 1)
+            p_error = 100 * (figures["p"] / p - 1)
+
+            # the model's |S| at the reported saturation load
+            load = fitted["saturation"]["load"]
+            sensitivity = None
+            if load != effort.NOT_REACHED:
+                g_load, p_load, h = hand_band(arc, edge, cin, tau, s_ref, load)
+                sensitivity = g_load * h / (g_load * h + p_load)
+            s_error = (None if sensitivity is None
+                       else 100 * (sensitivity / effort.S_LIMIT - 1))
+            key = saturation_key(corner, cell, name, edge)
+            rows.append({"cell": cell, "arc": name, "edge": edge, "cin_ff": cin * 1e3,
+                         "g": figures["g"], "g_hand": g, "g_error_pct": g_error,
+                         "p": figures["p"], "p_hand": p, "p_error_pct": p_error,
+                         "saturation_load_ff": load if sensitivity is None else load * 1e3,
+                         "model_s": "" if sensitivity is None else sensitivity,
+                         "s_error_pct": "" if s_error is None else s_error,
+                         "bound_pct": HAND_PCT,
+                         "g_pass": abs(g_error) <= HAND_PCT and abs(p_error) <= HAND_PCT,
+                         "s_pass": s_error is not None and abs(s_error) <= HAND_PCT,
+                         "listed": is_listed(key, listed), "key": key})
+    return rows
+
+
+def hand_failures(rows):
+    """g or p off its band; a saturation miss not listed, or listed but met."""
+    failures = []
+    for row in rows:
+        where = f"{row['cell']} {row['arc']} {row['edge']}"
+        if not row["g_pass"]:
+            failures.append(f"hand g {where}: g {row['g_error_pct']:+.2f}%, "
+                            f"p {row['p_error_pct']:+.2f}% from the band's line")
+        if not row["s_pass"] and not row["listed"]:
+            failures.append(f"hand saturation {where}: |S| {row['model_s'] or 'not reached'} "
+                            f"and not listed ({row['key']})")
+        if row["s_pass"] and row["listed"]:
+            failures.append(f"hand saturation {where}: met, so {row['key']} must leave "
+                            f"the pending list")
+    return failures
+
+
+# ==============================================================================
 # Control cell against the kit
 # ==============================================================================
 def kit_median_pct(data, kit_file):
@@ -572,12 +674,16 @@ def main(argv=None):
     parser.add_argument("--effort", required=True)
     parser.add_argument("--reports", default="reports")
     parser.add_argument("--counts", default=None, help="committed run counts (CSV)")
+    parser.add_argument("--pending", default="signoff/pending")
     arguments = parser.parse_args(argv)
+    from . import chains, pending
 
     corner = corners.corner(arguments.corner)
     mode, reports = arguments.netlist, Path(arguments.reports)
     models = model_cells(arguments.effort, mode, corner.name)
-    unseen, capacitance, counts, failures = [], [], {}, []
+    listed = [key for _, key, _ in pending.rows(arguments.pending)]
+    tau = store.read(store.tau_path(".", mode, corner.name), mode, corner.name)
+    unseen, capacitance, hand, counts, failures = [], [], [], {}, []
     for cell in cell_table.expand(arguments.cells):
         path = store.data_path(".", mode, corner.name, cell.name)
         data = store.read(path, mode, corner.name, cell.name, corner.header.file)
@@ -585,15 +691,16 @@ def main(argv=None):
             raise VerifyError(f"{arguments.effort}: no effort model for {cell.name}")
         unseen.extend(unseen_rows(data, models[cell.name]))
         capacitance.extend(capacitance_rows(data, cell.inputs))
+        hand.extend(hand_rows(data, tau, models[cell.name], corner.name, listed))
         counts[cell.short] = data["counts"]
         median, entries = kit_median_pct(data, corner.header.file)
         print(f"kit {cell.short}: {median:.2f}% median against the kit over {entries} entries")
-    tau = store.read(store.tau_path(".", mode, corner.name), mode, corner.name)
     counts["fanout chains"] = tau["counts"]
 
     suffix = corner.name if mode == "extracted" else f"{corner.name}_{mode}"
     write_rows(unseen, reports / f"unseen_{suffix}.csv")
     write_rows(capacitance, reports / f"capacitance_{suffix}.csv")
+    write_rows(hand, reports / f"hand_{suffix}.csv")
     for group in sorted({(r["cell"], r["arc"], r["edge"], r["kind"]) for r in unseen}):
         rows = [r for r in unseen if (r["cell"], r["arc"], r["edge"], r["kind"]) == group]
         row = worst([dict(r, size=abs(r["error_ps"]) - r["bound_ps"]) for r in rows], "size")
@@ -611,6 +718,17 @@ def main(argv=None):
           f"{row['pin']} {row['edge']} at slew {row['slew_ns']:.4g} ns, bound {CAPACITANCE_FF} fF)")
     failures += [f"capacitance {r['cell']} {r['pin']} {r['edge']}" for r in capacitance
                  if not r["pass"]]
+
+    # hand checks of the fit, then tau against the second simulation of the chains
+    for row in hand:
+        verdict = "pass" if row["s_pass"] else "listed miss" if row["listed"] else "FAIL"
+        figure = (f"{row['model_s']:.4f} at {row['saturation_load_ff']:.4g} fF"
+                  if row["model_s"] != "" else "not reached")
+        print(f"hand {'pass' if row['g_pass'] else 'FAIL'} {row['cell']} {row['arc']} "
+              f"{row['edge']}: g {row['g']:.4f} against {row['g_hand']:.4f}, p {row['p']:.4f} "
+              f"against {row['p_hand']:.4f}; saturation {verdict}, model |S| {figure}")
+    failures += hand_failures(hand)
+    failures += chains.check(corner.name, mode, reports)
 
     control = cell_table.lookup(cell_table.CONTROL_CELL)
     control_path = store.data_path(".", mode, corner.name, control.name)

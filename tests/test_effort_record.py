@@ -4,16 +4,14 @@
 import json
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from cornereffort import effort
+from cornereffort import effort, verify
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtn_1",
          "sky130_fd_sc_hd__sdfxtp_2", "sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__dlclkp_4")
 RUNS = {"nominal": CELLS, "low_vdd": CELLS[:1], "hot": CELLS[:1]}
-TABLE = {"rise": "cell_rise", "fall": "cell_fall"}
 
 
 def raw(corner, name):
@@ -46,39 +44,21 @@ def fitted():
 
 def hand_tau(corner):
     chain = raw(corner, "tau.json")
-    h = np.array(chain["fanouts"], dtype=float)
-    stage = (np.array(chain["rise"]) + np.array(chain["fall"])) / 2
-    slope, intercept = np.polyfit(h, stage, 1)
+    tau, p_inv, s_ref = verify.hand_tau(chain)
     four = chain["fanouts"].index(4)
-    s_ref = (chain["rise_transition"][four] + chain["fall_transition"][four]) / 2
-    return slope, intercept / slope, stage[four], s_ref
+    return tau, p_inv, (chain["rise"][four] + chain["fall"][four]) / 2, s_ref
 
 
 def hand_cin(corner, cell, label):
-    data = raw(corner, f"{cell}.json")
-    pin = label.split(":")[0]
-    entry = data["capacitance"][pin]
-    return (entry["rise"][1] + entry["fall"][1]) / 2
+    return verify.hand_cin(raw(corner, f"{cell}.json"), label.split(":")[0])
 
 
 def hand_band(corner, cell, label, edge, slew, load):
     """g and p of the band holding the load, worked from the raw tables."""
-    data = raw(corner, f"{cell}.json")
-    arc = next(arc for arc in data["arcs"] if effort.arc_label(arc) == label)
-    cin = hand_cin(corner, cell, label)
-    tau = hand_tau(corner)[0]
-    slews, h = arc["index_1"], np.array(arc["index_2"]) / cin
-    j = min(max(int(np.searchsorted(h, load / cin)) - 1, 0), len(h) - 2)
-    i = min(max(int(np.searchsorted(slews, slew)) - 1, 0), len(slews) - 2)
-    lines = []
-    for row in (i, i + 1):
-        delay = np.array(arc[TABLE[edge]][row]) / tau
-        g = (delay[j + 1] - delay[j]) / (h[j + 1] - h[j])
-        lines.append((g, delay[j] - g * h[j]))
-    share = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    g = lines[0][0] + share * (lines[1][0] - lines[0][0])
-    p = lines[0][1] + share * (lines[1][1] - lines[0][1])
-    return g, p, load / cin
+    arc = next(arc for arc in raw(corner, f"{cell}.json")["arcs"]
+               if effort.arc_label(arc) == label)
+    return verify.hand_band(arc, edge, hand_cin(corner, cell, label), hand_tau(corner)[0],
+                            slew, load)
 
 
 # ==============================================================================

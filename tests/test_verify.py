@@ -427,3 +427,119 @@ def test_rows_unchanged_by_check():
     before = copy.deepcopy(data)
     verify.unseen_rows(data, model_of(arc))
     assert data == before
+
+
+# ==============================================================================
+# Hand checks of the effort fit
+# ==============================================================================
+# chains on a straight line: tau 20 ps, p_inv 0.5, s_ref 50 ps
+CHAINS = {"fanouts": [1, 2, 4], "rise": [0.03, 0.05, 0.09], "fall": [0.03, 0.05, 0.09],
+          "rise_transition": [0.03, 0.04, 0.06], "fall_transition": [0.03, 0.04, 0.04]}
+# C_in 2 fF, so the loads are h = 0.5, 2 and 8 and s_ref lies halfway between the slews
+HAND_ARC = {"related_pin": "CLK", "pin": "Q", "timing_type": "rising_edge", "when": None,
+            "index_1": [0.01, 0.09], "index_2": [0.001, 0.004, 0.016],
+            "cell_rise": [[0.040, 0.070, 0.190], [0.060, 0.100, 0.280]],
+            "cell_fall": [[0.030, 0.060, 0.150], [0.050, 0.080, 0.230]]}
+HAND_DATA = {"cell": CELL, "arcs": [HAND_ARC],
+             "capacitance": {"CLK": {"slews": [0.01, 0.05, 0.09], "rise": [0, 0.0019, 0],
+                                     "fall": [0, 0.0021, 0]}}}
+# worked from the tables: at h = 4 the rise rows give g 1.0 and 1.5, p 1.5 and 2.0,
+# and the fall rows g 0.75 and 1.25, p 1.5 and 1.5; in the first band the rise
+# rows give g 1 and 4/3, p 1.5 and 7/3
+HAND = {"rise": (1.25, 1.75), "fall": (1.0, 1.5)}
+FIRST_BAND = (7 / 6, 23 / 12)
+
+
+def saturated_load(scale=1.0):
+    # |S| = g h / (g h + p) = 0.05 * scale in the first band, which extends below h = 0.5
+    g, p = FIRST_BAND
+    s = 0.05 * scale
+    return s * p / ((1 - s) * g) * 0.002
+
+
+def hand_model(edge_figures=HAND, load=None):
+    load = saturated_load() if load is None else load
+    return {"arcs": {"CLK:Q": {edge: {"figures": {"g": g, "p": p},
+                                      "saturation": {"load": load}}
+                               for edge, (g, p) in edge_figures.items()}}}
+
+
+def test_hand_tau():
+    assert verify.hand_tau(CHAINS) == pytest.approx((0.02, 0.5, 0.05), rel=1e-9)
+
+
+def test_hand_band_by_hand():
+    for edge, (g, p) in HAND.items():
+        assert verify.hand_band(HAND_ARC, edge, 0.002, 0.02, 0.05, 0.008) == \
+            pytest.approx((g, p, 4.0), rel=1e-9)
+
+
+def test_hand_band_agrees_with_the_fit():
+    tau = effort.Tau(tau=0.02, p_inv=0.5, fo4=0.09, s_ref=0.05)
+    for edge, (g, p) in HAND.items():
+        figures = effort.figures(HAND_ARC, edge, 0.002, tau)
+        assert (figures["g"], figures["p"]) == pytest.approx((g, p), rel=1e-9)
+
+
+def test_hand_rows_pass():
+    rows = verify.hand_rows(HAND_DATA, CHAINS, hand_model(), "nominal")
+    assert [row["edge"] for row in rows] == ["rise", "fall"]
+    assert all(row["g_pass"] for row in rows)
+    rise = rows[0]
+    assert rise["s_pass"] and rise["model_s"] == pytest.approx(0.05, rel=1e-9)
+
+
+def test_swapped_edges_fail():
+    swapped = {"rise": HAND["fall"], "fall": HAND["rise"]}
+    rows = verify.hand_rows(HAND_DATA, CHAINS, hand_model(swapped), "nominal")
+    assert [row["g_pass"] for row in rows] == [False, False]
+    assert len(verify.hand_failures(rows)) >= 2
+
+
+@pytest.mark.parametrize("scale, passes", [(1.019, True), (1.021, False),
+                                           (0.981, True), (0.979, False)])
+def test_saturation_just_past_the_bound(scale, passes):
+    rows = verify.hand_rows(HAND_DATA, CHAINS, hand_model(load=saturated_load(scale)),
+                            "nominal")
+    assert rows[0]["s_pass"] is passes
+    assert bool(verify.hand_failures(rows[:1])) is not passes
+
+
+def test_g_just_past_the_bound():
+    g, p = HAND["rise"]
+    for factor, passes in ((1.019, True), (1.021, False), (0.981, True), (0.979, False)):
+        rows = verify.hand_rows(HAND_DATA, CHAINS,
+                                hand_model({**HAND, "rise": (g * factor, p)}), "nominal")
+        assert rows[0]["g_pass"] is passes
+
+
+def test_listed_miss_and_stale_row():
+    key = "open:effort/saturation/nominal/dfxtp_1/CLK:Q/rise"
+    missed = hand_model(load=saturated_load(1.1))
+    rows = verify.hand_rows(HAND_DATA, CHAINS, missed, "nominal", [key])
+    assert rows[0]["key"] == key and rows[0]["listed"]
+    assert verify.hand_failures(rows[:1]) == []
+
+    # a listed row whose figure is met must leave the list
+    rows = verify.hand_rows(HAND_DATA, CHAINS, hand_model(), "nominal", [key])
+    assert "must leave the pending list" in verify.hand_failures(rows[:1])[0]
+
+
+def test_not_reached_fails_unless_listed():
+    rows = verify.hand_rows(HAND_DATA, CHAINS, hand_model(load=effort.NOT_REACHED), "nominal")
+    assert rows[0]["model_s"] == "" and not rows[0]["s_pass"]
+    assert "not reached" in verify.hand_failures(rows[:1])[0]
+
+
+def test_when_arc_key():
+    assert verify.saturation_key("hot", "sky130_fd_sc_hd__sdfxtp_2", "CLK:Q when !SCE", "fall") \
+        == "open:effort/saturation/hot/sdfxtp_2/CLK:Q_when_!SCE/fall"
+
+
+def test_missing_capacitance_and_arc_fail():
+    data = copy.deepcopy(HAND_DATA)
+    del data["capacitance"]["CLK"]
+    with pytest.raises(KeyError):
+        verify.hand_rows(data, CHAINS, hand_model(), "nominal")
+    with pytest.raises(VerifyError, match="CLK:Q is not in the effort model"):
+        verify.hand_rows(HAND_DATA, CHAINS, {"arcs": {}}, "nominal")
