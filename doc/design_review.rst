@@ -186,3 +186,30 @@ The control sweeps showed that the kit's ss_n40C_1v28 tables do not follow the d
      - The control sets rule 1 but was re-simulated by no check.
      - The control's tables are held to the second simulation like every cell's.
      - The control's row in reports/kitshift_low_vdd.csv. On the kit's 7 by 7 grid its tables missed by up to 7.3% between index points, so its grid gains every interval's midpoint (section 2.4 of the architecture).
+
+
+6. The review of the six-cell library
+=====================================
+
+The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compared with direct ngspice runs that the project had not made, and the code was read for faults that CI would not catch. The table gives the faults of the models and their checks that are repaired. The review's other faults (L2, L4 to L8 and L10 to L12) stand in signoff/pending as open:review rows until they are repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Fault
+     - Fix
+     - Covered by
+   * - L1
+     - A timing group without ``when`` took, per output edge, the side state with the largest delay and wrote that state's transition too. At the dfrtn_1 clear (RESET_B to Q, nominal, slew 1.452 ns, load 25.11 fF) CLK_N high gives the larger delay (840.3 against 834.5 ps) and CLK_N low the slower fall (159.4 against 144.8 ps), so the written fall_transition was 9.2% below the slowest edge that the group allows.
+     - Each table (cell_rise, cell_fall, rise_transition, fall_transition) takes its own largest value over the side states, and the data file records the state of each table and entry (cornereffort/bench.py, ``slowest``; cornereffort/sweep.py).
+     - tests/test_bench.py (the four clear states of the failing case in both orders give 840.32 ps from CLK_N=1, D=0 and 159.45 ps from CLK_N=0, D=1, and two states whose delay and transition worsts lie apart, both orders); tests/test_sweep.py (the grid records a state per table). Sweep 20261220T222638Z-0a394f writes 159.35 ps at the failing point. In reports/unseen_nominal.csv the largest error of the clear's fall_transition at the unseen midpoints is -3.29% (-2.65 ps at slew 0.988 ns, load 5.74 fF), where it was +4.25% (+7.95 ps at slew 0.4286 ns, load 40.4 fF) before the repair.
+   * - L3
+     - tau and C_in cancel in the unseen-point check, and the tau hand check ran only on committed recordings, so fanout chains whose stages drive 2h copies doubled tau and moved every g, p and saturation load with CI green.
+     - A second simulation of the chains at every corner of every sweep, in ``make verify`` (cornereffort/chains.py and cornereffort/decks/chains.sp): its own ngspice process and ``meas`` lines, its own chains built from the fanouts stated in tau.json, fitted the same way. tau, p_inv and s_ref must agree with the sweep's within 2%, and the sweep's tau · (4 + p_inv) with the second simulation's FO4 stage delay within 2%. The hand checks of g and p and of the saturation load run on the sweep's own data in ``make verify`` (reports/hand_CORNER.csv), and a saturation miss fails unless it stands in signoff/pending under its own key.
+     - The faults chain_double_fanout and chain_half_fanout in signoff/ci.toml (``make chains``, then ``make chain-check``); tests/test_chains.py (a hand-worked fit, each figure just past 2% in both signs, every stage driving h inputs, missing, failed and unsettled measurements, one plain ngspice run); tests/test_verify.py (g, p and |S| worked by hand on a small table, just past 2% in both signs, swapped edges, a listed miss and a listed row that is met). reports/chains_nominal.csv, chains_low_vdd.csv and chains_hot.csv hold the CI sample's figures.
+   * - L9
+     - A repair of L3 that compares the chain with the control's fixed-slew table needs a bound of a factor of 2, because the table's slope times C_in(A) is 10 to 18 ps against the chain's 22 ps (a chain's input slew grows with h), and a half-fanout chain passes it best.
+     - No table is taken as a second figure for tau. The reference is the second simulation of the chains, at 2% (L3).
+     - The fault chain_half_fanout, which takes tau from 22.15 to 10.24 ps at nominal and fails the 2% bound by 53.8%.

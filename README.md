@@ -12,7 +12,7 @@ This release characterises six cells at the nominal corner (tt_025C_1v80) on net
 | sky130_fd_sc_hd__dlxtn_1 | latch, enable !GATE_N, data_in D | GATE_N to Q falling_edge; D to Q combinational, positive_unate, latch open |
 | sky130_fd_sc_hd__dlclkp_4 | clock_gating_integrated_cell latch_posedge, statetable | CLK to GCLK combinational, positive_unate, GATE high |
 
-Side inputs are held at the levels that make the arc. Where a timing group leaves a side input free (SCD or D of sdfxtp_2, CLK_N and D of the dfrtn_1 clear), every level is simulated and each table entry is that of the slowest side state.
+Side inputs are held at the levels that make the arc. Where a timing group leaves a side input free (SCD or D of sdfxtp_2, CLK_N and D of the dfrtn_1 clear), every level is simulated and each table entry is the largest over those levels, delay and transition apart, with the level of each recorded per table and entry in the data file. The state with the largest delay need not have the slowest edge: at the dfrtn_1 clear CLK_N high gives the larger delay and CLK_N low the slower fall.
 
 The constraints are written with the kit's timing types, rise and fall as the kit tabulates them.
 
@@ -37,6 +37,18 @@ The kit's ss_n40C_1v28 tables do not follow the device models that the kit ships
 The medians are signoff's reference figure, the absolute relative error of every cell_rise, cell_fall, rise_transition and fall_transition entry against the kit's table of the same arc and index. After every `signoff run`, `make signoff` recomputes that figure from the same libraries at every corner that signoff compares and fails if the two differ by more than 0.01 (percentage points). The second simulation is a plain ngspice batch deck (cornereffort/decks/second.sp), run as its own process and measured by ngspice's own `meas` lines, with the stimulus, side states and thresholds read from the written Liberty and the points drawn log-uniformly over each table's index range from a fixed seed. It shares no code with the engine, the bench or the measurement module.
 
 The control inverter sky130_fd_sc_hd__inv_1 is swept with the first sweep of every corner and written to build/lib/extracted/CORNER/control/, out of the merged library. Its grid holds the kit's index points and the geometric midpoint of every interval (13 by 13), because on the kit's 7 by 7 grid its tables missed the second simulation by up to 7.3% between index points.
+
+tau multiplies every g and p, and the unseen-point check cannot see it, because tau and C_in cancel there. `make verify` therefore runs a second simulation of the fanout chains at every corner (cornereffort/chains.py with the deck cornereffort/decks/chains.sp, its own ngspice process and `meas` lines, sharing no code with the sweep). It builds its own chains of inv_1 from the fanouts stated in the sweep's tau.json and fits them the same way. The checks below run on the sweep just made.
+
+| figure | reference | bound |
+|---|---|---|
+| tau, p_inv and s_ref | the second simulation's | 2% |
+| the sweep's tau · (4 + p_inv) | the second simulation's FO4 stage delay | 2% |
+| g and p of each arc edge at s_ref and h = 4 | the slope and intercept of its band, worked from the data file's delay table, C_in and the chains' raw delays | 2% |
+| the model's \|S\| at each saturation load | 0.05 | 2%, or the arc edge stands in signoff/pending as `open:effort/saturation/CORNER/CELL/ARC/EDGE` |
+
+A saturation row that stands on the list while its figure is met fails the check too, so the list stays true.
+
 ## 1. Set-up and use
 
 The two commands below do all the set-up (a virtual environment in .venv with the package installed). The first runs the main job on the default cells and corner, the second passes the tests.
@@ -54,6 +66,7 @@ The commands behind them can be run on their own:
     make lib          # merges the per-cell libraries of a corner
     make sweep CHECKS=no                                   # delays and capacitance only
     make corners                                           # dfxtp_1 at low_vdd and hot, judged
+    make chains chain-check CORNER=hot                     # the fanout chains alone, and their second simulation
     make kit-shift CONFIG=signoff/ci_corners.toml          # the rules of every unlike_kit corner
     python -m cornereffort.second --library build/lib/extracted/low_vdd/sky130_fd_sc_hd__dfxtp_1.lib \
         --cell dfxtp_1 --corner low_vdd                    # the second simulation of one library
@@ -90,7 +103,7 @@ Every stage reads only the files of the stage before it. Every data file records
 | sweep | `cornereffort sweep` | build/data/extracted/CORNER/CELL.json, tau.json |
 | fit | `cornereffort fit` | effort.csv and effort.json |
 | liberty | `cornereffort liberty`, `make lib` | build/lib/extracted/CORNER/CELL.lib, build/lib/extracted/CORNER/control/sky130_fd_sc_hd__inv_1.lib, build/lib/extracted/cornereffort_CORNER.lib |
-| verify | `make verify` | reports/unseen_CORNER.csv, reports/capacitance_CORNER.csv |
+| verify | `make verify` | reports/unseen_CORNER.csv, reports/capacitance_CORNER.csv, reports/hand_CORNER.csv, reports/chains_CORNER.csv |
 | kit shift | `make kit-shift CONFIG=...` | reports/kitshift_CORNER.csv, reports/second_CORNER.csv |
 
 ## 5. Pending list
@@ -109,6 +122,8 @@ The reports under reports/ are short and committed, and each names the run that 
 | effort_corners.csv | `cornereffort fit --cells dfxtp_1 --corner low_vdd,nominal,hot` | the same figures of dfxtp_1 at the three corners |
 | unseen_CORNER.csv | `make verify` (cornereffort/verify.py) | effort model and slew tables against direct runs at every unseen midpoint |
 | capacitance_CORNER.csv | `make verify` | every pin at the smallest and largest slew against the written value |
+| hand_CORNER.csv | `make verify` | g and p of every arc edge and the model's \|S\| at its saturation load, worked by hand from the sweep's data |
+| chains_CORNER.csv | `make verify` (cornereffort/chains.py) | tau, p_inv, FO4 and s_ref of the sweep against the second simulation of the chains |
 | kitshift_low_vdd.csv | `make kit-shift` (cornereffort/verify.py) | each cell's and the control's kit median and worst second-simulation value |
 | second_low_vdd.csv | `make kit-shift` | every second-simulation value against the written table |
 | runs_CORNER.csv | not generated; the counts printed by the sweep | committed run counts that `make verify` holds each sweep to |
