@@ -122,8 +122,12 @@ def hand_tau(tau_data):
 
 def hand_cin(data, pin):
     """The related pin's capacitance (pF) from the data file's middle-slew runs."""
-    entry = data["capacitance"][pin]
-    return (entry["rise"][1] + entry["fall"][1]) / 2
+    try:
+        entry = data["capacitance"][pin]
+        return (entry["rise"][1] + entry["fall"][1]) / 2
+    except (KeyError, IndexError, TypeError):
+        raise VerifyError(f"{data['cell']}: no capacitance of pin {pin} at the middle "
+                          f"slew") from None
 
 
 def hand_band(arc, edge, cin, tau, slew, load):

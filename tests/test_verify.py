@@ -539,7 +539,7 @@ def test_when_arc_key():
 def test_missing_capacitance_and_arc_fail():
     data = copy.deepcopy(HAND_DATA)
     del data["capacitance"]["CLK"]
-    with pytest.raises(KeyError):
+    with pytest.raises(VerifyError, match="no capacitance of pin CLK"):
         verify.hand_rows(data, CHAINS, hand_model(), "nominal")
     with pytest.raises(VerifyError, match="CLK:Q is not in the effort model"):
         verify.hand_rows(HAND_DATA, CHAINS, {"arcs": {}}, "nominal")
