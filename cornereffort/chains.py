@@ -237,9 +237,9 @@ def check(corner_name, mode, reports, root="."):
     sweep = effort.fit_tau(content)
     netlist = store.netlist_path(root, mode, CELL)
     folder = Path(root) / "build" / "run" / "second" / mode / corner.name / "chains"
-    second, _ = run(content["fanouts"], corner.header, netlist,
-                    kit.subckt_ports(netlist, CELL), corners.models_path(Path(root) / corners.TABLE),
-                    corner.name, folder)
+    models = corners.models_path(Path(root) / corners.TABLE)
+    second, _ = run(content["fanouts"], corner.header, netlist, kit.subckt_ports(netlist, CELL),
+                    models, corner.name, folder)
     rows = compare(sweep, second)
     failures = []
     for row in rows:

@@ -152,7 +152,7 @@ def saturation_key(corner, cell, arc, edge):
 
 
 def hand_rows(data, tau_data, model_cell, corner, listed=()):
-    """The fit's g and p at s_ref and h = 4, and its saturation load, worked by hand."""
+    """The fit's g and p at s_ref and h = 4 and its saturation load, against hand figures."""
     tau, _, s_ref = hand_tau(tau_data)
     cell, rows = data["cell"], []
     for arc in data["arcs"]:

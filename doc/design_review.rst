@@ -208,7 +208,7 @@ The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compa
    * - L3
      - tau and C_in cancel in the unseen-point check, and the tau hand check ran only on committed recordings, so fanout chains whose stages drive 2h copies doubled tau and moved every g, p and saturation load with CI green.
      - A second simulation of the chains at every corner of every sweep, in ``make verify`` (cornereffort/chains.py and cornereffort/decks/chains.sp): its own ngspice process and ``meas`` lines, its own chains built from the fanouts stated in tau.json, fitted the same way. tau, p_inv and s_ref must agree with the sweep's within 2%, and the sweep's tau · (4 + p_inv) with the second simulation's FO4 stage delay within 2%. The hand checks of g and p and of the saturation load run on the sweep's own data in ``make verify`` (reports/hand_CORNER.csv), and a saturation miss fails unless it stands in signoff/pending under its own key.
-     - The faults chain_double_fanout and chain_half_fanout in signoff/ci.toml (``make chains``, then ``make chain-check``); tests/test_chains.py (a hand-worked fit, each figure just past 2% in both signs, every stage driving h inputs, missing, failed and unsettled measurements, one plain ngspice run); tests/test_verify.py (g, p and |S| worked by hand on a small table, just past 2% in both signs, swapped edges, a listed miss and a listed row that is met). reports/chains_nominal.csv, chains_low_vdd.csv and chains_hot.csv hold the CI sample's figures.
+     - The faults chain_double_fanout and chain_half_fanout in signoff/ci.toml (``make chains``, then ``make chain-check``); tests/test_chains.py (a hand-worked fit, each figure just past 2% in both signs, every stage driving h inputs, missing, failed and unsettled measurements, one plain ngspice run); tests/test_verify.py (g, p and |S| against a hand calculation on a small table, just past 2% in both signs, swapped edges, a listed miss and a listed row that is met). reports/chains_nominal.csv, chains_low_vdd.csv and chains_hot.csv hold the CI sample's figures.
    * - L9
      - A repair of L3 that compares the chain with the control's fixed-slew table needs a bound of a factor of 2, because the table's slope times C_in(A) is 10 to 18 ps against the chain's 22 ps (a chain's input slew grows with h), and a half-fanout chain passes it best.
      - No table is taken as a second figure for tau. The reference is the second simulation of the chains, at 2% (L3).

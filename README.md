@@ -122,7 +122,7 @@ The reports under reports/ are short and committed, and each names the run that 
 | effort_corners.csv | `cornereffort fit --cells dfxtp_1 --corner low_vdd,nominal,hot` | the same figures of dfxtp_1 at the three corners |
 | unseen_CORNER.csv | `make verify` (cornereffort/verify.py) | effort model and slew tables against direct runs at every unseen midpoint |
 | capacitance_CORNER.csv | `make verify` | every pin at the smallest and largest slew against the written value |
-| hand_CORNER.csv | `make verify` | g and p of every arc edge and the model's \|S\| at its saturation load, worked by hand from the sweep's data |
+| hand_CORNER.csv | `make verify` | g and p of every arc edge and the model's \|S\| at its saturation load against a hand calculation from the sweep's data |
 | chains_CORNER.csv | `make verify` (cornereffort/chains.py) | tau, p_inv, FO4 and s_ref of the sweep against the second simulation of the chains |
 | kitshift_low_vdd.csv | `make kit-shift` (cornereffort/verify.py) | each cell's and the control's kit median and worst second-simulation value |
 | second_low_vdd.csv | `make kit-shift` | every second-simulation value against the written table |
