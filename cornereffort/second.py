@@ -576,10 +576,11 @@ def simulate(deck_path, log_path):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     Path(log_path).unlink(missing_ok=True)
 
-    # -n keeps every .spiceinit out, and the model check is skipped because
-    # it adds seconds to each load and changes no result
-    command = ["ngspice", "-b", "-n", "-D", "ng_nomodcheck", "-o", Path(log_path).name,
-               Path(deck_path).name]
+    # -n keeps every .spiceinit out, so the kit's own spinit settings are given
+    # here: ngbehavior=hsa (BSIM nf against W), without which the fanout chains
+    # at low_vdd ran 0.7% faster, and no model check, which only adds load time
+    command = ["ngspice", "-b", "-n", "-D", "ngbehavior=hsa", "-D", "ng_nomodcheck",
+               "-o", Path(log_path).name, Path(deck_path).name]
     try:
         finished = subprocess.run(command, cwd=Path(deck_path).parent, env=environment,
                                   capture_output=True, text=True)

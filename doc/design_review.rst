@@ -213,3 +213,18 @@ The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compa
      - A repair of L3 that compares the chain with the control's fixed-slew table needs a bound of a factor of 2, because the table's slope times C_in(A) is 10 to 18 ps against the chain's 22 ps (a chain's input slew grows with h), and a half-fanout chain passes it best.
      - No table is taken as a second figure for tau. The reference is the second simulation of the chains, at 2% (L3).
      - The fault chain_half_fanout, which takes tau from 22.15 to 10.24 ps at nominal and fails the 2% bound by 53.8%.
+
+Repairing L3 raised one case of the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - C14
+     - The batch decks of the second simulations ran ngspice with ``-n``, which skips the kit's spinit and with it ``ngbehavior=hsa``, which the engine and signoff set. At low_vdd the second simulation of the chains then gave stage delays 0.7% shorter than the sweep's (tau 112.56 against 113.35 ps), while nominal and hot agreed to 0.01%.
+     - The batch runs set the kit's spinit settings on the command line (cornereffort/second.py, ``simulate``), for the chains and for the kit-shift check alike.
+     - tests/test_second.py reads every ``set`` of the kit's spinit and finds it in a batch run. At low_vdd the chains then agree to 0.0001% in tau (reports/chains_low_vdd.csv), and the kit-shift check's largest errors are -1.39% for dfxtp_1 and +1.54% for the control (reports/kitshift_low_vdd.csv), against -1.35% and +1.67% before.

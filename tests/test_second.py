@@ -383,3 +383,23 @@ def test_swapped_delays_fail(tmp_path):
     path.write_text(text)
     rows = judge_plain(path, tmp_path / "run")
     assert {row["table"] for row in rows if not row["pass"]} == {"cell_rise", "cell_fall"}
+
+
+# ==============================================================================
+# The kit's ngspice settings
+# ==============================================================================
+def test_batch_runs_take_the_kits_spinit_settings(tmp_path):
+    # the batch decks skip every .spiceinit, so they must set what the kit's spinit sets
+    spinit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    settings = [line.split(None, 1)[1].strip() for line in spinit.read_text().splitlines()
+                if line.startswith("set ")]
+    assert "ngbehavior=hsa" in settings
+    names = [setting.split("=")[0] for setting in settings]
+    deck = tmp_path / "settings.sp"
+    deck.write_text("* settings.sp the variables a batch run sees\nv1 a 0 1\nr1 a 0 1k\n"
+                    ".control\nop\n" + "".join(f"echo seen {name} ${name}\n" for name in names) +
+                    ".endc\n.end\n")
+    log = second.simulate(deck, tmp_path / "settings.log")
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        assert re.search(rf"^seen {name} {value or '.+'}\s*$", log, re.MULTILINE), setting
