@@ -2,7 +2,6 @@
 # chains.py    second simulation of the fanout chains
 # ------------------------------------------------------------------------------
 import argparse
-import csv
 import re
 import sys
 from dataclasses import dataclass
@@ -202,17 +201,6 @@ def compare(sweep, second):
     return rows
 
 
-def write_rows(rows, path, head):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=[*head, *rows[0]])
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({**head, **{key: f"{value:.6g}" if isinstance(value, float) else value
-                                        for key, value in row.items()}})
-
-
 def main(argv=None):
     from . import store
     parser = argparse.ArgumentParser(prog="python -m cornereffort.chains")
@@ -230,7 +218,7 @@ def main(argv=None):
 
 def check(corner_name, mode, reports, root="."):
     """The sweep's tau.json of a corner against the second simulation; failures listed."""
-    from . import corners, effort, kit, store
+    from . import corners, effort, kit, store, verify
     corner = corners.corner(corner_name, Path(root) / corners.TABLE)
     path = store.tau_path(root, mode, corner.name)
     content = store.read(path, mode, corner.name)
@@ -250,8 +238,9 @@ def check(corner_name, mode, reports, root="."):
         if not row["pass"]:
             failures.append(f"chains {row['figure']}")
     suffix = corner.name if mode == "extracted" else f"{corner.name}_{mode}"
-    write_rows(rows, Path(reports) / f"chains_{suffix}.csv",
-               {"run": content["record"]["run"], "corner": corner.name, "mode": mode})
+    head = {"run": content["record"]["run"], "corner": corner.name, "mode": mode}
+    verify.write_rows([{**head, **row} for row in rows], Path(reports) / f"chains_{suffix}.csv",
+                      digits=6)
     return failures
 
 
