@@ -7,6 +7,7 @@ CORNER  ?= nominal
 MODE    ?= extracted
 JOBS    ?=
 CHECKS  ?= yes
+FORCE   ?= no
 CONFIG  ?= signoff/ci.toml
 CONTROL  = inv_1
 LIBRARY  = sky130_fd_sc_hd
@@ -16,6 +17,7 @@ cell_list = $(subst $(comma), ,$(CELLS)) $(CONTROL)
 full_names = $(addprefix $(LIBRARY)__,$(cell_list))
 jobs_flag = $(if $(JOBS),--jobs $(JOBS),)
 checks_flag = $(if $(filter no,$(CHECKS)),--no-checks,)
+force_flag = $(if $(filter yes,$(FORCE)),--force,)
 
 # run from the project root, so a patched copy of the project imports its own package
 CORNEREFFORT = $(PYTHON) -m cornereffort.cli
@@ -51,18 +53,19 @@ netlists: venv
 # ==============================================================================
 sweep: netlists
 	$(CORNEREFFORT) sweep --cells $(CELLS) --corner $(CORNER) --netlist $(MODE) \
-	    $(jobs_flag) $(checks_flag)
+	    $(jobs_flag) $(checks_flag) $(force_flag)
 
 # the fanout chains alone (build/data/MODE/CORNER/tau.json)
 chains: netlists
-	$(CORNEREFFORT) sweep --chains --corner $(CORNER) --netlist $(MODE)
+	$(CORNEREFFORT) sweep --chains --corner $(CORNER) --netlist $(MODE) $(force_flag)
 
 fit: venv
 	$(CORNEREFFORT) fit --cells $(CELLS) --corner $(CORNER) \
 	    --netlist $(MODE) --report build/effort_$(CORNER).csv
 
 lib: venv
-	$(CORNEREFFORT) liberty --corner $(CORNER) --cells $(CELLS),$(CONTROL) --netlist $(MODE) -o build/lib/
+	$(CORNEREFFORT) liberty --corner $(CORNER) --cells $(CELLS),$(CONTROL) --netlist $(MODE) \
+	    -o build/lib/ $(checks_flag)
 	$(PYTHON) -m cornereffort.liberty merge --corner $(CORNER) --mode $(MODE) --lib-root build/lib
 
 verify: fit

@@ -221,7 +221,7 @@ def check(corner_name, mode, reports, root="."):
     from . import corners, effort, kit, store, verify
     corner = corners.corner(corner_name, Path(root) / corners.TABLE)
     path = store.tau_path(root, mode, corner.name)
-    content = store.read(path, mode, corner.name)
+    content, = store.inputs([path], mode, corner.name, corner.header.file)
     sweep = effort.fit_tau(content)
     netlist = store.netlist_path(root, mode, CELL)
     folder = Path(root) / "build" / "run" / "second" / mode / corner.name / "chains"

@@ -4,6 +4,7 @@
 import csv
 import json
 import math
+import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -20,6 +21,7 @@ CLOCK_PINS  = ("CLK", "CLK_N", "GATE_N")
 OUTPUT_PINS = ("Q", "GCLK")
 PS          = 1e3
 FF          = 1e3
+ARC_NAME    = re.compile(r"(\w+):(\w+)(?:\s+when\s+(\S.*))?")
 
 COLUMNS = ("mode", "corner", "cell", "arc", "edge", "tau_ps", "p_inv", "fo4_ps",
            "cin_ff", "g", "p", "band_h_low", "band_h_high", "s_ref_ps",
@@ -245,10 +247,23 @@ def _pins(arc):
     return arc.related_pin, arc.pin
 
 
+def _when(arc):
+    return arc.get("when") if isinstance(arc, dict) else arc.when
+
+
 def arc_label(arc):
     related_pin, pin = _pins(arc)
-    when = arc.get("when") if isinstance(arc, dict) else arc.when
+    when = _when(arc)
     return f"{related_pin}:{pin}" if when is None else f"{related_pin}:{pin} when {when}"
+
+
+def parse_arc(pattern):
+    """Related pin, output and condition of an --arc value (condition None if not given)."""
+    found = ARC_NAME.fullmatch(pattern.strip()) if isinstance(pattern, str) else None
+    if found is None:
+        raise EffortError(f"arc {pattern!r} is not written RELATED:OUTPUT or "
+                          f"RELATED:OUTPUT when COND (e.g. CLK:Q when !SCE)")
+    return found.group(1), found.group(2), found.group(3)
 
 
 def _pin_matches(word, pin, aliases, own):
@@ -258,12 +273,12 @@ def _pin_matches(word, pin, aliases, own):
 def arc_matches(cell, arc, pattern):
     if pattern is None:
         return True
+    related, output, when = parse_arc(pattern)
     if isinstance(cell, str):
         cell = cells.lookup(cell)
-    related, colon, output = pattern.partition(":")
-    if not related or not colon or not output:
-        raise EffortError(f"arc {pattern!r} is not written RELATED:OUTPUT")
     related_pin, pin = _pins(arc)
+    if when is not None and _when(arc) != when:
+        return False
     return (_pin_matches(related, related_pin, CLOCK_PINS, cell.inputs)
             and _pin_matches(output, pin, OUTPUT_PINS, cell.outputs))
 
@@ -320,6 +335,8 @@ def _fit_cell(data, tau, arc_filter, head):
 
 
 def fit(data_files, tau, arc_filter=None):
+    if arc_filter is not None:
+        parse_arc(arc_filter)
     tau_path = Path(tau)
     tau_data = _read(tau_path)
     tau_record = _record(tau_data, tau_path)
@@ -349,7 +366,8 @@ def fit(data_files, tau, arc_filter=None):
         rows.extend(found)
 
     if not rows:
-        raise EffortError(f"no arc matches {arc_filter} in {len(data_files)} data files")
+        raise EffortError(f"no arc matches {arc_filter} in {len(data_files)} data files "
+                          f"at {tau_record['corner']}")
     return rows, model
 
 

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # store.py    data files and their records
 # ------------------------------------------------------------------------------
+import hashlib
 import json
 import math
 import os
@@ -10,7 +11,9 @@ from pathlib import Path
 from typing import NamedTuple
 
 MODES = ("extracted", "plain")
-RECORD_KEYS = ("mode", "corner", "kit_file", "netlist", "netlist_hash", "decks", "run", "cell")
+RECORD_KEYS = ("mode", "corner", "cell", "kit_file", "kit_hash", "netlist", "netlist_hash",
+               "decks", "modules", "options", "grid", "run", "checksum")
+DECKS = Path(__file__).parent / "decks"
 
 
 class StoreError(ValueError):
@@ -52,23 +55,47 @@ def run_dir(root, mode, corner, worker):
 
 
 # ==============================================================================
+# Hashes
+# ==============================================================================
+def file_hash(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def deck_hashes(names):
+    return {name: file_hash(DECKS / name) for name in names}
+
+
+def checksum(content):
+    # the content as JSON with sorted keys, less the checksum itself
+    record = {key: value for key, value in content["record"].items() if key != "checksum"}
+    canonical = json.dumps({**content, "record": record}, sort_keys=True,
+                           separators=(",", ":"), allow_nan=True)
+    return hashlib.sha256(canonical.encode()).hexdigest()
+
+
+# ==============================================================================
 # Reading and writing
 # ==============================================================================
 def write(path, content):
+    """Seal a data file with its checksum and replace the old one only when complete."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    if isinstance(content.get("record"), dict):
+        content["record"]["checksum"] = checksum(content)
     partial = path.with_suffix(".partial")
     partial.write_text(json.dumps(content, indent=1) + "\n")
     os.replace(partial, path)
 
 
 def read(path, mode=None, corner=None, cell=None, kit_file=None):
-    """Read a data file and refuse one whose record disagrees with what is asked."""
+    """Read a data file and refuse one whose record, checksum or values are wrong."""
     path = Path(path)
     if not path.is_file():
         raise StoreError(f"{path}: data file not found (run cornereffort sweep first)")
     try:
         content = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise StoreError(f"{path}: unreadable data file ({error})") from None
     except json.JSONDecodeError as error:
         raise StoreError(f"{path}: not a data file ({error})") from None
     if not isinstance(content, dict):
@@ -78,24 +105,148 @@ def read(path, mode=None, corner=None, cell=None, kit_file=None):
         raise StoreError(f"{path}: no record")
     missing = [key for key in RECORD_KEYS if key not in record]
     if missing:
-        raise StoreError(f"{path}: record lacks {', '.join(missing)}")
+        raise StoreError(f"{path}: record lacks {', '.join(missing)} "
+                         f"(written by an older sweep; sweep it again)")
+    if record["checksum"] != checksum(content):
+        raise StoreError(f"{path}: content does not match its checksum "
+                         f"(edited or damaged; sweep it again)")
     for key, wanted in (("mode", mode), ("corner", corner), ("cell", cell)):
         if wanted is not None and record[key] != wanted:
             raise StoreError(f"{path}: record {key} is {record[key]!r}, not {wanted!r}")
     if kit_file is not None and Path(record["kit_file"]).resolve() != Path(kit_file).resolve():
         raise StoreError(f"{path}: record kit_file is {record['kit_file']}, not {kit_file}")
+    check_values(content, path)
+    return content
+
+
+# ==============================================================================
+# Values
+# ==============================================================================
+def _numbers(table):
+    if isinstance(table, list):
+        for item in table:
+            yield from _numbers(item)
+    else:
+        yield table
+
+
+def _check_table(table, where, positive):
+    for value in _numbers(table):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise StoreError(f"{where}: {value!r} is not a finite number")
+        if positive and value <= 0:
+            raise StoreError(f"{where}: {value!r} is not positive")
+
+
+def check_values(content, path):
+    """Delays finite, and transitions, capacitances and loads finite and positive."""
+    # negative delays are real: the control inverter's fall at a slow input and no load
+    for edge in ("rise", "fall"):
+        if edge in content:
+            _check_table(content[edge], f"{path}: fanout chain {edge}", True)
+        if f"{edge}_transition" in content:
+            _check_table(content[f"{edge}_transition"],
+                         f"{path}: fanout chain {edge}_transition", True)
+    for pin, entry in (content.get("capacitance") or {}).items():
+        for key in ("rise", "fall"):
+            if isinstance(entry, dict) and key in entry:
+                _check_table(entry[key], f"{path}: capacitance of {pin} {key}", True)
+    for arc in content.get("arcs") or []:
+        if not isinstance(arc, dict):
+            raise StoreError(f"{path}: an arc is not an object")
+        label = f"{arc.get('related_pin')}:{arc.get('pin')}"
+        for tables, where in ((arc, label), (arc.get("unseen") or {}, f"{label} unseen")):
+            for name, table in tables.items():
+                if name.startswith("cell_"):
+                    _check_table(table, f"{path}: {where} {name}", False)
+                elif name.endswith("_transition") and not name.startswith("side_state"):
+                    _check_table(table, f"{path}: {where} {name}", True)
+        saturation = arc.get("saturation") or {}
+        for edge in ("rise", "fall"):
+            if isinstance(saturation.get(edge), dict):
+                _check_table(saturation[edge].get("loads"),
+                             f"{path}: {label} saturation {edge} loads", True)
+                _check_table(saturation[edge].get("delays"),
+                             f"{path}: {label} saturation {edge} delays", False)
+    for check in content.get("checks") or []:
+        for edge in ("rise", "fall"):
+            table = check.get(f"{edge}_constraint") if isinstance(check, dict) else None
+            if isinstance(table, dict):
+                _check_table(table.get("values"),
+                             f"{path}: {check.get('pin')} {check.get('timing_type')} "
+                             f"{edge}_constraint", False)
+
+
+# ==============================================================================
+# Inputs of a later stage
+# ==============================================================================
+def project_root(path):
+    # ROOT/build/data/MODE/CORNER/FILE.json
+    path = Path(path).resolve()
+    if len(path.parents) < 5 or path.parents[2].name != "data" or path.parents[3].name != "build":
+        raise StoreError(f"{path}: not under build/data/MODE/CORNER of a project")
+    return path.parents[4]
+
+
+def current(path, content):
+    """Refuse a data file whose netlist or decks differ from the files on disk."""
+    record = content["record"]
+    netlist = Path(record["netlist"])
+    if not netlist.is_absolute():
+        netlist = project_root(path) / netlist
+    if not netlist.is_file():
+        raise StoreError(f"{path}: its netlist {record['netlist']} is gone")
+    if file_hash(netlist) != record["netlist_hash"]:
+        raise StoreError(f"{path}: its netlist {record['netlist']} has changed since the sweep")
+    if not isinstance(record["decks"], dict) or not record["decks"]:
+        raise StoreError(f"{path}: record decks hold no deck")
+    for name, digest in record["decks"].items():
+        deck = DECKS / name
+        if not deck.is_file() or file_hash(deck) != digest:
+            raise StoreError(f"{path}: deck {name} has changed since the sweep")
+    kit_file = Path(record["kit_file"])
+    if not kit_file.is_file() or file_hash(kit_file) != record["kit_hash"]:
+        raise StoreError(f"{path}: kit file {record['kit_file']} has changed since the sweep")
     return content
 
 
 def same_run(contents, paths):
-    """Files read together must share mode, corner and kit file."""
-    first = contents[0]["record"]
-    for content, path in zip(contents[1:], paths[1:]):
+    """Files read together must share mode, corner, kit file, options and decks."""
+    first, first_path = contents[0]["record"], paths[0]
+    decks = dict(first.get("decks") or {})
+    constraints = None
+    for content, path in zip(contents, paths):
         record = content["record"]
-        for key in ("mode", "corner", "kit_file"):
-            if record[key] != first[key]:
-                raise StoreError(f"{path}: record {key} is {record[key]!r}, "
-                                 f"but {paths[0]} has {first[key]!r}")
+        for key in ("mode", "corner", "kit_file", "kit_hash"):
+            if key in first and record.get(key) != first[key]:
+                raise StoreError(f"{path}: record {key} is {record.get(key)!r}, "
+                                 f"but {first_path} has {first[key]!r}")
+        for name, digest in (record.get("decks") or {}).items():
+            if decks.setdefault(name, digest) != digest:
+                raise StoreError(f"{path}: deck {name} differs from that of {first_path}")
+        # cells without checks record no constraints option
+        wanted = (record.get("options") or {}).get("constraints")
+        if wanted is not None:
+            if constraints is None:
+                constraints = (wanted, path)
+            elif wanted != constraints[0]:
+                said = {True: "with", False: "without"}
+                raise StoreError(f"{path}: swept {said[wanted]} constraints, but "
+                                 f"{constraints[1]} {said[constraints[0]]}")
+
+
+def inputs(paths, mode=None, corner=None, kit_file=None):
+    """Read the data files of one corner for a later stage, current and agreeing."""
+    paths = [Path(path) for path in paths]
+    contents = []
+    for path in paths:
+        # a data file is named after its cell; tau.json holds the control's chains
+        cell = None if path.name == "tau.json" else path.stem
+        contents.append(current(path, read(path, mode, corner, cell, kit_file)))
+    if contents:
+        same_run(contents, paths)
+    return contents
 
 
 # ==============================================================================

@@ -1,12 +1,15 @@
 # ------------------------------------------------------------------------------
 # sweep.py    process pool over cells, one circuit each
 # ------------------------------------------------------------------------------
+import hashlib
 import math
 import multiprocessing
 import os
+import signal
 import time
 import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from multiprocessing.managers import SyncManager
 from pathlib import Path
 
 from . import bench as benches
@@ -20,9 +23,21 @@ CHAIN_STAGES = 5
 MEASURED_STAGE = 3
 CHAIN_INPUT_SLEW = 0.05
 
+# modules whose change sweeps every cell again; the Liberty writer, the fit and
+# the store are left out, so that a change there keeps the data current
+SIMULATING = ("bench.py", "cells.py", "constraints.py", "corners.py", "effort.py",
+              "engine.py", "kit.py", "measure.py", "search.py", "sweep.py")
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+
 
 class SweepError(RuntimeError):
     pass
+
+
+class SweepInterrupted(SweepError):
+    def __init__(self, signum, text):
+        super().__init__(text)
+        self.signum = signum
 
 
 # ==============================================================================
@@ -32,6 +47,8 @@ _worker = {}
 
 
 def _start_worker(root, mode, corner_name, counter, lock, tau_ready, tau_box):
+    # the parent stops workers itself, so a terminal's Ctrl-C leaves them to it
+    _quiet()
     with lock:
         counter.value += 1
         index = counter.value
@@ -59,11 +76,54 @@ def cell_grid(cell, slews, loads):
     return sorted(slews + added["index_1"]), sorted(loads + added["index_2"]), added
 
 
-def record(root, mode, corner, cell_name, netlist, run):
-    return {"mode": mode, "corner": corner.name, "kit_file": str(corner.header.file),
-            "netlist": str(Path(netlist).relative_to(root)),
-            "netlist_hash": benches.file_hash(netlist), "decks": benches.deck_hashes(),
-            "run": run, "cell": cell_name}
+def modules_hash(root):
+    digest = hashlib.sha256()
+    package = Path(__file__).parent
+    for path in [package / name for name in SIMULATING] + [Path(root) / "corners.toml"]:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
+def grid_record(corner, cell):
+    grid = {}
+    for arc in cell.arcs:
+        slews, loads, _ = cell_grid(cell, *benches.kit_grid(corner, cell, arc))
+        grid[arc.label] = {"index_1": slews, "index_2": loads}
+    return grid
+
+
+def chain_grid():
+    return {"fanouts": list(FANOUTS), "stages": CHAIN_STAGES, "measured": MEASURED_STAGE,
+            "input_slew": CHAIN_INPUT_SLEW}
+
+
+def record(root, mode, corner, cell_name, netlist, run, checks=None, chains=False):
+    """What defines a data file: compared with the disk before a cell is kept."""
+    root = Path(root)
+    netlist = Path(netlist).resolve()
+    cell = cell_table.lookup(cell_name)
+    name = netlist.relative_to(root) if netlist.is_relative_to(root) else netlist
+    return {"mode": mode, "corner": corner.name, "cell": cell_name,
+            "kit_file": str(corner.header.file), "kit_hash": store.file_hash(corner.header.file),
+            "netlist": str(name), "netlist_hash": store.file_hash(netlist),
+            "decks": store.deck_hashes(["fanout.sp" if chains else "cell.sp"]),
+            "modules": modules_hash(root),
+            "options": {"constraints": bool(checks) if cell.checks and not chains else None},
+            "grid": chain_grid() if chains else grid_record(corner, cell),
+            "run": run}
+
+
+def stale(path, expected):
+    """Why a data file must be swept again, or None when it is current."""
+    if not path.is_file():
+        return "no data file"
+    try:
+        content = store.read(path)
+    except store.StoreError as error:
+        return str(error).removeprefix(f"{path}: ")
+    differ = [key for key, value in expected.items()
+              if key != "run" and content["record"].get(key) != value]
+    return f"{', '.join(differ)} changed" if differ else None
 
 
 # ==============================================================================
@@ -212,7 +272,7 @@ def cell_job(cell_short, corner_name, mode, run, checks=True):
     if checks and cell.checks:
         constraint_tables = check_tables(bench, corner, arcs[0]["index_2"][0])
 
-    data = {"record": record(root, mode, corner, cell.name, netlist, run),
+    data = {"record": record(root, mode, corner, cell.name, netlist, run, checks),
             "cell": cell.name, "area": kit.lef_area(cell.name, corners.lef_path(root / "corners.toml")),
             "capacitance": capacitance, "arcs": arcs, "checks": constraint_tables,
             "counts": {"loads": engine.loads - loads_before, "runs": engine.runs - runs_before}}
@@ -286,7 +346,7 @@ def tau_job(corner_name, mode, run):
             edge = "rise" if out_rising else "fall"
             data[edge].append(delay * 1e9)
             data[f"{edge}_transition"].append(slew * 1e9)
-    content = {"record": record(root, mode, corner, cell.name, netlist, run),
+    content = {"record": record(root, mode, corner, cell.name, netlist, run, chains=True),
                "fanouts": list(FANOUTS), **data,
                "counts": {"loads": engine.loads - loads_before, "runs": engine.runs - runs_before}}
     fitted = effort.fit_tau(content)
@@ -300,62 +360,109 @@ def tau_job(corner_name, mode, run):
 # Sweep
 # ==============================================================================
 def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
-          cell_task=cell_job, tau_task=tau_job, checks=True, chains_only=False):
+          cell_task=cell_job, tau_task=tau_job, checks=True, chains_only=False, force=False):
     root = Path(root).resolve()
     store.check_mode(mode)
     corner = corners.corner(corner_name, root / "corners.toml")
-    cells = [] if chains_only else cell_table.expand(cell_names)
-    # the control inverter is swept with the first sweep of each corner and mode
+    named = [] if chains_only else cell_table.expand(cell_names)
     control = cell_table.lookup(cell_table.CONTROL_CELL)
-    if not chains_only and control not in cells and \
-            not store.data_path(root, mode, corner.name, control.name).is_file():
-        cells.append(control)
-    for cell in cells:
+    for cell in named + [control]:
         netlist_of(root, mode, cell)
+    run = store.run_id()
+
+    # a current data file is kept; the control and the chains only when not named
+    tau_file = store.tau_path(root, mode, corner.name)
+    chain_record = record(root, mode, corner, control.name, netlist_of(root, mode, control),
+                          run, chains=True)
+    chains_stale = force or stale(tau_file, chain_record)
+    cells, kept, reasons = [], [], {}
+    for cell in named + ([control] if not chains_only and control not in named else []):
+        path = store.data_path(root, mode, corner.name, cell.name)
+        why = stale(path, record(root, mode, corner, cell.name, netlist_of(root, mode, cell),
+                                 run, checks))
+        if why is None and not force:
+            kept.append(cell.short)
+            continue
+        cells.append(cell)
+        reasons[cell.short] = why
+    if not chains_stale:
+        kept.append("the fanout chains")
+    if kept:
+        print(f"sweep: kept {', '.join(kept)} at {corner.name} ({mode}), current "
+              f"(--force sweeps them again)", flush=True)
+    for name, why in reasons.items():
+        if why and why != "no data file":
+            print(f"sweep: {name} is stale ({why})", flush=True)
+    if chains_stale and chains_stale is not True and chains_stale != "no data file":
+        print(f"sweep: the fanout chains are stale ({chains_stale})", flush=True)
+    if not cells and not chains_stale:
+        print(f"sweep: nothing to sweep at {corner.name} ({mode})", flush=True)
+        return None
+
     # the longest jobs first, so that a few workers finish together
     cells.sort(key=lambda cell: -searches(cell, checks))
-    run = store.run_id()
-    jobs = 1 if chains_only else jobs or len(os.sched_getaffinity(0))
-
-    # old data files go first, so a failed cell leaves none behind
-    for cell in cells:
-        store.data_path(root, mode, corner.name, cell.name).unlink(missing_ok=True)
-    store.tau_path(root, mode, corner.name).unlink(missing_ok=True)
-
-    swept = [cell.short for cell in cells] or ["the fanout chains alone"]
+    jobs = 1 if not cells else jobs or len(os.sched_getaffinity(0))
+    swept = [cell.short for cell in cells] + (["the fanout chains"] if chains_stale else [])
     print(f"sweep {run}: {', '.join(swept)} at {corner.name} "
           f"({mode}), {jobs} workers", flush=True)
     started = time.time()
-    context = multiprocessing.get_context("spawn")
-    manager = context.Manager()
-    tau_ready, tau_box = manager.Event(), manager.dict()
-    counter, lock = context.Value("i", 0), context.Lock()
-    failures, counts = [], {}
-    with ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=_start_worker,
-                             initargs=(str(root), mode, corner.name, counter, lock,
-                                       tau_ready, tau_box)) as pool:
-        tau_future = pool.submit(_guarded, tau_task, corner.name, mode, run)
-        futures = {pool.submit(_guarded, cell_task, cell.short, corner.name, mode, run,
-                               checks): cell
-                   for cell in cells}
-        content, error = tau_future.result()
-        if error:
-            tau_box["error"] = error
-            failures.append(("fanout chains", error))
+    written, failures, counts = [], [], {}
+    pool = manager = None
+    futures = {}
+    previous = _catch_stops()
+    try:
+        with _Stops():
+            context = multiprocessing.get_context("spawn")
+            starting = SyncManager(ctx=context)
+            starting.start(_quiet)
+            manager = starting
+            tau_ready, tau_box = manager.Event(), manager.dict()
+            counter, lock = context.Value("i", 0), context.Lock()
+            pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context,
+                                       initializer=_start_worker,
+                                       initargs=(str(root), mode, corner.name, counter, lock,
+                                                 tau_ready, tau_box))
+            if chains_stale:
+                tau_future = pool.submit(_guarded, tau_task, corner.name, mode, run)
+            futures = {pool.submit(_guarded, cell_task, cell.short, corner.name, mode, run,
+                                   checks): cell
+                       for cell in cells}
+
+        if chains_stale:
+            content, error = tau_future.result()
+            if error:
+                tau_box["error"] = error
+                failures.append(("fanout chains", error))
+            else:
+                with _Stops():
+                    store.write(tau_file, content)
+                    written.append("the fanout chains")
+                tau_box["s_ref"] = effort.fit_tau(content).s_ref
+                counts["fanout chains"] = content["counts"]
         else:
-            store.write(store.tau_path(root, mode, corner.name), content)
-            tau_box["s_ref"] = effort.fit_tau(content).s_ref
-            counts["fanout chains"] = content["counts"]
+            tau_box["s_ref"] = effort.fit_tau(store.read(tau_file)).s_ref
         tau_ready.set()
 
         for future in as_completed(futures):
-            cell = futures[future]
-            content, error = future.result()
-            if error:
-                failures.append((cell.short, error))
-                continue
-            store.write(store.data_path(root, mode, corner.name, cell.name), content)
-            counts[cell.short] = content["counts"]
+            _gather(future, futures[future], root, mode, corner, reasons,
+                    written, failures, counts)
+    except SweepInterrupted as stop:
+        # results that came back before the signal are still written
+        for future, cell in futures.items():
+            if future.done() and not future.cancelled() and cell.short not in written:
+                _gather(future, cell, root, mode, corner, reasons, written, failures, counts)
+        _stop(pool, manager, futures)
+        left = [cell.short for cell in cells if cell.short not in written]
+        text = (f"sweep {run} stopped by {signal.Signals(stop.signum).name}: written "
+                f"{', '.join(written) or 'nothing'}; not swept {', '.join(left) or 'none'}")
+        print(text, flush=True)
+        raise SweepInterrupted(stop.signum, text) from None
+    except BaseException:
+        _stop(pool, manager, futures)
+        raise
+    finally:
+        _restore_stops(previous)
+    pool.shutdown()
     manager.shutdown()
 
     for name, count in counts.items():
@@ -365,6 +472,71 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
         lines = "\n".join(f"  {name}: {error}" for name, error in failures)
         raise SweepError(f"sweep {run} failed for {len(failures)} job(s):\n{lines}")
     return run
+
+
+def _gather(future, cell, root, mode, corner, reasons, written, failures, counts):
+    content, error = future.result()
+    path = store.data_path(root, mode, corner.name, cell.name)
+    if error:
+        # a stale file of a failed cell goes, so no later stage reads it
+        if reasons.get(cell.short) and path.is_file():
+            path.unlink()
+            error += " (its stale data file was removed)"
+        failures.append((cell.short, error))
+        return
+    with _Stops():
+        store.write(path, content)
+        written.append(cell.short)
+    counts[cell.short] = content["counts"]
+
+
+# ==============================================================================
+# Stopping on a signal
+# ==============================================================================
+def _quiet():
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, STOP_SIGNALS)
+
+
+def _raise_stop(signum, frame):
+    raise SweepInterrupted(signum, f"stopped by {signal.Signals(signum).name}")
+
+
+def _catch_stops():
+    try:
+        return {signum: signal.signal(signum, _raise_stop) for signum in STOP_SIGNALS}
+    except ValueError:
+        # not the main thread: leave the signals to the caller
+        return None
+
+
+def _restore_stops(previous):
+    for signum, handler in (previous or {}).items():
+        signal.signal(signum, handler)
+
+
+class _Stops:
+    """Hold a stop signal back over a file write and over starting processes."""
+
+    def __enter__(self):
+        # children start with the signals blocked and ignore SIGINT before unblocking
+        signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+
+    def __exit__(self, *exception):
+        signal.pthread_sigmask(signal.SIG_UNBLOCK, STOP_SIGNALS)
+
+
+def _stop(pool, manager, futures):
+    for future in futures:
+        future.cancel()
+    if pool is not None:
+        # Python 3.11's executor cannot stop a busy worker, so its processes are killed
+        for process in list((pool._processes or {}).values()):
+            if process.is_alive():
+                process.kill()
+        pool.shutdown(wait=True, cancel_futures=True)
+    if manager is not None:
+        manager.shutdown()
 
 
 def searches(cell, checks=True):

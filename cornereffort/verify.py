@@ -545,12 +545,20 @@ def write_rows(rows, path, digits=4):
                              for key, value in row.items()})
 
 
-def model_cells(effort_path, mode, corner):
+def model_entry(effort_path, mode, corner):
     content = json.loads(Path(effort_path).read_text())
     for entry in content["corners"]:
         if entry["mode"] == mode and entry["corner"] == corner:
-            return entry["cells"]
+            return entry
     raise VerifyError(f"{effort_path}: no effort model for {mode} {corner}")
+
+
+def model_cells(effort_path, mode, corner):
+    return model_entry(effort_path, mode, corner)["cells"]
+
+
+def model_tau(effort_path, mode, corner):
+    return model_entry(effort_path, mode, corner)["tau"]["record"]
 
 
 def kit_shift_main(argv):
@@ -686,13 +694,24 @@ def main(argv=None):
     mode, reports = arguments.netlist, Path(arguments.reports)
     models = model_cells(arguments.effort, mode, corner.name)
     listed = [key for _, key, _ in pending.rows(arguments.pending)]
-    tau = store.read(store.tau_path(".", mode, corner.name), mode, corner.name)
+    # every input of the corner current and agreeing before any figure
+    cells = cell_table.expand(arguments.cells)
+    control = cell_table.lookup(cell_table.CONTROL_CELL)
+    paths = [store.data_path(".", mode, corner.name, cell.name) for cell in cells + [control]]
+    tau, *contents = store.inputs([store.tau_path(".", mode, corner.name)] + paths,
+                                  mode, corner.name, corner.header.file)
+    control_data = contents.pop()
+    if model_tau(arguments.effort, mode, corner.name).get("checksum") != \
+            tau["record"]["checksum"]:
+        raise VerifyError(f"{arguments.effort}: tau was fitted from another fanout-chain "
+                          f"file than {store.tau_path('.', mode, corner.name)} (run make fit)")
     unseen, capacitance, hand, counts, failures = [], [], [], {}, []
-    for cell in cell_table.expand(arguments.cells):
-        path = store.data_path(".", mode, corner.name, cell.name)
-        data = store.read(path, mode, corner.name, cell.name, corner.header.file)
+    for cell, path, data in zip(cells, paths, contents):
         if cell.name not in models:
             raise VerifyError(f"{arguments.effort}: no effort model for {cell.name}")
+        if models[cell.name]["record"].get("checksum") != data["record"]["checksum"]:
+            raise VerifyError(f"{arguments.effort}: {cell.name} was fitted from another "
+                              f"data file than {path} (run make fit)")
         unseen.extend(unseen_rows(data, models[cell.name]))
         capacitance.extend(capacitance_rows(data, cell.inputs))
         hand.extend(hand_rows(data, tau, models[cell.name], corner.name, listed))
@@ -734,9 +753,6 @@ def main(argv=None):
     failures += hand_failures(hand)
     failures += chains.check(corner.name, mode, reports)
 
-    control = cell_table.lookup(cell_table.CONTROL_CELL)
-    control_path = store.data_path(".", mode, corner.name, control.name)
-    control_data = store.read(control_path, mode, corner.name, control.name, corner.header.file)
     median, entries = kit_median_pct(control_data, corner.header.file)
     print(f"control {control.short}: {median:.2f}% median against the kit over {entries} entries")
 

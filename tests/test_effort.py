@@ -4,18 +4,20 @@
 import csv
 import json
 import math
+from pathlib import Path
 
 import pytest
 
 from cornereffort import cells, effort, tables
 
-TAU    = effort.Tau(tau=0.005, p_inv=1.2, fo4=0.026, s_ref=0.03)
-CIN    = 0.002
-SLEWS  = [0.01, 0.02, 0.1, 0.5]
-LOADS  = [0.0005, 0.002, 0.006, 0.012, 0.048]
-LIMITS = [load / CIN for load in LOADS]
-CELL   = "sky130_fd_sc_hd__dfxtp_1"
-RECORD = {"mode": "extracted", "corner": "nominal", "run": "20261220T031500Z-test", "cell": CELL}
+TAU     = effort.Tau(tau=0.005, p_inv=1.2, fo4=0.026, s_ref=0.03)
+CIN     = 0.002
+SLEWS   = [0.01, 0.02, 0.1, 0.5]
+LOADS   = [0.0005, 0.002, 0.006, 0.012, 0.048]
+LIMITS  = [load / CIN for load in LOADS]
+CELL    = "sky130_fd_sc_hd__dfxtp_1"
+RECORD  = {"mode": "extracted", "corner": "nominal", "run": "20261220T031500Z-test", "cell": CELL}
+NOMINAL = Path(__file__).parent / "cases" / "run_nominal"
 
 
 # ==============================================================================
@@ -276,6 +278,57 @@ def test_arc_matches():
 
     with pytest.raises(ValueError):
         effort.arc_matches(CELL, clock_arc, "CLK")
+
+
+def test_arc_when_form():
+    scan = cells.lookup("sdfxtp_2")
+    low = {"related_pin": "CLK", "pin": "Q", "when": "!SCE"}
+    high = {"related_pin": "CLK", "pin": "Q", "when": "SCE"}
+    assert effort.arc_matches(scan, low, "CLK:Q") and effort.arc_matches(scan, high, "CLK:Q")
+    assert effort.arc_matches(scan, low, "CLK:Q when !SCE")
+    assert not effort.arc_matches(scan, high, "CLK:Q when !SCE")
+    assert effort.arc_matches(scan, high, "CLK:Q when SCE")
+    assert not effort.arc_matches(scan, low, "CLK:Q when SCE")
+    assert not effort.arc_matches(CELL, {"related_pin": "CLK", "pin": "Q"}, "CLK:Q when SCE")
+
+
+@pytest.mark.parametrize("pattern", ["CLK:Q when", "CLK:Q when ", "CLK:Q wen SCE",
+                                     "CLK:Q SCE", "CLK:Qwhen SCE", "CLK:", ":Q", "CLK Q",
+                                     "CLK:Q:D", ""])
+def test_garbled_arc_names_fail(pattern):
+    arc = {"related_pin": "CLK", "pin": "Q", "when": "SCE"}
+    with pytest.raises(ValueError, match="RELATED:OUTPUT when COND"):
+        effort.arc_matches("sdfxtp_2", arc, pattern)
+
+
+def test_garbled_arc_name_fails_before_files(tmp_path):
+    with pytest.raises(ValueError, match="'CLK:Q when' is not written"):
+        effort.fit([tmp_path / "absent.json"], tmp_path / "tau.json", "CLK:Q when")
+
+
+def recorded_labels():
+    # (file, label) of every arc in the recorded nominal run
+    found = []
+    for path in sorted(NOMINAL.glob("sky130_fd_sc_hd__*.json")):
+        for arc in json.loads(path.read_text())["arcs"]:
+            found.append((path.name, effort.arc_label(arc)))
+    return found
+
+
+@pytest.mark.parametrize("name, label", recorded_labels())
+def test_recorded_label_selects_its_arcs(name, label):
+    data = json.loads((NOMINAL / name).read_text())
+    chosen = [arc for arc in data["arcs"] if effort.arc_matches(data["cell"], arc, label)]
+    assert chosen == [arc for arc in data["arcs"] if effort.arc_label(arc) == label]
+
+    rows, _ = effort.fit([NOMINAL / name], NOMINAL / "tau.json", label)
+    assert {row["arc"] for row in rows} == {label}
+    assert [row["edge"] for row in rows] == list(effort.arc_edges(chosen[0]))
+
+
+def test_recorded_labels_hold_when_form():
+    assert ("sky130_fd_sc_hd__sdfxtp_2.json", "CLK:Q when !SCE") in recorded_labels()
+    assert ("sky130_fd_sc_hd__sdfxtp_2.json", "CLK:Q when SCE") in recorded_labels()
 
 
 # ==============================================================================

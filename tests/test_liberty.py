@@ -12,9 +12,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from cornereffort import liberty
+import project
+from cornereffort import cli, liberty, store
 from cornereffort.cells import Arc, CELLS
 from cornereffort.liberty import LibertyError
+from cornereffort.store import StoreError
 
 PDK_LIB = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib")
 KIT     = PDK_LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -120,18 +122,14 @@ def fake_check(check, base=0.05):
     return entry
 
 
-def fake_data(cell, mode="extracted", corner="nominal", kit=KIT, rows=7):
+def fake_data(cell, rows=7):
     capacitance = {}
     for position, pin in enumerate(cell.inputs):
         base = 0.0019 - 0.0002 * position
         capacitance[pin] = {"slews": [0.01, 0.1224745, 1.5],
                             "rise": [base + 0.00001, base + 0.00003, base + 0.00005],
                             "fall": [base - 0.00009, base - 0.00003, base + 0.00009]}
-    return {"record": {"mode": mode, "corner": corner, "kit_file": str(kit),
-                       "netlist": f"build/netlists/{mode}/{cell.name}.spice",
-                       "netlist_hash": "0" * 64, "decks": {"cell.sp": "0" * 64},
-                       "run": "20260101T000000Z-000000", "cell": cell.name},
-            "cell": cell.name,
+    return {"cell": cell.name,
             "area": 20.0192,
             "capacitance": capacitance,
             "arcs": [fake_arc(arc, rows) for arc in cell.arcs],
@@ -139,11 +137,34 @@ def fake_data(cell, mode="extracted", corner="nominal", kit=KIT, rows=7):
             "counts": {"loads": 1, "runs": 1}}
 
 
-def write_data(root, data, mode="extracted", corner="nominal"):
-    path = root / mode / corner / f"{data['cell']}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data))
+def unchecked_data(cell):
+    # as the sweep writes a cell with checks under --no-checks
+    return {**fake_data(cell), "checks": None}
+
+
+def sealed(root, cell, data=None, **change):
+    """A current data file of fake values in the scratch project at root."""
+    return project.sealed(root, cell.short, content=data or fake_data(cell), **change)
+
+
+def resealed(path, **change):
+    """The data file at path with its record changed, sealed again."""
+    content = json.loads(path.read_text())
+    content["record"].update(change)
+    store.write(path, content)
     return path
+
+
+@pytest.fixture
+def root(tmp_path, monkeypatch):
+    # commands run from the project root, and libraries name data files relative to it
+    monkeypatch.chdir(tmp_path)
+    return project.scratch(tmp_path)
+
+
+def build(root, cells, header=None, no_checks=False):
+    return liberty.build("nominal", "extracted", root / "build/data", root / "build/lib",
+                         header or fake_header(), cells, no_checks=no_checks)
 
 
 # ==============================================================================
@@ -295,17 +316,18 @@ def test_missing_base_template_fails():
 # ==============================================================================
 # Build
 # ==============================================================================
-def test_build_writes_each_cell(tmp_path):
-    for cell in (DFXTP, INV):
-        write_data(tmp_path / "data", fake_data(cell))
-    paths = liberty.build("nominal", "extracted", tmp_path / "data", tmp_path / "lib",
-                          fake_header(), [DFXTP, INV])
+def test_build_writes_each_cell(root):
+    sources = [sealed(root, cell) for cell in (DFXTP, INV)]
+    paths = build(root, [DFXTP, INV])
     # the control inverter is written beside the cells, out of the merge's reach
-    assert paths == [tmp_path / "lib/extracted/nominal" / f"{DFXTP.name}.lib",
-                     tmp_path / "lib/extracted/nominal/control" / f"{INV.name}.lib"]
-    assert sorted((tmp_path / "lib/extracted/nominal").glob("*.lib")) == paths[:1]
-    assert all(path.read_text().startswith(liberty.BANNER + '\nlibrary ("cornereffort_nominal")')
-               for path in paths)
+    assert paths == [root / "build/lib/extracted/nominal" / f"{DFXTP.name}.lib",
+                     root / "build/lib/extracted/nominal/control" / f"{INV.name}.lib"]
+    assert sorted((root / "build/lib/extracted/nominal").glob("*.lib")) == paths[:1]
+    for path, source in zip(paths, sources):
+        checksum = json.loads(source.read_text())["record"]["checksum"]
+        note = f"/* data build/data/extracted/nominal/{source.name} checksum {checksum} */"
+        assert path.read_text().startswith(
+            f'{liberty.BANNER}\n{note}\nlibrary ("cornereffort_nominal")')
 
 
 @pytest.mark.parametrize("key, value", [
@@ -314,41 +336,108 @@ def test_build_writes_each_cell(tmp_path):
     ("kit_file", str(HOT_KIT)),
     ("cell",     INV.name),
 ])
-def test_build_refuses_other_record(tmp_path, key, value):
-    data = fake_data(DFXTP)
-    data["record"][key] = value
-    path = write_data(tmp_path, data)
-    with pytest.raises(LibertyError, match=rf"{re.escape(str(path))}: record {key}"):
-        liberty.build("nominal", "extracted", tmp_path, tmp_path / "lib", fake_header(), [DFXTP])
-    assert not (tmp_path / "lib").exists()
+def test_build_refuses_other_record(root, key, value):
+    path = resealed(sealed(root, DFXTP), **{key: value})
+    with pytest.raises((LibertyError, StoreError), match=rf"{re.escape(str(path))}: record {key}"):
+        build(root, [DFXTP])
+    assert not (root / "build/lib").exists()
 
 
-def test_build_refuses_record_without_kit_file(tmp_path):
-    data = fake_data(DFXTP)
-    del data["record"]["kit_file"]
-    write_data(tmp_path, data)
-    with pytest.raises(LibertyError, match="record: no field 'kit_file'"):
-        liberty.build("nominal", "extracted", tmp_path, tmp_path / "lib", fake_header(), [DFXTP])
+def test_build_refuses_record_without_kit_file(root):
+    path = sealed(root, DFXTP)
+    content = json.loads(path.read_text())
+    del content["record"]["kit_file"]
+    store.write(path, content)
+    with pytest.raises(StoreError, match=rf"{re.escape(str(path))}: record lacks kit_file"):
+        build(root, [DFXTP])
 
 
-def test_build_missing_data_file_fails(tmp_path):
-    with pytest.raises(LibertyError, match=rf"{DFXTP.name}\.json: data file missing"):
-        liberty.build("nominal", "extracted", tmp_path, tmp_path / "lib", fake_header(), [DFXTP])
+def test_build_missing_data_file_fails(root):
+    with pytest.raises(StoreError, match=rf"{DFXTP.name}\.json: data file not found"):
+        build(root, [DFXTP])
 
 
-def test_build_garbled_data_file_fails(tmp_path):
-    path = write_data(tmp_path, fake_data(DFXTP))
+def test_build_garbled_data_file_fails(root):
+    path = sealed(root, DFXTP)
     path.write_text(path.read_text()[:-20])
-    with pytest.raises(LibertyError, match="unreadable data file"):
-        liberty.build("nominal", "extracted", tmp_path, tmp_path / "lib", fake_header(), [DFXTP])
+    with pytest.raises(StoreError, match=rf"{re.escape(str(path))}: not a data file"):
+        build(root, [DFXTP])
 
 
-def test_build_names_file_of_bad_table(tmp_path):
+def test_build_names_file_of_bad_table(root):
     data = fake_data(DFXTP)
     data["arcs"][0]["rise_transition"][0].pop()
-    path = write_data(tmp_path, data)
+    path = sealed(root, DFXTP, data)
     with pytest.raises(LibertyError, match=re.escape(f"{path}: cell {DFXTP.name} arc CLK:Q")):
-        liberty.build("nominal", "extracted", tmp_path, tmp_path / "lib", fake_header(), [DFXTP])
+        build(root, [DFXTP])
+
+
+def test_build_refuses_changed_deck(root):
+    path = sealed(root, DFXTP, decks={"cell.sp": "0" * 64})
+    with pytest.raises(StoreError, match=rf"{re.escape(str(path))}: deck cell.sp has changed"):
+        build(root, [DFXTP])
+
+
+def test_build_refuses_changed_netlist(root):
+    path = sealed(root, DFXTP)
+    project.netlist(root, DFXTP.name, text=f".subckt {DFXTP.name} CLK D Q\n.ends\n")
+    with pytest.raises(StoreError, match=rf"{re.escape(str(path))}: its netlist .* has changed"):
+        build(root, [DFXTP])
+
+
+def test_build_refuses_edited_data_file(root):
+    path = sealed(root, DFXTP)
+    content = json.loads(path.read_text())
+    content["area"] = 21.0
+    path.write_text(json.dumps(content))
+    with pytest.raises(StoreError, match=rf"{re.escape(str(path))}: content does not match"):
+        build(root, [DFXTP])
+
+
+def test_build_refuses_control_inverter_of_other_run(root):
+    sealed(root, DFXTP)
+    path = sealed(root, INV, kit_hash="0" * 64)
+    with pytest.raises(StoreError, match=rf"{re.escape(str(path))}: kit file .* has changed"):
+        build(root, [DFXTP, INV])
+    assert not (root / "build/lib").exists()
+
+
+def test_build_refuses_data_swept_without_constraints(root):
+    path = sealed(root, DFXTP, unchecked_data(DFXTP), checks=False)
+    with pytest.raises(LibertyError, match=rf"{re.escape(str(path))}: swept with --no-checks"):
+        build(root, [DFXTP])
+
+
+def test_build_refuses_cells_swept_with_and_without_constraints(root):
+    sealed(root, DFXTP, unchecked_data(DFXTP), checks=False)
+    path = sealed(root, DLXTN)
+    with pytest.raises(StoreError, match=rf"{re.escape(str(path))}: swept with constraints"):
+        build(root, [DFXTP, DLXTN], no_checks=True)
+
+
+@pytest.mark.parametrize("swept", ["without checks", "with checks"])
+def test_build_without_checks_writes_no_constraints(root, swept):
+    if swept == "with checks":
+        sealed(root, DFXTP)
+    else:
+        sealed(root, DFXTP, unchecked_data(DFXTP), checks=False)
+    (path,) = build(root, [DFXTP], no_checks=True)
+    text = path.read_text()
+    assert "_constraint" not in text and "vio_3_3_1" not in text
+    assert check_groups(text, "D") == [] and len(timing_groups(text, "CLK")) == 1
+
+
+def test_cli_prints_refusal_on_one_line(root, capsys):
+    path = sealed(root, DFXTP, unchecked_data(DFXTP), checks=False)
+    assert cli.main(["liberty", "--cells", "dfxtp_1"]) == 1
+    error = capsys.readouterr().err
+    name = path.relative_to(root)
+    assert error.startswith(f"cornereffort liberty: {name}: swept with --no-checks")
+    assert error.count("\n") == 1
+
+    assert cli.main(["liberty", "--cells", "dfxtp_1", "--no-checks"]) == 0
+    assert "_constraint" not in (root / "build/lib/extracted/nominal" /
+                                 f"{DFXTP.name}.lib").read_text()
 
 
 # ==============================================================================
@@ -414,14 +503,59 @@ def test_merge_garbled_library_fails(tmp_path):
         liberty.merge([path], tmp_path / "merged.lib")
 
 
-def test_main_merges_corner(tmp_path, capsys):
-    paths = cell_libraries(tmp_path / "extracted/nominal")
+def merge_corner():
     liberty.main(["merge", "--corner", "nominal", "--mode", "extracted",
-                  "--lib-root", str(tmp_path)])
-    target = tmp_path / "extracted/cornereffort_nominal.lib"
-    assert target.read_text().count("cell (") == 2
+                  "--lib-root", "build/lib"])
+    return Path("build/lib/extracted/cornereffort_nominal.lib")
+
+
+def test_main_merges_corner(root, capsys):
+    for cell in (DFXTP, DLXTN):
+        sealed(root, cell)
+    paths = build(root, [DFXTP, DLXTN])
+    target = merge_corner()
+    text = target.read_text()
+    assert text.count("cell (") == 2
+    assert text.startswith(f'{liberty.BANNER}\nlibrary ("cornereffort_nominal")')
     assert capsys.readouterr().out.splitlines() == \
-        [f"merged {path} into {target}" for path in sorted(paths)]
+        [f"merged {path.relative_to(root)} into {target}" for path in sorted(paths)]
+
+
+def test_merge_refuses_library_without_data_comment(root):
+    sealed(root, DFXTP)
+    (path,) = build(root, [DFXTP])
+    path.write_text(liberty.cell_library(fake_data(DFXTP), fake_header(), DFXTP, "nominal"))
+    with pytest.raises(SystemExit, match=rf"{re.escape(str(path.relative_to(root)))}: "
+                                         r"no data comment"):
+        merge_corner()
+
+
+def test_merge_refuses_library_of_data_swept_again(root):
+    sealed(root, DFXTP)
+    (path,) = build(root, [DFXTP])
+    sealed(root, DFXTP, run="20261222T000000Z-0d0e0f")
+    with pytest.raises(SystemExit, match=rf"{re.escape(str(path.relative_to(root)))}: "
+                                         r"written from an older data file"):
+        merge_corner()
+
+
+def test_merge_refuses_deck_hashes_that_differ(root):
+    for cell in (DFXTP, DLXTN):
+        sealed(root, cell)
+    build(root, [DFXTP, DLXTN])
+    # the latch swept again with another deck, after its library was written
+    path = sealed(root, DLXTN, decks={"cell.sp": "0" * 64}).relative_to(root)
+    with pytest.raises(SystemExit, match=rf"{re.escape(str(path))}: deck cell.sp"):
+        merge_corner()
+
+
+def test_merge_refuses_cells_swept_with_and_without_constraints(root):
+    sealed(root, DFXTP, unchecked_data(DFXTP), checks=False)
+    build(root, [DFXTP], no_checks=True)
+    path = sealed(root, DLXTN).relative_to(root)
+    build(root, [DLXTN])
+    with pytest.raises(SystemExit, match=rf"{re.escape(str(path))}: swept with constraints"):
+        merge_corner()
 
 
 def test_main_without_libraries_fails(tmp_path):
@@ -474,15 +608,14 @@ def test_yosys_reads_library(tmp_path):
     assert DFXTP.name in output and INV.name in output
 
 
-def test_kit_header_library_reads(tmp_path):
+def test_kit_header_library_reads(root, tmp_path):
     from cornereffort import kit
 
     kit_file = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / KIT.name
     header   = kit.read_header(kit_file)
     for cell in (DFXTP, INV):
-        write_data(tmp_path / "data", fake_data(cell, kit=kit_file))
-    paths   = liberty.build("nominal", "extracted", tmp_path / "data", tmp_path / "lib",
-                            header, [DFXTP, INV])
+        sealed(root, cell)
+    paths   = build(root, [DFXTP, INV], header)
     library = liberty.merge(paths, tmp_path / "cornereffort_nominal.lib")
 
     text = library.read_text()

@@ -15,9 +15,10 @@ KIT_NAME = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 def record(kit, **change):
-    base = {"mode": "extracted", "corner": "nominal", "kit_file": str(kit),
+    base = {"mode": "extracted", "corner": "nominal", "kit_file": str(kit), "kit_hash": "2" * 64,
             "netlist": f"build/netlists/extracted/{CELL}.spice",
-            "netlist_hash": "0" * 64, "decks": {"cell.sp": "1" * 64},
+            "netlist_hash": "0" * 64, "decks": {"cell.sp": "1" * 64}, "modules": "3" * 64,
+            "options": {"constraints": True}, "grid": {}, "checksum": "",
             "run": "20261220T031500Z-1a2b3c", "cell": CELL}
     return {**base, **change}
 
@@ -69,7 +70,7 @@ def test_run_id():
 def test_round_trip(tmp_path):
     path = data_file(tmp_path)
     content = store.read(path, "extracted", "nominal", CELL, kit_path(tmp_path))
-    assert content["record"] == record(kit_path(tmp_path))
+    assert content["record"] == record(kit_path(tmp_path), checksum=store.checksum(content))
     assert content["counts"] == {"loads": 1, "runs": 12}
     assert not list(path.parent.glob("*.partial"))
 

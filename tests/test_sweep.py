@@ -1,90 +1,262 @@
 # ------------------------------------------------------------------------------
-# test_sweep.py    sweep with stubbed jobs: a worker crash and old data files
+# test_sweep.py    sweep with stubbed jobs: crashes, current files, interrupts
 # ------------------------------------------------------------------------------
 import json
-import shutil
+import os
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
-from cornereffort import cells, store, sweep
+import project
+from cornereffort import cells, corners, store, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 DFXTP_1 = "sky130_fd_sc_hd__dfxtp_1"
 DFXTP_4 = "sky130_fd_sc_hd__dfxtp_4"
 INV_1 = "sky130_fd_sc_hd__inv_1"
+# queue order: the chains and dfxtp_1, then dfxtp_4 and dlxtn_1 block two workers,
+# and dlclkp_4 and inv_1 wait
+QUICK = ("dfxtp_1",)
 
 
 # stubs run in the spawned workers, so they live at module level
+def stub_record(cell_short, corner_name, mode, run, checks=True, chains=False):
+    root = sweep._worker["root"]
+    cell = cells.lookup(cell_short)
+    corner = corners.corner(corner_name, root / "corners.toml")
+    return sweep.record(root, mode, corner, cell.name,
+                        store.netlist_path(root, mode, cell.name), run, checks, chains)
+
+
 def stub_tau(corner_name, mode, run):
     chain = json.loads((ROOT / "tests/cases/run_nominal/tau.json").read_text())
-    chain["record"]["run"] = run
+    chain["record"] = stub_record("inv_1", corner_name, mode, run, chains=True)
     return chain
 
 
 def stub_cell(cell_short, corner_name, mode, run, checks=True):
     if cell_short == "dfxtp_4":
         raise RuntimeError("stubbed worker crash")
-    return {"record": {"mode": mode, "corner": corner_name, "cell": cell_short, "run": run},
-            "counts": {"loads": 1, "runs": 0}}
+    return {"record": stub_record(cell_short, corner_name, mode, run, checks),
+            "cell": cells.lookup(cell_short).name, "counts": {"loads": 1, "runs": 0}}
+
+
+def stub_blocking_cell(cell_short, corner_name, mode, run, checks=True):
+    # every cell but the quick ones waits until it is killed
+    if cell_short in QUICK:
+        return stub_cell(cell_short, corner_name, mode, run, checks)
+    (sweep._worker["root"] / f"started-{cell_short}").write_text(str(os.getpid()))
+    for _ in range(6000):
+        time.sleep(0.1)
+    raise RuntimeError("stubbed cell was never stopped")
+
+
+def run_of(root, cell_name):
+    return json.loads(store.data_path(root, "extracted", "nominal", cell_name).read_text()) \
+        ["record"]["run"]
 
 
 @pytest.fixture
-def project(tmp_path):
-    shutil.copy(ROOT / "corners.toml", tmp_path)
+def project_root(tmp_path):
+    project.scratch(tmp_path)
     for cell in (DFXTP_1, DFXTP_4, INV_1):
-        netlist = store.netlist_path(tmp_path, "extracted", cell)
-        netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(f".subckt {cell} A\n.ends\n")
-        store.write(store.data_path(tmp_path, "extracted", "nominal", cell), {"old": True})
+        project.netlist(tmp_path, cell)
     return tmp_path
 
 
-def test_crash_names_cell_and_leaves_no_old_file(project):
+def stub_sweep(root, names, **options):
+    return sweep.sweep(names, "nominal", jobs=2, root=root, cell_task=stub_cell,
+                       tau_task=stub_tau, **options)
+
+
+# ==============================================================================
+# Failures
+# ==============================================================================
+def test_crash_names_cell_and_drops_its_stale_file(project_root):
+    for cell in (DFXTP_1, DFXTP_4, INV_1):
+        store.write(store.data_path(project_root, "extracted", "nominal", cell), {"old": True})
     with pytest.raises(sweep.SweepError) as failure:
-        sweep.sweep("dfxtp_1,dfxtp_4", "nominal", jobs=2, root=project,
-                    cell_task=stub_cell, tau_task=stub_tau)
+        stub_sweep(project_root, "dfxtp_1,dfxtp_4")
     assert "dfxtp_4" in str(failure.value)
     assert "stubbed worker crash" in str(failure.value)
+    assert "stale data file was removed" in str(failure.value)
     assert "dfxtp_1:" not in str(failure.value)
 
-    # the crashed cell has no data file, the other cell's is new, the control was kept
-    assert not store.data_path(project, "extracted", "nominal", DFXTP_4).exists()
-    written = json.loads(store.data_path(project, "extracted", "nominal", DFXTP_1).read_text())
-    assert written["record"]["cell"] == "dfxtp_1"
-    control = json.loads(store.data_path(project, "extracted", "nominal", INV_1).read_text())
-    assert control == {"old": True}
-    assert store.tau_path(project, "extracted", "nominal").is_file()
+    # the crashed cell has no data file, the others are new and current
+    assert not store.data_path(project_root, "extracted", "nominal", DFXTP_4).exists()
+    for cell in (DFXTP_1, INV_1):
+        path = store.data_path(project_root, "extracted", "nominal", cell)
+        store.current(path, store.read(path))
+    assert store.tau_path(project_root, "extracted", "nominal").is_file()
 
 
-def test_chains_alone_keep_every_cell_file(project):
-    store.tau_path(project, "extracted", "nominal").write_text("{}")
-    sweep.sweep("dfxtp_1", "nominal", jobs=2, root=project, cell_task=stub_cell,
-                tau_task=stub_tau, chains_only=True)
-    for cell in (DFXTP_1, DFXTP_4, INV_1):
-        assert json.loads(store.data_path(project, "extracted", "nominal", cell).read_text()) \
-            == {"old": True}
-    tau = json.loads(store.tau_path(project, "extracted", "nominal").read_text())
-    assert tau["fanouts"] == list(sweep.FANOUTS)
-
-
-def test_missing_netlist_fails_before_any_run(project):
-    store.netlist_path(project, "extracted", DFXTP_4).unlink()
+def test_missing_netlist_fails_before_any_run(project_root):
+    store.write(store.data_path(project_root, "extracted", "nominal", DFXTP_4), {"old": True})
+    store.netlist_path(project_root, "extracted", DFXTP_4).unlink()
     with pytest.raises(sweep.SweepError, match=f"{DFXTP_4}.spice: netlist not found"):
-        sweep.sweep("dfxtp_4", "nominal", jobs=1, root=project,
-                    cell_task=stub_cell, tau_task=stub_tau)
-    assert store.data_path(project, "extracted", "nominal", DFXTP_4).exists()
+        stub_sweep(project_root, "dfxtp_4")
+    assert store.data_path(project_root, "extracted", "nominal", DFXTP_4).exists()
 
 
-def test_unknown_cell_and_corner_fail(project):
+def test_unknown_cell_and_corner_fail(project_root):
     with pytest.raises(ValueError, match="nokit_cell"):
-        sweep.sweep("nokit_cell", "nominal", root=project)
+        sweep.sweep("nokit_cell", "nominal", root=project_root)
     with pytest.raises(ValueError, match="warm"):
-        sweep.sweep("dfxtp_1", "warm", root=project)
+        sweep.sweep("dfxtp_1", "warm", root=project_root)
+
+
+# ==============================================================================
+# Current files
+# ==============================================================================
+def test_current_files_are_kept_and_named(project_root, capsys):
+    first = stub_sweep(project_root, "dfxtp_1")
+    capsys.readouterr()
+    assert stub_sweep(project_root, "dfxtp_1") is None
+    said = capsys.readouterr().out
+    assert "kept dfxtp_1, inv_1, the fanout chains at nominal" in said
+    assert "nothing to sweep" in said
+    assert run_of(project_root, DFXTP_1) == run_of(project_root, INV_1) == first
+
+
+def test_changed_netlist_sweeps_its_cell_again(project_root, capsys):
+    first = stub_sweep(project_root, "dfxtp_1")
+    project.netlist(project_root, DFXTP_1, text=f".subckt {DFXTP_1} A Y\n* new\n.ends\n")
+    second = stub_sweep(project_root, "dfxtp_1")
+    said = capsys.readouterr().out
+    assert "dfxtp_1 is stale (netlist_hash changed)" in said
+    assert run_of(project_root, DFXTP_1) == second != first
+    assert run_of(project_root, INV_1) == first
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"modules": "0" * 64},                 "modules changed"),
+    ({"decks": {"cell.sp": "0" * 64}},      "decks changed"),
+    ({"options": {"constraints": False}},   "options changed"),
+    ({"grid": {}},                          "grid changed"),
+    ({"kit_hash": "0" * 64},                "kit_hash changed"),
+])
+def test_stale_record_sweeps_again(project_root, capsys, change, reason):
+    project.sealed(project_root, "dfxtp_1", **change)
+    stub_sweep(project_root, "dfxtp_1")
+    assert f"dfxtp_1 is stale ({reason})" in capsys.readouterr().out
+    assert store.read(store.data_path(project_root, "extracted", "nominal", DFXTP_1)) \
+        ["record"]["options"] == {"constraints": True}
+
+
+def test_edited_file_sweeps_again(project_root, capsys):
+    path = project.sealed(project_root, "dfxtp_1", content={"counts": {"loads": 1, "runs": 7}})
+    path.write_text(path.read_text().replace('"runs": 7', '"runs": 8'))
+    stub_sweep(project_root, "dfxtp_1")
+    assert "dfxtp_1 is stale (content does not match its checksum" in capsys.readouterr().out
+
+
+def test_options_without_checks_sweep_again(project_root):
+    first = stub_sweep(project_root, "dfxtp_1")
+    second = stub_sweep(project_root, "dfxtp_1", checks=False)
+    assert run_of(project_root, DFXTP_1) == second != first
+    # the control has no checks, so the option leaves it current
+    assert run_of(project_root, INV_1) == first
+
+
+def test_force_sweeps_all(project_root):
+    first = stub_sweep(project_root, "dfxtp_1")
+    second = stub_sweep(project_root, "dfxtp_1", force=True)
+    assert run_of(project_root, DFXTP_1) == run_of(project_root, INV_1) == second != first
+    tau = store.read(store.tau_path(project_root, "extracted", "nominal"))
+    assert tau["record"]["run"] == second
+
+
+def test_chains_alone_keep_every_cell_file(project_root):
+    first = stub_sweep(project_root, "dfxtp_1")
+    second = stub_sweep(project_root, "dfxtp_1", chains_only=True, force=True)
+    assert run_of(project_root, DFXTP_1) == run_of(project_root, INV_1) == first
+    tau = store.read(store.tau_path(project_root, "extracted", "nominal"))
+    assert tau["record"]["run"] == second and tau["fanouts"] == list(sweep.FANOUTS)
+
+
+# ==============================================================================
+# Interrupts
+# ==============================================================================
+BLOCKING_SWEEP = """
+import sys
+sys.path.insert(0, {tests!r})
+import test_sweep
+from cornereffort import sweep
+try:
+    sweep.sweep("dfxtp_1,dfxtp_4,dlxtn_1,dlclkp_4", "nominal", jobs=2, root={root!r},
+                cell_task=test_sweep.stub_blocking_cell, tau_task=test_sweep.stub_tau)
+except sweep.SweepInterrupted as stop:
+    sys.exit(128 + stop.signum)
+"""
+
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    return True
+
+
+@pytest.mark.parametrize("signum, group", [
+    (signal.SIGINT,  False),
+    (signal.SIGTERM, False),
+    (signal.SIGINT,  True),
+])
+def test_interrupt_keeps_written_cells(project_root, signum, group):
+    for cell in ("dlxtn_1", "dlclkp_4"):
+        project.netlist(project_root, cells.lookup(cell).name)
+    script = BLOCKING_SWEEP.format(tests=str(ROOT / "tests"), root=str(project_root))
+    # a session of its own, so that a failed test can stop the whole group
+    child = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE,
+                             stderr=subprocess.PIPE, text=True, cwd=ROOT,
+                             start_new_session=True)
+    quick = store.data_path(project_root, "extracted", "nominal", DFXTP_1)
+    for _ in range(600):
+        if len(list(project_root.glob("started-*"))) == 2 and quick.is_file():
+            break
+        time.sleep(0.1)
+    else:
+        os.killpg(child.pid, signal.SIGKILL)
+        pytest.fail(f"the stub sweep never reached two blocked cells: {child.communicate()}")
+
+    # a terminal's Ctrl-C reaches the whole process group
+    if group:
+        os.killpg(child.pid, signum)
+    else:
+        child.send_signal(signum)
+    try:
+        out, err = child.communicate(timeout=120)
+    finally:
+        if child.poll() is None:
+            os.killpg(child.pid, signal.SIGKILL)
+    assert child.returncode == 128 + signum
+    assert "Traceback" not in err
+
+    last = out.strip().splitlines()[-1]
+    name = signal.Signals(signum).name
+    assert f"stopped by {name}: written the fanout chains, dfxtp_1; " \
+           f"not swept dfxtp_4, dlxtn_1, dlclkp_4, inv_1" in last
+
+    # completed files kept, blocked workers gone, the queued cells never started
+    store.current(quick, store.read(quick))
+    for cell in ("dfxtp_4", "dlxtn_1", "dlclkp_4", "inv_1"):
+        assert not store.data_path(project_root, "extracted", "nominal",
+                                   cells.lookup(cell).name).exists()
+    pids = [int(path.read_text()) for path in project_root.glob("started-*")]
+    assert len(pids) == 2
+    for _ in range(100):
+        if not any(alive(pid) for pid in pids):
+            break
+        time.sleep(0.1)
+    assert not any(alive(pid) for pid in pids)
 
 
 def test_longest_cells_first():
-    from cornereffort import cells
     order = sorted(cells.CELLS.values(), key=lambda cell: -sweep.searches(cell))
     assert [cell.short for cell in order[:2]] == ["sdfxtp_2", "dfrtn_1"]
     assert order[-1].short == "inv_1"

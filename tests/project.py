@@ -1,0 +1,40 @@
+# ------------------------------------------------------------------------------
+# project.py    current data files in a scratch project, for tests
+# ------------------------------------------------------------------------------
+import shutil
+from pathlib import Path
+
+from cornereffort import cells, corners, store, sweep
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def scratch(root):
+    """corners.toml and a folder tree like the project's, under root."""
+    root = Path(root)
+    shutil.copy(ROOT / "corners.toml", root / "corners.toml")
+    return root
+
+
+def netlist(root, cell_name, mode="extracted", text=None):
+    path = store.netlist_path(root, mode, cell_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if text is not None or not path.is_file():
+        path.write_text(text or f".subckt {cell_name} A Y\n.ends\n")
+    return path
+
+
+def sealed(root, cell_short, content=None, corner="nominal", mode="extracted", checks=True,
+           run="20261221T000000Z-0a0b0c", chains=False, **change):
+    """Write a data file whose record matches the files now on disk, then seal it."""
+    root = scratch(root) if not (Path(root) / "corners.toml").is_file() else Path(root)
+    cell = cells.lookup(cell_short)
+    found = corners.corner(corner, root / "corners.toml")
+    source = netlist(root, cell.name, mode)
+    record = {**sweep.record(root, mode, found, cell.name, source, run, checks, chains),
+              **change}
+    content = {"cell": cell.name, **(content or {}), "record": record}
+    path = store.tau_path(root, mode, found.name) if chains else \
+        store.data_path(root, mode, found.name, cell.name)
+    store.write(path, content)
+    return path
