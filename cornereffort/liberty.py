@@ -493,12 +493,16 @@ def split_items(body, path):
     return items
 
 
-def read_library(path):
+def library_source(path):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise LibertyError(f"{path}: unreadable library ({error})") from None
-    match = LIBRARY.match(text)
+    return text, LIBRARY.match(text)
+
+
+def read_library(path):
+    text, match = library_source(path)
     end   = text.rfind("}")
     if not match or end < match.end():
         raise LibertyError(f"{path}: no library group")
@@ -521,11 +525,7 @@ def read_library(path):
 
 def written_from(path):
     """The data file and checksum named in a cell library's second comment."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LibertyError(f"{path}: unreadable library ({error})") from None
-    match = LIBRARY.match(text)
+    text, match = library_source(path)
     note  = DATA_NOTE.search(text, 0, match.start(1)) if match else None
     if not note:
         raise LibertyError(f"{path}: no data comment (write it again with cornereffort liberty)")

@@ -688,6 +688,14 @@ def main(argv=None):
     parser.add_argument("--counts", default=None, help="committed run counts (CSV)")
     parser.add_argument("--pending", default="signoff/pending")
     arguments = parser.parse_args(argv)
+    try:
+        return verify(arguments)
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"verify: {error}", file=sys.stderr)
+        return 1
+
+
+def verify(arguments):
     from . import chains, pending
 
     corner = corners.corner(arguments.corner)

@@ -191,7 +191,7 @@ The control sweeps showed that the kit's ss_n40C_1v28 tables do not follow the d
 6. The review of the six-cell library
 =====================================
 
-The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compared with direct ngspice runs that the project had not made, and the code was read for faults that CI would not catch. The table gives the faults of the models and their checks that are repaired. The review's other faults (L2, L4 to L8 and L10 to L12) stand in signoff/pending as open:review rows until they are repaired.
+The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compared with direct ngspice runs that the project had not made, and the code was read for faults that CI would not catch. The table gives the faults of the models and their checks that are repaired. The review's other faults (L6 to L8 and L12) stand in signoff/pending as open:review rows until they are repaired.
 
 .. list-table::
    :header-rows: 1
@@ -205,15 +205,35 @@ The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compa
      - A timing group without ``when`` took, per output edge, the side state with the largest delay and wrote that state's transition too. At the dfrtn_1 clear (RESET_B to Q, nominal, slew 1.452 ns, load 25.11 fF) CLK_N high gives the larger delay (840.3 against 834.5 ps) and CLK_N low the slower fall (159.4 against 144.8 ps), so the written fall_transition was 9.2% below the slowest edge that the group allows.
      - Each table (cell_rise, cell_fall, rise_transition, fall_transition) takes its own largest value over the side states, and the data file records the state of each table and entry (cornereffort/bench.py, ``slowest``; cornereffort/sweep.py).
      - tests/test_bench.py (the four clear states of the failing case in both orders give 840.32 ps from CLK_N=1, D=0 and 159.45 ps from CLK_N=0, D=1, and two states whose delay and transition worsts lie apart, both orders); tests/test_sweep.py (the grid records a state per table). Sweep 20261220T222638Z-0a394f writes 159.35 ps at the failing point. In reports/unseen_nominal.csv the largest error of the clear's fall_transition at the unseen midpoints is -3.29% (-2.65 ps at slew 0.988 ns, load 5.74 fF), where it was +4.25% (+7.95 ps at slew 0.4286 ns, load 40.4 fF) before the repair.
+   * - L2
+     - The records' netlist and deck hashes were never compared. A control swept under an older deck rebuilt its library without a word, the merge took every per-cell library of a corner, and a data file with one cell_rise value edited to 1e6 gave g = -784014 and a Liberty table holding 1000000.
+     - Every data file records its mode, corner, kit file and its hash, the netlist's path and hash, the hash of the deck it ran, the hash of the simulating modules, the sweep options, the grid and a checksum of its own content (cornereffort/sweep.py, ``record``; cornereffort/store.py). Fit, liberty, the merge and verify read their inputs through ``store.inputs``, which refuses a failed checksum, a value that is not finite (or not positive, for transitions, capacitances and loads), a netlist or deck that differs from the file on disk, and inputs of one corner that disagree in mode, kit, deck or constraints option, naming the file. Each per-cell library names its data file and checksum, and the merge checks both. verify also refuses an effort model fitted from other data files than those on disk.
+     - tests/test_store.py (an edited value, bad values of every kind, a changed netlist, deck and kit, a netlist copy at its recorded path, the constraints option in both orders); tests/test_liberty.py (a changed deck and netlist, an edited file, a merge of two cells whose deck hashes differ, a library without its data comment, a library of data swept again); tests/test_cli.py and tests/test_verify.py (an edited file, a changed netlist, a model of other data).
    * - L3
      - tau and C_in cancel in the unseen-point check, and the tau hand check ran only on committed recordings, so fanout chains whose stages drive 2h copies doubled tau and moved every g, p and saturation load with CI green.
      - A second simulation of the chains at every corner of every sweep, in ``make verify`` (cornereffort/chains.py and cornereffort/decks/chains.sp): its own ngspice process and ``meas`` lines, its own chains built from the fanouts stated in tau.json, fitted the same way. tau, p_inv and s_ref must agree with the sweep's within 2%, and the sweep's tau · (4 + p_inv) with the second simulation's FO4 stage delay within 2%. The hand checks of g and p and of the saturation load run on the sweep's own data in ``make verify`` (reports/hand_CORNER.csv), and a saturation miss fails unless it stands in signoff/pending under its own key.
      - The faults chain_double_fanout and chain_half_fanout in signoff/ci.toml (``make chains``, then ``make chain-check``); tests/test_chains.py (a hand-worked fit, each figure just past 2% in both signs, every stage driving h inputs, missing, failed and unsettled measurements, one plain ngspice run); tests/test_verify.py (g, p and |S| against a hand calculation on a small table, just past 2% in both signs, swapped edges, a listed miss and a listed row that is met). reports/chains_nominal.csv, chains_low_vdd.csv and chains_hot.csv hold the CI sample's figures.
+   * - L4
+     - The users' ``cornereffort sweep ... --corner low_vdd`` followed by ``cornereffort fit --arc CLK:Q`` fitted nominal data, because fit defaulted to nominal. The documented ``--arc "CLK:Q when !SCE"`` was refused.
+     - Without ``--corner``, fit fits every corner that holds tau.json (with ``--cells``, the corners that hold any named cell), checks and fits each corner apart, and prints the corners fitted. Without ``--cells`` it fits every storage cell with data. ``RELATED:OUTPUT when COND`` selects the group whose ``when`` is exactly COND (cornereffort/effort.py, cornereffort/cli.py).
+     - tests/test_cli.py (the users' sequence on recorded data of one corner and of two corners, a named cell at the corners holding it, a named cell missing at one of them); tests/test_effort.py (every arc name that effort.csv writes, given as ``--arc``, selects exactly its arcs, and garbled forms fail).
+   * - L5
+     - An interrupt let the workers run on and start queued cells, lost the cells that finished after it and ended in a traceback. A rerun deleted the data files of the named cells first, so cells that had passed were swept again.
+     - On SIGINT or SIGTERM the sweep cancels the queued cells, kills its workers and their ngspice runs, writes every result that came back before the signal, prints one line naming the cells written and not swept, and exits with 128 plus the signal number. Workers ignore SIGINT, so a terminal's Ctrl-C reaches the parent alone. A cell whose record matches the disk is kept and named unless ``--force`` (``FORCE=yes``) is given, and a new file replaces the old one only when complete (cornereffort/sweep.py).
+     - tests/test_sweep.py (a stub sweep blocked in two workers, stopped by SIGINT and SIGTERM to its process and by SIGINT to its process group; a current file kept, a stale record of each kind swept again, ``--force``). The interrupted six-cell run at nominal typed again is in the closing note of this repair.
    * - L9
      - A repair of L3 that compares the chain with the control's fixed-slew table needs a bound of a factor of 2, because the table's slope times C_in(A) is 10 to 18 ps against the chain's 22 ps (a chain's input slew grows with h), and a half-fanout chain passes it best.
      - No table is taken as a second figure for tau. The reference is the second simulation of the chains, at 2% (L3).
      - The fault chain_half_fanout, which takes tau from 22.15 to 10.24 ps at nominal and fails the 2% bound by 53.8%.
 
+   * - L10
+     - Whether a file was current ignored the sweep options, so files swept without constraints would have been kept by a sweep with them, and its library written without constraints.
+     - The record holds the constraints option (none for a cell without checks) and the grid with its added points. ``cornereffort liberty`` refuses a cell with checks whose data has no constraints unless ``--no-checks`` asks for a library without them (``make lib CHECKS=no``).
+     - tests/test_liberty.py (a file swept without constraints built into a library with them is refused, and accepted with ``--no-checks``, which writes no constraint group; a merge of cells swept with and without constraints is refused); tests/test_sweep.py (a sweep without checks sweeps a file with them again, and keeps the control).
+   * - L11
+     - With one hash of the whole package in every record, the faults that patch the Liberty writer or the store made ``make lib`` refuse every data file, and the netlist copy of long_output_dfxtp_4 was refused.
+     - Only the simulating modules and corners.toml (``SIMULATING`` in cornereffort/sweep.py) decide a re-sweep, and later stages do not compare that hash. The netlist is hashed again at the path its record names, relative to the project's root.
+     - All eight faults of signoff/ci.toml are caught in CI. long_output_dfxtp_4 now sweeps dfxtp_4 with its constraints (case C15). tests/test_store.py (a netlist copy at its recorded path is current).
 Repairing L3 raised one case of the project's own.
 
 .. list-table::
@@ -228,3 +248,26 @@ Repairing L3 raised one case of the project's own.
      - The batch decks of the second simulations ran ngspice with ``-n``, which skips the kit's spinit and with it ``ngbehavior=hsa``, which the engine and signoff set. At low_vdd the second simulation of the chains then gave stage delays 0.7% shorter than the sweep's (tau 112.56 against 113.35 ps), while nominal and hot agreed to 0.01%.
      - The batch runs set the kit's spinit settings on the command line (cornereffort/second.py, ``simulate``), for the chains and for the kit-shift check alike.
      - tests/test_second.py reads every ``set`` of the kit's spinit and finds it in a batch run. At low_vdd the chains then agree to 0.0001% in tau (reports/chains_low_vdd.csv), and the kit-shift check's largest errors are -1.39% for dfxtp_1 and +1.54% for the control (reports/kitshift_low_vdd.csv), against -1.35% and +1.67% before.
+
+Repairing L2, L4, L5, L10 and L11 raised three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - C15
+     - long_output_dfxtp_4 swept dfxtp_4 again without its constraints (``CHECKS=no``) to save CI time. The merge now refuses such a cell beside five cells swept with them, and a build that fails catches nothing.
+     - The fault's build sweeps dfxtp_4 with its constraints (signoff/ci.toml).
+     - The faults check of the CI run in the closing note of this repair.
+   * - C16
+     - A rule that every delay be positive would refuse real data. The control inverter's cell_fall at nominal is -22.4 ps at the largest slew and smallest load, and hold constraints are negative.
+     - Delay and constraint values must be finite, and transitions, capacitances and saturation loads finite and positive (cornereffort/store.py, ``check_values``).
+     - tests/test_store.py (a negative delay and hold kept, a zero or negative transition, capacitance or load refused).
+   * - C17
+     - Python 3.11's process pool has no call that stops a busy worker, and shutting it down waits for the running jobs.
+     - On a stop signal the sweep kills the pool's worker processes itself (``_stop`` in cornereffort/sweep.py) before shutting the pool down.
+     - tests/test_sweep.py (the blocked workers are gone after the sweep exits).

@@ -203,8 +203,11 @@ def test_fit_folder_without_cells(scratch, capsys):
                           "cell data file")
 
 
-def test_fit_named_cell_without_data(scratch, capsys):
-    seal_run(scratch, OTHER)
+@pytest.mark.parametrize("runs", [(OTHER,), ("nominal", OTHER)])
+def test_fit_named_cell_without_data(scratch, capsys, runs):
+    # with nominal holding both cells, the other corner still misses dfxtp_4
+    for corner in runs:
+        seal_run(scratch, corner)
     code, out, err = fit(capsys, "--cells", "dfxtp_1,dfxtp_4", "--report", "effort.csv")
     assert code == 1
     assert err.startswith(f"cornereffort fit: build/data/extracted/{OTHER}/"
@@ -235,15 +238,6 @@ def test_fit_named_cell_at_the_corners_holding_it(scratch, capsys):
     assert out[0] == "fitted nominal"
     code, out, err = fit(capsys, "--cells", "dfxtp_1", "--report", "x.csv")
     assert out[0] == f"fitted {', '.join(sorted(['nominal', OTHER]))}"
-
-
-def test_fit_named_cell_missing_at_one_of_its_corners(scratch, capsys):
-    seal_run(scratch, "nominal")
-    seal_run(scratch, OTHER)
-    code, out, err = fit(capsys, "--cells", "dfxtp_1,dfxtp_4", "--report", "x.csv")
-    assert code == 1
-    assert err.startswith(f"cornereffort fit: build/data/extracted/{OTHER}/"
-                          f"sky130_fd_sc_hd__dfxtp_4.json: data file not found")
 
 
 # ==============================================================================

@@ -236,3 +236,183 @@ def test_capacitance_key_missing(key):
     del data["capacitance"]["CLK"][key]
     with pytest.raises(StoreError, match=f"capacitance of CLK: {key}"):
         store.pin_capacitance(data, "CLK")
+
+
+# ==============================================================================
+# Checksum and values
+# ==============================================================================
+def sealed_file(tmp_path, content):
+    path = store.data_path(tmp_path, "extracted", "nominal", CELL)
+    store.write(path, {"record": record(kit_path(tmp_path)), "cell": CELL, **content})
+    return path
+
+
+def test_edited_value_fails_checksum(tmp_path):
+    path = sealed_file(tmp_path, {"arcs": [{"related_pin": "CLK", "pin": "Q",
+                                            "cell_rise": [[0.2715, 0.3]]}]})
+    path.write_text(path.read_text().replace("0.2715", "1000000.0"))
+    with pytest.raises(StoreError, match=re.escape(f"{path}: content does not match its checksum")):
+        store.read(path)
+
+
+def test_checksum_ignores_key_order_and_layout(tmp_path):
+    path = sealed_file(tmp_path, {"counts": {"loads": 1, "runs": 12}})
+    content = json.loads(path.read_text())
+    path.write_text(json.dumps(dict(reversed(list(content.items())))))
+    assert store.read(path)["counts"]["runs"] == 12
+
+
+def arc_with(**tables):
+    return {"arcs": [{"related_pin": "CLK", "pin": "Q", **tables}]}
+
+
+@pytest.mark.parametrize("content, where", [
+    (arc_with(cell_rise=[[0.27, float("nan")]]),            "CLK:Q cell_rise"),
+    (arc_with(cell_fall=[[0.27, float("inf")]]),            "CLK:Q cell_fall"),
+    (arc_with(rise_transition=[[0.02, 0.0]]),               "CLK:Q rise_transition"),
+    (arc_with(fall_transition=[[0.02, -0.01]]),             "CLK:Q fall_transition"),
+    (arc_with(unseen={"rise_transition": [[-0.02]]}),       "CLK:Q unseen rise_transition"),
+    (arc_with(unseen={"cell_rise": [[None]]}),              "CLK:Q unseen cell_rise"),
+    (arc_with(saturation={"rise": {"loads": [0.1, 0.0], "delays": [0.3, 0.3]}}),
+     "CLK:Q saturation rise loads"),
+    (arc_with(saturation={"fall": {"loads": [0.1], "delays": ["0.3"]}}),
+     "CLK:Q saturation fall delays"),
+    ({"capacitance": {"CLK": {"rise": [0.0019, -0.0019, 0.0019], "fall": [1, 1, 1]}}},
+     "capacitance of CLK rise"),
+    ({"capacitance": {"D": {"rise": [1, 1, 1], "fall": [1, True, 1]}}},
+     "capacitance of D fall"),
+    ({"checks": [{"pin": "D", "timing_type": "setup_rising",
+                  "rise_constraint": {"values": [[0.07, float("nan")]]}}]},
+     "D setup_rising rise_constraint"),
+    ({"rise": [0.1, 0.2, -0.3]},                            "fanout chain rise"),
+    ({"fall_transition": [0.1, 0.0]},                       "fanout chain fall_transition"),
+])
+def test_bad_values_are_refused(tmp_path, content, where):
+    path = sealed_file(tmp_path, content)
+    with pytest.raises(StoreError, match=re.escape(f"{path}: {where}")):
+        store.read(path)
+
+
+def test_negative_delay_and_hold_are_kept(tmp_path):
+    # the control inverter's fall at a slow input, and a hold time
+    path = sealed_file(tmp_path, {**arc_with(cell_fall=[[-0.0224, 0.01]]),
+                                  "checks": [{"pin": "D", "timing_type": "hold_rising",
+                                              "rise_constraint": {"values": [[-0.03]]}}]})
+    assert store.read(path)["arcs"][0]["cell_fall"] == [[-0.0224, 0.01]]
+
+
+# ==============================================================================
+# Current against the disk
+# ==============================================================================
+@pytest.fixture
+def scratch(tmp_path):
+    import project
+    return project.scratch(tmp_path)
+
+
+def sealed_current(root, **change):
+    import project
+    path = project.sealed(root, "dfxtp_1", content={"counts": {"loads": 1, "runs": 12}},
+                          **change)
+    return path, store.read(path)
+
+
+def test_current_file_passes(scratch):
+    path, content = sealed_current(scratch)
+    assert store.current(path, content) is content
+    assert store.inputs([path], "extracted", "nominal") == [content]
+
+
+def test_changed_netlist_is_refused(scratch):
+    import project
+    path, content = sealed_current(scratch)
+    project.netlist(scratch, CELL, text=f".subckt {CELL} A Y\n* edited\n.ends\n")
+    with pytest.raises(StoreError, match=re.escape(f"{path}: its netlist build/netlists/")):
+        store.current(path, content)
+
+
+def test_missing_netlist_is_refused(scratch):
+    path, content = sealed_current(scratch)
+    store.netlist_path(scratch, "extracted", CELL).unlink()
+    with pytest.raises(StoreError, match="is gone"):
+        store.current(path, content)
+
+
+def test_netlist_at_its_recorded_path(scratch):
+    # a netlist copied elsewhere in the project is hashed where the record says
+    import project
+    copy = scratch / "build" / "run" / "extracted" / "nominal" / "worker-1" / f"{CELL}.spice"
+    copy.parent.mkdir(parents=True)
+    copy.write_text(f".subckt {CELL} A Y\n* longer output\n.ends\n")
+    path, content = sealed_current(scratch, netlist=str(copy.relative_to(scratch)),
+                                   netlist_hash=store.file_hash(copy))
+    project.netlist(scratch, CELL, text=f".subckt {CELL} A Y\n* other\n.ends\n")
+    assert store.current(path, content) is content
+
+
+def test_changed_deck_is_refused(scratch):
+    path, content = sealed_current(scratch, decks={"cell.sp": "0" * 64})
+    with pytest.raises(StoreError, match=re.escape(f"{path}: deck cell.sp has changed")):
+        store.current(path, content)
+
+
+def test_changed_kit_is_refused(scratch):
+    path, content = sealed_current(scratch, kit_hash="0" * 64)
+    with pytest.raises(StoreError, match=re.escape(f"{path}: kit file")):
+        store.current(path, content)
+
+
+def test_file_outside_a_project_is_refused(tmp_path):
+    path = tmp_path / f"{CELL}.json"
+    store.write(path, {"record": record(kit_path(tmp_path)), "cell": CELL})
+    with pytest.raises(StoreError, match="not under build/data/MODE/CORNER"):
+        store.current(path, store.read(path))
+
+
+def test_inputs_refuse_file_of_another_cell(scratch):
+    import shutil
+    path, _ = sealed_current(scratch)
+    other = path.with_name("sky130_fd_sc_hd__dfxtp_4.json")
+    shutil.copy(path, other)
+    with pytest.raises(StoreError, match=re.escape(f"{other}: record cell")):
+        store.inputs([other])
+
+
+# ==============================================================================
+# Agreement among the inputs
+# ==============================================================================
+@pytest.mark.parametrize("first, second", [(True, False), (False, True)])
+def test_constraints_option_must_agree_both_orders(tmp_path, first, second):
+    kit_file = kit_path(tmp_path)
+    contents = [{"record": record(kit_file, options={"constraints": first})},
+                {"record": record(kit_file, options={"constraints": None})},
+                {"record": record(kit_file, options={"constraints": second})}]
+    with pytest.raises(StoreError) as caught:
+        store.same_run(contents, ["first.json", "control.json", "third.json"])
+    message = str(caught.value)
+    assert message.startswith("third.json: swept") and "first.json" in message
+
+
+def test_control_without_checks_agrees(tmp_path):
+    kit_file = kit_path(tmp_path)
+    contents = [{"record": record(kit_file, options={"constraints": None})},
+                {"record": record(kit_file, options={"constraints": False})}]
+    assert store.same_run(contents, ["control.json", "cell.json"]) is None
+
+
+@pytest.mark.parametrize("key, value", [
+    ("decks",    {"cell.sp": "4" * 64}),
+    ("kit_hash", "5" * 64),
+])
+def test_decks_and_kit_hash_must_agree(tmp_path, key, value):
+    kit_file = kit_path(tmp_path)
+    contents = [{"record": record(kit_file)}, {"record": record(kit_file, **{key: value})}]
+    with pytest.raises(StoreError, match="second.json"):
+        store.same_run(contents, ["first.json", "second.json"])
+
+
+def test_chains_deck_beside_cell_deck_agrees(tmp_path):
+    kit_file = kit_path(tmp_path)
+    contents = [{"record": record(kit_file, decks={"fanout.sp": "6" * 64})},
+                {"record": record(kit_file)}]
+    assert store.same_run(contents, ["tau.json", "cell.json"]) is None

@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
-# test_verify.py    unseen-point, capacitance, kit and run-count checks
+# test_verify.py    unseen-point, capacitance, kit and run-count checks, inputs
 # ------------------------------------------------------------------------------
 import copy
 import csv
+import json
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ from cornereffort import effort, kit, store, verify
 from cornereffort.verify import VerifyError
 
 CASES = Path(__file__).parent / "cases"
+ROOT  = Path(__file__).resolve().parents[1]
 KIT   = CASES / "kit_tables.lib"
 
 TAU    = effort.Tau(tau=0.005, p_inv=1.2, fo4=0.026, s_ref=0.03)
@@ -543,3 +545,64 @@ def test_missing_capacitance_and_arc_fail():
         verify.hand_rows(data, CHAINS, hand_model(), "nominal")
     with pytest.raises(VerifyError, match="CLK:Q is not in the effort model"):
         verify.hand_rows(HAND_DATA, CHAINS, {"arcs": {}}, "nominal")
+
+
+# ==============================================================================
+# Inputs of make verify
+# ==============================================================================
+def verify_project(root, monkeypatch, cell_sum=None, tau_sum=None):
+    import project
+    monkeypatch.chdir(root)
+    recorded = json.loads((ROOT / "tests/cases/run_nominal/tau.json").read_text())
+    recorded.pop("record")
+    tau = project.sealed(root, "inv_1", content=recorded, chains=True)
+    cell = project.sealed(root, "dfxtp_1", content={"counts": {"loads": 1, "runs": 1}})
+    project.sealed(root, "inv_1", content={"counts": {"loads": 1, "runs": 1}})
+    sums = {"cell": store.read(cell)["record"]["checksum"],
+            "tau": store.read(tau)["record"]["checksum"]}
+    model = {"corners": [{"mode": "extracted", "corner": "nominal",
+                          "tau": {"record": {"checksum": tau_sum or sums["tau"]}},
+                          "cells": {"sky130_fd_sc_hd__dfxtp_1":
+                                    {"record": {"checksum": cell_sum or sums["cell"]}}}}]}
+    Path("effort.json").write_text(json.dumps(model))
+    Path("pending").write_text("")
+    return cell, tau
+
+
+def run_verify(capsys):
+    code = verify.main(["--corner", "nominal", "--cells", "dfxtp_1", "--effort", "effort.json",
+                        "--pending", "pending", "--reports", "reports"])
+    return code, capsys.readouterr().err
+
+
+def test_verify_refuses_model_of_another_data_file(tmp_path, monkeypatch, capsys):
+    cell, _ = verify_project(tmp_path, monkeypatch, cell_sum="0" * 64)
+    code, err = run_verify(capsys)
+    assert code == 1
+    assert err.splitlines() == [f"verify: effort.json: sky130_fd_sc_hd__dfxtp_1 was fitted from "
+                                f"another data file than build/data/extracted/nominal/"
+                                f"sky130_fd_sc_hd__dfxtp_1.json (run make fit)"]
+
+
+def test_verify_refuses_model_of_other_chains(tmp_path, monkeypatch, capsys):
+    verify_project(tmp_path, monkeypatch, tau_sum="0" * 64)
+    code, err = run_verify(capsys)
+    assert code == 1 and "tau was fitted from another fanout-chain file" in err
+
+
+def test_verify_refuses_edited_data(tmp_path, monkeypatch, capsys):
+    cell, _ = verify_project(tmp_path, monkeypatch)
+    cell.write_text(cell.read_text().replace('"runs": 1', '"runs": 2'))
+    code, err = run_verify(capsys)
+    assert code == 1
+    assert err.startswith(f"verify: {cell.relative_to(tmp_path)}: content does not match")
+
+
+def test_verify_refuses_control_of_another_deck(tmp_path, monkeypatch, capsys):
+    import project
+    verify_project(tmp_path, monkeypatch)
+    control = project.sealed(tmp_path, "inv_1", content={"counts": {"loads": 1, "runs": 1}},
+                             decks={"cell.sp": "0" * 64})
+    code, err = run_verify(capsys)
+    assert code == 1
+    assert f"{control.relative_to(tmp_path)}: deck cell.sp has changed" in err

@@ -53,18 +53,21 @@ A saturation row that stands on the list while its figure is met fails the check
 
 The two commands below do all the set-up (a virtual environment in .venv with the package installed). The first runs the main job on the default cells and corner, the second passes the tests.
 
-| command | does |
-|---|---|
-| `make` | extracts the netlists, sweeps the six cells at nominal, writes build/lib/extracted/cornereffort_nominal.lib and build/effort_nominal.csv |
-| `make test` | unit tests, the CI sample characterised afresh (the six cells at nominal, dfxtp_1 at low_vdd and hot), `make verify` at each corner, the kit-shift check at low_vdd, and `signoff run` of signoff/ci.toml and signoff/ci_corners.toml whole |
+| command | does | two cores | eight cores |
+|---|---|---|---|
+| `make` | extracts the netlists, sweeps the six cells at nominal, writes build/lib/extracted/cornereffort_nominal.lib and build/effort_nominal.csv | MAKE2 | MAKE8 |
+| `make test` | unit tests, the CI sample characterised afresh (the six cells at nominal, dfxtp_1 at low_vdd and hot), `make verify` at each corner, the kit-shift check at low_vdd, and `signoff run` of signoff/ci.toml and signoff/ci_corners.toml whole | TEST2 | TEST8 |
 
-The commands behind them can be run on their own:
+The times were measured on a clean clone with an empty HOME (TIMES). The `cornereffort` command lives in the virtual environment, so run `. .venv/bin/activate` once in a shell, or call `.venv/bin/cornereffort`.
+
+The make targets take the variables CELLS (short names, comma separated, default the six cells), CORNER (nominal, low_vdd or hot), CHECKS=no (no constraint searches, and a library without constraints) and FORCE=yes (sweep current cells again), for example `make sweep lib CELLS=dfxtp_1 CORNER=hot`. The commands behind them can be run on their own:
 
     cornereffort sweep --cells dfxtp_1,dlclkp_4 --corner nominal
-    cornereffort fit --arc CLK:Q --report effort.csv
+    cornereffort sweep --cells dfxtp_1 --corner hot --no-checks   # delays, slews and capacitance only
+    cornereffort fit --arc CLK:Q --report effort.csv              # every corner that has data
+    cornereffort fit --arc "CLK:Q when !SCE" --cells sdfxtp_2 --corner nominal --report x.csv
     cornereffort liberty --corner nominal -o build/lib/
     make lib          # merges the per-cell libraries of a corner
-    make sweep CHECKS=no                                   # delays and capacitance only
     make corners                                           # dfxtp_1 at low_vdd and hot, judged
     make chains chain-check CORNER=hot                     # the fanout chains alone, and their second simulation
     make kit-shift CONFIG=signoff/ci_corners.toml          # the rules of every unlike_kit corner
@@ -73,7 +76,9 @@ The commands behind them can be run on their own:
     python -m cornereffort.constraints --cell dfrtn_1 --corner low_vdd \
         --slews 0.01,0.01 --check "RESET_B removal_falling CLK_N"   # one point of a check
 
-`cornereffort specify` and `cornereffort sheet` exist and exit with "not built yet". Short cell names (dfxtp_1) stand for the kit's full names. In `--arc`, CLK stands for the clock or enable pin (CLK, CLK_N, GATE_N) and Q for the output (Q, GCLK); without `--arc` every arc is fitted. A timing group with a `when` is named with it (`CLK:Q when !SCE`).
+A sweep keeps every cell whose data file is current (section 4) and names it, so a sweep typed again after a failure or an interrupt sweeps only the cells that are missing or stale. `--force` sweeps them all. An interrupt (Ctrl-C, or SIGTERM) stops the workers at once, keeps the data files completed before it, and prints the cells written and the cells not swept. `cornereffort fit` without `--corner` fits every corner that has data, and without `--cells` every cell with data there, and it prints the corners it fitted. `--no-checks` on `sweep` skips the constraint searches, and on `liberty` writes a library without constraints, which `cornereffort liberty` otherwise refuses to write from data swept without them.
+
+`cornereffort specify` and `cornereffort sheet` exist and exit with "not built yet". Short cell names (dfxtp_1) stand for the kit's full names. In `--arc`, CLK stands for the clock or enable pin (CLK, CLK_N, GATE_N) and Q for the output (Q, GCLK); without `--arc` every arc is fitted. A timing group with a `when` is named with it (`CLK:Q when !SCE`), and `CLK:Q` alone selects every group of those pins.
 
 ## 2. Tools the project needs
 
@@ -95,7 +100,7 @@ Each worker process owns one libngspice instance, one thread and one run folder 
 
 ## 4. Data flow
 
-Every stage reads only the files of the stage before it. Every data file records its mode, corner, kit Liberty file, netlist hash, deck hashes and run id, and a later stage refuses a file whose record disagrees.
+Every stage reads only the files of the stage before it. Every data file records what defines it: mode, corner, the kit Liberty file and its hash, the netlist's path and hash, the hash of the deck it ran, the hash of the modules that simulate and measure (with corners.toml), the constraints option, the grid and a checksum of its own content, besides the run id. The sweep keeps a file whose record matches all of these on disk. Fit, liberty, the merge and verify refuse a file whose checksum fails, whose netlist (hashed again at its recorded path), deck or kit file differs from the file on disk, or whose mode, kit, deck or constraints option disagrees with the other inputs of its corner, and name the file. A change to the Liberty writer, the fit or the store therefore keeps the data current.
 
 | stage | command | writes |
 |---|---|---|
