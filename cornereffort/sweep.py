@@ -371,10 +371,6 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
     run = store.run_id()
 
     # a current data file is kept; the control and the chains only when not named
-    tau_file = store.tau_path(root, mode, corner.name)
-    chain_record = record(root, mode, corner, control.name, netlist_of(root, mode, control),
-                          run, chains=True)
-    chains_stale = force or stale(tau_file, chain_record)
     cells, kept, reasons = [], [], {}
     for cell in named + ([control] if not chains_only and control not in named else []):
         path = store.data_path(root, mode, corner.name, cell.name)
@@ -385,16 +381,20 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
             continue
         cells.append(cell)
         reasons[cell.short] = why
-    if not chains_stale:
+    tau_file = store.tau_path(root, mode, corner.name)
+    why = stale(tau_file, record(root, mode, corner, control.name,
+                                 netlist_of(root, mode, control), run, chains=True))
+    chains_stale = force or why is not None
+    if chains_stale:
+        reasons["the fanout chains"] = why
+    else:
         kept.append("the fanout chains")
     if kept:
         print(f"sweep: kept {', '.join(kept)} at {corner.name} ({mode}), current "
               f"(--force sweeps them again)", flush=True)
     for name, why in reasons.items():
-        if why and why != "no data file":
-            print(f"sweep: {name} is stale ({why})", flush=True)
-    if chains_stale and chains_stale is not True and chains_stale != "no data file":
-        print(f"sweep: the fanout chains are stale ({chains_stale})", flush=True)
+        if why not in (None, "no data file"):
+            print(f"sweep: {name} stale ({why})", flush=True)
     if not cells and not chains_stale:
         print(f"sweep: nothing to sweep at {corner.name} ({mode})", flush=True)
         return None

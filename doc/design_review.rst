@@ -220,7 +220,7 @@ The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compa
    * - L5
      - An interrupt let the workers run on and start queued cells, lost the cells that finished after it and ended in a traceback. A rerun deleted the data files of the named cells first, so cells that had passed were swept again.
      - On SIGINT or SIGTERM the sweep cancels the queued cells, kills its workers and their ngspice runs, writes every result that came back before the signal, prints one line naming the cells written and not swept, and exits with 128 plus the signal number. Workers ignore SIGINT, so a terminal's Ctrl-C reaches the parent alone. A cell whose record matches the disk is kept and named unless ``--force`` (``FORCE=yes``) is given, and a new file replaces the old one only when complete (cornereffort/sweep.py).
-     - tests/test_sweep.py (a stub sweep blocked in two workers, stopped by SIGINT and SIGTERM to its process and by SIGINT to its process group; a current file kept, a stale record of each kind swept again, ``--force``). The interrupted six-cell run at nominal typed again is in the closing note of this repair.
+     - tests/test_sweep.py (a stub sweep blocked in two workers, stopped by SIGINT and SIGTERM to its process and by SIGINT to its process group; a current file kept, a stale record of each kind swept again, ``--force``). The users' six-cell sweep at nominal, stopped by SIGINT once dlclkp_4 was written (sweep 20261221T014030Z-41c34b) and typed again (sweep 20261221T014229Z-de680c, which kept dlclkp_4, inv_1 and the chains and swept the other five cells), gave a merged library equal byte for byte to that of the uninterrupted sweep 20261221T012138Z-452c5d.
    * - L9
      - A repair of L3 that compares the chain with the control's fixed-slew table needs a bound of a factor of 2, because the table's slope times C_in(A) is 10 to 18 ps against the chain's 22 ps (a chain's input slew grows with h), and a half-fanout chain passes it best.
      - No table is taken as a second figure for tau. The reference is the second simulation of the chains, at 2% (L3).
@@ -233,7 +233,7 @@ The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compa
    * - L11
      - With one hash of the whole package in every record, the faults that patch the Liberty writer or the store made ``make lib`` refuse every data file, and the netlist copy of long_output_dfxtp_4 was refused.
      - Only the simulating modules and corners.toml (``SIMULATING`` in cornereffort/sweep.py) decide a re-sweep, and later stages do not compare that hash. The netlist is hashed again at the path its record names, relative to the project's root.
-     - All eight faults of signoff/ci.toml are caught in CI. long_output_dfxtp_4 now sweeps dfxtp_4 with its constraints (case C15). tests/test_store.py (a netlist copy at its recorded path is current).
+     - All eight faults of signoff/ci.toml are caught by ``signoff run signoff/ci.toml`` on the data of sweep 20261221T012138Z-452c5d (commit a85e447), and in CI. The fault patches to liberty.py and store.py rebuild the library from the same data, and the patches to sweep.py and bench.py sweep their cell, the control and the chains again. long_output_dfxtp_4 now sweeps dfxtp_4 with its constraints (case C15). tests/test_store.py (a netlist copy at its recorded path is current).
 Repairing L3 raised one case of the project's own.
 
 .. list-table::
@@ -262,7 +262,7 @@ Repairing L2, L4, L5, L10 and L11 raised three cases.
    * - C15
      - long_output_dfxtp_4 swept dfxtp_4 again without its constraints (``CHECKS=no``) to save CI time. The merge now refuses such a cell beside five cells swept with them, and a build that fails catches nothing.
      - The fault's build sweeps dfxtp_4 with its constraints (signoff/ci.toml).
-     - The faults check of the CI run in the closing note of this repair.
+     - The fault is caught by arcs (dfxtp_4 CLK to Q fall 642.2 ps against 519.6 ps in ngspice, +23.6%) in the run of commit a85e447, where its build took 206 s on eight cores beside another sweep.
    * - C16
      - A rule that every delay be positive would refuse real data. The control inverter's cell_fall at nominal is -22.4 ps at the largest slew and smallest load, and hold constraints are negative.
      - Delay and constraint values must be finite, and transitions, capacitances and saturation loads finite and positive (cornereffort/store.py, ``check_values``).

@@ -127,7 +127,7 @@ def test_changed_netlist_sweeps_its_cell_again(project_root, capsys):
     project.netlist(project_root, DFXTP_1, text=f".subckt {DFXTP_1} A Y\n* new\n.ends\n")
     second = stub_sweep(project_root, "dfxtp_1")
     said = capsys.readouterr().out
-    assert "dfxtp_1 is stale (netlist_hash changed)" in said
+    assert "dfxtp_1 stale (netlist_hash changed)" in said
     assert run_of(project_root, DFXTP_1) == second != first
     assert run_of(project_root, INV_1) == first
 
@@ -142,7 +142,7 @@ def test_changed_netlist_sweeps_its_cell_again(project_root, capsys):
 def test_stale_record_sweeps_again(project_root, capsys, change, reason):
     project.sealed(project_root, "dfxtp_1", **change)
     stub_sweep(project_root, "dfxtp_1")
-    assert f"dfxtp_1 is stale ({reason})" in capsys.readouterr().out
+    assert f"dfxtp_1 stale ({reason})" in capsys.readouterr().out
     assert store.read(store.data_path(project_root, "extracted", "nominal", DFXTP_1)) \
         ["record"]["options"] == {"constraints": True}
 
@@ -151,7 +151,7 @@ def test_edited_file_sweeps_again(project_root, capsys):
     path = project.sealed(project_root, "dfxtp_1", content={"counts": {"loads": 1, "runs": 7}})
     path.write_text(path.read_text().replace('"runs": 7', '"runs": 8'))
     stub_sweep(project_root, "dfxtp_1")
-    assert "dfxtp_1 is stale (content does not match its checksum" in capsys.readouterr().out
+    assert "dfxtp_1 stale (content does not match its checksum" in capsys.readouterr().out
 
 
 def test_options_without_checks_sweep_again(project_root):
