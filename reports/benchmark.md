@@ -103,9 +103,16 @@ At low_vdd the delay runs of dfxtp_1 took 318 s at a 5 ps step (sweep 20261220T0
 | 7ae6f25 | the six cells with constraints | 1,711 s (sweep 20261220T131516Z-6083f3) | 316 s | 35 min 7 s |
 | 06a6e73 | the six cells with constraints; dfxtp_1 at low_vdd and hot | 1,483 s (sweep 20261220T161504Z-488750) | 320 s | 36 min 46 s |
 | cae98b8 | as 06a6e73, with the chains' second simulation at every corner and eight faults | 1,116 s (sweep 20261220T225941Z-bc7171) | 272 s | 28 min 22 s |
+| 6b878ea | as cae98b8; long_output_dfxtp_4 sweeps dfxtp_4 with its constraints | 1,177 s (sweep 20261221T023008Z-bcac55) | 307 s | 31 min 34 s |
 
 The last run was made on the two cores it is budgeted for, so no projection is needed. Its two workers' jobs summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
 
 The run at 06a6e73 adds `make corners`: dfxtp_1 and the control at low_vdd and hot (sweeps 20261220T164555Z-84ee6b, 147 s, and 20261220T164826Z-0cdc86, 95 s), `make verify` at both corners, the kit-shift check at low_vdd (49 s when run alone on this machine) and `signoff run signoff/ci_corners.toml` (25 s of checks), about 5 minutes in all from the low_vdd sweep to the end. The control's 13 by 13 grid added about 75 s to one worker of the nominal sweep, which the sdfxtp_2 worker still outlasts.
 
 The run at cae98b8 adds the second simulation of the fanout chains to `make verify` at each of the three corners, one ngspice process that took 23 s at nominal when run on this machine beside a sweep, and the faults chain_double_fanout and chain_half_fanout, which sweep the chains alone (`make chains`, 48 s and 13 s on this machine, because the doubled chains hold about twice as many inverters) and then run the chains' check. Its sweep was faster than that of 06a6e73 with the same cells, jobs and run counts, and so was its faults check with two faults more, so most of the shorter wall time is the machine's. To plan, the 36 min 46 s of 06a6e73 plus the new steps' own times is the safer figure, still inside 45 minutes.
+
+The run at 6b878ea is the first whose data files record everything that defines them (README, section 4). Its faults check is 35 s longer than that of cae98b8, because long_output_dfxtp_4 now sweeps dfxtp_4 with its constraints (the merge refuses a cell swept without them beside cells swept with them), and because the faults that patch sweep.py or bench.py sweep the control and the chains again, whose records name the changed modules.
+
+## 4. The two commands on eight cores
+
+The README's two commands were timed on clean clones of main with an empty HOME and all eight cores. `make` took 951 s (commit 9e05eef, sweep 20261221T012138Z-452c5d, 928 s of it the sweep), and `make test` took 1,505 s (commit a85e447, sweeps 20261221T020332Z-714085 at nominal, 924 s, 20261221T022209Z-355790 at low_vdd and 20261221T022438Z-ba02d0 at hot), with a unit-test run of about a minute beside it. Both sweeps are set by sdfxtp_2, whose constraint searches run on one worker.
