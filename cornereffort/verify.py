@@ -553,14 +553,6 @@ def model_entry(effort_path, mode, corner):
     raise VerifyError(f"{effort_path}: no effort model for {mode} {corner}")
 
 
-def model_cells(effort_path, mode, corner):
-    return model_entry(effort_path, mode, corner)["cells"]
-
-
-def model_tau(effort_path, mode, corner):
-    return model_entry(effort_path, mode, corner)["tau"]["record"]
-
-
 def kit_shift_main(argv):
     parser = argparse.ArgumentParser(prog="python -m cornereffort.verify kit-shift")
     parser.add_argument("--config", required=True, help="signoff configuration")
@@ -700,7 +692,8 @@ def verify(arguments):
 
     corner = corners.corner(arguments.corner)
     mode, reports = arguments.netlist, Path(arguments.reports)
-    models = model_cells(arguments.effort, mode, corner.name)
+    model = model_entry(arguments.effort, mode, corner.name)
+    models = model["cells"]
     listed = [key for _, key, _ in pending.rows(arguments.pending)]
     # every input of the corner current and agreeing before any figure
     cells = cell_table.expand(arguments.cells)
@@ -709,7 +702,7 @@ def verify(arguments):
     tau, *contents = store.inputs([store.tau_path(".", mode, corner.name)] + paths,
                                   mode, corner.name, corner.header.file)
     control_data = contents.pop()
-    if model_tau(arguments.effort, mode, corner.name).get("checksum") != \
+    if model["tau"]["record"].get("checksum") != \
             tau["record"]["checksum"]:
         raise VerifyError(f"{arguments.effort}: tau was fitted from another fanout-chain "
                           f"file than {store.tau_path('.', mode, corner.name)} (run make fit)")
