@@ -5,6 +5,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import time
 
 import numpy as np
 
@@ -84,6 +85,7 @@ class Engine:
         self.lines = []
         self.exited = None
         self.loads = 0
+        self.load_seconds = 0.0
         self.runs = 0
         self.log = open(log_path, "a") if log_path else None
         self._callbacks = (_SEND_CHAR(self._on_text), _SEND_STAT(self._on_status),
@@ -129,7 +131,9 @@ class Engine:
         lines = [line for line in deck.splitlines()]
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         start = len(self.lines)
+        began = time.perf_counter()
         status = self.lib.ngSpice_Circ(array)
+        self.load_seconds += time.perf_counter() - began
         failures = [text for text in self.lines[start:] if _FAILURE.search(text)]
         if status != 0 or failures or self.exited is not None:
             detail = "; ".join(failures[:3]) or f"status {status}"

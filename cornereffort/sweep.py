@@ -223,15 +223,27 @@ def _job_inputs(cell, corner_name, mode):
     return corner, netlist, kit.subckt_ports(netlist, cell.name)
 
 
+def _counts(engine, before=None):
+    """Circuit loads, their seconds and transient runs of the engine, since before."""
+    now = {"loads": engine.loads, "load_s": engine.load_seconds, "runs": engine.runs}
+    if before is None:
+        return now
+    return {"loads": now["loads"] - before["loads"],
+            "load_s": round(now["load_s"] - before["load_s"], 1),
+            "runs": now["runs"] - before["runs"]}
+
+
 def cell_job(cell_short, corner_name, mode, run, checks=True):
     root, engine = _worker["root"], _worker["engine"]
     cell = cell_table.lookup(cell_short)
     corner, netlist, ports = _job_inputs(cell, corner_name, mode)
-    loads_before, runs_before = engine.loads, engine.runs
+    before = _counts(engine)
     started = time.time()
     _say(f"{cell.short} {corner.name}: loading {netlist.name}")
     bench = Bench(engine, cell, corner, mode, netlist, ports,
                   corners.models_path(root / "corners.toml"))
+    _say(f"{cell.short} {corner.name}: loaded in {engine.load_seconds - before['load_s']:.1f} s, "
+         f"circuit {engine.loads} of this simulator")
 
     arcs = []
     for arc in cell.arcs:
@@ -275,7 +287,7 @@ def cell_job(cell_short, corner_name, mode, run, checks=True):
     data = {"record": record(root, mode, corner, cell.name, netlist, run, checks),
             "cell": cell.name, "area": kit.lef_area(cell.name, corners.lef_path(root / "corners.toml")),
             "capacitance": capacitance, "arcs": arcs, "checks": constraint_tables,
-            "counts": {"loads": engine.loads - loads_before, "runs": engine.runs - runs_before}}
+            "counts": _counts(engine, before)}
     _say(f"{cell.short} {corner.name}: done, {data['counts']['loads']} load, "
          f"{data['counts']['runs']} runs, {time.time() - started:.1f} s")
     return data
@@ -307,7 +319,7 @@ def tau_job(corner_name, mode, run):
     root, engine = _worker["root"], _worker["engine"]
     cell = cell_table.lookup(cell_table.CONTROL_CELL)
     corner, netlist, ports = _job_inputs(cell, corner_name, mode)
-    loads_before, runs_before = engine.loads, engine.runs
+    before = _counts(engine)
     started = time.time()
     template = (benches.DECKS / "fanout.sp").read_text()
     engine.load(template.format(
@@ -348,7 +360,7 @@ def tau_job(corner_name, mode, run):
             data[f"{edge}_transition"].append(slew * 1e9)
     content = {"record": record(root, mode, corner, cell.name, netlist, run, chains=True),
                "fanouts": list(FANOUTS), **data,
-               "counts": {"loads": engine.loads - loads_before, "runs": engine.runs - runs_before}}
+               "counts": _counts(engine, before)}
     fitted = effort.fit_tau(content)
     _say(f"fanout chains {corner.name}: tau {fitted.tau * 1e3:.2f} ps, p_inv {fitted.p_inv:.2f}, "
          f"FO4 {fitted.fo4 * 1e3:.2f} ps, s_ref {fitted.s_ref * 1e3:.2f} ps, "
@@ -466,7 +478,8 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
     manager.shutdown()
 
     for name, count in counts.items():
-        print(f"  {name:<16} loads {count['loads']:>3}  runs {count['runs']:>5}")
+        print(f"  {name:<16} loads {count['loads']:>3} ({count['load_s']:.1f} s)  "
+              f"runs {count['runs']:>5}")
     print(f"sweep {run}: {time.time() - started:.1f} s wall", flush=True)
     if failures:
         lines = "\n".join(f"  {name}: {error}" for name, error in failures)

@@ -35,6 +35,7 @@ def stub_record(cell_short, corner_name, mode, run, checks=True, chains=False):
 def stub_tau(corner_name, mode, run):
     chain = json.loads((ROOT / "tests/cases/run_nominal/tau.json").read_text())
     chain["record"] = stub_record("inv_1", corner_name, mode, run, chains=True)
+    chain["counts"] = {"loads": 1, "load_s": 0.1, "runs": 1}
     return chain
 
 
@@ -42,7 +43,7 @@ def stub_cell(cell_short, corner_name, mode, run, checks=True):
     if cell_short == "dfxtp_4":
         raise RuntimeError("stubbed worker crash")
     return {"record": stub_record(cell_short, corner_name, mode, run, checks),
-            "cell": cells.lookup(cell_short).name, "counts": {"loads": 1, "runs": 0}}
+            "cell": cells.lookup(cell_short).name, "counts": {"loads": 1, "load_s": 0.1, "runs": 0}}
 
 
 def stub_blocking_cell(cell_short, corner_name, mode, run, checks=True):
