@@ -72,7 +72,7 @@ def alter_lines(params):
 
 
 class Engine:
-    """One libngspice instance, one circuit at a time, one thread."""
+    """One libngspice instance, one circuit, one thread."""
 
     def __init__(self, log_path=None):
         global _instance
@@ -125,9 +125,12 @@ class Engine:
             raise EngineError(f"ngspice failed on '{line}': {detail}")
 
     def load(self, deck):
+        # loads of one deck into one libngspice grow one after another (9.8, 29.9
+        # and 56.0 s), although destroy all and remcirc run between them, so every
+        # circuit goes into a fresh simulator (architecture, section 3.6)
         if self.loads:
-            self.command("destroy all")
-            self.command("remcirc")
+            raise EngineError(f"this libngspice already holds a circuit: every circuit is "
+                              f"loaded into a fresh simulator, one process each")
         lines = [line for line in deck.splitlines()]
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         start = len(self.lines)

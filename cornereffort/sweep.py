@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# sweep.py    process pool over cells, one circuit each
+# sweep.py    process pool over cells, one process and one circuit each
 # ------------------------------------------------------------------------------
 import hashlib
 import math
@@ -242,8 +242,7 @@ def cell_job(cell_short, corner_name, mode, run, checks=True):
     _say(f"{cell.short} {corner.name}: loading {netlist.name}")
     bench = Bench(engine, cell, corner, mode, netlist, ports,
                   corners.models_path(root / "corners.toml"))
-    _say(f"{cell.short} {corner.name}: loaded in {engine.load_seconds - before['load_s']:.1f} s, "
-         f"circuit {engine.loads} of this simulator")
+    _say(f"{cell.short} {corner.name}: loaded in {engine.load_seconds - before['load_s']:.1f} s")
 
     arcs = []
     for arc in cell.arcs:
@@ -430,10 +429,12 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
             manager = starting
             tau_ready, tau_box = manager.Event(), manager.dict()
             counter, lock = context.Value("i", 0), context.Lock()
+            # one job a process, so that every circuit is loaded into a fresh libngspice
             pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context,
                                        initializer=_start_worker,
                                        initargs=(str(root), mode, corner.name, counter, lock,
-                                                 tau_ready, tau_box))
+                                                 tau_ready, tau_box),
+                                       max_tasks_per_child=1)
             if chains_stale:
                 tau_future = pool.submit(_guarded, tau_task, corner.name, mode, run)
             futures = {pool.submit(_guarded, cell_task, cell.short, corner.name, mode, run,

@@ -2,9 +2,11 @@
 # timestep.py    convergence study of the maximum time step
 # ------------------------------------------------------------------------------
 import argparse
+import multiprocessing
 import os
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import bench as benches
@@ -80,6 +82,15 @@ def study(cell, corner, engine, options=benches.OPTIONS, steps=STEPS):
     return rows
 
 
+def cell_rows(cell_short, corner_name, options, steps):
+    """One cell's study in a libngspice of its own (one circuit a simulator)."""
+    folder = Path("build/run/timestep") / str(os.getpid())
+    folder.mkdir(parents=True, exist_ok=True)
+    engine = Engine(folder / "ngspice.log")
+    return study(cell_table.lookup(cell_short), corners.corner(corner_name), engine, options,
+                 steps)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m cornereffort.timestep")
     parser.add_argument("--cells", default="dfxtp_1,dfxtp_4,inv_1")
@@ -89,19 +100,19 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     steps = [float(step) * 1e-12 for step in arguments.steps_ps.split(",")]
     corner = corners.corner(arguments.corner)
-    folder = Path("build/run/timestep") / str(os.getpid())
-    folder.mkdir(parents=True, exist_ok=True)
-    engine = Engine(folder / "ngspice.log")
 
     print(f"| cell | max step (ps) | halved to (ps) | worst change (ps) | where | s per run |")
     print(f"|---|---|---|---|---|---|")
     every = []
+    pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn"),
+                               max_tasks_per_child=1)
     for cell in cell_table.expand(arguments.cells):
-        rows = study(cell, corner, engine, arguments.options, steps)
+        rows = pool.submit(cell_rows, cell.short, corner.name, arguments.options, steps).result()
         every.extend(rows)
         for row in rows:
             print(f"| {row['cell']} | {row['step'] * 1e12:g} | {row['halved_to'] * 1e12:g} | "
                   f"{row['change_ps']:.3f} | {row['where']} | {row['seconds']:.2f} |", flush=True)
+    pool.shutdown()
     steps = {}
     for row in every:
         steps.setdefault(row["step"], []).append(row["change_ps"])
