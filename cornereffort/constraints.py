@@ -156,8 +156,14 @@ class Constraints:
         self.degrade = degrade
         self.load = load
         self.runs = 0
+        self.searches = 0
+        self.warm = 0
         self.max_step = MAX_STEP
         self.options = OPTIONS
+
+    def counts(self):
+        """Runs, searches and searches found from a neighbour's narrow bracket, so far."""
+        return {"runs": self.runs, "searches": self.searches, "warm": self.warm}
 
     def window(self):
         return self.bench.settle(self.load)
@@ -176,8 +182,12 @@ class Constraints:
     # ==========================================================================
     # Search over side states
     # ==========================================================================
-    def value(self, check, edge, slews):
-        """Constraint (ns) of one table entry: the largest over the side states."""
+    def value(self, check, edge, slews, table=None, at=None):
+        """Constraint (ns) of one table entry: the largest over the side states.
+
+        With a table and the entry's position in it, every search starts from
+        the values that the table's earlier entries found at the same side state.
+        """
         results = []
         for state in check.side_states:
             for captured in self.captured_values(check, state):
@@ -187,10 +197,18 @@ class Constraints:
                     continue
                 start = search.half_width([s * 1e-9 for s in slews], self.bench.delay_ref)
                 lower = 0.0 if check.timing_type == "min_pulse_width" else None
+                key = tuple(sorted({**state, **captured}.items()))
+                near = table.near(key, at) if table else None
                 try:
-                    found = search.find(measure_at, start, self.degrade, what, lower=lower)
+                    found = search.find(measure_at, start, self.degrade, what, lower=lower,
+                                        near=near, timed=table.timed(key) if table else True)
                 except search.SearchError as error:
                     raise ConstraintError(str(error)) from None
+                self.searches += 1
+                self.warm += found.warm
+                if table:
+                    table.found.setdefault(key, {})[at] = found.value
+                    table.delays.setdefault(key, found.reference is not None)
                 results.append((found.value * 1e9, {**state, **captured}, found))
         if not results:
             raise ConstraintError(f"{self.what(check, edge, slews, {})}: no side state "
@@ -438,6 +456,29 @@ class Constraints:
                 return moved(self.bench, run, output, True, begin + width, start, stop)
             return settled_low(self.bench, run, output, start, stop)
         return measure_at
+
+
+class Table:
+    """Values (s) found so far in one constraint table, per side state, in row order."""
+
+    def __init__(self, index_1, index_2):
+        self.index_1, self.index_2 = list(index_1), list(index_2)
+        self.found = {}
+        # whether the side state's outcome has a delay, from its first search
+        self.delays = {}
+
+    def timed(self, key):
+        """False where the side state's first search found an outcome with no delay."""
+        return self.delays.get(key, True)
+
+    def near(self, key, at):
+        """(guess, half-width) of the entry at (i, j) for one side state, or None."""
+        earlier = self.found.get(key, {})
+        try:
+            return search.neighbour(earlier, *at, self.index_1, self.index_2)
+        except KeyError:
+            # a side state first searched at a later entry starts from the full bracket
+            return None
 
 
 @dataclasses.dataclass(frozen=True)

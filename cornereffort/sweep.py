@@ -16,7 +16,7 @@ from . import bench as benches
 from . import cells as cell_table
 from . import corners, effort, kit, measure, store
 from .bench import Bench, Point, Stimulus, param_lines, source_lines
-from .constraints import Constraints
+from .constraints import Constraints, Table
 
 FANOUTS = (1, 2, 3, 4, 6, 8)
 CHAIN_STAGES = 5
@@ -174,7 +174,7 @@ def check_tables(bench, corner, load):
     constraints = Constraints(bench, 0.0, load)
     entries = []
     for check in cell.checks:
-        started, runs_before = time.time(), constraints.runs
+        started, before = time.time(), constraints.counts()
         entry = {"pin": check.pin, "related_pin": check.related_pin,
                  "timing_type": check.timing_type, "when": check.when,
                  "side_states": list(check.side_states), "load": load}
@@ -186,26 +186,29 @@ def check_tables(bench, corner, load):
                 "violation_delay_degrade_pct") / 100
             index_1, index_2 = list(kit_table.index_1), list(kit_table.index_2)
             points = [[(a, b) for b in index_2] if index_2 else [(a,)] for a in index_1]
-            values, states, runs = [], [], []
-            for row in points:
-                values.append([])
-                states.append([])
-                runs.append([])
-                for slews in row:
-                    before = constraints.runs
-                    value, state, _ = constraints.value(check, edge, list(slews))
-                    values[-1].append(value)
-                    states[-1].append(state)
-                    runs[-1].append(constraints.runs - before)
+            # the fixed row order, each search warm-started from the entries before it
+            found = Table(index_1, index_2)
+            tables = {name: [] for name in ("values", "side_state", "runs", "searches", "warm")}
+            for i, row in enumerate(points):
+                for table in tables.values():
+                    table.append([])
+                for j, slews in enumerate(row):
+                    earlier = constraints.counts()
+                    value, state, _ = constraints.value(check, edge, list(slews), found, (i, j))
+                    figures = {"values": value, "side_state": state,
+                               **{name: count - earlier[name]
+                                  for name, count in constraints.counts().items()}}
+                    for name, figure in figures.items():
+                        tables[name][-1].append(figure)
             if not index_2:
-                values, states, runs = ([row[0] for row in table]
-                                        for table in (values, states, runs))
-            entry[f"{edge}_constraint"] = {"index_1": index_1, "index_2": index_2,
-                                           "values": values, "side_state": states,
-                                           "runs": runs, "degrade": constraints.degrade}
+                tables = {name: [row[0] for row in table] for name, table in tables.items()}
+            entry[f"{edge}_constraint"] = {"index_1": index_1, "index_2": index_2, **tables,
+                                           "degrade": constraints.degrade}
         entries.append(entry)
-        _say(f"{cell.short} {corner.name}: {check.label}, "
-             f"{constraints.runs - runs_before} runs, {time.time() - started:.1f} s")
+        done = {name: count - before[name] for name, count in constraints.counts().items()}
+        _say(f"{cell.short} {corner.name}: {check.label}, {done['runs']} runs, "
+             f"{done['searches']} searches, {done['warm']} from a neighbour, "
+             f"{time.time() - started:.1f} s")
     return entries
 
 

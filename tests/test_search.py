@@ -164,3 +164,190 @@ def test_step_limit_fails_naming_the_bracket():
     with pytest.raises(SearchError, match=r"stub: bracket \[.* ps, .* ps\] still .* wide "
                                           r"after 20 steps"):
         search.find(step_at(math.pi * 1e-9), 2e-4, DEGRADE, "stub")
+
+
+# ==============================================================================
+# Warm start from a neighbouring entry
+# ==============================================================================
+# dfxtp_1 setup fall at nominal (ps), rows the related slew and columns the
+# constrained slew 0.01, 0.5 and 1.5 ns, from the full search of sweep
+# 20261221T012138Z-452c5d; the rows and columns bend, as the kit's do
+SETUP_FALL = [[113.9, 335.6, 666.6], [8.4, 225.6, 552.4], [-61.9, 153.8, 476.3]]
+SLEWS = [0.01, 0.5, 1.5]
+
+
+def warm_table(boundaries, measure_of=push_out, index_2=SLEWS):
+    """Search every entry in row order, each from the entries before it."""
+    found, results = {}, {}
+    for i, row in enumerate(boundaries):
+        for j, boundary in enumerate(row):
+            near = search.neighbour(found, i, j, SLEWS, index_2)
+            measure, calls = counted(measure_of(boundary * 1e-12))
+            result = search.find(measure, search.half_width([1.5e-9], 0.3e-9), DEGRADE,
+                                 "stub", near=near)
+            assert result.runs == len(calls) == len(set(calls))
+            found[i, j] = result.value
+            results[i, j] = result
+    return results
+
+
+@pytest.mark.parametrize("measure_of", [push_out, step_at])
+def test_warm_table_finds_every_entry(measure_of):
+    results = warm_table(SETUP_FALL, measure_of)
+    for (i, j), result in results.items():
+        boundary = SETUP_FALL[i][j] * 1e-12
+        assert boundary <= result.value < boundary + search.RESOLUTION
+        assert result.value - result.failing < search.RESOLUTION
+    assert not results[0, 0].warm
+    assert all(result.warm for key, result in results.items() if key != (0, 0))
+
+
+def test_warm_table_runs_fewer_than_the_full_search():
+    warm = warm_table(SETUP_FALL)
+    full = [search.find(push_out(b * 1e-12), search.half_width([1.5e-9], 0.3e-9), DEGRADE,
+                        "stub") for row in SETUP_FALL for b in row]
+    inner = [warm[i, j].runs for i in (1, 2) for j in (1, 2)]
+    assert max(inner) < min(result.runs for result in full)
+
+
+def test_warm_one_index_table():
+    # a pulse width table: one index, entries (i, 0)
+    widths = [[161.7], [314.4], [451.6]]
+    found, values = {}, []
+    for i, (width,) in enumerate(widths):
+        near = search.neighbour(found, i, 0, SLEWS)
+        result = search.find(step_at(width * 1e-12), START, DEGRADE, "stub", lower=0.0,
+                             near=near)
+        found[i, 0] = result.value
+        values.append(result.value)
+    assert values == pytest.approx([w * 1e-12 for (w,) in widths], abs=search.RESOLUTION)
+
+
+def test_far_neighbour_falls_back_to_the_full_bracket():
+    measure, calls = counted(push_out(0.6666e-9))
+    found = search.find(measure, 5.6e-9, DEGRADE, "stub", near=(-2e-9, 5e-12))
+    assert not found.warm
+    assert found.value == pytest.approx(0.6666e-9, abs=search.RESOLUTION)
+    # the narrow ends and their widenings were run, and count
+    assert found.runs == len(calls) > 2 + search.WIDENINGS
+
+
+def test_bracket_without_a_fail_is_widened_never_accepted():
+    # the guess and its first step down both pass, so the step grows
+    measure, calls = counted(step_at(100e-12))
+    found = search.find(measure, START, DEGRADE, "stub", near=(130e-12, 5e-12))
+    assert found.warm and found.widenings > 0
+    assert found.value == pytest.approx(100e-12, abs=search.RESOLUTION)
+    assert min(calls) < 100e-12
+
+
+def reach(steps):
+    """Offset from the guess, in first steps, after that many widened steps."""
+    return sum(search.WIDENING ** k for k in range(steps + 1))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("past, warm", [(-1, True), (1, False)])
+def test_widenings_just_inside_and_past_their_limit(sign, past, warm):
+    # steps up from a failing guess, or down from a passing one
+    step = 5e-12
+    boundary = sign * (reach(search.WIDENINGS) + past) * step
+    if sign < 0:
+        boundary += step * 1e-3
+    found = search.find(step_at(boundary), START, DEGRADE, "stub", near=(0.0, step))
+    assert found.warm is warm
+    assert found.widenings == (search.WIDENINGS if warm else 0)
+    assert found.value == pytest.approx(boundary, abs=search.RESOLUTION)
+
+
+def test_narrow_end_pushed_out_is_judged_against_the_full_reference():
+    # dfxtp_1 setup fall: 476.3 ps at slews 1.5, 1.5 ns beside 666.6 ps at 0.01,
+    # 1.5 ns. With a push-out that reaches far, the narrow bracket's upper end is
+    # already slower than the relaxed delay, so judged against itself it would pass
+    boundary = 666.6e-12
+    measure = push_out(boundary, tau=20e-12, reach=2e-9)
+    start = search.half_width([1.5e-9], 0.3e-9)
+    near = (476.3e-12, 20e-12)
+    relaxed = measure(start).delay
+    upper = measure(near[0] + near[1]).delay
+    assert upper > relaxed * 1.001
+    assert not search.passes(measure(near[0] + near[1]), relaxed, DEGRADE)
+    warm = search.find(measure, start, DEGRADE, "stub", near=near)
+    full = search.find(measure, start, DEGRADE, "stub")
+    assert warm.reference == full.reference == relaxed
+    assert abs(warm.value - full.value) < search.RESOLUTION
+    assert warm.value == pytest.approx(boundary, abs=search.RESOLUTION)
+
+
+def test_warm_step_stops_at_the_full_bracket_ends():
+    # a guess above the relaxed end, and a pulse width guessed below zero
+    found = search.find(step_at(0.2e-9), START, DEGRADE, "stub", near=(2 * START, 5e-12))
+    assert found.value == pytest.approx(0.2e-9, abs=search.RESOLUTION)
+    measure, calls = counted(step_at(0.3e-9))
+    found = search.find(measure, START, DEGRADE, "stub", lower=0.0, near=(-0.1e-9, 5e-12))
+    assert min(calls) == 0.0
+    assert found.value == pytest.approx(0.3e-9, abs=search.RESOLUTION)
+
+
+def test_relaxed_end_failing_takes_the_full_bracket():
+    measure, calls = counted(step_at(1.5 * START))
+    found = search.find(measure, START, DEGRADE, "stub", near=(0.9 * START, 5e-12))
+    assert not found.warm and found.doublings == 1
+    assert found.value == pytest.approx(1.5 * START, abs=search.RESOLUTION)
+
+
+# ==============================================================================
+# The neighbour's guess
+# ==============================================================================
+FOUND = {(0, 0): 100e-12, (0, 1): 300e-12, (0, 2): 400e-12,
+         (1, 0): 20e-12, (1, 1): 230e-12}
+
+
+def test_first_entry_has_no_neighbour():
+    assert search.neighbour({}, 0, 0, SLEWS, SLEWS) is None
+
+
+def test_inside_the_table_the_step_of_the_row_above():
+    guess, half = search.neighbour(FOUND, 1, 2, SLEWS, SLEWS)
+    assert guess == pytest.approx(230e-12 + 100e-12)
+    assert half == pytest.approx(search.PARALLEL_SHARE * 100e-12)
+    guess, half = search.neighbour(FOUND, 1, 1, SLEWS, SLEWS)
+    assert guess == pytest.approx(20e-12 + 200e-12)
+
+
+def test_along_the_first_row_and_column():
+    guess, half = search.neighbour(FOUND, 0, 2, SLEWS, SLEWS)
+    assert guess == pytest.approx(300e-12 + search.LINE_RATIO * 200e-12)
+    assert half == pytest.approx(search.LINE_SHARE * 200e-12)
+    guess, half = search.neighbour(FOUND, 2, 0, SLEWS, SLEWS)
+    assert guess == pytest.approx(20e-12 - search.LINE_RATIO * 80e-12)
+    assert half == pytest.approx(search.LINE_SHARE * 80e-12)
+
+
+def test_next_to_the_first_entry_the_slew_change():
+    # unequal slew steps in the two indexes, in both orders
+    guess, half = search.neighbour(FOUND, 0, 1, [0.01, 1.0], [0.01, 0.5])
+    assert (guess, half) == (100e-12, pytest.approx(search.SLEW_SHARE * 0.49e-9))
+    guess, half = search.neighbour(FOUND, 1, 0, [0.01, 1.0], [0.01, 0.5])
+    assert (guess, half) == (100e-12, pytest.approx(search.SLEW_SHARE * 0.99e-9))
+
+
+def test_half_width_never_below_the_floor():
+    flat = {(0, 0): 1e-12, (0, 1): 1e-12, (1, 0): 1e-12}
+    assert search.neighbour(flat, 1, 1, SLEWS, SLEWS)[1] == search.WARM_FLOOR
+    assert search.neighbour(flat, 0, 2, SLEWS, SLEWS)[1] == search.WARM_FLOOR
+
+
+def test_missing_entry_before_fails():
+    with pytest.raises(KeyError):
+        search.neighbour({(0, 0): 1e-12}, 1, 1, SLEWS, SLEWS)
+
+
+def test_outcome_without_delay_runs_no_reference():
+    for timed, runs_start in ((True, True), (False, False)):
+        measure, calls = counted(step_at(100e-12))
+        found = search.find(measure, START, DEGRADE, "stub", near=(98e-12, 5e-12),
+                            timed=timed)
+        assert (START in calls) is runs_start
+        assert found.warm
+        assert found.value == pytest.approx(100e-12, abs=search.RESOLUTION)
