@@ -215,6 +215,31 @@ class Constraints:
                                   f"moves the output")
         return worst(results)
 
+    def outcomes(self, check, edge, slews, offsets):
+        """Pass or fail at each offset (s) of one entry, for every side state that moves
+        the output: (state, offset, passes, sample, the delay limit or None)."""
+        rows = []
+        for state in check.side_states:
+            for captured in self.captured_values(check, state):
+                what = self.what(check, edge, slews, {**state, **captured})
+                measure_at = self.probe(check, edge, slews, state, captured, what)
+                if measure_at is None:
+                    continue
+                relaxed = measure_at(search.half_width([s * 1e-9 for s in slews],
+                                                       self.bench.delay_ref))
+                if not relaxed.reached:
+                    raise ConstraintError(f"{what}: the relaxed end of the bracket fails")
+                limit = relaxed.delay * (1 + self.degrade) if relaxed.delay is not None else None
+                for offset in offsets:
+                    sample = measure_at(offset)
+                    rows.append(({**state, **captured}, offset,
+                                 search.passes(sample, relaxed.delay, self.degrade), sample,
+                                 limit))
+        if not rows:
+            raise ConstraintError(f"{self.what(check, edge, slews, {})}: no side state "
+                                  f"moves the output")
+        return rows
+
     def captured_values(self, check, state):
         # pulse widths store either level; other checks have one case per state
         if check.timing_type == "min_pulse_width" and check.pin != self.reset_pin():
@@ -505,8 +530,9 @@ def worst(results):
 # One point of chosen checks, for studies
 # ==============================================================================
 def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
-          delay_settings=False, state=None):
-    """Constraints of the named checks at one slew point, each with its run count."""
+          delay_settings=False, state=None, offsets=None):
+    """Constraints of the named checks at one slew point, each with its run count;
+    with offsets (s), the outcome at each offset instead of a search."""
     root = Path(root).resolve()
     cell = cells.lookup(cell_name)
     corner = corners.corner(corner_name, root / "corners.toml")
@@ -519,8 +545,8 @@ def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
                   corners.models_path(root / "corners.toml"))
     loads = []
     for arc in cell.arcs:
-        slews, grid_loads = kit_grid(corner, cell, arc)
-        bench.calibrate(arc, slews, grid_loads)
+        grid_slews, grid_loads = kit_grid(corner, cell, arc)
+        bench.calibrate(arc, grid_slews, grid_loads)
         loads.append(grid_loads[0])
     checks = [check for check in cell.checks if check.label in labels]
     if state:
@@ -540,11 +566,33 @@ def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
             found.degrade = kit.read_number(corner.header.file, cell.name, check.pin,
                                             check.related_pin, check.timing_type,
                                             "violation_delay_degrade_pct") / 100
+            point = slews[:2 if check.pin != check.related_pin else 1]
+            if offsets:
+                rows.extend((check.label, edge, *row)
+                            for row in found.outcomes(check, edge, point, offsets))
+                continue
             before = found.runs
-            value, state, result = found.value(check, edge, slews[:2 if check.pin !=
-                                                                check.related_pin else 1])
+            value, state, result = found.value(check, edge, point)
             rows.append((check.label, edge, value, state, found.runs - before, result))
     return run, rows
+
+
+MAX_OFFSETS = 200
+
+
+def offset_range(text):
+    """Offsets (s) of FIRST:LAST:STEP in ps, LAST included, at most MAX_OFFSETS."""
+    try:
+        first, last, step = (float(value) for value in text.split(":"))
+    except ValueError:
+        raise ConstraintError(f"offsets {text!r}: not FIRST:LAST:STEP in ps") from None
+    if step <= 0 or last < first:
+        raise ConstraintError(f"offsets {text!r}: the step must be positive and LAST "
+                              f"not below FIRST")
+    count = int(round((last - first) / step)) + 1
+    if count > MAX_OFFSETS:
+        raise ConstraintError(f"offsets {text!r}: {count} offsets, at most {MAX_OFFSETS}")
+    return [(first + k * step) * 1e-12 for k in range(count)]
 
 
 def main(arguments=None):
@@ -558,15 +606,30 @@ def main(arguments=None):
     parser.add_argument("--state", default="", help="side inputs to hold, e.g. SCD=1")
     parser.add_argument("--delay-settings", action="store_true",
                         help="the delay runs' tolerances and step instead of the constraints'")
+    parser.add_argument("--offsets", default=None,
+                        help="FIRST:LAST:STEP in ps: the outcome at each offset, no search")
     options = parser.parse_args(arguments)
     slews = [float(value) for value in options.slews.split(",")]
     state = {pin: int(level) for pin, level in
              (item.split("=") for item in options.state.split(",") if item)}
+    try:
+        offsets = offset_range(options.offsets) if options.offsets else None
+    except ConstraintError as error:
+        parser.error(str(error))
     run, rows = study(options.cell, options.corner, slews, options.check,
-                      delay_settings=options.delay_settings, state=state)
+                      delay_settings=options.delay_settings, state=state, offsets=offsets)
     settings = "delay" if options.delay_settings else "constraint"
     print(f"study {run}: {options.cell} at {options.corner}, slews {options.slews} ns, "
           f"{settings} settings")
+    if offsets:
+        print(f"{'check':<36} {'edge':<5} {'offset (ps)':>11} {'outcome':>7} {'delay (ps)':>10} "
+              f"{'limit (ps)':>10}  side state")
+        for label, edge, state, offset, passed, sample, limit in rows:
+            delay = f"{sample.delay * 1e12:.2f}" if sample.delay is not None else "-"
+            limit = f"{limit * 1e12:.2f}" if limit is not None else "-"
+            print(f"{label:<36} {edge:<5} {offset * 1e12:>11.2f} "
+                  f"{'pass' if passed else 'fail':>7} {delay:>10} {limit:>10}  {state}")
+        return 0
     print(f"{'check':<36} {'edge':<5} {'value (ps)':>10} {'runs':>5} {'doublings':>9} "
           f"{'reference (ps)':>14}  side state")
     for label, edge, value, state, runs, result in rows:

@@ -394,3 +394,119 @@ def test_stayed_without_points_in_the_window_fails():
     made = fake_bench("dfxtp_1")
     run = {"time": np.array([0.0, 3 * NS]), "q": np.array([0.0, 0.0])}
     assert not constraints.stayed(made, run, "Q", False, 1 * NS, 2 * NS).reached
+
+
+# ==============================================================================
+# Tables warm-started from the entries before
+# ==============================================================================
+GRID = [0.01, 0.5, 1.5]
+
+
+def table_values(made, check, edge, warm):
+    found = Constraints(made, 0.1, 0.0005)
+    table = constraints.Table(GRID, GRID) if warm else None
+    values = [[found.value(check, edge, [a, b], table, (i, j))[0]
+               for j, b in enumerate(GRID)] for i, a in enumerate(GRID)]
+    return values, found
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_warm_table_finds_the_full_values(edge):
+    made = window_bench("dfxtp_1")
+    check = next(check for check in made.cell.checks if check.timing_type == "setup_rising")
+    warm, warm_counts = table_values(made, check, edge, True)
+    full, full_counts = table_values(made, check, edge, False)
+    for warm_row, full_row in zip(warm, full):
+        assert warm_row == pytest.approx(full_row, abs=search.RESOLUTION * 1e9)
+        assert [value * NS for value in warm_row] == \
+            pytest.approx([SETUP] * 3, abs=search.RESOLUTION)
+    assert warm_counts.counts()["warm"] == 8 and warm_counts.counts()["searches"] == 9
+    assert full_counts.counts()["warm"] == 0
+    assert warm_counts.runs < full_counts.runs
+
+
+def test_warm_table_without_delay_runs_no_relaxed_end(monkeypatch):
+    # the latch's hold must not move the output: its outcome has no delay
+    made = fake_bench("dlxtn_1")
+    made.engine = LatchEngine(made.cell)
+    made.delay_ref = DELAY
+    check = next(check for check in made.cell.checks if check.timing_type == "hold_rising")
+    found = Constraints(made, 0.1, 0.0005)
+    table = constraints.Table(GRID, GRID)
+    found.value(check, "rise", [0.01, 0.01], table, (0, 0))
+    (key,) = table.found
+    assert table.timed(key) is False
+    offsets, find = [], search.find
+
+    def recorded(measure, start, *arguments, **keywords):
+        offsets.append(start)
+        return find(lambda offset: offsets.append(offset) or measure(offset), start,
+                    *arguments, **keywords)
+    monkeypatch.setattr(search, "find", recorded)
+    value, _, result = found.value(check, "rise", [0.01, 0.5], table, (0, 1))
+    assert result.warm and result.reference is None
+    assert value * NS == pytest.approx(HOLD, abs=search.RESOLUTION)
+    # the first entry is the bracket's relaxed end, never run
+    start, *runs = offsets
+    assert start not in runs and len(runs) == result.runs
+
+
+def test_side_state_first_met_later_takes_the_full_bracket():
+    table = constraints.Table(GRID, GRID)
+    table.found[(("SCD", 0),)] = {(0, 0): 1e-10}
+    assert table.near((("SCD", 1),), (0, 1)) is None
+    assert table.near((("SCD", 0),), (0, 1)) is not None
+    assert table.timed((("SCD", 1),)) is True
+
+
+# ==============================================================================
+# Outcomes at chosen offsets
+# ==============================================================================
+def test_outcomes_around_the_setup():
+    made = window_bench("dfxtp_1")
+    check = next(check for check in made.cell.checks if check.timing_type == "setup_rising")
+    found = Constraints(made, 0.1, 0.0005)
+    offsets = [SETUP - 2e-12, SETUP + 2e-12]
+    rows = found.outcomes(check, "rise", [0.01, 0.01], offsets)
+    assert [(offset, passed) for _, offset, passed, _, _ in rows] == \
+        [(offsets[0], False), (offsets[1], True)]
+    limit = rows[0][4]
+    assert limit == pytest.approx(rows[1][3].delay * 1.1, rel=0.05)
+
+
+def test_offset_range():
+    assert constraints.offset_range("-16.9:-15.3:0.1") == pytest.approx(
+        [(-16.9 + 0.1 * k) * 1e-12 for k in range(17)])
+    assert len(constraints.offset_range("0:199:1")) == constraints.MAX_OFFSETS
+    with pytest.raises(constraints.ConstraintError, match="201 offsets, at most 200"):
+        constraints.offset_range("0:200:1")
+
+
+@pytest.mark.parametrize("text", ["1:2", "a:b:c", "1:2:0", "2:1:0.1", "", "1:2:-1"])
+def test_offset_range_garbled_fails(text):
+    with pytest.raises(constraints.ConstraintError, match="offsets"):
+        constraints.offset_range(text)
+
+
+# ==============================================================================
+# The study at one point
+# ==============================================================================
+@pytest.mark.parametrize("offsets", [None, [0.1e-9]])
+def test_study_runs_at_the_slews_it_is_given(tmp_path, monkeypatch, offsets):
+    # the kit grid of every arc is read for calibration, and must not replace the point
+    made = window_bench("dfxtp_1")
+    seen = []
+    monkeypatch.setattr(constraints, "Engine", lambda path: None)
+    monkeypatch.setattr(constraints, "Bench", lambda *arguments: made)
+    monkeypatch.setattr(constraints.kit, "subckt_ports", lambda netlist, name: [])
+    monkeypatch.setattr(made, "calibrate", lambda arc, slews, loads: None)
+    monkeypatch.setattr(Constraints, "value", lambda self, check, edge, slews, *rest:
+                        seen.append(list(slews)) or (0.1, {}, None))
+    monkeypatch.setattr(Constraints, "outcomes", lambda self, check, edge, slews, offsets:
+                        seen.append(list(slews)) or [])
+    project_root = tmp_path
+    (project_root / "corners.toml").write_text((constraints.Path(__file__).parents[1] /
+                                                "corners.toml").read_text())
+    constraints.study("dfxtp_1", "nominal", [1.5, 0.5], ["D setup_rising CLK"],
+                      root=project_root, offsets=offsets)
+    assert seen == [[1.5, 0.5], [1.5, 0.5]]
