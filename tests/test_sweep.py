@@ -56,6 +56,16 @@ def stub_blocking_cell(cell_short, corner_name, mode, run, checks=True):
     raise RuntimeError("stubbed cell was never stopped")
 
 
+def stub_cell_pid(cell_short, corner_name, mode, run, checks=True):
+    return {"record": stub_record(cell_short, corner_name, mode, run, checks),
+            "cell": cells.lookup(cell_short).name, "pid": os.getpid(),
+            "counts": {"loads": 1, "load_s": 0.1, "runs": 0}}
+
+
+def stub_tau_pid(corner_name, mode, run):
+    return {**stub_tau(corner_name, mode, run), "pid": os.getpid()}
+
+
 def run_of(root, cell_name):
     return json.loads(store.data_path(root, "extracted", "nominal", cell_name).read_text()) \
         ["record"]["run"]
@@ -93,6 +103,17 @@ def test_crash_names_cell_and_drops_its_stale_file(project_root):
         path = store.data_path(project_root, "extracted", "nominal", cell)
         store.current(path, store.read(path))
     assert store.tau_path(project_root, "extracted", "nominal").is_file()
+
+
+def test_every_job_in_a_fresh_process(project_root):
+    # four jobs on two workers: each loads its circuit into a libngspice of its own
+    sweep.sweep("dfxtp_1,dfxtp_4", "nominal", jobs=2, root=project_root,
+                cell_task=stub_cell_pid, tau_task=stub_tau_pid)
+    paths = [store.data_path(project_root, "extracted", "nominal", cell)
+             for cell in (DFXTP_1, DFXTP_4, INV_1)] + \
+        [store.tau_path(project_root, "extracted", "nominal")]
+    contents = [store.read(path) for path in paths]
+    assert len({content["pid"] for content in contents}) == 4
 
 
 def test_missing_netlist_fails_before_any_run(project_root):
