@@ -191,7 +191,7 @@ The control sweeps showed that the kit's ss_n40C_1v28 tables do not follow the d
 6. The review of the six-cell library
 =====================================
 
-The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compared with direct ngspice runs that the project had not made, and the code was read for faults that CI would not catch. The table gives the faults of the models and their checks that are repaired. The review's other faults (L6 to L8 and L12) stand in signoff/pending as open:review rows until they are repaired.
+The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compared with direct ngspice runs that the project had not made, and the code was read for faults that CI would not catch. The table gives the faults of the models and their checks that are repaired. The review's other faults (L7 and L12) stand in signoff/pending as open:review rows until they are repaired.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +221,14 @@ The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compa
      - An interrupt let the workers run on and start queued cells, lost the cells that finished after it and ended in a traceback. A rerun deleted the data files of the named cells first, so cells that had passed were swept again.
      - On SIGINT or SIGTERM the sweep cancels the queued cells, kills its workers and their ngspice runs, writes every result that came back before the signal, prints one line naming the cells written and not swept, and exits with 128 plus the signal number. Workers ignore SIGINT, so a terminal's Ctrl-C reaches the parent alone. A cell whose record matches the disk is kept and named unless ``--force`` (``FORCE=yes``) is given, and a new file replaces the old one only when complete (cornereffort/sweep.py).
      - tests/test_sweep.py (a stub sweep blocked in two workers, stopped by SIGINT and SIGTERM to its process and by SIGINT to its process group; a current file kept, a stale record of each kind swept again, ``--force``). The users' six-cell sweep at nominal, stopped by SIGINT once dlclkp_4 was written (sweep 20261221T014030Z-41c34b) and typed again (sweep 20261221T014229Z-de680c, which kept dlclkp_4, inv_1 and the chains and swept the other five cells), gave a merged library equal byte for byte to that of the uninterrupted sweep 20261221T012138Z-452c5d.
+   * - L6
+     - Loads of the same extracted dfxtp_1 deck into one libngspice grew 9.8, 29.9 and 56.0 s one after another, although ``destroy all`` and ``remcirc`` ran between them, against 6.7 to 12.0 s into a fresh libngspice. A worker's second and later circuits paid it.
+     - Every sweep job (a cell, or the fanout chains) runs in a worker process of its own (``max_tasks_per_child=1`` in cornereffort/sweep.py), so every circuit goes into a fresh libngspice. The engine times each load and refuses a second circuit (cornereffort/engine.py), and the time-step study runs each cell in a process of its own.
+     - tests/test_engine.py (a second load refused, in a child process); tests/test_sweep.py (four jobs on two workers run in four processes). reports/benchmark.md, section 2.2: on one core, dlxtn_1, dfxtp_1, dfxtp_4, the control and the chains loaded in 8.2, 17.8, 26.3, 53.8 and 61.8 s into one libngspice (sweep 20261221T043515Z-dc0d27, 392 s) and in 5.7 to 7.1 s each afresh (sweep 20261221T044420Z-244d32, 227 s).
+   * - L8
+     - A warm-started search judged its samples against the relaxed delay at its own narrow end, which can already be pushed out, so it stopped on the optimistic side (dfxtp_1 setup fall 476.3 ps beside 666.6 ps). The full searches it was to speed up took 10 to 19 runs each.
+     - Each search after the first of its table and side state runs a guess from the entries found before it, steps away from the guess until a pass lies above a fail (at most four steps, each three times the last) and falls back to the full bracket where none is found. The relaxed reference is measured at the full bracket's end for every entry; where the table's first search found an outcome with no delay, none is run (cornereffort/search.py, ``find`` and ``neighbour``; cornereffort/constraints.py, ``Table``).
+     - tests/test_search.py (a stub table whose boundary moves between entries found to 0.5 ps with delays and without, a far guess that falls back, a bracket with no fail widened and never accepted, widenings just inside and past their limit in both directions, the 476.3 ps guess beside a 666.6 ps boundary whose push-out reaches the guess, no relaxed run for an outcome without delay); tests/test_constraints.py (a warm table on a stub flip-flop equals the full one). On the six cells at nominal the warm sweep 20261221T045125Z-cbd2f2 and the full sweep 20261221T043516Z-85ebeb agree within 0.5 ps on 336 of 339 entries; the other three move by 0.54 to 0.60 ps where the outcome itself alternates over 0.2 to 1.0 ps (case C19, open:search/warm_agreement). A search takes 9.74 runs on average against 15.06 (reports/benchmark.md, section 2), above the target of 8 (open:search/runs_per_search).
    * - L9
      - A repair of L3 that compares the chain with the control's fixed-slew table needs a bound of a factor of 2, because the table's slope times C_in(A) is 10 to 18 ps against the chain's 22 ps (a chain's input slew grows with h), and a half-fanout chain passes it best.
      - No table is taken as a second figure for tau. The reference is the second simulation of the chains, at 2% (L3).
@@ -271,3 +279,30 @@ Repairing L2, L4, L5, L10 and L11 raised three cases.
      - Python 3.11's process pool has no call that stops a busy worker, and shutting it down waits for the running jobs.
      - On a stop signal the sweep kills the pool's worker processes itself (``_stop`` in cornereffort/sweep.py) before shutting the pool down.
      - tests/test_sweep.py (the blocked workers are gone after the sweep exits).
+
+Repairing L6 and L8 raised four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - C18
+     - Python 3.11's process pool can stop spawning workers when ``max_tasks_per_child`` is above 1 and jobs are queued (the CPython report "ProcessPoolExecutor hangs when 1<max_tasks_per_child<num_submitted//max_workers"): a worker's completion leaves a token that a later replacement takes as an idle worker.
+     - The sweep uses exactly one job a process. A worker that exits after its job returns no token, so every exit spawns a replacement while jobs wait.
+     - tests/test_sweep.py (four jobs on two workers, each in its own process); every sweep since commit e8c0a41, with up to eight jobs on one or two workers.
+   * - C19
+     - Near its boundary a constraint's outcome is not monotone in the offset: the pushed-out delay, or whether a glitch stays within its bound, wanders from one offset to the next, so runs 0.1 ps apart pass and fail in turn over up to 1 ps (with the constraint runs' loose tolerances; tighter ones were not tried). Two searches that sample different offsets then stop on different crossings.
+     - None yet: both searches return a passing offset with a fail within 0.5 ps below it. The three nominal entries where the warm and the full search differ by more than 0.5 ps stand in signoff/pending.
+     - ``python -m cornereffort.constraints --offsets`` runs an entry at chosen offsets (reports/benchmark.md, section 2.1); tests/test_constraints.py (outcomes on a stub flip-flop).
+   * - C20
+     - An outcome that must not move (removal, latch hold, a clock gate that stays off) has no delay, so the relaxed run at the full bracket's end gives no reference for a warm search.
+     - The first search of each table and side state records whether its outcome has a delay, and the later ones run no relaxed end where it has none.
+     - tests/test_constraints.py (a latch hold table whose second entry never runs the relaxed end); tests/test_search.py.
+   * - C21
+     - Since commit cf3c24b the constraint study (``python -m cornereffort.constraints``) read each arc's kit grid into the name of its own slew point, so it searched at the grid's first two slews whatever ``--slews`` said. The studies that reports/benchmark.md and reports/constraints_low_vdd.md cite were made before that commit, and the README's example asks for the first slews.
+     - The grid's slews have their own name (cornereffort/constraints.py, ``study``).
+     - tests/test_constraints.py (the study runs its search, and its offsets, at slews 1.5 and 0.5 ns as given, on a stub bench).

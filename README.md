@@ -75,6 +75,9 @@ The make targets take the variables CELLS (short names, comma separated, default
         --cell dfxtp_1 --corner low_vdd                    # the second simulation of one library
     python -m cornereffort.constraints --cell dfrtn_1 --corner low_vdd \
         --slews 0.01,0.01 --check "RESET_B removal_falling CLK_N"   # one point of a check
+    python -m cornereffort.constraints --cell dlclkp_4 --slews 1.5,0.01 \
+        --check "GATE setup_rising CLK" --offsets=-16.9:-15.3:0.1  # pass or fail at each offset (ps)
+    python -m cornereffort.compare OLD NEW --cells sky130_fd_sc_hd__dfxtp_1   # two sweeps' constraint tables, entry by entry
 
 A sweep keeps every cell whose data file is current (section 4) and names it, so a sweep typed again after a failure or an interrupt sweeps only the cells that are missing or stale. `--force` sweeps them all. An interrupt (Ctrl-C, or SIGTERM) stops the workers at once, keeps the data files completed before it, and prints the cells written and the cells not swept. `cornereffort fit` without `--corner` fits every corner that has data, and without `--cells` every cell with data there, and it prints the corners it fitted. `--no-checks` on `sweep` skips the constraint searches, and on `liberty` writes a library without constraints, which `cornereffort liberty` otherwise refuses to write from data swept without them.
 

@@ -62,22 +62,38 @@ Each cell gives the constraint in ps with the constraint settings, then with the
 
 ## 2. Runs and loads per cell
 
-The counts below come from sweep 20261220T124112Z-12d0d3 at nominal and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs). The delay runs are those of the earlier sweep 20261220T090211Z-12684c, and the constraint searches come on top. A timing group that leaves side inputs free runs one transient per side state at every point (four for the dfrtn_1 clear, two for each sdfxtp_2 group), and a check that does so runs one search per side state.
+The counts below come from sweep 20261221T045125Z-cbd2f2 at nominal (commit d1d5def, `cornereffort sweep` of the six cells on eight cores) and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs). The columns marked "full" are those of sweep 20261221T012138Z-452c5d (commit 9e05eef, eight cores), which searched every constraint entry from the full bracket; sweep 20261221T043516Z-85ebeb (commit 7d3dd11) made the same counts. A timing group that leaves side inputs free runs one transient per side state at every point (four for the dfrtn_1 clear, two for each sdfxtp_2 group), and a check that does so runs one search per side state. A pulse width runs one search for each stored value, or eight for the RESET_B pulse over the four levels of CLK_N and D.
 
-| job | circuit loads | transient runs | delay, slew, capacitance and saturation runs | constraint runs | constraint entries | runs per entry | wall time (s) | of it constraints (s) |
+| job | circuit loads | transient runs | delay, slew, capacitance and saturation runs | constraint searches | constraint runs, full / warm | runs a search, full / warm | constraints (s), full / warm | job (s), full / warm |
 |---|---|---|---|---|---|---|---|---|
-| dfxtp_1 | 1 | 805 | 101 | 704 | 42 | 16.8 | 261 | 127 |
-| dfxtp_4 | 1 | 818 | 101 | 717 | 42 | 17.1 | 316 | 160 |
-| dfrtn_1 | 1 | 1,644 | 488 | 1,156 | 63 | 18.3 | 569 | 204 |
-| sdfxtp_2 | 1 | 3,826 | 392 | 3,434 | 114 | 30.1 | 1,467 | 875 |
-| dlxtn_1 | 1 | 855 | 196 | 659 | 39 | 16.9 | 190 | 60 |
-| dlclkp_4 | 1 | 753 | 103 | 650 | 39 | 16.7 | 155 | 85 |
-| inv_1 (control, first sweep of a corner) | 1 | 318 | 318 | | | | 123 | |
-| fanout chains | 1 | 1 | 1 | | | | 65 | |
+| dfxtp_1 | 1 | 590 | 101 | 48 | 704 / 489 | 14.7 / 10.2 | 76 / 54 | 141 / 128 |
+| dfxtp_4 | 1 | 584 | 101 | 48 | 717 / 483 | 14.9 / 10.1 | 109 / 67 | 202 / 164 |
+| dfrtn_1 | 1 | 1,307 | 488 | 78 | 1,156 / 819 | 14.8 / 10.5 | 118 / 93 | 347 / 321 |
+| sdfxtp_2 | 1 | 2,519 | 392 | 228 | 3,434 / 2,127 | 15.1 / 9.3 | 545 / 290 | 927 / 661 |
+| dlxtn_1 | 1 | 606 | 196 | 42 | 659 / 410 | 15.7 / 9.8 | 37 / 22 | 102 / 98 |
+| dlclkp_4 | 1 | 510 | 103 | 42 | 650 / 407 | 15.5 / 9.7 | 43 / 25 | 69 / 55 |
+| inv_1 (control) | 1 | 318 | 318 | | | | | 20 / 22 |
+| fanout chains | 1 | 1 | 1 | | | | | |
 
-One search, at one side state and one stored value, took 10 to 19 runs: two for the ends of the bracket and the narrowing steps (an entry with several searches gives their mean). A table entry of setup or hold runs one search, or two where a side input is free (sdfxtp_2 D, SCD and SCE), and a pulse width runs two, one for each stored value, or eight for the RESET_B pulse over the four levels of CLK_N and D. So dfxtp_1 averages 14.5 runs an entry in setup, 15.3 in hold and 27.8 in pulse width, and sdfxtp_2 29.4 and 31.2 in setup and hold. A constraint run took 0.18 to 0.26 s.
+Over the six cells a search took 15.06 runs from the full bracket and 9.74 with the warm start (4,735 runs for 486 searches, against 7,320). A full search runs the two ends of the bracket and 8 to 17 narrowing steps, because the failing samples far from the boundary have no delay and leave only bisection. With the warm start, the first search of each table and side state still takes the full bracket (70 searches, 14.4 runs each, 10 to 19); a search in the first row or column, whose guess is its neighbour or a straight continuation of two entries, takes 10.8 (6 to 16, 232 searches); and one inside the table, guessed from the row above, takes 6.6 (4 to 13, 184 searches). Each warm search runs the relaxed reference at the full bracket's end, the guess, one step or more, and the narrowing steps. The target of the issue that brought the warm start, at most 8 runs a search on average, is not met (open:search/runs_per_search).
 
-The sweep ran seven workers on eight cores, so the wall times are those of one worker each, and the whole sweep took 1,468 s, set by sdfxtp_2. Loading a flip-flop's circuit (models, extracted netlist, sources) takes 11 to 12 s. The inverter's row is that of the CI sweep 20261220T161504Z-488750 on two cores, where its grid holds the kit's index points and every interval's midpoint (169 points, 144 unseen midpoints and 6 capacitance runs less one calibration run).
+A constraint run took 0.18 to 0.26 s in sweep 20261220T124112Z-12d0d3. The warm sweep ran eight jobs on eight workers, so each job's wall time is that of one worker, and the whole sweep took 662 s against the full sweep's 928 s, set by sdfxtp_2 in both. The shares of the warm start were chosen by replaying the tables of sweep 20261221T012138Z-452c5d with stub outcomes (cornereffort/search.py); the low_vdd runs never entered that choice.
+
+### 2.1 Warm and full searches
+
+On every constraint entry of the six cells at nominal, the warm sweep 20261221T045125Z-cbd2f2 and the full sweep 20261221T043516Z-85ebeb were compared by `python -m cornereffort.compare` (339 entries). 336 agree within the search's resolution of 0.5 ps; three move by more: dfrtn_1 D hold_falling fall at slews (1.5, 0.01) ns (338.38 to 337.84 ps), sdfxtp_2 D hold_rising fall when !SCE at (0.01, 1.5) ns (-512.41 to -511.81 ps, the largest, 0.60 ps) and dlclkp_4 GATE setup_rising fall at (1.5, 0.01) ns (-16.38 to -15.80 ps). At those three entries the outcome itself is not monotone in the offset. Runs 0.1 ps apart around each boundary (`python -m cornereffort.constraints --offsets`, the probe of the same bench without a search) pass and fail in turn: dfrtn_1 fails at 337.4, 337.6 and 337.9 ps and passes at 337.5, 337.7, 337.8 and from 338.0 ps (study 20261221T051759Z-2b4c7b, a delay limit of 991.11 ps against delays of 987.2 to 992.2 ps); sdfxtp_2's pushed-out delay wanders between 307.47 and 307.75 ps about its limit of 307.68 ps from -512.5 to -511.7 ps (study 20261221T051759Z-d7a1d0); and dlclkp_4, whose output must stay low, passes at -16.3 ps and fails at -16.2 ps (study 20261221T051816Z-666180). So the two searches stop on different crossings of a noisy edge. The constraint runs' loose tolerances (`reltol=1e-4 trtol=1`, section 1) are the likely source; the three entries were not run with tighter ones. The rebuilt lib/samples/cornereffort_nominal.lib differs from the one it replaced only in constraint values, by at most 0.604 ps (the sdfxtp_2 entry above); the three moves over 0.5 ps stand in signoff/pending (open:search/warm_agreement).
+
+### 2.2 Circuit loads
+
+Loads of one deck after another into one libngspice grow, although the engine ran `destroy all` and `remcirc` between them. The sweeps below are held to one or two cores by `taskset`, so a worker loads several circuits.
+
+| sweep | cores | circuits in load order (s) | all loads (s) | sweep (s) |
+|---|---|---|---|---|
+| 20261221T043515Z-dc0d27 (commit 7d3dd11, one libngspice a worker) | 1 | chains 8.2, dlxtn_1 17.8, dfxtp_1 26.3, dfxtp_4 53.8, inv_1 61.8 | 167.9 | 392 |
+| 20261221T044420Z-244d32 (commit e8c0a41, one libngspice a job) | 1 | chains 7.1, dlxtn_1 6.0, dfxtp_1 6.9, dfxtp_4 5.8, inv_1 5.7 | 31.5 | 227 |
+| 20261221T043516Z-85ebeb (commit 7d3dd11, the CI sample) | 2 | worker 1: chains 8.4, dfrtn_1 20.3, dfxtp_1 26.8, dfxtp_4 50.4, dlxtn_1 42.5, inv_1 63.7; worker 2: sdfxtp_2 8.0, dlclkp_4 17.6 | 237.7 | 909 |
+
+The one-core sweeps ran dlxtn_1, dfxtp_1 and dfxtp_4 without constraints (`make sweep CELLS=dfxtp_1,dfxtp_4,dlxtn_1 CHECKS=no`), with the control and the chains. Since commit e8c0a41 every job runs in a worker process of its own (`max_tasks_per_child=1`), so every circuit is loaded into a fresh libngspice, and the engine refuses a second load. In the eight-core sweep 20261221T045125Z-cbd2f2 every load took 7.1 to 9.6 s. The CI sample's loads after the change are in section 3.
 
 At low_vdd the delay runs of dfxtp_1 took 318 s at a 5 ps step (sweep 20261220T025843Z-010b3a), because every window is about five times longer, and 146 s at the 20 ps step in the CI run (sweep 20261220T164555Z-84ee6b). The next table gives the CI sweeps of the two other corners, each on two workers with no constraints, and the kit-shift check's second simulation.
 
