@@ -189,56 +189,54 @@ class Constraints:
         the values that the table's earlier entries found at the same side state.
         """
         results = []
-        for state in check.side_states:
-            for captured in self.captured_values(check, state):
-                what = self.what(check, edge, slews, {**state, **captured})
-                measure_at = self.probe(check, edge, slews, state, captured, what)
-                if measure_at is None:
-                    continue
-                start = search.half_width([s * 1e-9 for s in slews], self.bench.delay_ref)
-                lower = 0.0 if check.timing_type == "min_pulse_width" else None
-                key = tuple(sorted({**state, **captured}.items()))
-                near = table.near(key, at) if table else None
-                try:
-                    found = search.find(measure_at, start, self.degrade, what, lower=lower,
-                                        near=near, timed=table.timed(key) if table else True)
-                except search.SearchError as error:
-                    raise ConstraintError(str(error)) from None
-                self.searches += 1
-                self.warm += found.warm
-                if table:
-                    table.found.setdefault(key, {})[at] = found.value
-                    table.delays.setdefault(key, found.reference is not None)
-                results.append((found.value * 1e9, {**state, **captured}, found))
-        if not results:
-            raise ConstraintError(f"{self.what(check, edge, slews, {})}: no side state "
-                                  f"moves the output")
+        start = search.half_width([s * 1e-9 for s in slews], self.bench.delay_ref)
+        lower = 0.0 if check.timing_type == "min_pulse_width" else None
+        for state, what, measure_at in self.probes(check, edge, slews):
+            key = tuple(sorted(state.items()))
+            near = table.near(key, at) if table else None
+            try:
+                found = search.find(measure_at, start, self.degrade, what, lower=lower,
+                                    near=near, timed=table.timed(key) if table else True)
+            except search.SearchError as error:
+                raise ConstraintError(str(error)) from None
+            self.searches += 1
+            self.warm += found.warm
+            if table:
+                table.found.setdefault(key, {})[at] = found.value
+                table.delays.setdefault(key, found.reference is not None)
+            results.append((found.value * 1e9, state, found))
         return worst(results)
 
     def outcomes(self, check, edge, slews, offsets):
         """Pass or fail at each offset (s) of one entry, for every side state that moves
         the output: (state, offset, passes, sample, the delay limit or None)."""
         rows = []
+        start = search.half_width([s * 1e-9 for s in slews], self.bench.delay_ref)
+        for state, what, measure_at in self.probes(check, edge, slews):
+            relaxed = measure_at(start)
+            if not relaxed.reached:
+                raise ConstraintError(f"{what}: the relaxed end of the bracket fails")
+            limit = relaxed.delay * (1 + self.degrade) if relaxed.delay is not None else None
+            for offset in offsets:
+                sample = measure_at(offset)
+                rows.append((state, offset, search.passes(sample, relaxed.delay, self.degrade),
+                             sample, limit))
+        return rows
+
+    def probes(self, check, edge, slews):
+        """(side state, its name, measure function) of every side state that moves the
+        output; an error where none does."""
+        found = []
         for state in check.side_states:
             for captured in self.captured_values(check, state):
                 what = self.what(check, edge, slews, {**state, **captured})
                 measure_at = self.probe(check, edge, slews, state, captured, what)
-                if measure_at is None:
-                    continue
-                relaxed = measure_at(search.half_width([s * 1e-9 for s in slews],
-                                                       self.bench.delay_ref))
-                if not relaxed.reached:
-                    raise ConstraintError(f"{what}: the relaxed end of the bracket fails")
-                limit = relaxed.delay * (1 + self.degrade) if relaxed.delay is not None else None
-                for offset in offsets:
-                    sample = measure_at(offset)
-                    rows.append(({**state, **captured}, offset,
-                                 search.passes(sample, relaxed.delay, self.degrade), sample,
-                                 limit))
-        if not rows:
+                if measure_at is not None:
+                    found.append(({**state, **captured}, what, measure_at))
+        if not found:
             raise ConstraintError(f"{self.what(check, edge, slews, {})}: no side state "
                                   f"moves the output")
-        return rows
+        return found
 
     def captured_values(self, check, state):
         # pulse widths store either level; other checks have one case per state
