@@ -226,26 +226,21 @@ def _job_inputs(cell, corner_name, mode):
     return corner, netlist, kit.subckt_ports(netlist, cell.name)
 
 
-def _counts(engine, before=None):
-    """Circuit loads, their seconds and transient runs of the engine, since before."""
-    now = {"loads": engine.loads, "load_s": engine.load_seconds, "runs": engine.runs}
-    if before is None:
-        return now
-    return {"loads": now["loads"] - before["loads"],
-            "load_s": round(now["load_s"] - before["load_s"], 1),
-            "runs": now["runs"] - before["runs"]}
+def _counts(engine):
+    """Circuit loads, their seconds and transient runs: the job's, as each job has a
+    simulator of its own."""
+    return {"loads": engine.loads, "load_s": round(engine.load_seconds, 1), "runs": engine.runs}
 
 
 def cell_job(cell_short, corner_name, mode, run, checks=True):
     root, engine = _worker["root"], _worker["engine"]
     cell = cell_table.lookup(cell_short)
     corner, netlist, ports = _job_inputs(cell, corner_name, mode)
-    before = _counts(engine)
     started = time.time()
     _say(f"{cell.short} {corner.name}: loading {netlist.name}")
     bench = Bench(engine, cell, corner, mode, netlist, ports,
                   corners.models_path(root / "corners.toml"))
-    _say(f"{cell.short} {corner.name}: loaded in {engine.load_seconds - before['load_s']:.1f} s")
+    _say(f"{cell.short} {corner.name}: loaded in {engine.load_seconds:.1f} s")
 
     arcs = []
     for arc in cell.arcs:
@@ -289,7 +284,7 @@ def cell_job(cell_short, corner_name, mode, run, checks=True):
     data = {"record": record(root, mode, corner, cell.name, netlist, run, checks),
             "cell": cell.name, "area": kit.lef_area(cell.name, corners.lef_path(root / "corners.toml")),
             "capacitance": capacitance, "arcs": arcs, "checks": constraint_tables,
-            "counts": _counts(engine, before)}
+            "counts": _counts(engine)}
     _say(f"{cell.short} {corner.name}: done, {data['counts']['loads']} load, "
          f"{data['counts']['runs']} runs, {time.time() - started:.1f} s")
     return data
@@ -321,7 +316,6 @@ def tau_job(corner_name, mode, run):
     root, engine = _worker["root"], _worker["engine"]
     cell = cell_table.lookup(cell_table.CONTROL_CELL)
     corner, netlist, ports = _job_inputs(cell, corner_name, mode)
-    before = _counts(engine)
     started = time.time()
     template = (benches.DECKS / "fanout.sp").read_text()
     engine.load(template.format(
@@ -362,7 +356,7 @@ def tau_job(corner_name, mode, run):
             data[f"{edge}_transition"].append(slew * 1e9)
     content = {"record": record(root, mode, corner, cell.name, netlist, run, chains=True),
                "fanouts": list(FANOUTS), **data,
-               "counts": _counts(engine, before)}
+               "counts": _counts(engine)}
     fitted = effort.fit_tau(content)
     _say(f"fanout chains {corner.name}: tau {fitted.tau * 1e3:.2f} ps, p_inv {fitted.p_inv:.2f}, "
          f"FO4 {fitted.fo4 * 1e3:.2f} ps, s_ref {fitted.s_ref * 1e3:.2f} ps, "
