@@ -3,13 +3,14 @@
 # ------------------------------------------------------------------------------
 import argparse
 import dataclasses
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import cells, corners, kit, measure, search, store
 from .bench import SETTLE_SHARE, Bench, BenchError, kit_grid
-from .engine import Engine
+from .engine import Engine, EngineError
 from .cells import EDGE_TYPES, evaluate
 from .search import Sample
 
@@ -614,8 +615,12 @@ def main(arguments=None):
         offsets = offset_range(options.offsets) if options.offsets else None
     except ConstraintError as error:
         parser.error(str(error))
-    run, rows = study(options.cell, options.corner, slews, options.check,
-                      delay_settings=options.delay_settings, state=state, offsets=offsets)
+    try:
+        run, rows = study(options.cell, options.corner, slews, options.check,
+                          delay_settings=options.delay_settings, state=state, offsets=offsets)
+    except (ConstraintError, BenchError, EngineError, ValueError, OSError) as error:
+        print(f"python -m cornereffort.constraints: {error}", file=sys.stderr)
+        return 1
     settings = "delay" if options.delay_settings else "constraint"
     print(f"study {run}: {options.cell} at {options.corner}, slews {options.slews} ns, "
           f"{settings} settings")

@@ -510,3 +510,19 @@ def test_study_runs_at_the_slews_it_is_given(tmp_path, monkeypatch, offsets):
     constraints.study("dfxtp_1", "nominal", [1.5, 0.5], ["D setup_rising CLK"],
                       root=project_root, offsets=offsets)
     assert seen == [[1.5, 0.5], [1.5, 0.5]]
+
+
+@pytest.mark.parametrize("cell, text", [("nokit_cell", "cell 'nokit_cell' is not characterised"),
+                                        ("dfxtp_1", "no check nokit check")])
+def test_study_error_is_one_line(tmp_path, monkeypatch, capsys, cell, text):
+    made = window_bench("dfxtp_1")
+    monkeypatch.setattr(constraints, "Engine", lambda path: None)
+    monkeypatch.setattr(constraints, "Bench", lambda *arguments: made)
+    monkeypatch.setattr(constraints.kit, "subckt_ports", lambda netlist, name: [])
+    monkeypatch.setattr(made, "calibrate", lambda arc, slews, loads: None)
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "corners.toml").write_text((constraints.Path(__file__).parents[1] /
+                                            "corners.toml").read_text())
+    assert constraints.main(["--cell", cell, "--check", "nokit check"]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and text in err[0]
