@@ -79,6 +79,8 @@ Over the six cells a search took 15.06 runs from the full bracket and 9.74 with 
 
 A constraint run took 0.18 to 0.26 s in sweep 20261220T124112Z-12d0d3. The warm sweep ran eight jobs on eight workers, so each job's wall time is that of one worker, and the whole sweep took 662 s against the full sweep's 928 s, set by sdfxtp_2 in both. The shares of the warm start were chosen by replaying the tables of sweep 20261221T012138Z-452c5d with stub outcomes (cornereffort/search.py); the low_vdd runs never entered that choice.
 
+At low_vdd the six-cell sweep 20261221T051353Z-6ad187 (commit fef1996, six workers) completed dfxtp_1, dfxtp_4, dlxtn_1 and dlclkp_4 with their constraints: 2,196 runs for 180 searches, 12.20 a search (dfxtp_1 12.27, dfxtp_4 12.02, dlxtn_1 12.19, dlclkp_4 12.33). Its first searches took 14.5 runs (12 to 18), those in the first row or column 13.9 (8.5 to 24) and those inside a table 8.9 (5 to 14). The changes between entries are several times those at nominal, where the first steps were chosen, so the steps along the first row and column start short and widen. sdfxtp_2 failed its delay runs there and dfrtn_1 the full search of its RESET_B pulse width at the first slew (open:corner/low_vdd), so neither has a figure at low_vdd. No sweep with constraints was made at low_vdd before the warm start; the first search of each table is the full bracket's figure there. In that sweep every circuit loaded in 5.9 to 7.7 s.
+
 ### 2.1 Warm and full searches
 
 On every constraint entry of the six cells at nominal, the warm sweep 20261221T045125Z-cbd2f2 and the full sweep 20261221T043516Z-85ebeb were compared by `python -m cornereffort.compare` (339 entries). 336 agree within the search's resolution of 0.5 ps; three move by more: dfrtn_1 D hold_falling fall at slews (1.5, 0.01) ns (338.38 to 337.84 ps), sdfxtp_2 D hold_rising fall when !SCE at (0.01, 1.5) ns (-512.41 to -511.81 ps, the largest, 0.60 ps) and dlclkp_4 GATE setup_rising fall at (1.5, 0.01) ns (-16.38 to -15.80 ps). At those three entries the outcome itself is not monotone in the offset. Runs 0.1 ps apart around each boundary (`python -m cornereffort.constraints --offsets`, the probe of the same bench without a search) pass and fail in turn: dfrtn_1 fails at 337.4, 337.6 and 337.9 ps and passes at 337.5, 337.7, 337.8 and from 338.0 ps (study 20261221T051759Z-2b4c7b, a delay limit of 991.11 ps against delays of 987.2 to 992.2 ps); sdfxtp_2's pushed-out delay wanders between 307.47 and 307.75 ps about its limit of 307.68 ps from -512.5 to -511.7 ps (study 20261221T051759Z-d7a1d0); and dlclkp_4, whose output must stay low, passes at -16.3 ps and fails at -16.2 ps (study 20261221T051816Z-666180). So the two searches stop on different crossings of a noisy edge. The constraint runs' loose tolerances (`reltol=1e-4 trtol=1`, section 1) are the likely source; the three entries were not run with tighter ones. The rebuilt lib/samples/cornereffort_nominal.lib differs from the one it replaced only in constraint values, by at most 0.604 ps (the sdfxtp_2 entry above); the three moves over 0.5 ps stand in signoff/pending (open:search/warm_agreement).
