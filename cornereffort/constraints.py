@@ -163,7 +163,7 @@ class Constraints:
         self.options = OPTIONS
 
     def counts(self):
-        """Runs, searches and searches found from a neighbour's narrow bracket, so far."""
+        """Runs, searches, and searches found from a narrow bracket next to a guess, so far."""
         return {"runs": self.runs, "searches": self.searches, "warm": self.warm}
 
     def window(self):
@@ -496,7 +496,7 @@ class Table:
         return self.delays.get(key, True)
 
     def near(self, key, at):
-        """(guess, half-width) of the entry at (i, j) for one side state, or None."""
+        """(guess, first step) of the entry at (i, j) for one side state, or None."""
         earlier = self.found.get(key, {})
         try:
             return search.neighbour(earlier, *at, self.index_1, self.index_2)
