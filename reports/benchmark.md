@@ -95,7 +95,7 @@ Loads of one deck after another into one libngspice grow, although the engine ra
 | 20261221T044420Z-244d32 (commit e8c0a41, one libngspice a job) | 1 | chains 7.1, dlxtn_1 6.0, dfxtp_1 6.9, dfxtp_4 5.8, inv_1 5.7 | 31.5 | 227 |
 | 20261221T043516Z-85ebeb (commit 7d3dd11, the CI sample) | 2 | worker 1: chains 8.4, dfrtn_1 20.3, dfxtp_1 26.8, dfxtp_4 50.4, dlxtn_1 42.5, inv_1 63.7; worker 2: sdfxtp_2 8.0, dlclkp_4 17.6 | 237.7 | 909 |
 
-The one-core sweeps ran dlxtn_1, dfxtp_1 and dfxtp_4 without constraints (`make sweep CELLS=dfxtp_1,dfxtp_4,dlxtn_1 CHECKS=no`), with the control and the chains. Since commit e8c0a41 every job runs in a worker process of its own (`max_tasks_per_child=1`), so every circuit is loaded into a fresh libngspice, and the engine refuses a second load. In the eight-core sweep 20261221T045125Z-cbd2f2 every load took 7.1 to 9.6 s. The CI sample's loads after the change are in section 3.
+The one-core sweeps ran dlxtn_1, dfxtp_1 and dfxtp_4 without constraints (`make sweep CELLS=dfxtp_1,dfxtp_4,dlxtn_1 CHECKS=no`), with the control and the chains. Since commit e8c0a41 every job runs in a worker process of its own (`max_tasks_per_child=1`), so every circuit is loaded into a fresh libngspice, and the engine refuses a second load. In the eight-core sweep 20261221T045125Z-cbd2f2 every load took 7.1 to 9.6 s, and in the CI sweep 20261221T052230Z-c9e88d of commit ee3c050 on two cores 6.4 to 8.9 s, 59.3 s in all (section 3).
 
 At low_vdd the delay runs of dfxtp_1 took 318 s at a 5 ps step (sweep 20261220T025843Z-010b3a), because every window is about five times longer, and 146 s at the 20 ps step in the CI run (sweep 20261220T164555Z-84ee6b). The next table gives the CI sweeps of the two other corners, each on two workers with no constraints, and the kit-shift check's second simulation.
 
@@ -122,8 +122,9 @@ At low_vdd the delay runs of dfxtp_1 took 318 s at a 5 ps step (sweep 20261220T0
 | 06a6e73 | the six cells with constraints; dfxtp_1 at low_vdd and hot | 1,483 s (sweep 20261220T161504Z-488750) | 320 s | 36 min 46 s |
 | cae98b8 | as 06a6e73, with the chains' second simulation at every corner and eight faults | 1,116 s (sweep 20261220T225941Z-bc7171) | 272 s | 28 min 22 s |
 | 6b878ea | as cae98b8; long_output_dfxtp_4 sweeps dfxtp_4 with its constraints | 1,177 s (sweep 20261221T023008Z-bcac55) | 307 s | 31 min 34 s |
+| ee3c050 | as 6b878ea; every job in a fresh libngspice, constraint searches warm-started | 755 s (sweep 20261221T052230Z-c9e88d) | 320 s | 24 min 23 s |
 
-The last run was made on the two cores it is budgeted for, so no projection is needed. Its two workers' jobs summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
+The runs from 6b878ea on were made on the two cores they are budgeted for, so no projection is needed. The two workers' jobs of 6b878ea summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
 
 The run at 06a6e73 adds `make corners`: dfxtp_1 and the control at low_vdd and hot (sweeps 20261220T164555Z-84ee6b, 147 s, and 20261220T164826Z-0cdc86, 95 s), `make verify` at both corners, the kit-shift check at low_vdd (49 s when run alone on this machine) and `signoff run signoff/ci_corners.toml` (25 s of checks), about 5 minutes in all from the low_vdd sweep to the end. The control's 13 by 13 grid added about 75 s to one worker of the nominal sweep, which the sdfxtp_2 worker still outlasts.
 
@@ -131,6 +132,8 @@ The run at cae98b8 adds the second simulation of the fanout chains to `make veri
 
 The run at 6b878ea is the first whose data files record everything that defines them (README, section 4). Its faults check is 35 s longer than that of cae98b8, because long_output_dfxtp_4 now sweeps dfxtp_4 with its constraints (the merge refuses a cell swept without them beside cells swept with them), and because the faults that patch sweep.py or bench.py sweep the control and the chains again, whose records name the changed modules.
 
+The run at ee3c050 is the first with a fresh libngspice for every job and warm-started constraint searches. Its nominal sweep made the same counts as the eight-core sweep 20261221T045125Z-cbd2f2 (4,735 constraint runs against 7,320), and its circuits loaded in 6.4 to 8.9 s each, 59.3 s in all, where the two-core sweep 20261221T043516Z-85ebeb of commit 7d3dd11 spent 237.7 s (section 2.2). The corners' sweeps took 91 s at low_vdd and 58 s at hot (sweeps 20261221T054123Z-bfde74 and 20261221T054318Z-972fd1), against 147 and 95 s at 06a6e73; there too the third job of two workers now loads into a fresh libngspice. Its whole run, 24 min 23 s, is now the figure for a two-core machine, inside the CI budget of 45 minutes. The run was made without CI=true in its environment.
+
 ## 4. The two commands on eight cores
 
-The README's two commands were timed on clean clones of main with an empty HOME and all eight cores. `make` took 951 s (commit 9e05eef, sweep 20261221T012138Z-452c5d, 928 s of it the sweep), and `make test` took 1,505 s (commit a85e447, sweeps 20261221T020332Z-714085 at nominal, 924 s, 20261221T022209Z-355790 at low_vdd and 20261221T022438Z-ba02d0 at hot), with a unit-test run of about a minute beside it. Both sweeps are set by sdfxtp_2, whose constraint searches run on one worker.
+The README's two commands were timed on clean clones of main with an empty HOME and all eight cores. `make` took 951 s (commit 9e05eef, sweep 20261221T012138Z-452c5d, 928 s of it the sweep), and `make test` took 1,505 s (commit a85e447, sweeps 20261221T020332Z-714085 at nominal, 924 s, 20261221T022209Z-355790 at low_vdd and 20261221T022438Z-ba02d0 at hot), with a unit-test run of about a minute beside it. Both sweeps are set by sdfxtp_2, whose constraint searches run on one worker. After the warm start, `cornereffort sweep --cells dfxtp_1,dfxtp_4,dfrtn_1,sdfxtp_2,dlxtn_1,dlclkp_4 --corner nominal` took 662 s on eight cores (sweep 20261221T045125Z-cbd2f2, commit d1d5def) against the 928 s above; the two commands were not timed whole on eight cores since.
