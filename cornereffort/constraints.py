@@ -496,8 +496,15 @@ class Table:
         return self.delays.get(key, True)
 
     def near(self, key, at):
-        """(guess, first step) of the entry at (i, j) for one side state, or None."""
+        """(guess, first step) of the entry at (i, j) for one side state, or None.
+
+        Where a side state searched before this one has found the entry, the guess
+        comes from it (search.beside), else from this state's own earlier entries.
+        """
         earlier = self.found.get(key, {})
+        others = [found for other, found in self.found.items() if other != key and at in found]
+        if others:
+            return search.beside(earlier, others[-1], at)
         try:
             return search.neighbour(earlier, *at, self.index_1, self.index_2)
         except KeyError:

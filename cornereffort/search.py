@@ -18,6 +18,7 @@ PARALLEL_SHARE = 0.05       # first step over the change taken from the row abov
 LINE_RATIO = 1.0            # change along the first row or column over the change before
 LINE_SHARE = 0.6            # first step over that change before
 SLEW_SHARE = 0.15           # first step over the slew's change, next to the first entry
+STATE_STEP = 5e-12          # first step from another side state's value at the same entry
 WIDENINGS = 3               # steps widened before the full bracket is taken
 WIDENING = 3                # each widening's factor on the step
 
@@ -163,6 +164,22 @@ def neighbour(found, i, j, index_1, index_2=()):
         return found[at(0)], max(WARM_FLOOR, SLEW_SHARE * change)
     change = found[at(k - 1)] - found[at(k - 2)]
     return found[at(k - 1)] + LINE_RATIO * change, max(WARM_FLOOR, LINE_SHARE * abs(change))
+
+
+def beside(mine, other, at):
+    """(guess, first step) in s of an entry that another side state has found already.
+
+    mine and other map entries to the values found by this side state and the
+    other. The guess is the other state's value there, moved by the two states'
+    difference at the last entry that both found; at this state's first entry it
+    is the other state's value, with STATE_STEP.
+    """
+    shared = [entry for entry in mine if entry in other]
+    if not shared:
+        return other[at], STATE_STEP
+    last = max(shared)
+    change = other[at] - other[last]
+    return mine[last] + change, max(WARM_FLOOR, PARALLEL_SHARE * abs(change))
 
 
 def _narrow(sample, samples, good, bad, reference, degrade, what, doublings, warm,

@@ -459,6 +459,45 @@ def test_side_state_first_met_later_takes_the_full_bracket():
     assert table.timed((("SCD", 1),)) is True
 
 
+def test_another_side_state_at_the_same_entry_gives_the_guess():
+    table = constraints.Table(GRID, GRID)
+    table.found[(("SCD", 0),)] = {(0, 0): 100e-12, (0, 1): 300e-12}
+    table.found[(("SCD", 1),)] = {(0, 0): 104e-12}
+    # the other state's value, moved by the two states' difference at (0, 0)
+    guess, step = table.near((("SCD", 1),), (0, 1))
+    assert guess == pytest.approx(304e-12)
+    # a state's first entry takes the value of the state searched last there
+    assert table.near((("SCD", 2),), (0, 0)) == (104e-12, search.STATE_STEP)
+
+
+def test_second_side_state_runs_fewer_than_the_first():
+    # two side states of one check, both with the stub's boundary at every entry
+    made = window_bench("sdfxtp_2")
+    check = next(check for check in made.cell.checks
+                 if check.pin == "D" and check.timing_type == "setup_rising")
+    assert len(check.side_states) == 2
+    runs = []
+    found = Constraints(made, 0.1, 0.0005)
+    find = search.find
+
+    def counted(measure, start, *arguments, **keywords):
+        result = find(measure, start, *arguments, **keywords)
+        runs.append(result.runs)
+        return result
+    search.find, saved = counted, search.find
+    try:
+        table = constraints.Table(GRID, GRID)
+        for i, a in enumerate(GRID):
+            for j, b in enumerate(GRID):
+                value, _, _ = found.value(check, "rise", [a, b], table, (i, j))
+                assert value * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
+    finally:
+        search.find = saved
+    # the two states are searched in turn at every entry
+    assert len(runs) == 18
+    assert sum(runs[1::2]) < sum(runs[0::2])
+
+
 # ==============================================================================
 # Outcomes at chosen offsets
 # ==============================================================================

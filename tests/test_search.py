@@ -351,3 +351,30 @@ def test_outcome_without_delay_runs_no_reference():
         assert (START in calls) is runs_start
         assert found.warm
         assert found.value == pytest.approx(100e-12, abs=search.RESOLUTION)
+
+
+# ==============================================================================
+# The guess from another side state
+# ==============================================================================
+def test_beside_moves_the_other_state_by_the_last_shared_difference():
+    mine = {(0, 0): 104e-12, (0, 1): 306e-12}
+    other = {(0, 0): 100e-12, (0, 1): 300e-12, (0, 2): 500e-12}
+    guess, step = search.beside(mine, other, (0, 2))
+    assert guess == pytest.approx(506e-12)
+    assert step == pytest.approx(max(search.WARM_FLOOR, search.PARALLEL_SHARE * 200e-12))
+
+
+def test_beside_takes_the_last_shared_entry_in_both_orders():
+    other = {(0, 0): 100e-12, (1, 0): 50e-12, (1, 1): 80e-12}
+    for mine in ({(0, 0): 90e-12, (1, 0): 45e-12}, {(1, 0): 45e-12, (0, 0): 90e-12}):
+        guess, _ = search.beside(mine, other, (1, 1))
+        assert guess == pytest.approx(45e-12 + 30e-12)
+
+
+def test_beside_at_a_first_entry_takes_the_other_value():
+    assert search.beside({}, {(0, 0): 1e-10}, (0, 0)) == (1e-10, search.STATE_STEP)
+
+
+def test_beside_without_the_entry_fails():
+    with pytest.raises(KeyError):
+        search.beside({}, {(0, 0): 1e-10}, (0, 1))
