@@ -227,8 +227,8 @@ The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compa
      - tests/test_engine.py (a second load refused, in a child process); tests/test_sweep.py (four jobs on two workers run in four processes). reports/benchmark.md, section 2.2: on one core, dlxtn_1, dfxtp_1, dfxtp_4, the control and the chains loaded in 8.2, 17.8, 26.3, 53.8 and 61.8 s into one libngspice (sweep 20261221T043515Z-dc0d27, 392 s) and in 5.7 to 7.1 s each afresh (sweep 20261221T044420Z-244d32, 227 s).
    * - L8
      - A warm-started search judged its samples against the relaxed delay at its own narrow end, which can already be pushed out, so it stopped on the optimistic side (dfxtp_1 setup fall 476.3 ps beside 666.6 ps). The full searches it was to speed up took 10 to 19 runs each.
-     - Each search after the first of its table and side state runs a guess from the entries found before it, steps away from the guess until a pass lies above a fail (at most four steps, each three times the last) and falls back to the full bracket where none is found. The relaxed reference is measured at the full bracket's end for every entry; where the table's first search found an outcome with no delay, none is run (cornereffort/search.py, ``find`` and ``neighbour``; cornereffort/constraints.py, ``Table``).
-     - tests/test_search.py (a stub table whose boundary moves between entries found to 0.5 ps with delays and without, a far guess that falls back, a bracket with no fail widened and never accepted, widenings just inside and past their limit in both directions, the 476.3 ps guess beside a 666.6 ps boundary whose push-out reaches the guess, no relaxed run for an outcome without delay); tests/test_constraints.py (a warm table on a stub flip-flop equals the full one). On the six cells at nominal the warm sweep 20261221T045125Z-cbd2f2 and the full sweep 20261221T043516Z-85ebeb agree within 0.5 ps on 336 of 339 entries; the other three move by 0.54 to 0.60 ps where the outcome itself alternates over 0.2 to 1.0 ps (case C19, open:search/warm_agreement). A search takes 9.74 runs on average at nominal against 15.06, and 12.20 at low_vdd on the four cells that sweep 20261221T051353Z-6ad187 completed (reports/benchmark.md, section 2), above the target of 8 (open:search/runs_per_search).
+     - Each search after the first of its table runs a guess from the values found before it (another side state's value at the same entry, moved by the two states' difference at the last entry both found, or else this state's earlier entries), steps away from the guess until a pass lies above a fail (at most four steps, each three times the last) and falls back to the full bracket where none is found. The relaxed reference is measured at the full bracket's end for every entry; where the table's first search found an outcome with no delay, none is run (cornereffort/search.py, ``find`` and ``neighbour``; cornereffort/constraints.py, ``Table``).
+     - tests/test_search.py (a stub table whose boundary moves between entries found to 0.5 ps with delays and without, a far guess that falls back, a bracket with no fail widened and never accepted, widenings just inside and past their limit in both directions, the 476.3 ps guess beside a 666.6 ps boundary whose push-out reaches the guess, no relaxed run for an outcome without delay); tests/test_constraints.py (a warm table on a stub flip-flop equals the full one). On the six cells at nominal the warm sweep 20261221T054918Z-d81f9f and the full sweep 20261221T043516Z-85ebeb agree within 0.5 ps on 336 of 339 entries; the other three move by 0.54 to 0.60 ps where the outcome itself alternates over 0.2 to 1.0 ps (case C19, open:search/warm_agreement). A search takes 9.16 runs on average at nominal against 15.06, and 12.23 at low_vdd on the four cells that sweep there (sweep 20261221T060029Z-b19892; reports/benchmark.md, section 2), above the target of 8 (open:search/runs_per_search).
    * - L9
      - A repair of L3 that compares the chain with the control's fixed-slew table needs a bound of a factor of 2, because the table's slope times C_in(A) is 10 to 18 ps against the chain's 22 ps (a chain's input slew grows with h), and a half-fanout chain passes it best.
      - No table is taken as a second figure for tau. The reference is the second simulation of the chains, at 2% (L3).

@@ -24,7 +24,7 @@ The constraints are written with the kit's timing types, rise and fall as the ki
 | dlxtn_1 | D to GATE_N, setup_rising, hold_rising | | GATE_N low |
 | dlclkp_4 | GATE to CLK, setup_rising, hold_rising | | CLK low |
 
-Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Only the first entry of each table, at each side state, searches from that full bracket. Every later entry runs a guess from the entries found before it (the entry on its left plus the change between the same columns of the row above; along the first row or column, the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where the table's first search found an outcome with no delay, no relaxed run is made. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
+Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
 
 The kit's ss_n40C_1v28 tables do not follow the device models that the kit ships for ngspice, so the locked limits mark low_vdd `unlike_kit`, and signoff does not compare that corner with the kit. The kit-shift check (`make kit-shift`, cornereffort/verify.py) judges it instead, on every corner that the loaded signoff configuration marks so. It passes only when the three rules below hold.
 
@@ -55,10 +55,10 @@ The two commands below do all the set-up (a virtual environment in .venv with th
 
 | command | does | two cores | eight cores |
 |---|---|---|---|
-| `make` | extracts the netlists, sweeps the six cells at nominal, writes build/lib/extracted/cornereffort_nominal.lib and build/effort_nominal.csv | about 13 min | about 11 min |
+| `make` | extracts the netlists, sweeps the six cells at nominal, writes build/lib/extracted/cornereffort_nominal.lib and build/effort_nominal.csv | about 13 min | about 10 min |
 | `make test` | unit tests, the CI sample characterised afresh (the six cells at nominal, dfxtp_1 at low_vdd and hot), `make verify` at each corner, the kit-shift check at low_vdd, and `signoff run` of signoff/ci.toml and signoff/ci_corners.toml whole | 24 min | 25 min (before the warm start) |
 
-The times were measured on clean clones with an empty HOME (reports/benchmark.md, sections 3 and 4). On two cores `make test` is the CI run of commit ee3c050 (24 min 23 s for the whole `.ci/run`), and the time of `make` is its nominal sweep (755 s) with the netlists, the merge and the fit. On eight cores the time of `make` is the sweep 20261221T045125Z-cbd2f2 (662 s) with the same steps, which were not timed there, and `make test` was last timed at commit a85e447, before the warm start. A second `make` sweeps nothing while the data files are current. The `cornereffort` command lives in the virtual environment, so run `. .venv/bin/activate` once in a shell, or call `.venv/bin/cornereffort`.
+The times were measured on clean clones with an empty HOME (reports/benchmark.md, sections 3 and 4). On two cores `make test` is the CI run of commit ee3c050 (24 min 23 s for the whole `.ci/run`), and the time of `make` is its nominal sweep (755 s) with the netlists, the merge and the fit. On eight cores the time of `make` is the sweep 20261221T054918Z-d81f9f (593 s) with the same steps, which were not timed there, and `make test` was last timed at commit a85e447, before the warm start. A second `make` sweeps nothing while the data files are current. The `cornereffort` command lives in the virtual environment, so run `. .venv/bin/activate` once in a shell, or call `.venv/bin/cornereffort`.
 
 The make targets take the variables CELLS (short names, comma separated, default the six cells), CORNER (nominal, low_vdd or hot), CHECKS=no (no constraint searches, and a library without constraints) and FORCE=yes (sweep current cells again), for example `make sweep lib CELLS=dfxtp_1 CORNER=hot`. The commands behind them can be run on their own:
 

@@ -62,28 +62,28 @@ Each cell gives the constraint in ps with the constraint settings, then with the
 
 ## 2. Runs and loads per cell
 
-The counts below come from sweep 20261221T045125Z-cbd2f2 at nominal (commit d1d5def, `cornereffort sweep` of the six cells on eight cores) and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs). The columns marked "full" are those of sweep 20261221T012138Z-452c5d (commit 9e05eef, eight cores), which searched every constraint entry from the full bracket; sweep 20261221T043516Z-85ebeb (commit 7d3dd11) made the same counts. A timing group that leaves side inputs free runs one transient per side state at every point (four for the dfrtn_1 clear, two for each sdfxtp_2 group), and a check that does so runs one search per side state. A pulse width runs one search for each stored value, or eight for the RESET_B pulse over the four levels of CLK_N and D.
+The counts below come from sweep 20261221T054918Z-d81f9f at nominal (commit 32a5253, `cornereffort sweep` of the six cells on eight cores) and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs). The columns marked "full" are those of sweep 20261221T012138Z-452c5d (commit 9e05eef, eight cores), which searched every constraint entry from the full bracket; sweep 20261221T043516Z-85ebeb (commit 7d3dd11) made the same counts. A timing group that leaves side inputs free runs one transient per side state at every point (four for the dfrtn_1 clear, two for each sdfxtp_2 group), and a check that does so runs one search per side state. A pulse width runs one search for each stored value, or four for the RESET_B pulse over the levels of CLK_N and D.
 
 | job | circuit loads | transient runs | delay, slew, capacitance and saturation runs | constraint searches | constraint runs, full / warm | runs a search, full / warm | constraints (s), full / warm | job (s), full / warm |
 |---|---|---|---|---|---|---|---|---|
-| dfxtp_1 | 1 | 590 | 101 | 48 | 704 / 489 | 14.7 / 10.2 | 76 / 54 | 141 / 128 |
-| dfxtp_4 | 1 | 584 | 101 | 48 | 717 / 483 | 14.9 / 10.1 | 109 / 67 | 202 / 164 |
-| dfrtn_1 | 1 | 1,307 | 488 | 78 | 1,156 / 819 | 14.8 / 10.5 | 118 / 93 | 347 / 321 |
-| sdfxtp_2 | 1 | 2,519 | 392 | 228 | 3,434 / 2,127 | 15.1 / 9.3 | 545 / 290 | 927 / 661 |
-| dlxtn_1 | 1 | 606 | 196 | 42 | 659 / 410 | 15.7 / 9.8 | 37 / 22 | 102 / 98 |
-| dlclkp_4 | 1 | 510 | 103 | 42 | 650 / 407 | 15.5 / 9.7 | 43 / 25 | 69 / 55 |
-| inv_1 (control) | 1 | 318 | 318 | | | | | 20 / 22 |
+| dfxtp_1 | 1 | 574 | 101 | 48 | 704 / 473 | 14.7 / 9.9 | 76 / 53 | 141 / 130 |
+| dfxtp_4 | 1 | 572 | 101 | 48 | 717 / 471 | 14.9 / 9.8 | 109 / 55 | 202 / 155 |
+| dfrtn_1 | 1 | 1,256 | 488 | 78 | 1,156 / 768 | 14.8 / 9.8 | 118 / 68 | 347 / 280 |
+| sdfxtp_2 | 1 | 2,319 | 392 | 228 | 3,434 / 1,927 | 15.1 / 8.5 | 545 / 253 | 927 / 592 |
+| dlxtn_1 | 1 | 606 | 196 | 42 | 659 / 410 | 15.7 / 9.8 | 37 / 23 | 102 / 104 |
+| dlclkp_4 | 1 | 504 | 103 | 42 | 650 / 401 | 15.5 / 9.5 | 43 / 32 | 69 / 66 |
+| inv_1 (control) | 1 | 318 | 318 | | | | | 20 / 18 |
 | fanout chains | 1 | 1 | 1 | | | | | |
 
-Over the six cells a search took 15.06 runs from the full bracket and 9.74 with the warm start (4,735 runs for 486 searches, against 7,320). A full search runs the two ends of the bracket and 8 to 17 narrowing steps, because the failing samples far from the boundary have no delay and leave only bisection. With the warm start, the first search of each table and side state still takes the full bracket (70 searches, 14.4 runs each, 10 to 19); a search in the first row or column, whose guess is its neighbour or a straight continuation of two entries, takes 10.8 (6 to 16, 232 searches); and one inside the table, guessed from the row above, takes 6.6 (4 to 13, 184 searches). Each warm search runs the relaxed reference at the full bracket's end, the guess, one step or more, and the narrowing steps. The target of the issue that brought the warm start, at most 8 runs a search on average, is not met (open:search/runs_per_search).
+Over the six cells a search took 15.06 runs from the full bracket and 9.16 with the warm start (4,450 runs for 486 searches, against 7,320). A full search runs the two ends of the bracket and 8 to 17 narrowing steps, because the failing samples far from the boundary have no delay and leave only bisection. With the warm start, the first search of each table and side state takes 12.6 runs (70 searches, 8.5 to 19): the full bracket for the first side state, and the value of the side state before at the same entry for the others. A search in the first row or column, whose guess is another side state's value there or else its neighbour or a straight continuation of two entries, takes 10.0 (6 to 15, 232 searches), and one inside the table 6.7 (4 to 10.5, 184 searches). Each warm search runs the relaxed reference at the full bracket's end, the guess, one step or more, and the narrowing steps. The target of the issue that brought the warm start, at most 8 runs a search on average, is not met (open:search/runs_per_search). The first sweep with the warm start, 20261221T045125Z-cbd2f2 (commit d1d5def), took each state's guess from its own entries only and made 9.74 runs a search (4,735 runs) in 662 s.
 
-A constraint run took 0.18 to 0.26 s in sweep 20261220T124112Z-12d0d3. The warm sweep ran eight jobs on eight workers, so each job's wall time is that of one worker, and the whole sweep took 662 s against the full sweep's 928 s, set by sdfxtp_2 in both. The shares of the warm start were chosen by replaying the tables of sweep 20261221T012138Z-452c5d with stub outcomes (cornereffort/search.py); the low_vdd runs never entered that choice.
+A constraint run took 0.18 to 0.26 s in sweep 20261220T124112Z-12d0d3. The warm sweep ran eight jobs on eight workers, so each job's wall time is that of one worker, and the whole sweep took 593 s against the full sweep's 928 s, set by sdfxtp_2 in both. The shares of the warm start were chosen by replaying the tables of sweep 20261221T012138Z-452c5d with stub outcomes (cornereffort/search.py); the low_vdd runs never entered that choice.
 
-At low_vdd the six-cell sweep 20261221T051353Z-6ad187 (commit fef1996, six workers) completed dfxtp_1, dfxtp_4, dlxtn_1 and dlclkp_4 with their constraints: 2,196 runs for 180 searches, 12.20 a search (dfxtp_1 12.27, dfxtp_4 12.02, dlxtn_1 12.19, dlclkp_4 12.33). Its first searches took 14.5 runs (12 to 18), those in the first row or column 13.9 (8.5 to 24) and those inside a table 8.9 (5 to 14). The changes between entries are several times those at nominal, where the first steps were chosen, so the steps along the first row and column start short and widen. sdfxtp_2 failed its delay runs there and dfrtn_1 the full search of its RESET_B pulse width at the first slew (open:corner/low_vdd), so neither has a figure at low_vdd. No sweep with constraints was made at low_vdd before the warm start; the first search of each table is the full bracket's figure there. In that sweep every circuit loaded in 5.9 to 7.7 s.
+At low_vdd the six-cell sweep 20261221T051353Z-6ad187 (commit fef1996, six workers) failed sdfxtp_2 in its delay runs and dfrtn_1 in the full search of its RESET_B pulse width at the first slew (open:corner/low_vdd), so neither has a figure at low_vdd. The four other cells were swept again with the guesses from other side states (sweep 20261221T060029Z-b19892, commit 32a5253): 2,202 runs for 180 searches, 12.23 a search (dfxtp_1 12.19, dfxtp_4 12.21, dlxtn_1 12.19, dlclkp_4 12.36), against 12.20 in the earlier sweep, and the two agree within 0.08 ps on all 162 entries. Its first searches took 15.6 runs (12 to 18), those in the first row or column 13.6 (8.5 to 24) and those inside a table 8.9 (5 to 14). The changes between entries are several times those at nominal, where the first steps were chosen, so the steps along the first row and column start short and widen, and the two stored values of a pulse width differ by more than the steps from the other value reach. No sweep with constraints was made at low_vdd before the warm start; the first search of each table is the full bracket's figure there. In both sweeps every circuit loaded in 5.0 to 7.7 s.
 
 ### 2.1 Warm and full searches
 
-On every constraint entry of the six cells at nominal, the warm sweep 20261221T045125Z-cbd2f2 and the full sweep 20261221T043516Z-85ebeb were compared by `python -m cornereffort.compare` (339 entries). 336 agree within the search's resolution of 0.5 ps; three move by more: dfrtn_1 D hold_falling fall at slews (1.5, 0.01) ns (338.38 to 337.84 ps), sdfxtp_2 D hold_rising fall when !SCE at (0.01, 1.5) ns (-512.41 to -511.81 ps, the largest, 0.60 ps) and dlclkp_4 GATE setup_rising fall at (1.5, 0.01) ns (-16.38 to -15.80 ps). At those three entries the outcome itself is not monotone in the offset. Runs 0.1 ps apart around each boundary (`python -m cornereffort.constraints --offsets`, the probe of the same bench without a search) pass and fail in turn: dfrtn_1 fails at 337.4, 337.6 and 337.9 ps and passes at 337.5, 337.7, 337.8 and from 338.0 ps (study 20261221T051759Z-2b4c7b, a delay limit of 991.11 ps against delays of 987.2 to 992.2 ps); sdfxtp_2's pushed-out delay wanders between 307.47 and 307.75 ps about its limit of 307.68 ps from -512.5 to -511.7 ps (study 20261221T051759Z-d7a1d0); and dlclkp_4, whose output must stay low, passes at -16.3 ps and fails at -16.2 ps (study 20261221T051816Z-666180). So the two searches stop on different crossings of a noisy edge. The constraint runs' loose tolerances (`reltol=1e-4 trtol=1`, section 1) are the likely source; the three entries were not run with tighter ones. The rebuilt lib/samples/cornereffort_nominal.lib differs from the one it replaced only in constraint values, by at most 0.604 ps (the sdfxtp_2 entry above); the three moves over 0.5 ps stand in signoff/pending (open:search/warm_agreement).
+On every constraint entry of the six cells at nominal, each warm sweep (20261221T045125Z-cbd2f2 and 20261221T054918Z-d81f9f) was compared with the full sweep 20261221T043516Z-85ebeb by `python -m cornereffort.compare` (339 entries). In both, 336 agree within the search's resolution of 0.5 ps, and the same three move by more: dfrtn_1 D hold_falling fall at slews (1.5, 0.01) ns (338.38 to 337.84 ps), sdfxtp_2 D hold_rising fall when !SCE at (0.01, 1.5) ns (-512.41 to -511.81 ps, the largest, 0.60 ps) and dlclkp_4 GATE setup_rising fall at (1.5, 0.01) ns (-16.38 to -15.80 ps). At those three entries the outcome itself is not monotone in the offset. Runs 0.1 ps apart around each boundary (`python -m cornereffort.constraints --offsets`, the probe of the same bench without a search) pass and fail in turn: dfrtn_1 fails at 337.4, 337.6 and 337.9 ps and passes at 337.5, 337.7, 337.8 and from 338.0 ps (study 20261221T051759Z-2b4c7b, a delay limit of 991.11 ps against delays of 987.2 to 992.2 ps); sdfxtp_2's pushed-out delay wanders between 307.47 and 307.75 ps about its limit of 307.68 ps from -512.5 to -511.7 ps (study 20261221T051759Z-d7a1d0); and dlclkp_4, whose output must stay low, passes at -16.3 ps and fails at -16.2 ps (study 20261221T051816Z-666180). So the two searches stop on different crossings of a noisy edge. The constraint runs' loose tolerances (`reltol=1e-4 trtol=1`, section 1) are the likely source; the three entries were not run with tighter ones. lib/samples/cornereffort_nominal.lib, rebuilt from sweep 20261221T054918Z-d81f9f, differs from the sample of the full search (commit 4ed1e9e) only in constraint values, by at most 0.604 ps (the sdfxtp_2 entry above); the three moves over 0.5 ps stand in signoff/pending (open:search/warm_agreement).
 
 ### 2.2 Circuit loads
 
@@ -136,4 +136,4 @@ The run at ee3c050 is the first with a fresh libngspice for every job and warm-s
 
 ## 4. The two commands on eight cores
 
-The README's two commands were timed on clean clones of main with an empty HOME and all eight cores. `make` took 951 s (commit 9e05eef, sweep 20261221T012138Z-452c5d, 928 s of it the sweep), and `make test` took 1,505 s (commit a85e447, sweeps 20261221T020332Z-714085 at nominal, 924 s, 20261221T022209Z-355790 at low_vdd and 20261221T022438Z-ba02d0 at hot), with a unit-test run of about a minute beside it. Both sweeps are set by sdfxtp_2, whose constraint searches run on one worker. After the warm start, `cornereffort sweep --cells dfxtp_1,dfxtp_4,dfrtn_1,sdfxtp_2,dlxtn_1,dlclkp_4 --corner nominal` took 662 s on eight cores (sweep 20261221T045125Z-cbd2f2, commit d1d5def) against the 928 s above; the two commands were not timed whole on eight cores since.
+The README's two commands were timed on clean clones of main with an empty HOME and all eight cores. `make` took 951 s (commit 9e05eef, sweep 20261221T012138Z-452c5d, 928 s of it the sweep), and `make test` took 1,505 s (commit a85e447, sweeps 20261221T020332Z-714085 at nominal, 924 s, 20261221T022209Z-355790 at low_vdd and 20261221T022438Z-ba02d0 at hot), with a unit-test run of about a minute beside it. Both sweeps are set by sdfxtp_2, whose constraint searches run on one worker. After the warm start, `cornereffort sweep --cells dfxtp_1,dfxtp_4,dfrtn_1,sdfxtp_2,dlxtn_1,dlclkp_4 --corner nominal` took 662 s on eight cores (sweep 20261221T045125Z-cbd2f2, commit d1d5def), and 593 s once a side state's search started from another state's value (sweep 20261221T054918Z-d81f9f, commit 32a5253), against the 928 s above; the two commands were not timed whole on eight cores since.
