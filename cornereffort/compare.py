@@ -71,10 +71,9 @@ def main(arguments=None):
         for cell in options.cells.split(","):
             old = tables(store.read(Path(options.old) / f"{cell}.json"), f"{options.old}: {cell}")
             new = tables(store.read(Path(options.new) / f"{cell}.json"), f"{options.new}: {cell}")
-            where = f"{cell}"
             if not old:
                 raise CompareError(f"{cell}: no constraint table in {options.old}")
-            for table, point, a, b in differences(old, new, where):
+            for table, point, a, b in differences(old, new, cell):
                 count += 1
                 change = b - a
                 row = (abs(change), cell, table, point, a, b)

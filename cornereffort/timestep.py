@@ -104,15 +104,16 @@ def main(argv=None):
     print(f"| cell | max step (ps) | halved to (ps) | worst change (ps) | where | s per run |")
     print(f"|---|---|---|---|---|---|")
     every = []
-    pool = ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn"),
-                               max_tasks_per_child=1)
-    for cell in cell_table.expand(arguments.cells):
-        rows = pool.submit(cell_rows, cell.short, corner.name, arguments.options, steps).result()
-        every.extend(rows)
-        for row in rows:
-            print(f"| {row['cell']} | {row['step'] * 1e12:g} | {row['halved_to'] * 1e12:g} | "
-                  f"{row['change_ps']:.3f} | {row['where']} | {row['seconds']:.2f} |", flush=True)
-    pool.shutdown()
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn"),
+                             max_tasks_per_child=1) as pool:
+        for cell in cell_table.expand(arguments.cells):
+            rows = pool.submit(cell_rows, cell.short, corner.name, arguments.options,
+                               steps).result()
+            every.extend(rows)
+            for row in rows:
+                print(f"| {row['cell']} | {row['step'] * 1e12:g} | {row['halved_to'] * 1e12:g} | "
+                      f"{row['change_ps']:.3f} | {row['where']} | {row['seconds']:.2f} |",
+                      flush=True)
     steps = {}
     for row in every:
         steps.setdefault(row["step"], []).append(row["change_ps"])
