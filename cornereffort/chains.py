@@ -145,8 +145,9 @@ def parse(text, fanouts, header, log_path):
                 raise ChainError(f"fanout {h}: stage {MEASURED} sits at {level:.4g} V at the "
                                  f"end of window {k + 1}, not at {'vdd' if high else '0'}, "
                                  f"see {log_path}")
+    # a table slew is the threshold-to-threshold time over the derate, as in measure.edge
     derate = header.thresholds.slew_derate
-    slews = [need(f"{edge}_slew_{FANOUT}") * 1e9 * derate for edge in ("rise", "fall")]
+    slews = [need(f"{edge}_slew_{FANOUT}") * 1e9 / derate for edge in ("rise", "fall")]
     return delays, slews
 
 

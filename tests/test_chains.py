@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_chains.py    second simulation of the fanout chains
 # ------------------------------------------------------------------------------
+import dataclasses
 import os
 import re
 from collections import Counter
@@ -8,7 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from cornereffort import bench, cells, chains, corners, effort, sweep
+import numpy as np
+
+from cornereffort import bench, cells, chains, corners, effort, measure, sweep
 from cornereffort.chains import ChainError
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -95,6 +98,22 @@ def test_output_parses_and_fits():
     found = chains.fit([1, 4], delays["rise"], delays["fall"], slews)
     assert (found.tau, found.p_inv, found.fo4, found.s_ref) == \
         pytest.approx((0.02, 0.6, 0.092, 0.05), rel=1e-9)
+
+
+def test_slews_over_derate_as_the_sweep_measures():
+    # 60 ps between the slew thresholds is a table slew of 120 ps at derate 0.5
+    thresholds = dataclasses.replace(HEADER.thresholds, slew_derate=0.5)
+    header = dataclasses.replace(HEADER, thresholds=thresholds)
+    _, slews = chains.parse(output(), [1, 4], header, "log")
+    assert slews == pytest.approx([0.12, 0.08])
+
+    # the sweep's own measurement of an output ramp 60 ps from 20 to 80%
+    time = np.array([0.0, 0.9e-9, 1.0e-9, 1.1e-9, 2e-9])
+    falling_input = np.array([1.8, 1.8, 0.0, 0.0, 0.0])
+    rising_output = np.array([0.0, 0.0, 0.0, 1.8, 1.8])
+    _, transition = measure.edge(time, falling_input, rising_output, 1.8, thresholds,
+                                 False, True, 0.0, 2e-9, "ramp")
+    assert transition * 1e9 == pytest.approx(slews[0], rel=1e-9)
 
 
 @pytest.mark.parametrize("text, words", [
