@@ -422,12 +422,14 @@ def check_record(path, data, mode, corner, cell, header):
         raise LibertyError(f"{path}: record kit_file is {kit_file}, the corner reads {header.file}")
 
 
-def check_constraints(path, data, cell):
+def holds_constraints(path, data):
     # a cell with checks swept by --no-checks holds delays only
-    if not cell.checks:
-        return
     options = field(field(data, "record", str(path)), "options", f"{path} record") or {}
-    if options.get("constraints") is False or ("checks" in data and data["checks"] is None):
+    return options.get("constraints") is not False and data.get("checks") is not None
+
+
+def check_constraints(path, data, cell):
+    if cell.checks and not holds_constraints(path, data):
         raise LibertyError(f"{path}: swept with --no-checks, so it holds no constraints "
                            f"(sweep it again with checks, or write the library with --no-checks)")
 
@@ -450,8 +452,10 @@ def build(corner, mode, data_root, out_root, header, cells, no_checks=False):
         check_record(source, data, mode, corner, cell, header)
         if not no_checks:
             check_constraints(source, data, cell)
+        # without checks, the constraints that the data holds are still written
+        constraints = bool(cell.checks) and holds_constraints(source, data)
         try:
-            texts.append(cell_library(data, header, cell, corner, not no_checks, source))
+            texts.append(cell_library(data, header, cell, corner, constraints, source))
         except LibertyError as error:
             raise LibertyError(f"{source}: {error}") from None
 

@@ -12,7 +12,7 @@ from typing import NamedTuple
 
 MODES = ("extracted", "plain")
 RECORD_KEYS = ("mode", "corner", "cell", "kit_file", "kit_hash", "netlist", "netlist_hash",
-               "decks", "modules", "options", "grid", "run", "checksum")
+               "decks", "modules", "options", "s_ref", "grid", "run", "checksum")
 DECKS = Path(__file__).parent / "decks"
 
 
@@ -236,6 +236,19 @@ def same_run(contents, paths):
                                  f"{constraints[1]} {said[constraints[0]]}")
 
 
+def same_s_ref(path, record, tau_path, tau_record):
+    """A clocked cell's saturation points must be those of the corner's fanout chains."""
+    s_ref = record["s_ref"]
+    chains = {"control_netlist_hash": tau_record.get("netlist_hash"),
+              "fanout_deck_hash": (tau_record.get("decks") or {}).get("fanout.sp")}
+    if not isinstance(s_ref, dict):
+        raise StoreError(f"{path}: record s_ref is {s_ref!r}, not the chains' hashes")
+    differ = [key for key, value in chains.items() if s_ref.get(key) != value]
+    if differ:
+        raise StoreError(f"{path}: saturation points simulated at the s_ref of other chains "
+                         f"than {tau_path} ({', '.join(differ)} differs; sweep it again)")
+
+
 def inputs(paths, mode=None, corner=None, kit_file=None):
     """Read the data files of one corner for a later stage, current and agreeing."""
     paths = [Path(path) for path in paths]
@@ -246,6 +259,19 @@ def inputs(paths, mode=None, corner=None, kit_file=None):
         contents.append(current(path, read(path, mode, corner, cell, kit_file)))
     if contents:
         same_run(contents, paths)
+
+    # the chains of each clocked cell's corner, from the inputs or beside the cell
+    chains = {path: content for path, content in zip(paths, contents) if path.name == "tau.json"}
+    for path, content in zip(paths, contents):
+        if content["record"]["s_ref"] is None:
+            continue
+        tau = path.with_name("tau.json")
+        if tau not in chains:
+            if not tau.is_file():
+                raise StoreError(f"{path}: no {tau.name} beside it to give its s_ref "
+                                 f"(run cornereffort sweep first)")
+            chains[tau] = read(tau, mode, corner)
+        same_s_ref(path, content["record"], tau, chains[tau]["record"])
     return contents
 
 

@@ -9,8 +9,10 @@ import signal
 import time
 import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
 from multiprocessing.managers import SyncManager
 from pathlib import Path
+from typing import NamedTuple
 
 from . import bench as benches
 from . import cells as cell_table
@@ -27,7 +29,9 @@ CHAIN_INPUT_SLEW = 0.05
 # the store are left out, so that a change there keeps the data current
 SIMULATING = ("bench.py", "cells.py", "constraints.py", "corners.py", "effort.py",
               "engine.py", "kit.py", "measure.py", "search.py", "sweep.py")
+PACKAGE = Path(__file__).parent
 STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+CHAINS = "the fanout chains"
 
 
 class SweepError(RuntimeError):
@@ -46,7 +50,8 @@ class SweepInterrupted(SweepError):
 _worker = {}
 
 
-def _start_worker(root, mode, corner_name, counter, lock, tau_ready, tau_box):
+def _start_worker(root, mode, corner_name, counter, lock, tau_ready, tau_box, started,
+                  modules):
     # the parent stops workers itself, so a terminal's Ctrl-C leaves them to it
     _quiet()
     with lock:
@@ -57,7 +62,8 @@ def _start_worker(root, mode, corner_name, counter, lock, tau_ready, tau_box):
     os.chdir(folder)
     from .engine import Engine
     _worker.update(engine=Engine(folder / "ngspice.log"), index=index, root=Path(root),
-                   tau_ready=tau_ready, tau_box=tau_box)
+                   folder=folder, tau_ready=tau_ready, tau_box=tau_box, started=started,
+                   modules=modules, modules_hash=modules_hash(modules))
 
 
 def _say(text):
@@ -76,12 +82,37 @@ def cell_grid(cell, slews, loads):
     return sorted(slews + added["index_1"]), sorted(loads + added["index_2"]), added
 
 
-def modules_hash(root):
+def module_hashes(root):
+    """Hash of each simulating module and of the corner table, by path."""
+    paths = [PACKAGE / name for name in SIMULATING] + [Path(root) / "corners.toml"]
+    return {str(path): store.file_hash(path) for path in paths}
+
+
+def modules_hash(hashes):
     digest = hashlib.sha256()
-    package = Path(__file__).parent
-    for path in [package / name for name in SIMULATING] + [Path(root) / "corners.toml"]:
-        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    for path, value in hashes.items():
+        digest.update(f"{Path(path).name}\0{value}\n".encode())
     return digest.hexdigest()
+
+
+def changed_modules(hashes):
+    """Names of the modules whose file differs from its hash, or is gone."""
+    changed = []
+    for path, value in hashes.items():
+        try:
+            same = store.file_hash(path) == value
+        except OSError:
+            same = False
+        if not same:
+            changed.append(Path(path).name)
+    return changed
+
+
+def s_ref_record(root, mode):
+    """What defines s_ref: the control's netlist and the fanout deck."""
+    control = cell_table.lookup(cell_table.CONTROL_CELL)
+    return {"control_netlist_hash": store.file_hash(store.netlist_path(root, mode, control.name)),
+            "fanout_deck_hash": store.deck_hashes(["fanout.sp"])["fanout.sp"]}
 
 
 def grid_record(corner, cell):
@@ -97,8 +128,13 @@ def chain_grid():
             "input_slew": CHAIN_INPUT_SLEW}
 
 
-def record(root, mode, corner, cell_name, netlist, run, checks=None, chains=False):
-    """What defines a data file: compared with the disk before a cell is kept."""
+def record(root, mode, corner, cell_name, netlist, run, checks=None, chains=False,
+           modules=None):
+    """What defines a data file: compared with the disk before a cell is kept.
+
+    modules is the sweep's hash of the simulating modules, taken when it started;
+    without it the files on disk are hashed now.
+    """
     root = Path(root)
     netlist = Path(netlist).resolve()
     cell = cell_table.lookup(cell_name)
@@ -107,8 +143,9 @@ def record(root, mode, corner, cell_name, netlist, run, checks=None, chains=Fals
             "kit_file": str(corner.header.file), "kit_hash": store.file_hash(corner.header.file),
             "netlist": str(name), "netlist_hash": store.file_hash(netlist),
             "decks": store.deck_hashes(["fanout.sp" if chains else "cell.sp"]),
-            "modules": modules_hash(root),
+            "modules": modules or modules_hash(module_hashes(root)),
             "options": {"constraints": bool(checks) if cell.checks and not chains else None},
+            "s_ref": s_ref_record(root, mode) if cell.clock and not chains else None,
             "grid": chain_grid() if chains else grid_record(corner, cell),
             "run": run}
 
@@ -122,8 +159,15 @@ def stale(path, expected):
     except store.StoreError as error:
         return str(error).removeprefix(f"{path}: ")
     differ = [key for key, value in expected.items()
-              if key != "run" and content["record"].get(key) != value]
+              if key != "run" and not _serves(key, content["record"].get(key), value)]
     return f"{', '.join(differ)} changed" if differ else None
+
+
+def _serves(key, recorded, wanted):
+    # a file swept with constraints serves a sweep without them
+    if key == "options" and wanted == {"constraints": False}:
+        return recorded in (wanted, {"constraints": True})
+    return recorded == wanted
 
 
 # ==============================================================================
@@ -281,7 +325,8 @@ def cell_job(cell_short, corner_name, mode, run, checks=True):
     if checks and cell.checks:
         constraint_tables = check_tables(bench, corner, arcs[0]["index_2"][0])
 
-    data = {"record": record(root, mode, corner, cell.name, netlist, run, checks),
+    data = {"record": record(root, mode, corner, cell.name, netlist, run, checks,
+                             modules=_worker["modules_hash"]),
             "cell": cell.name, "area": kit.lef_area(cell.name, corners.lef_path(root / "corners.toml")),
             "capacitance": capacitance, "arcs": arcs, "checks": constraint_tables,
             "counts": _counts(engine)}
@@ -354,7 +399,8 @@ def tau_job(corner_name, mode, run):
             edge = "rise" if out_rising else "fall"
             data[edge].append(delay * 1e9)
             data[f"{edge}_transition"].append(slew * 1e9)
-    content = {"record": record(root, mode, corner, cell.name, netlist, run, chains=True),
+    content = {"record": record(root, mode, corner, cell.name, netlist, run, chains=True,
+                                modules=_worker["modules_hash"]),
                "fanouts": list(FANOUTS), **data,
                "counts": _counts(engine)}
     fitted = effort.fit_tau(content)
@@ -367,6 +413,13 @@ def tau_job(corner_name, mode, run):
 # ==============================================================================
 # Sweep
 # ==============================================================================
+class Job(NamedTuple):
+    name: str           # a cell's short name, or CHAINS
+    task: object
+    arguments: tuple
+    path: Path          # the data file it writes
+
+
 def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
           cell_task=cell_job, tau_task=tau_job, checks=True, chains_only=False, force=False):
     root = Path(root).resolve()
@@ -378,12 +431,16 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
         netlist_of(root, mode, cell)
     run = store.run_id()
 
+    # the simulating code is hashed once, and a job whose worker finds other files fails
+    modules = module_hashes(root)
+    digest = modules_hash(modules)
+
     # a current data file is kept; the control and the chains only when not named
     cells, kept, reasons = [], [], {}
     for cell in named + ([control] if not chains_only and control not in named else []):
         path = store.data_path(root, mode, corner.name, cell.name)
         why = stale(path, record(root, mode, corner, cell.name, netlist_of(root, mode, cell),
-                                 run, checks))
+                                 run, checks, modules=digest))
         if why is None and not force:
             kept.append(cell.short)
             continue
@@ -391,12 +448,13 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
         reasons[cell.short] = why
     tau_file = store.tau_path(root, mode, corner.name)
     why = stale(tau_file, record(root, mode, corner, control.name,
-                                 netlist_of(root, mode, control), run, chains=True))
+                                 netlist_of(root, mode, control), run, chains=True,
+                                 modules=digest))
     chains_stale = force or why is not None
     if chains_stale:
-        reasons["the fanout chains"] = why
+        reasons[CHAINS] = why
     else:
-        kept.append("the fanout chains")
+        kept.append(CHAINS)
     if kept:
         print(f"sweep: kept {', '.join(kept)} at {corner.name} ({mode}), current "
               f"(--force sweeps them again)", flush=True)
@@ -407,16 +465,18 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
         print(f"sweep: nothing to sweep at {corner.name} ({mode})", flush=True)
         return None
 
-    # the longest jobs first, so that a few workers finish together
+    # the chains first, then the longest cells, so that a few workers finish together
     cells.sort(key=lambda cell: -searches(cell, checks))
+    every = [Job(CHAINS, tau_task, (corner.name, mode, run), tau_file)] if chains_stale else []
+    every += [Job(cell.short, cell_task, (cell.short, corner.name, mode, run, checks),
+                  store.data_path(root, mode, corner.name, cell.name)) for cell in cells]
     jobs = 1 if not cells else jobs or len(os.sched_getaffinity(0))
-    swept = [cell.short for cell in cells] + (["the fanout chains"] if chains_stale else [])
+    swept = [cell.short for cell in cells] + ([CHAINS] if chains_stale else [])
     print(f"sweep {run}: {', '.join(swept)} at {corner.name} "
           f"({mode}), {jobs} workers", flush=True)
     started = time.time()
-    written, failures, counts = [], [], {}
-    pool = manager = None
-    futures = {}
+    pending, futures = every, {}
+    pool = manager = outcome = None
     previous = _catch_stops()
     try:
         with _Stops():
@@ -424,81 +484,155 @@ def sweep(cell_names, corner_name, mode="extracted", jobs=None, root=".",
             starting = SyncManager(ctx=context)
             starting.start(_quiet)
             manager = starting
-            tau_ready, tau_box = manager.Event(), manager.dict()
+            tau_ready, tau_box, begun = manager.Event(), manager.dict(), manager.dict()
             counter, lock = context.Value("i", 0), context.Lock()
-            # one job a process, so that every circuit is loaded into a fresh libngspice
-            pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context,
-                                       initializer=_start_worker,
-                                       initargs=(str(root), mode, corner.name, counter, lock,
-                                                 tau_ready, tau_box),
-                                       max_tasks_per_child=1)
-            if chains_stale:
-                tau_future = pool.submit(_guarded, tau_task, corner.name, mode, run)
-            futures = {pool.submit(_guarded, cell_task, cell.short, corner.name, mode, run,
-                                   checks): cell
-                       for cell in cells}
-
-        if chains_stale:
-            content, error = tau_future.result()
-            if error:
-                tau_box["error"] = error
-                failures.append(("fanout chains", error))
-            else:
-                with _Stops():
-                    store.write(tau_file, content)
-                    written.append("the fanout chains")
-                tau_box["s_ref"] = effort.fit_tau(content).s_ref
-                counts["fanout chains"] = content["counts"]
-        else:
+        outcome = _Outcome(reasons, tau_ready, tau_box)
+        if not chains_stale:
             tau_box["s_ref"] = effort.fit_tau(store.read(tau_file)).s_ref
-        tau_ready.set()
+            tau_ready.set()
 
-        for future in as_completed(futures):
-            _gather(future, futures[future], root, mode, corner, reasons,
-                    written, failures, counts)
+        # a pool that breaks when a worker dies is replaced, without the job that died,
+        # so that each new pool holds fewer jobs
+        while pending:
+            with _Stops():
+                # one job a process, so that every circuit is loaded into a fresh libngspice
+                pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context,
+                                           initializer=_start_worker,
+                                           initargs=(str(root), mode, corner.name, counter,
+                                                     lock, tau_ready, tau_box, begun, modules),
+                                           max_tasks_per_child=1)
+                # the pool's own table of its processes, read for their exit codes
+                processes = pool._processes
+                futures, broken = {}, []
+                for job in pending:
+                    try:
+                        futures[pool.submit(_guarded, job.name, job.task, *job.arguments)] = job
+                    except BrokenProcessPool:
+                        broken.append(job)
+            for future in as_completed(futures):
+                if isinstance(future.exception(), BrokenProcessPool):
+                    broken.append(futures[future])
+                else:
+                    outcome.gather(future, futures[future])
+            pool.shutdown()
+            pool = None
+            pending = outcome.after_break(broken, begun, processes)
     except SweepInterrupted as stop:
         # results that came back before the signal are still written
-        for future, cell in futures.items():
-            if future.done() and not future.cancelled() and cell.short not in written:
-                _gather(future, cell, root, mode, corner, reasons, written, failures, counts)
-        _stop(pool, manager, futures)
-        left = [cell.short for cell in cells if cell.short not in written]
+        for future, job in futures.items():
+            if outcome and future.done() and not future.cancelled() \
+                    and future.exception() is None and job.name not in outcome.written:
+                outcome.gather(future, job)
+        _stop(pool, manager)
+        written = [job.name for job in every if outcome and job.name in outcome.written]
+        left = [job.name for job in every if job.name not in written]
         text = (f"sweep {run} stopped by {signal.Signals(stop.signum).name}: written "
                 f"{', '.join(written) or 'nothing'}; not swept {', '.join(left) or 'none'}")
         print(text, flush=True)
         raise SweepInterrupted(stop.signum, text) from None
     except BaseException:
-        _stop(pool, manager, futures)
+        _stop(pool, manager)
         raise
     finally:
         _restore_stops(previous)
-    pool.shutdown()
     manager.shutdown()
 
-    for name, count in counts.items():
-        print(f"  {name:<16} loads {count['loads']:>3} ({count['load_s']:.1f} s)  "
-              f"runs {count['runs']:>5}")
+    for job in every:
+        if job.name in outcome.counts:
+            count = outcome.counts[job.name]
+            label = "fanout chains" if job.name == CHAINS else job.name
+            print(f"  {label:<16} loads {count['loads']:>3} ({count['load_s']:.1f} s)  "
+                  f"runs {count['runs']:>5}")
     print(f"sweep {run}: {time.time() - started:.1f} s wall", flush=True)
-    if failures:
-        lines = "\n".join(f"  {name}: {error}" for name, error in failures)
-        raise SweepError(f"sweep {run} failed for {len(failures)} job(s):\n{lines}")
+    if outcome.failures:
+        lines = "\n".join(f"  {name}: {error}" for name, error in outcome.failures)
+        raise SweepError(f"sweep {run} failed for {len(outcome.failures)} job(s):\n{lines}")
     return run
 
 
-def _gather(future, cell, root, mode, corner, reasons, written, failures, counts):
-    content, error = future.result()
-    path = store.data_path(root, mode, corner.name, cell.name)
-    if error:
-        # a stale file of a failed cell goes, so no later stage reads it
-        if reasons.get(cell.short) and path.is_file():
-            path.unlink()
+class _Outcome:
+    """Files written, jobs failed and their counts, over every pool of a sweep."""
+
+    def __init__(self, reasons, tau_ready, tau_box):
+        self.reasons, self.tau_ready, self.tau_box = reasons, tau_ready, tau_box
+        self.written, self.failures, self.counts = [], [], {}
+
+    def gather(self, future, job):
+        content, error = future.result()
+        if error:
+            self.fail(job, error)
+            return
+        with _Stops():
+            store.write(job.path, content)
+            self.written.append(job.name)
+        self.counts[job.name] = content["counts"]
+        if job.name == CHAINS:
+            self.tau_box["s_ref"] = effort.fit_tau(content).s_ref
+            self.tau_ready.set()
+
+    def fail(self, job, error):
+        # a stale file of a failed job goes, so no later stage reads it
+        if self.reasons.get(job.name) and job.path.is_file():
+            job.path.unlink()
             error += " (its stale data file was removed)"
-        failures.append((cell.short, error))
-        return
-    with _Stops():
-        store.write(path, content)
-        written.append(cell.short)
-    counts[cell.short] = content["counts"]
+        self.failures.append((job.name, error))
+        if job.name == CHAINS:
+            # saturation runs waiting for s_ref fail with the chains' error
+            self.tau_box["error"] = error
+            self.tau_ready.set()
+
+    def after_break(self, broken, begun, processes):
+        """Fail the jobs whose worker died, and give back the others to run again.
+
+        When a worker dies, Python 3.11's pool fails every running and queued job
+        alike and terminates the other workers with SIGTERM, so the job that died
+        is the one whose process ended otherwise.
+        """
+        if not broken:
+            return []
+        codes = {pid: process.exitcode for pid, process in list(processes.items())}
+        running, failed = [], {}
+        for job in broken:
+            entry = begun.get(job.name) or {}
+            if "pid" not in entry or entry["returned"]:
+                continue
+            running.append(job.name)
+            code = codes.get(entry["pid"])
+            if code not in (None, -signal.SIGTERM):
+                failed[job.name] = (f"its worker process {entry['pid']} {_ending(code)} "
+                                    f"(run folder {entry['folder']})")
+        if not failed and running:
+            # a SIGTERM from outside the sweep looks like the pool's own
+            failed = {name: "not swept: the worker pool broke when a worker process was "
+                            "stopped by SIGTERM, and the job it ran cannot be told from "
+                            "the others" for name in running}
+        if not failed:
+            ended = ", ".join(f"worker process {pid} {_ending(code)}"
+                              for pid, code in codes.items()
+                              if code not in (None, -signal.SIGTERM)) or "a worker died"
+            failed = {job.name: f"not swept: the worker pool broke before any job started "
+                                f"({ended})" for job in broken}
+
+        again = [job for job in broken if job.name not in failed]
+        for job in broken:
+            if job.name in failed:
+                self.fail(job, failed[job.name])
+            else:
+                begun.pop(job.name, None)
+        if again:
+            print(f"sweep: the worker of {', '.join(failed)} died; "
+                  f"{', '.join(job.name for job in again)} submitted again to a new pool",
+                  flush=True)
+        return again
+
+
+def _ending(code):
+    if code < 0:
+        try:
+            return f"died of {signal.Signals(-code).name}"
+        except ValueError:
+            return f"died of signal {-code}"
+    return f"exited with code {code}"
 
 
 # ==============================================================================
@@ -537,11 +671,11 @@ class _Stops:
         signal.pthread_sigmask(signal.SIG_UNBLOCK, STOP_SIGNALS)
 
 
-def _stop(pool, manager, futures):
-    for future in futures:
-        future.cancel()
+def _stop(pool, manager):
     if pool is not None:
-        # Python 3.11's executor cannot stop a busy worker, so its processes are killed
+        # Python 3.11's executor cannot stop a busy worker, so its processes are killed.
+        # They go before the queue is cancelled: a future cancelled from this thread
+        # makes the pool's own thread raise InvalidStateError when it fails the future.
         for process in list((pool._processes or {}).values()):
             if process.is_alive():
                 process.kill()
@@ -558,11 +692,21 @@ def searches(cell, checks=True):
     return count
 
 
-def _guarded(job, *arguments):
+def _guarded(name, job, *arguments):
     """Run a job and return (content, error text), so one failure spares the others."""
+    # the job's process and folder, so that a worker that dies can be named
+    folder = _worker["folder"].relative_to(_worker["root"])
+    begun = {"pid": os.getpid(), "folder": str(folder), "returned": False}
+    _worker["started"][name] = begun
     try:
-        return job(*arguments), None
+        changed = changed_modules(_worker["modules"])
+        if changed:
+            raise SweepError(f"{', '.join(changed)} changed since the sweep started "
+                             f"(sweep again)")
+        result = job(*arguments), None
     except Exception as error:
         detail = "".join(traceback.format_exception_only(error)).strip()
         _say(f"failed: {detail}")
-        return None, detail
+        result = None, detail
+    _worker["started"][name] = {**begun, "returned": True}
+    return result

@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------
 # project.py    current data files in a scratch project, for tests
 # ------------------------------------------------------------------------------
+import json
 import shutil
 from pathlib import Path
 
 from cornereffort import cells, corners, store, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
+CHAINS = ROOT / "tests" / "cases" / "run_nominal" / "tau.json"
 
 
 def scratch(root):
@@ -26,11 +28,19 @@ def netlist(root, cell_name, mode="extracted", text=None):
 
 def sealed(root, cell_short, content=None, corner="nominal", mode="extracted", checks=True,
            run="20261221T000000Z-0a0b0c", chains=False, **change):
-    """Write a data file whose record matches the files now on disk, then seal it."""
+    """Write a data file whose record matches the files now on disk, then seal it, with
+    the corner's chains beside a clocked cell."""
     root = scratch(root) if not (Path(root) / "corners.toml").is_file() else Path(root)
     cell = cells.lookup(cell_short)
     found = corners.corner(corner, root / "corners.toml")
     source = netlist(root, cell.name, mode)
+    netlist(root, cells.lookup(cells.CONTROL_CELL).name, mode)
+
+    # a clocked cell's record names the chains that gave its s_ref
+    if cell.clock and not store.tau_path(root, mode, found.name).is_file():
+        recorded = json.loads(CHAINS.read_text())
+        sealed(root, cells.CONTROL_CELL, content={**recorded, "record": None}, corner=corner,
+               mode=mode, run=run, chains=True)
     record = {**sweep.record(root, mode, found, cell.name, source, run, checks, chains),
               **change}
     content = {"cell": cell.name, **(content or {}), "record": record}

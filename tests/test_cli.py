@@ -4,6 +4,7 @@
 import csv
 import json
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -191,6 +192,33 @@ def test_fit_changed_netlist_refused(scratch, capsys):
     assert code == 1
     assert f"{OTHER}/sky130_fd_sc_hd__dfxtp_1.json: its netlist" in err
     assert "changed since the sweep" in err
+
+
+@pytest.mark.parametrize("change, key", [
+    ("control netlist", "control_netlist_hash"),
+    ("fanout deck",     "fanout_deck_hash"),
+])
+def test_fit_refuses_saturation_of_other_chains(scratch, capsys, monkeypatch, change, key):
+    # the chains swept again alone (sweep --chains) after a new control netlist or deck
+    seal_run(scratch, OTHER)
+    if change == "control netlist":
+        project.netlist(scratch, "sky130_fd_sc_hd__inv_1",
+                        text=".subckt sky130_fd_sc_hd__inv_1 A Y\n* re-extracted\n.ends\n")
+    else:
+        decks = scratch / "decks"
+        shutil.copytree(store.DECKS, decks)
+        (decks / "fanout.sp").write_text((decks / "fanout.sp").read_text() + "* edited\n")
+        monkeypatch.setattr(store, "DECKS", decks)
+    project.sealed(scratch, "inv_1", content=recorded(OTHER, "tau.json"), corner=OTHER,
+                   chains=True)
+
+    code, out, err = fit(capsys, "--report", "effort.csv")
+    assert code == 1
+    path = store.data_path(".", "extracted", OTHER, "sky130_fd_sc_hd__dfxtp_1")
+    assert err.startswith(f"cornereffort fit: {path}: saturation points simulated at the "
+                          f"s_ref of other chains than {path.with_name('tau.json')} "
+                          f"({key} differs; sweep it again)")
+    assert not (scratch / "effort.csv").exists()
 
 
 def test_fit_folder_without_cells(scratch, capsys):

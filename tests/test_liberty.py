@@ -13,7 +13,7 @@ from types import SimpleNamespace
 import pytest
 
 import project
-from cornereffort import cli, liberty, store
+from cornereffort import cli, corners, liberty, store, sweep
 from cornereffort.cells import Arc, CELLS
 from cornereffort.liberty import LibertyError
 from cornereffort.store import StoreError
@@ -415,16 +415,22 @@ def test_build_refuses_cells_swept_with_and_without_constraints(root):
         build(root, [DFXTP, DLXTN], no_checks=True)
 
 
-@pytest.mark.parametrize("swept", ["without checks", "with checks"])
-def test_build_without_checks_writes_no_constraints(root, swept):
-    if swept == "with checks":
-        sealed(root, DFXTP)
-    else:
-        sealed(root, DFXTP, unchecked_data(DFXTP), checks=False)
+def test_build_without_checks_writes_no_constraints(root):
+    sealed(root, DFXTP, unchecked_data(DFXTP), checks=False)
     (path,) = build(root, [DFXTP], no_checks=True)
     text = path.read_text()
     assert "_constraint" not in text and "vio_3_3_1" not in text
     assert check_groups(text, "D") == [] and len(timing_groups(text, "CLK")) == 1
+
+
+def test_build_without_checks_writes_the_constraints_held(root):
+    # a file swept with constraints, kept by a sweep without them (make corners)
+    sealed(root, DFXTP)
+    (without,) = build(root, [DFXTP], no_checks=True)
+    text = without.read_text()
+    (with_checks,) = build(root, [DFXTP])
+    assert text == with_checks.read_text()
+    assert len(check_groups(text, "D")) == 2 and "_constraint" in text
 
 
 def test_cli_prints_refusal_on_one_line(root, capsys):
@@ -555,6 +561,51 @@ def test_merge_refuses_cells_swept_with_and_without_constraints(root):
     path = sealed(root, DLXTN).relative_to(root)
     build(root, [DLXTN])
     with pytest.raises(SystemExit, match=rf"{re.escape(str(path))}: swept with constraints"):
+        merge_corner()
+
+
+def test_corners_after_a_sweep_with_checks(root):
+    # make sweep lib CORNER=hot, then make corners: the sweep without checks keeps
+    # dfxtp_1, liberty --no-checks writes its constraints, and the merge takes the corner
+    for cell in (DFXTP, DLXTN):
+        sealed(root, cell)
+    build(root, [DFXTP, DLXTN])
+    path = store.data_path(root, "extracted", "nominal", DFXTP.name)
+    corner = corners.corner("nominal", root / "corners.toml")
+    without = sweep.record(root, "extracted", corner, DFXTP.name,
+                           store.netlist_path(root, "extracted", DFXTP.name), "", checks=False)
+    assert sweep.stale(path, without) is None
+
+    build(root, [DFXTP], no_checks=True)
+    text = merge_corner().read_text()
+    for kind in ("setup_rising", "hold_rising"):
+        assert text.count(f'timing_type : "{kind}";') == 2
+
+
+@pytest.mark.parametrize("change", ["control netlist", "fanout deck"])
+def test_build_and_merge_refuse_saturation_of_other_chains(root, monkeypatch, change):
+    sealed(root, DFXTP)
+    build(root, [DFXTP])
+
+    # the chains swept again alone (sweep --chains) on a new control netlist or deck
+    if change == "control netlist":
+        project.netlist(root, INV.name, text=f".subckt {INV.name} A Y\n* new\n.ends\n")
+        key = "control_netlist_hash"
+    else:
+        decks = root / "decks"
+        shutil.copytree(store.DECKS, decks)
+        (decks / "fanout.sp").write_text((decks / "fanout.sp").read_text() + "* edited\n")
+        monkeypatch.setattr(store, "DECKS", decks)
+        key = "fanout_deck_hash"
+    chains = json.loads(project.CHAINS.read_text())
+    project.sealed(root, "inv_1", content=chains, chains=True)
+
+    path = store.data_path(root, "extracted", "nominal", DFXTP.name)
+    words = (f"{path}: saturation points simulated at the s_ref of other chains than "
+             f"{path.with_name('tau.json')} ({key} differs")
+    with pytest.raises(StoreError, match=re.escape(words)):
+        build(root, [DFXTP])
+    with pytest.raises(SystemExit, match=re.escape(words.replace(f"{root}/", ""))):
         merge_corner()
 
 

@@ -19,6 +19,7 @@ def record(kit, **change):
             "netlist": f"build/netlists/extracted/{CELL}.spice",
             "netlist_hash": "0" * 64, "decks": {"cell.sp": "1" * 64}, "modules": "3" * 64,
             "options": {"constraints": True}, "grid": {}, "checksum": "",
+            "s_ref": {"control_netlist_hash": "4" * 64, "fanout_deck_hash": "5" * 64},
             "run": "20261220T031500Z-1a2b3c", "cell": CELL}
     return {**base, **change}
 
@@ -376,6 +377,44 @@ def test_inputs_refuse_file_of_another_cell(scratch):
     shutil.copy(path, other)
     with pytest.raises(StoreError, match=re.escape(f"{other}: record cell")):
         store.inputs([other])
+
+
+def test_clocked_cell_without_chains_is_refused(scratch):
+    path, _ = sealed_current(scratch)
+    tau = store.tau_path(scratch, "extracted", "nominal")
+    tau.unlink()
+    with pytest.raises(StoreError, match=re.escape(f"{path}: no tau.json beside it")):
+        store.inputs([path])
+
+
+@pytest.mark.parametrize("key", ["control_netlist_hash", "fanout_deck_hash"])
+def test_s_ref_of_other_chains_is_refused_with_and_without_tau(scratch, key):
+    path, content = sealed_current(scratch)
+    tau = store.tau_path(scratch, "extracted", "nominal")
+    s_ref = {**content["record"]["s_ref"], key: "9" * 64}
+    resealed = {**content, "record": {**content["record"], "s_ref": s_ref}}
+    store.write(path, resealed)
+    words = f"{path}: saturation points simulated at the s_ref of other chains than {tau} " \
+            f"({key} differs; sweep it again)"
+    with pytest.raises(StoreError, match=re.escape(words)):
+        store.inputs([path])
+    with pytest.raises(StoreError, match=re.escape(words)):
+        store.inputs([tau, path])
+
+
+def test_control_needs_no_chains(scratch):
+    import project
+    control = project.sealed(scratch, "inv_1", content={"counts": {"loads": 1, "runs": 1}})
+    assert store.read(control)["record"]["s_ref"] is None
+    assert not store.tau_path(scratch, "extracted", "nominal").exists()
+    assert len(store.inputs([control])) == 1
+
+
+def test_garbled_s_ref_is_refused(scratch):
+    path, content = sealed_current(scratch)
+    store.write(path, {**content, "record": {**content["record"], "s_ref": "garbled"}})
+    with pytest.raises(StoreError, match=re.escape(f"{path}: record s_ref is 'garbled'")):
+        store.inputs([path])
 
 
 # ==============================================================================

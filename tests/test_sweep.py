@@ -3,9 +3,12 @@
 # ------------------------------------------------------------------------------
 import json
 import os
+import re
+import shutil
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -29,7 +32,8 @@ def stub_record(cell_short, corner_name, mode, run, checks=True, chains=False):
     cell = cells.lookup(cell_short)
     corner = corners.corner(corner_name, root / "corners.toml")
     return sweep.record(root, mode, corner, cell.name,
-                        store.netlist_path(root, mode, cell.name), run, checks, chains)
+                        store.netlist_path(root, mode, cell.name), run, checks, chains,
+                        modules=sweep._worker["modules_hash"])
 
 
 def stub_tau(corner_name, mode, run):
@@ -64,6 +68,40 @@ def stub_cell_pid(cell_short, corner_name, mode, run, checks=True):
 
 def stub_tau_pid(corner_name, mode, run):
     return {**stub_tau(corner_name, mode, run), "pid": os.getpid()}
+
+
+def stub_dying_cell(cell_short, corner_name, mode, run, checks=True,
+                    death=signal.SIGSEGV):
+    # dfxtp_4 dies once dlxtn_1 runs beside it; dlxtn_1 blocks on its first run only
+    root = sweep._worker["root"]
+    runs = len(list(root.glob(f"run-{cell_short}-*"))) + 1
+    (root / f"run-{cell_short}-{runs}").write_text(str(os.getpid()))
+    if cell_short == "dfxtp_4":
+        for _ in range(600):
+            if (root / "run-dlxtn_1-1").is_file():
+                break
+            time.sleep(0.1)
+        os.kill(os.getpid(), death)
+    if cell_short == "dlxtn_1" and runs == 1:
+        for _ in range(600):
+            time.sleep(0.1)
+        raise RuntimeError("stubbed cell was never stopped")
+    return stub_cell_pid(cell_short, corner_name, mode, run, checks)
+
+
+def stub_terminated_cell(cell_short, corner_name, mode, run, checks=True):
+    return stub_dying_cell(cell_short, corner_name, mode, run, checks, signal.SIGTERM)
+
+
+def stub_dying_tau(corner_name, mode, run):
+    os.kill(os.getpid(), signal.SIGSEGV)
+
+
+def stub_editing_tau(corner_name, mode, run):
+    # a module of the copy edited while the sweep runs
+    measure = next(Path(path) for path in sweep._worker["modules"] if path.endswith("measure.py"))
+    measure.write_text(measure.read_text() + "# edited during the sweep\n")
+    return stub_tau(corner_name, mode, run)
 
 
 def run_of(root, cell_name):
@@ -105,6 +143,86 @@ def test_crash_names_cell_and_drops_its_stale_file(project_root):
     assert store.tau_path(project_root, "extracted", "nominal").is_file()
 
 
+def test_dead_worker_names_its_cell_and_the_others_finish(project_root, capsys):
+    project.netlist(project_root, cells.lookup("dlxtn_1").name)
+    for cell in (DFXTP_1, DFXTP_4, INV_1):
+        store.write(store.data_path(project_root, "extracted", "nominal", cell), {"old": True})
+    with pytest.raises(sweep.SweepError) as failure:
+        sweep.sweep("dfxtp_1,dfxtp_4,dlxtn_1", "nominal", jobs=2, root=project_root,
+                    cell_task=stub_dying_cell, tau_task=stub_tau)
+    message = str(failure.value)
+    assert "failed for 1 job(s)" in message
+    assert re.search(r"dfxtp_4: its worker process \d+ died of SIGSEGV \(run folder "
+                     r"build/run/extracted/nominal/worker-\d+\) \(its stale data file was "
+                     r"removed\)", message)
+    assert re.search(r"sweep: the worker of dfxtp_4 died; .*dlxtn_1.* submitted again "
+                     r"to a new pool", capsys.readouterr().out)
+
+    # the dead cell's stale file is gone; dlxtn_1, blocked when it died, ran once more
+    assert not store.data_path(project_root, "extracted", "nominal", DFXTP_4).exists()
+    for cell in (DFXTP_1, cells.lookup("dlxtn_1").name, INV_1):
+        path = store.data_path(project_root, "extracted", "nominal", cell)
+        store.current(path, store.read(path))
+    assert sorted(path.name for path in project_root.glob("run-dlxtn_1-*")) == \
+        ["run-dlxtn_1-1", "run-dlxtn_1-2"]
+    assert len(list(project_root.glob("run-dfxtp_4-*"))) == 1
+
+
+def test_worker_stopped_from_outside_fails_the_jobs_it_may_have_run(project_root, capsys):
+    # a SIGTERM looks like the pool's own, so neither running cell can be blamed
+    project.netlist(project_root, cells.lookup("dlxtn_1").name)
+    with pytest.raises(sweep.SweepError) as failure:
+        sweep.sweep("dfxtp_1,dfxtp_4,dlxtn_1", "nominal", jobs=2, root=project_root,
+                    cell_task=stub_terminated_cell, tau_task=stub_tau)
+    message = str(failure.value)
+    assert "failed for 2 job(s)" in message
+    for cell in ("dfxtp_4", "dlxtn_1"):
+        assert f"{cell}: not swept: the worker pool broke when a worker process was stopped " \
+               f"by SIGTERM, and the job it ran cannot be told from the others" in message
+    for cell in (DFXTP_1, INV_1):
+        path = store.data_path(project_root, "extracted", "nominal", cell)
+        store.current(path, store.read(path))
+
+
+def test_dead_chains_worker_is_named(project_root):
+    store.write(store.tau_path(project_root, "extracted", "nominal"), {"old": True})
+    with pytest.raises(sweep.SweepError) as failure:
+        sweep.sweep("dfxtp_1,dfxtp_4", "nominal", jobs=2, root=project_root,
+                    cell_task=stub_cell_pid, tau_task=stub_dying_tau)
+    message = str(failure.value)
+    assert "failed for 1 job(s)" in message
+    assert re.search(r"the fanout chains: its worker process \d+ died of SIGSEGV .*"
+                     r"\(its stale data file was removed\)", message)
+    assert not store.tau_path(project_root, "extracted", "nominal").exists()
+    for cell in (DFXTP_1, DFXTP_4, INV_1):
+        path = store.data_path(project_root, "extracted", "nominal", cell)
+        store.current(path, store.read(path))
+
+
+def test_module_edited_during_the_sweep_fails_later_jobs(project_root, monkeypatch, capsys):
+    # the sweep hashes a copy of the package; the chains' job edits it
+    package = project_root / "package"
+    shutil.copytree(Path(sweep.__file__).parent, package)
+    monkeypatch.setattr(sweep, "PACKAGE", package)
+    before = sweep.modules_hash(sweep.module_hashes(project_root))
+    with pytest.raises(sweep.SweepError) as failure:
+        sweep.sweep("dfxtp_1,dfxtp_4", "nominal", jobs=1, root=project_root,
+                    cell_task=stub_cell, tau_task=stub_editing_tau)
+    message = str(failure.value)
+    for cell in ("dfxtp_1", "dfxtp_4", "inv_1"):
+        assert f"{cell}: cornereffort.sweep.SweepError: measure.py changed since the sweep " \
+               f"started (sweep again)" in message
+
+    # the chains ran the code of the start and say so; the next sweep takes them as stale
+    tau = store.read(store.tau_path(project_root, "extracted", "nominal"))
+    assert tau["record"]["modules"] == before
+    assert sweep.modules_hash(sweep.module_hashes(project_root)) != before
+    capsys.readouterr()
+    sweep.sweep("dfxtp_1", "nominal", jobs=1, root=project_root, cell_task=stub_cell,
+                tau_task=stub_tau)
+    assert "the fanout chains stale (modules changed)" in capsys.readouterr().out
+
+
 def test_every_job_in_a_fresh_process(project_root):
     # four jobs on two workers: each loads its circuit into a libngspice of its own
     sweep.sweep("dfxtp_1,dfxtp_4", "nominal", jobs=2, root=project_root,
@@ -129,6 +247,74 @@ def test_unknown_cell_and_corner_fail(project_root):
         sweep.sweep("nokit_cell", "nominal", root=project_root)
     with pytest.raises(ValueError, match="warm"):
         sweep.sweep("dfxtp_1", "warm", root=project_root)
+
+
+# ==============================================================================
+# Telling the dead job from the others
+# ==============================================================================
+class Ended:
+    def __init__(self, exitcode):
+        self.exitcode = exitcode
+
+
+def broken_pool(tmp_path, ends):
+    """Jobs a to d, a pool table of their processes' exit codes, and an outcome."""
+    jobs = [sweep.Job(name, None, (), tmp_path / f"{name}.json") for name in "abcd"]
+    begun, processes = {}, {}
+    for pid, (name, (code, returned)) in enumerate(ends.items(), 100):
+        begun[name] = {"pid": pid, "folder": f"worker-{pid}", "returned": returned}
+        processes[pid] = Ended(code)
+    outcome = sweep._Outcome({}, threading.Event(), {})
+    return jobs, begun, processes, outcome
+
+
+@pytest.mark.parametrize("ends", [
+    {"a": (-signal.SIGSEGV, False), "b": (-signal.SIGTERM, False)},
+    {"b": (-signal.SIGTERM, False), "a": (-signal.SIGSEGV, False)},
+    {"a": (-signal.SIGKILL, False), "b": (0, True)},
+])
+def test_dead_job_is_the_one_not_ended_by_the_pool(tmp_path, capsys, ends):
+    jobs, begun, processes, outcome = broken_pool(tmp_path, ends)
+    again = outcome.after_break(jobs, begun, processes)
+    assert [job.name for job in again] == ["b", "c", "d"]
+    (name, error), = outcome.failures
+    code = ends["a"][0]
+    assert name == "a" and error == f"its worker process {begun['a']['pid']} died of " \
+        f"{signal.Signals(-code).name} (run folder worker-{begun['a']['pid']})"
+    assert "b" not in begun and "a" in begun
+    assert "the worker of a died; b, c, d submitted again" in capsys.readouterr().out
+
+
+def test_exit_code_of_a_dead_job(tmp_path):
+    jobs, begun, processes, outcome = broken_pool(tmp_path, {"c": (3, False)})
+    assert [job.name for job in outcome.after_break(jobs, begun, processes)] == ["a", "b", "d"]
+    assert outcome.failures[0][1].startswith("its worker process 100 exited with code 3")
+
+
+def test_sigterm_alone_fails_the_running_jobs(tmp_path):
+    ends = {"a": (-signal.SIGTERM, False), "b": (-signal.SIGTERM, False)}
+    jobs, begun, processes, outcome = broken_pool(tmp_path, ends)
+    assert [job.name for job in outcome.after_break(jobs, begun, processes)] == ["c", "d"]
+    assert [name for name, _ in outcome.failures] == ["a", "b"]
+    assert "cannot be told from the others" in outcome.failures[0][1]
+
+
+def test_death_before_any_job_fails_them_all(tmp_path):
+    jobs, _, _, outcome = broken_pool(tmp_path, {})
+    again = outcome.after_break(jobs, {}, {7: Ended(1), 8: Ended(-signal.SIGTERM)})
+    assert again == []
+    assert [name for name, _ in outcome.failures] == ["a", "b", "c", "d"]
+    assert outcome.failures[0][1] == "not swept: the worker pool broke before any job " \
+                                     "started (worker process 7 exited with code 1)"
+
+
+def test_dead_chains_release_the_saturation_runs(tmp_path):
+    jobs, begun, processes, outcome = broken_pool(tmp_path, {})
+    chains = sweep.Job(sweep.CHAINS, None, (), tmp_path / "tau.json")
+    begun[sweep.CHAINS] = {"pid": 5, "folder": "worker-5", "returned": False}
+    outcome.after_break([chains], begun, {5: Ended(-signal.SIGSEGV)})
+    assert outcome.tau_ready.is_set()
+    assert outcome.tau_box["error"].startswith("its worker process 5 died of SIGSEGV")
 
 
 # ==============================================================================
@@ -176,11 +362,46 @@ def test_edited_file_sweeps_again(project_root, capsys):
     assert "dfxtp_1 stale (content does not match its checksum" in capsys.readouterr().out
 
 
-def test_options_without_checks_sweep_again(project_root):
+def test_sweep_without_checks_keeps_a_file_with_them(project_root, capsys):
     first = stub_sweep(project_root, "dfxtp_1")
-    second = stub_sweep(project_root, "dfxtp_1", checks=False)
+    capsys.readouterr()
+    assert stub_sweep(project_root, "dfxtp_1", checks=False) is None
+    assert "kept dfxtp_1, inv_1, the fanout chains" in capsys.readouterr().out
+    content = store.read(store.data_path(project_root, "extracted", "nominal", DFXTP_1))
+    assert content["record"]["run"] == first
+    assert content["record"]["options"] == {"constraints": True}
+
+
+def test_sweep_with_checks_sweeps_a_file_without_them(project_root):
+    first = stub_sweep(project_root, "dfxtp_1", checks=False)
+    second = stub_sweep(project_root, "dfxtp_1")
     assert run_of(project_root, DFXTP_1) == second != first
     # the control has no checks, so the option leaves it current
+    assert run_of(project_root, INV_1) == first
+
+
+def test_changed_control_netlist_sweeps_clocked_cells_again(project_root, capsys):
+    first = stub_sweep(project_root, "dfxtp_1")
+    project.netlist(project_root, INV_1, text=f".subckt {INV_1} A Y\n* re-extracted\n.ends\n")
+    second = stub_sweep(project_root, "dfxtp_1")
+    said = capsys.readouterr().out
+    assert "dfxtp_1 stale (s_ref changed)" in said
+    assert "the fanout chains stale (netlist_hash changed)" in said
+    assert run_of(project_root, DFXTP_1) == run_of(project_root, INV_1) == second != first
+
+
+def test_changed_fanout_deck_sweeps_clocked_cells_again(project_root, monkeypatch, capsys):
+    first = stub_sweep(project_root, "dfxtp_1")
+    decks = project_root / "decks"
+    shutil.copytree(store.DECKS, decks)
+    (decks / "fanout.sp").write_text((decks / "fanout.sp").read_text() + "* edited\n")
+    monkeypatch.setattr(store, "DECKS", decks)
+    second = stub_sweep(project_root, "dfxtp_1")
+    said = capsys.readouterr().out
+    assert "dfxtp_1 stale (s_ref changed)" in said
+    assert "the fanout chains stale (decks changed)" in said
+    # the control's own deck is unchanged, and it has no s_ref
+    assert run_of(project_root, DFXTP_1) == second != first
     assert run_of(project_root, INV_1) == first
 
 
