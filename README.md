@@ -79,7 +79,7 @@ The make targets take the variables CELLS (short names, comma separated, default
         --check "GATE setup_rising CLK" --offsets=-16.9:-15.3:0.1  # pass or fail at each offset (ps)
     python -m cornereffort.compare OLD NEW --cells sky130_fd_sc_hd__dfxtp_1   # two sweeps' constraint tables, entry by entry
 
-A sweep keeps every cell whose data file is current (section 4) and names it, so a sweep typed again after a failure or an interrupt sweeps only the cells that are missing or stale. `--force` sweeps them all. An interrupt (Ctrl-C, or SIGTERM) stops the workers at once, keeps the data files completed before it, and prints the cells written and the cells not swept. `cornereffort fit` without `--corner` fits every corner that has data, and without `--cells` every cell with data there, and it prints the corners it fitted. `--no-checks` on `sweep` skips the constraint searches, and on `liberty` writes a library without constraints, which `cornereffort liberty` otherwise refuses to write from data swept without them.
+A sweep keeps every cell whose data file is current (section 4) and names it, so a sweep typed again after a failure or an interrupt sweeps only the cells that are missing or stale. `--force` sweeps them all. An interrupt (Ctrl-C, or SIGTERM) stops the workers at once, keeps the data files completed before it, and prints the cells written and the cells not swept. A worker process that dies (a crash of ngspice, or the kernel's out-of-memory kill) fails its own cell, named with the signal and the worker's run folder, and removes that cell's stale data file. Python's process pool fails every other running and queued job with it, so the sweep submits those jobs again to a new pool and writes them as usual. `cornereffort fit` without `--corner` fits every corner that has data, and without `--cells` every cell with data there, and it prints the corners it fitted. `--no-checks` on `sweep` skips the constraint searches and keeps a file that was swept with them, because that file serves a sweep without them. On `liberty` it writes each cell with the constraints that its data holds, and none for a cell swept without them, which `cornereffort liberty` otherwise refuses to write.
 
 `cornereffort specify` and `cornereffort sheet` exist and exit with "not built yet". Short cell names (dfxtp_1) stand for the kit's full names. In `--arc`, CLK stands for the clock or enable pin (CLK, CLK_N, GATE_N) and Q for the output (Q, GCLK); without `--arc` every arc is fitted. A timing group with a `when` is named with it (`CLK:Q when !SCE`), and `CLK:Q` alone selects every group of those pins.
 
@@ -103,7 +103,7 @@ Each worker process owns one libngspice instance, one thread and one run folder 
 
 ## 4. Data flow
 
-Every stage reads only the files of the stage before it. Every data file records what defines it: mode, corner, the kit Liberty file and its hash, the netlist's path and hash, the hash of the deck it ran, the hash of the modules that simulate and measure (with corners.toml), the constraints option, the grid and a checksum of its own content, besides the run id. The sweep keeps a file whose record matches all of these on disk. Fit, liberty, the merge and verify refuse a file whose checksum fails, whose netlist (hashed again at its recorded path), deck or kit file differs from the file on disk, or whose mode, kit, deck or constraints option disagrees with the other inputs of its corner, and name the file. A change to the Liberty writer, the fit or the store therefore keeps the data current.
+Every stage reads only the files of the stage before it. Every data file records what defines it: mode, corner, the kit Liberty file and its hash, the netlist's path and hash, the hash of the deck it ran, the hash of the modules that simulate and measure (with corners.toml), the constraints option, the grid and a checksum of its own content, besides the run id. A clocked cell's record also holds what defines s_ref, the slew of its saturation points: the hashes of the control's netlist and of the fanout deck. The sweep hashes the modules once when it starts and writes that hash into every record, and a job whose worker finds other modules on disk when it starts fails, naming them, so no result carries a hash that its code did not have. The sweep keeps a file whose record matches all of these on disk, and a file swept with constraints is current for a sweep without them. Fit, liberty, the merge and verify refuse a file whose checksum fails, whose netlist (hashed again at its recorded path), deck or kit file differs from the file on disk, or whose mode, kit, deck or constraints option disagrees with the other inputs of its corner, and name the file. They also refuse a clocked cell whose s_ref hashes differ from the record of its corner's tau.json, as after `cornereffort sweep --chains` on a new control netlist or fanout deck. A change to the Liberty writer, the fit or the store therefore keeps the data current.
 
 | stage | command | writes |
 |---|---|---|
