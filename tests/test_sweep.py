@@ -109,6 +109,19 @@ def run_of(root, cell_name):
         ["record"]["run"]
 
 
+def failed_sweep(root, names, cell_task, tau_task, jobs=2):
+    with pytest.raises(sweep.SweepError) as failure:
+        sweep.sweep(names, "nominal", jobs=jobs, root=root, cell_task=cell_task,
+                    tau_task=tau_task)
+    return str(failure.value)
+
+
+def assert_current(root, *names):
+    for name in names:
+        path = store.data_path(root, "extracted", "nominal", name)
+        store.current(path, store.read(path))
+
+
 @pytest.fixture
 def project_root(tmp_path):
     project.scratch(tmp_path)
@@ -137,9 +150,7 @@ def test_crash_names_cell_and_drops_its_stale_file(project_root):
 
     # the crashed cell has no data file, the others are new and current
     assert not store.data_path(project_root, "extracted", "nominal", DFXTP_4).exists()
-    for cell in (DFXTP_1, INV_1):
-        path = store.data_path(project_root, "extracted", "nominal", cell)
-        store.current(path, store.read(path))
+    assert_current(project_root, DFXTP_1, INV_1)
     assert store.tau_path(project_root, "extracted", "nominal").is_file()
 
 
@@ -147,10 +158,7 @@ def test_dead_worker_names_its_cell_and_the_others_finish(project_root, capsys):
     project.netlist(project_root, cells.lookup("dlxtn_1").name)
     for cell in (DFXTP_1, DFXTP_4, INV_1):
         store.write(store.data_path(project_root, "extracted", "nominal", cell), {"old": True})
-    with pytest.raises(sweep.SweepError) as failure:
-        sweep.sweep("dfxtp_1,dfxtp_4,dlxtn_1", "nominal", jobs=2, root=project_root,
-                    cell_task=stub_dying_cell, tau_task=stub_tau)
-    message = str(failure.value)
+    message = failed_sweep(project_root, "dfxtp_1,dfxtp_4,dlxtn_1", stub_dying_cell, stub_tau)
     assert "failed for 1 job(s)" in message
     assert re.search(r"dfxtp_4: its worker process \d+ died of SIGSEGV \(run folder "
                      r"build/run/extracted/nominal/worker-\d+\) \(its stale data file was "
@@ -160,9 +168,7 @@ def test_dead_worker_names_its_cell_and_the_others_finish(project_root, capsys):
 
     # the dead cell's stale file is gone; dlxtn_1, blocked when it died, ran once more
     assert not store.data_path(project_root, "extracted", "nominal", DFXTP_4).exists()
-    for cell in (DFXTP_1, cells.lookup("dlxtn_1").name, INV_1):
-        path = store.data_path(project_root, "extracted", "nominal", cell)
-        store.current(path, store.read(path))
+    assert_current(project_root, DFXTP_1, cells.lookup("dlxtn_1").name, INV_1)
     assert sorted(path.name for path in project_root.glob("run-dlxtn_1-*")) == \
         ["run-dlxtn_1-1", "run-dlxtn_1-2"]
     assert len(list(project_root.glob("run-dfxtp_4-*"))) == 1
@@ -171,32 +177,22 @@ def test_dead_worker_names_its_cell_and_the_others_finish(project_root, capsys):
 def test_worker_stopped_from_outside_fails_the_jobs_it_may_have_run(project_root, capsys):
     # a SIGTERM looks like the pool's own, so neither running cell can be blamed
     project.netlist(project_root, cells.lookup("dlxtn_1").name)
-    with pytest.raises(sweep.SweepError) as failure:
-        sweep.sweep("dfxtp_1,dfxtp_4,dlxtn_1", "nominal", jobs=2, root=project_root,
-                    cell_task=stub_terminated_cell, tau_task=stub_tau)
-    message = str(failure.value)
+    message = failed_sweep(project_root, "dfxtp_1,dfxtp_4,dlxtn_1", stub_terminated_cell, stub_tau)
     assert "failed for 2 job(s)" in message
     for cell in ("dfxtp_4", "dlxtn_1"):
         assert f"{cell}: not swept: the worker pool broke when a worker process was stopped " \
                f"by SIGTERM, and the job it ran cannot be told from the others" in message
-    for cell in (DFXTP_1, INV_1):
-        path = store.data_path(project_root, "extracted", "nominal", cell)
-        store.current(path, store.read(path))
+    assert_current(project_root, DFXTP_1, INV_1)
 
 
 def test_dead_chains_worker_is_named(project_root):
     store.write(store.tau_path(project_root, "extracted", "nominal"), {"old": True})
-    with pytest.raises(sweep.SweepError) as failure:
-        sweep.sweep("dfxtp_1,dfxtp_4", "nominal", jobs=2, root=project_root,
-                    cell_task=stub_cell_pid, tau_task=stub_dying_tau)
-    message = str(failure.value)
+    message = failed_sweep(project_root, "dfxtp_1,dfxtp_4", stub_cell_pid, stub_dying_tau)
     assert "failed for 1 job(s)" in message
     assert re.search(r"the fanout chains: its worker process \d+ died of SIGSEGV .*"
                      r"\(its stale data file was removed\)", message)
     assert not store.tau_path(project_root, "extracted", "nominal").exists()
-    for cell in (DFXTP_1, DFXTP_4, INV_1):
-        path = store.data_path(project_root, "extracted", "nominal", cell)
-        store.current(path, store.read(path))
+    assert_current(project_root, DFXTP_1, DFXTP_4, INV_1)
 
 
 def test_module_edited_during_the_sweep_fails_later_jobs(project_root, monkeypatch, capsys):
@@ -205,10 +201,7 @@ def test_module_edited_during_the_sweep_fails_later_jobs(project_root, monkeypat
     shutil.copytree(Path(sweep.__file__).parent, package)
     monkeypatch.setattr(sweep, "PACKAGE", package)
     before = sweep.modules_hash(sweep.module_hashes(project_root))
-    with pytest.raises(sweep.SweepError) as failure:
-        sweep.sweep("dfxtp_1,dfxtp_4", "nominal", jobs=1, root=project_root,
-                    cell_task=stub_cell, tau_task=stub_editing_tau)
-    message = str(failure.value)
+    message = failed_sweep(project_root, "dfxtp_1,dfxtp_4", stub_cell, stub_editing_tau, jobs=1)
     for cell in ("dfxtp_1", "dfxtp_4", "inv_1"):
         assert f"{cell}: cornereffort.sweep.SweepError: measure.py changed since the sweep " \
                f"started (sweep again)" in message
