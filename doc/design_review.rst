@@ -66,7 +66,7 @@ The second reading found four cases. Each held for the plan as written. The case
    * - C2
      - The pending list cannot become empty, because low_vdd misses the 10% bar, the plain netlist misses 25% with no measurement that could close it, and the next release's items stand on the list.
      - The control inverter was run at every corner before any further sweep: at low_vdd it lies 32.8% from the kit's table against dfxtp_1's 16.0%, so the miss follows the corner's shipped tables.
-     - Still open and listed (open:corner/low_vdd, open:netlist/plain, open:release/*). The locked limits now mark low_vdd ``unlike_kit``, and the project's kit-shift check is to judge it (not built yet). The reference for plain netlists is the specification owner's to settle.
+     - Still open and listed (open:corner/low_vdd, open:netlist/plain, ``open:release/*``). The locked limits now mark low_vdd ``unlike_kit``, and the project's kit-shift check is to judge it (not built yet). The reference for plain netlists is the specification owner's to settle.
    * - C3
      - Minimum pulse width asks only that the output changes state, so a pulse that leaves the slave latch near its balance point passes, and Q arrives far later than the clock-to-output table says.
      - The settled state and at most 10% push-out against a long pulse, for both captured values; a full-swing GCLK pulse on the clock gate.
@@ -212,14 +212,14 @@ The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compa
    * - L3
      - tau and C_in cancel in the unseen-point check, and the tau hand check ran only on committed recordings, so fanout chains whose stages drive 2h copies doubled tau and moved every g, p and saturation load with CI green.
      - A second simulation of the chains at every corner of every sweep, in ``make verify`` (cornereffort/chains.py and cornereffort/decks/chains.sp): its own ngspice process and ``meas`` lines, its own chains built from the fanouts stated in tau.json, fitted the same way. tau, p_inv and s_ref must agree with the sweep's within 2%, and the sweep's tau · (4 + p_inv) with the second simulation's FO4 stage delay within 2%. The hand checks of g and p and of the saturation load run on the sweep's own data in ``make verify`` (reports/hand_CORNER.csv), and a saturation miss fails unless it stands in signoff/pending under its own key.
-     - The faults chain_double_fanout and chain_half_fanout in signoff/ci.toml (``make chains``, then ``make chain-check``); tests/test_chains.py (a hand-worked fit, each figure just past 2% in both signs, every stage driving h inputs, missing, failed and unsettled measurements, one plain ngspice run); tests/test_verify.py (g, p and |S| against a hand calculation on a small table, just past 2% in both signs, swapped edges, a listed miss and a listed row that is met). reports/chains_nominal.csv, chains_low_vdd.csv and chains_hot.csv hold the CI sample's figures.
+     - The faults chain_double_fanout and chain_half_fanout in signoff/ci.toml (``make chains``, then ``make chain-check``); tests/test_chains.py (a hand-worked fit, each figure just past 2% in both signs, every stage driving h inputs, missing, failed and unsettled measurements, one plain ngspice run); tests/test_verify.py (g, p and \|S\| against a hand calculation on a small table, just past 2% in both signs, swapped edges, a listed miss and a listed row that is met). reports/chains_nominal.csv, chains_low_vdd.csv and chains_hot.csv hold the CI sample's figures.
    * - L4
      - The users' ``cornereffort sweep ... --corner low_vdd`` followed by ``cornereffort fit --arc CLK:Q`` fitted nominal data, because fit defaulted to nominal. The documented ``--arc "CLK:Q when !SCE"`` was refused.
      - Without ``--corner``, fit fits every corner that holds tau.json (with ``--cells``, the corners that hold any named cell), checks and fits each corner apart, and prints the corners fitted. Without ``--cells`` it fits every storage cell with data. ``RELATED:OUTPUT when COND`` selects the group whose ``when`` is exactly COND (cornereffort/effort.py, cornereffort/cli.py).
      - tests/test_cli.py (the users' sequence on recorded data of one corner and of two corners, a named cell at the corners holding it, a named cell missing at one of them); tests/test_effort.py (every arc name that effort.csv writes, given as ``--arc``, selects exactly its arcs, and garbled forms fail).
    * - L5
      - An interrupt let the workers run on and start queued cells, lost the cells that finished after it and ended in a traceback. A rerun deleted the data files of the named cells first, so cells that had passed were swept again.
-     - On SIGINT or SIGTERM the sweep cancels the queued cells, kills its workers and their ngspice runs, writes every result that came back before the signal, prints one line naming the cells written and not swept, and exits with 128 plus the signal number. Workers ignore SIGINT, so a terminal's Ctrl-C reaches the parent alone. A cell whose record matches the disk is kept and named unless ``--force`` (``FORCE=yes``) is given, and a new file replaces the old one only when complete (cornereffort/sweep.py).
+     - On SIGINT or SIGTERM the sweep kills its workers and their ngspice runs, then cancels the queued cells (M5), writes every result that came back before the signal, prints one line naming the cells written and not swept, and exits with 128 plus the signal number. Workers ignore SIGINT, so a terminal's Ctrl-C reaches the parent alone. A cell whose record matches the disk is kept and named unless ``--force`` (``FORCE=yes``) is given, and a new file replaces the old one only when complete (cornereffort/sweep.py).
      - tests/test_sweep.py (a stub sweep blocked in two workers, stopped by SIGINT and SIGTERM to its process and by SIGINT to its process group; a current file kept, a stale record of each kind swept again, ``--force``). The users' six-cell sweep at nominal, stopped by SIGINT once dlclkp_4 was written (sweep 20261221T014030Z-41c34b) and typed again (sweep 20261221T014229Z-de680c, which kept dlclkp_4, inv_1 and the chains and swept the other five cells), gave a merged library equal byte for byte to that of the uninterrupted sweep 20261221T012138Z-452c5d.
    * - L6
      - Loads of the same extracted dfxtp_1 deck into one libngspice grew 9.8, 29.9 and 56.0 s one after another, although ``destroy all`` and ``remcirc`` ran between them, against 6.7 to 12.0 s into a fresh libngspice. A worker's second and later circuits paid it.
@@ -237,11 +237,12 @@ The landed six-cell library at nominal and dfxtp_1 at low_vdd and hot were compa
    * - L10
      - Whether a file was current ignored the sweep options, so files swept without constraints would have been kept by a sweep with them, and its library written without constraints.
      - The record holds the constraints option (none for a cell without checks) and the grid with its added points. ``cornereffort liberty`` refuses a cell with checks whose data has no constraints unless ``--no-checks`` asks for a library without them (``make lib CHECKS=no``).
-     - tests/test_liberty.py (a file swept without constraints built into a library with them is refused, and accepted with ``--no-checks``, which writes no constraint group; a merge of cells swept with and without constraints is refused); tests/test_sweep.py (a sweep without checks sweeps a file with them again, and keeps the control).
+     - tests/test_liberty.py (a file swept without constraints built into a library with them is refused, and accepted with ``--no-checks``, which writes no constraint group for it; a merge of cells swept with and without constraints is refused); tests/test_sweep.py (a sweep with checks sweeps a file without them again, and keeps the control). A file swept with constraints serves a sweep without them since M3.
    * - L11
      - With one hash of the whole package in every record, the faults that patch the Liberty writer or the store made ``make lib`` refuse every data file, and the netlist copy of long_output_dfxtp_4 was refused.
      - Only the simulating modules and corners.toml (``SIMULATING`` in cornereffort/sweep.py) decide a re-sweep, and later stages do not compare that hash. The netlist is hashed again at the path its record names, relative to the project's root.
      - All eight faults of signoff/ci.toml are caught by ``signoff run signoff/ci.toml`` on the data of sweep 20261221T012138Z-452c5d (commit a85e447), and in CI. The fault patches to liberty.py and store.py rebuild the library from the same data, and the patches to sweep.py and bench.py sweep their cell, the control and the chains again. long_output_dfxtp_4 now sweeps dfxtp_4 with its constraints (case C15). tests/test_store.py (a netlist copy at its recorded path is current).
+
 Repairing L3 raised one case of the project's own.
 
 .. list-table::
@@ -306,3 +307,56 @@ Repairing L6 and L8 raised four cases.
      - Since commit cf3c24b the constraint study (``python -m cornereffort.constraints``) read each arc's kit grid into the name of its own slew point, so it searched at the grid's first two slews whatever ``--slews`` said. The studies that reports/benchmark.md and reports/constraints_low_vdd.md cite were made before that commit, and the README's example asks for the first slews.
      - The grid's slews have their own name (cornereffort/constraints.py, ``study``).
      - tests/test_constraints.py (the study runs its search, and its offsets, at slews 1.5 and 0.5 ns as given, on a stub bench).
+
+7. The review of the records and the warm start
+===============================================
+
+The sweep, its records and the warm-started search were read at commit 35a9fee with stub jobs. The warm search held: on 3,000 random monotone stub boundaries it agreed with the full search within 0.17 ps. The five faults below were found in the sweep and its records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Fault
+     - Fix
+     - Covered by
+   * - M1
+     - A worker that died (a stub job that sent itself SIGSEGV while a stale dfxtp_4 was swept again) escaped as BrokenProcessPool ("A process in the process pool was terminated abruptly") naming no cell. Python 3.11's pool fails every running and queued job with the same error, so the cells in flight were lost, and the stale dfxtp_4 file stayed, which liberty then accepted.
+     - Every job records its name, process id and run folder with the sweep when it starts (``_guarded`` in cornereffort/sweep.py). When a pool breaks, the job whose process ended otherwise than by the pool's own SIGTERM fails with the signal or exit code and its run folder, its stale data file is removed, and every other unfinished job is submitted again to a new pool. A failed chains job releases the saturation runs that wait for s_ref with its error. Where no job can be blamed, the jobs that were running fail with the reason and the queued ones run again (case C23).
+     - tests/test_sweep.py (a stub dfxtp_4 that sends itself SIGSEGV beside a blocked dlxtn_1, which runs again and is written; a chains job that does the same; a worker stopped by SIGTERM; the choice of the dead job from exit codes in both orders, a job that returned, an exit code, and a death before any job started). Sweep 20261221T102808Z-42c55d of dfxtp_1 and dfxtp_4 at hot, whose dfxtp_4 worker was killed with SIGKILL after its circuit loaded, failed dfxtp_4 alone ("its worker process 21266 died of SIGKILL (run folder build/run/extracted/hot/worker-3)"), submitted the chains, dfxtp_1 and inv_1 again and wrote all three.
+   * - M2
+     - Re-extracting inv_1 or editing decks/fanout.sp swept the chains again with a new s_ref and kept every clocked cell, whose saturation points used the old one. fit refused an s_ref moved by 1% or more and silently fitted the old points below that.
+     - A clocked cell's record holds the hashes of the control's netlist and of the fanout deck (``s_ref``), so the sweep takes the cell as stale when either changes. ``store.inputs``, which fit, liberty, the merge and verify read through, compares them with the record of the corner's tau.json and refuses a mismatch or a missing tau.json, naming the file.
+     - tests/test_sweep.py (a changed control netlist and a changed fanout deck each sweep dfxtp_1 again, and the deck leaves the control current); tests/test_cli.py (fit after the chains alone were swept again on either change); tests/test_liberty.py (liberty and the merge in the same two cases); tests/test_store.py (each hash apart, with tau.json among the inputs and beside them, a missing tau.json, a garbled record, the control without chains). Sweep 20261221T102631Z-04fb08 at hot after an edited fanout deck printed "dfxtp_1 stale (s_ref changed)" and "the fanout chains stale (decks changed)" and kept inv_1.
+   * - M3
+     - ``make sweep lib CORNER=hot`` with constraints and then ``make corners`` swept dfxtp_1 again without them ("options changed"), and ``make lib`` then refused the corner ("swept with constraints, but dfxtp_1.json without"). The next full sweep undid it again.
+     - A file swept with constraints is current for a sweep without them (``stale`` in cornereffort/sweep.py), and ``liberty --no-checks`` writes each cell with the constraints that its data holds.
+     - tests/test_sweep.py (a sweep without checks keeps a file with them, and a sweep with checks sweeps a file without them again); tests/test_liberty.py (the sequence: the kept file written with its constraints by ``--no-checks``, equal to the library written with checks, and the corner merged).
+   * - M4
+     - Each job imported the code when it started and hashed the simulating modules when it ended, so a module edited during a long sweep labelled a cell made by the old code with the new hash, and the next sweep kept it.
+     - The sweep hashes the modules and corners.toml once when it starts and writes that hash into every record. A job whose worker finds another file on disk when the job starts fails, naming the modules.
+     - tests/test_sweep.py (a stub chains job edits measure.py in a copy of the package that the sweep hashes: the later jobs fail naming measure.py, the chains' file carries the hash of the start, and the next sweep takes it as stale).
+   * - M5
+     - ``_stop`` cancelled the queued futures before it killed the workers, and Python 3.11's pool then raised InvalidStateError in its own thread while failing the cancelled futures, which printed a traceback. The interrupt tests failed by chance.
+     - The workers are killed first, and the pool is then shut down with ``cancel_futures``, which the pool's own thread carries out.
+     - The three interrupt tests of tests/test_sweep.py, 20 runs in a loop held to one core: at commit 35a9fee, before the repair, 7 runs of 20 each failed one test of three on "Traceback" in the sweep's error output (InvalidStateError on a cancelled future); at commit 61de89c all 60 passed. At 61de89c the whole of tests/test_sweep.py, the new process tests of M1, M2 and M4 among them, passed 20 runs in a loop held to two cores.
+
+Repairing M1 to M5 raised two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - C22
+     - The chains' second simulation multiplied its measured slews by slew_derate_from_library, where measure.edge divides by it. The derate is 1.0 at every corner of this kit, so no value was wrong.
+     - Both divide the threshold-to-threshold time by the derate (cornereffort/chains.py, ``parse``).
+     - tests/test_chains.py (at derate 0.5 a 60 ps threshold-to-threshold time reads 120 ps in the chains and in measure.edge alike).
+   * - C23
+     - A worker stopped by a SIGTERM from outside the sweep ends like the workers that the pool itself terminates, so the job it ran cannot be told from the others running, and a worker that dies before its job starts belongs to no job.
+     - The jobs that were running then fail with that reason, and the queued jobs run again in a new pool. Where no job had started, every job fails naming the worker's exit. Each new pool holds fewer jobs, so the sweep ends.
+     - tests/test_sweep.py (a stub cell that sends itself SIGTERM beside a blocked one fails both and writes the rest; a death before any job started).
