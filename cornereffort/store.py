@@ -245,8 +245,9 @@ def same_s_ref(path, record, tau_path, tau_record):
         raise StoreError(f"{path}: record s_ref is {s_ref!r}, not the chains' hashes")
     differ = [key for key, value in chains.items() if s_ref.get(key) != value]
     if differ:
+        verb = "differs" if len(differ) == 1 else "differ"
         raise StoreError(f"{path}: saturation points simulated at the s_ref of other chains "
-                         f"than {tau_path} ({', '.join(differ)} differs; sweep it again)")
+                         f"than {tau_path} ({', '.join(differ)} {verb}; sweep it again)")
 
 
 def inputs(paths, mode=None, corner=None, kit_file=None):

@@ -123,6 +123,7 @@ At low_vdd the delay runs of dfxtp_1 took 318 s at a 5 ps step (sweep 20261220T0
 | cae98b8 | as 06a6e73, with the chains' second simulation at every corner and eight faults | 1,116 s (sweep 20261220T225941Z-bc7171) | 272 s | 28 min 22 s |
 | 6b878ea | as cae98b8; long_output_dfxtp_4 sweeps dfxtp_4 with its constraints | 1,177 s (sweep 20261221T023008Z-bcac55) | 307 s | 31 min 34 s |
 | ee3c050 | as 6b878ea; every job in a fresh libngspice, constraint searches warm-started | 755 s (sweep 20261221T052230Z-c9e88d) | 320 s | 24 min 23 s |
+| d21dd52 | as ee3c050; a dead worker named and the others submitted again, s_ref in the records | 953 s (sweep 20261221T111640Z-ed3728) | 511 s | 34 min 59 s |
 
 The runs from 6b878ea on were made on the two cores they are budgeted for, so no projection is needed. The two workers' jobs of 6b878ea summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
 
@@ -133,6 +134,8 @@ The run at cae98b8 adds the second simulation of the fanout chains to `make veri
 The run at 6b878ea is the first whose data files record everything that defines them (README, section 4). Its faults check is 35 s longer than that of cae98b8, because long_output_dfxtp_4 now sweeps dfxtp_4 with its constraints (the merge refuses a cell swept without them beside cells swept with them), and because the faults that patch sweep.py or bench.py sweep the control and the chains again, whose records name the changed modules.
 
 The run at ee3c050 is the first with a fresh libngspice for every job and warm-started constraint searches. Its nominal sweep made the same counts as the eight-core sweep 20261221T045125Z-cbd2f2 (4,735 constraint runs against 7,320), and its circuits loaded in 6.4 to 8.9 s each, 59.3 s in all, where the two-core sweep 20261221T043516Z-85ebeb of commit 7d3dd11 spent 237.7 s (section 2.2). The corners' sweeps took 91 s at low_vdd and 58 s at hot (sweeps 20261221T054123Z-bfde74 and 20261221T054318Z-972fd1), against 147 and 95 s at 06a6e73; there too the third job of two workers now loads into a fresh libngspice. Its whole run, 24 min 23 s, is now the figure for a two-core machine, inside the CI budget of 45 minutes. The run was made without CI=true in its environment.
+
+The run at d21dd52 made exactly the committed run counts (reports/runs_nominal.csv) and took 34 min 59 s with CI=true, its sweeps 953 s at nominal, 105 s at low_vdd and 104 s at hot (sweeps 20261221T111640Z-ed3728, 20261221T114228Z-55f54e and 20261221T114453Z-245b95). The machine of that session was slower, not the code. Right after that run, the same `cornereffort sweep --cells dfxtp_1 --corner hot --no-checks --force --jobs 3` was timed twice at commit 35a9fee and twice at d21dd52 on clones with the same netlists, one after another: 91.7 and 88.3 s before the change (sweeps 20261221T115255Z-ce0b0f and 20261221T115558Z-baee7c) and 94.5 and 89.5 s after it (sweeps 20261221T115120Z-b304ea and 20261221T115428Z-1fe0c2), with dfxtp_1's job alone 86.7 to 92.9 s, where the whole hot sweep of ee3c050, that job included, took 58 s. An earlier run at commit 2bee8db, whose code is the same, took 37 min 30 s (sweep 20261221T103627Z-25ff7a, 987 s) while tests ran in loops on three other cores. 34 min 59 s is therefore the figure for a two-core machine of this speed, inside the CI budget of 45 minutes.
 
 ## 4. The two commands on eight cores
 
