@@ -85,9 +85,10 @@ signoff: venv
 	signoff run $(CONFIG)
 	$(PYTHON) -m cornereffort.verify agree --config $(CONFIG)
 
-# dfxtp_1 at low_vdd and hot, delays, slews, capacitance and effort only
+# dfxtp_1 at low_vdd with its constraints, and at hot with delays, slews,
+# capacitance and effort only
 corners:
-	$(MAKE) sweep lib verify CELLS=dfxtp_1 CORNER=low_vdd CHECKS=no
+	$(MAKE) sweep lib verify CELLS=dfxtp_1 CORNER=low_vdd
 	$(MAKE) sweep lib verify CELLS=dfxtp_1 CORNER=hot CHECKS=no
 	$(MAKE) kit-shift signoff CONFIG=signoff/ci_corners.toml
 

@@ -28,6 +28,10 @@ def cell_max_step(cell):
 
 # output must sit within this share of the swing before the next edge
 SETTLE_SHARE = 0.02
+# edges that set up a state run at the kit's smallest index slew (ns)
+PREP_SLEW = 0.01
+# gap after a latch's closing edge before its data moves
+EDGE_GAP = 0.1e-9
 # capacitance window in clock-to-output delays after the ramp
 CHARGE_DELAYS = 5
 # first window before calibration, doubled at most this many times
@@ -261,15 +265,15 @@ class Bench:
         # store a 0 first, then capture 1 and 0
         t = 0.2e-9
         stimulus.ramp(clock, t, active_ramp, active)
+        self._prepare(stimulus, data, t + window, inactive_ramp, True)
         t += window
         stimulus.ramp(clock, t, inactive_ramp, not active)
-        stimulus.ramp(data, t + inactive_ramp + 0.1e-9, rise_ramp, True)
         t += window
         rise_start = t
         stimulus.ramp(clock, t, active_ramp, active)
+        self._prepare(stimulus, data, t + window, inactive_ramp, False)
         t += window
         stimulus.ramp(clock, t, inactive_ramp, not active)
-        stimulus.ramp(data, t + inactive_ramp + 0.1e-9, fall_ramp, False)
         t += window
         fall_start = t
         stimulus.ramp(clock, t, active_ramp, active)
@@ -285,6 +289,19 @@ class Bench:
         fall = measure.edge(time, vin, vout, self.vdd, self.thresholds, active, False,
                             fall_start, stop, f"{what}, {output} fall")
         return {"rise": (rise[0] * 1e9, rise[1] * 1e9), "fall": (fall[0] * 1e9, fall[1] * 1e9)}
+
+    def _prepare(self, stimulus, data, settled, inactive_ramp, high):
+        """The data edge for the next active edge, once the output has settled at the
+        given time: a flip-flop takes it then, a latch after its closing edge.
+
+        The edge is fast whatever the arc's slew. At the clock's own slew of
+        5 ns, sdfxtp_2's scan data crossed 3.15 ns before the next clock edge
+        at low_vdd, inside its 3.2 ns falling setup.
+        """
+        start = settled
+        if self.cell.state.get("group") == "latch":
+            start += inactive_ramp + EDGE_GAP
+        stimulus.ramp(data, start, self.ramp_time(PREP_SLEW, high), high)
 
     def _combinational(self, arc, point, state):
         related, output = arc.related_pin, arc.pin

@@ -9,23 +9,21 @@ from pathlib import Path
 import numpy as np
 
 from . import cells, corners, kit, measure, search, store
-from .bench import SETTLE_SHARE, Bench, BenchError, kit_grid
+from .bench import EDGE_GAP, PREP_SLEW, SETTLE_SHARE, Bench, BenchError, kit_grid
 from .engine import Engine, EngineError
 from .cells import EDGE_TYPES, evaluate
 from .search import Sample
 
 # an output that must not move may stray this share of the supply from its rail
 PEAK_SHARE = 0.10
-EDGE_GAP = 0.1e-9
 START = 0.2e-9
 
-# Simulator settings of the constraint runs, from the study in reports/benchmark.md.
-# A pass or fail is decided on a 10% push-out, so the delay runs' tolerances
-# for 0.1 ps slews are not needed, and they would triple the time of a run.
-OPTIONS = "method=gear reltol=1e-4 trtol=1"
+# Simulator settings of the constraint runs, from the convergence study in
+# reports/benchmark.md. Near a steep push-out the boundary moves with the
+# tolerances: the looser reltol=1e-4 trtol=1 put seven boundaries up to 4.1 ps
+# from those of reltol=1e-6, and these within 0.3 ps.
+OPTIONS = "method=gear reltol=1e-5 trtol=0.05"
 MAX_STEP = 20e-12
-# the state before the measured edges is set up by edges at the kit's smallest slew
-PREP_SLEW = 0.01
 
 RELATED_EDGE = {"setup_rising": True, "hold_rising": True, "setup_falling": False,
                 "hold_falling": False, "recovery_rising": True, "removal_rising": True,
@@ -536,9 +534,10 @@ def worst(results):
 # One point of chosen checks, for studies
 # ==============================================================================
 def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
-          delay_settings=False, state=None, offsets=None):
+          delay_settings=False, state=None, offsets=None, options=None, max_step=None):
     """Constraints of the named checks at one slew point, each with its run count;
-    with offsets (s), the outcome at each offset instead of a search."""
+    with offsets (s), the outcome at each offset instead of a search. options and
+    max_step (s) replace the constraint runs' simulator settings."""
     root = Path(root).resolve()
     cell = cells.lookup(cell_name)
     corner = corners.corner(corner_name, root / "corners.toml")
@@ -566,6 +565,8 @@ def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
     found = Constraints(bench, 0.0, loads[0])
     if delay_settings:
         found.options, found.max_step = bench.options, bench.max_step
+    found.options = options or found.options
+    found.max_step = max_step or found.max_step
     rows = []
     for check in checks:
         for edge in check.edges:
@@ -612,6 +613,10 @@ def main(arguments=None):
     parser.add_argument("--state", default="", help="side inputs to hold, e.g. SCD=1")
     parser.add_argument("--delay-settings", action="store_true",
                         help="the delay runs' tolerances and step instead of the constraints'")
+    parser.add_argument("--options", default=None,
+                        help="simulator options of the constraint runs, e.g. 'reltol=1e-6'")
+    parser.add_argument("--max-step", type=float, default=None,
+                        help="maximum time step of the constraint runs (ps)")
     parser.add_argument("--offsets", default=None,
                         help="FIRST:LAST:STEP in ps: the outcome at each offset, no search")
     options = parser.parse_args(arguments)
@@ -624,13 +629,19 @@ def main(arguments=None):
         parser.error(str(error))
     try:
         run, rows = study(options.cell, options.corner, slews, options.check,
-                          delay_settings=options.delay_settings, state=state, offsets=offsets)
+                          delay_settings=options.delay_settings, state=state, offsets=offsets,
+                          options=options.options,
+                          max_step=options.max_step * 1e-12 if options.max_step else None)
     except (ConstraintError, BenchError, EngineError, ValueError, OSError) as error:
         print(f"python -m cornereffort.constraints: {error}", file=sys.stderr)
         return 1
     settings = "delay" if options.delay_settings else "constraint"
+    if options.options or options.max_step:
+        settings += f" settings with '{options.options or ''}', step {options.max_step or '-'} ps"
+    else:
+        settings += " settings"
     print(f"study {run}: {options.cell} at {options.corner}, slews {options.slews} ns, "
-          f"{settings} settings")
+          f"{settings}")
     if offsets:
         print(f"{'check':<36} {'edge':<5} {'offset (ps)':>11} {'outcome':>7} {'delay (ps)':>10} "
               f"{'limit (ps)':>10}  side state")

@@ -6,7 +6,6 @@ from dataclasses import dataclass
 MAX_DOUBLINGS = 3
 MAX_STEPS = 20
 RESOLUTION = 0.5e-12
-STALL_SHARE = 0.9
 EXTRA_HALF_WIDTH = 2e-9
 
 # Warm start from the entries found before (architecture, section 3.4). The
@@ -185,21 +184,26 @@ def beside(mine, other, at):
 def _narrow(sample, samples, good, bad, reference, degrade, what, doublings, warm,
             widenings=0):
     """Regula falsi and bisection from a bracket whose good end passes and bad end fails."""
+    # A failing run's push-out counts at most as far over the limit as the
+    # limit lies over the reference. Past a cliff (4.0 ns against 1.0 ns at
+    # the dfrtn_1 RESET_B pulse width at low_vdd) the true excess would pin
+    # every regula falsi point to the passing end.
     def excess(found):
         if reference is None or found.delay is None:
             return None
-        return found.delay / reference - 1 - degrade
+        return min(found.delay / reference - 1 - degrade, degrade)
 
     upper, bottom = sample(good), sample(bad)
     f_good, f_bad = excess(upper), excess(bottom) if bottom.reached else None
     kept = None
     steps = 0
-    stalled = False
+    widths = [good - bad]
     while good - bad >= RESOLUTION:
         if steps == MAX_STEPS:
             raise SearchError(f"{what}: bracket [{_ps(bad)}, {_ps(good)}] still "
                               f"{_ps(good - bad)} wide after {MAX_STEPS} steps")
-        width = good - bad
+        # two steps that have not halved the bracket are followed by a bisection
+        stalled = len(widths) > 2 and widths[-1] > 0.5 * widths[-3]
         # a point within a quarter of the resolution of an end is moved a
         # little inside, so that the bracket can close from that side
         nudge = 0.4 * RESOLUTION
@@ -220,9 +224,7 @@ def _narrow(sample, samples, good, bad, reference, degrade, what, doublings, war
             if kept == "good" and f_good is not None:
                 f_good *= 0.5
             kept = "good"
-        # a step that took off less than a tenth of the bracket is followed by
-        # a bisection, as a nearly flat push-out would stall regula falsi
-        stalled = good - bad > STALL_SHARE * width
+        widths.append(good - bad)
     return Found(value=good, failing=bad, reference=reference, doublings=doublings,
                  steps=steps, runs=len(samples), warm=warm, widenings=widenings)
 

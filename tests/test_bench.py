@@ -353,11 +353,16 @@ def react(short, levels, moved, state):
 
 
 class FakeEngine:
-    """Digital cell model with fixed output delays, PWL in and PWL out."""
+    """Digital cell model with fixed output delays, PWL in and PWL out.
 
-    def __init__(self, cell, lag=None):
+    With a setup time, an input edge reads the other inputs as they were that
+    long before its crossing, so data that moved later is not yet seen.
+    """
+
+    def __init__(self, cell, lag=None, setup=0.0):
         self.cell = cell
         self.lag = lag or (lambda levels: 0.0)
+        self.setup = setup
         self.runs = []
 
     def output(self, sources):
@@ -371,7 +376,12 @@ class FakeEngine:
         for time, pin, rising in events:
             levels[pin] = int(rising)
             before = state[name]
-            react(self.cell.short, levels, (pin, rising), state)
+            seen = levels
+            if self.setup:
+                seen = {other: int(level_at(corners, time - self.setup) > MID)
+                        for other, corners in sources.items()}
+                seen[pin] = int(rising)
+            react(self.cell.short, seen, (pin, rising), state)
             if state[name] != before:
                 start = time + OUTPUT_DELAY["rise" if state[name] else "fall"] + self.lag(levels)
                 assert start > corners[-1][0], "output edges overlap"
@@ -407,10 +417,10 @@ class FakeEngine:
         return result
 
 
-def fake_bench(short, lag=None):
+def fake_bench(short, lag=None, setup=0.0):
     cell = CELLS[short]
     made = object.__new__(Bench)
-    made.engine = FakeEngine(cell, lag)
+    made.engine = FakeEngine(cell, lag, setup)
     made.cell = cell
     made.corner = SimpleNamespace(name="nominal")
     made.vdd = VDD
@@ -482,6 +492,63 @@ def test_scan_group_data_pin(position, scan, data, other):
         assert {v for _, v in sources[other]} == {state[other] * VDD}
         assert len(crossings(sources[data], True)) == 1
         assert len(crossings(sources[data], False)) == 1
+
+
+# every clock-to-output arc of the six cells and both sdfxtp_2 groups
+EDGE_ARCS = [(short, position) for short in DEFAULT_CELLS
+             for position, arc in enumerate(CELLS[short].arcs) if arc.timing_type in EDGE_TYPES]
+SLOWEST = Point(5.0, 0.0005)
+
+
+def calibrated(short):
+    made = fake_bench(short)
+    for arc in made.cell.arcs:
+        made.calibrate(arc, [0.01, SLOWEST.slew], [SLOWEST.load, 0.1])
+    made.engine.runs.clear()
+    return made
+
+
+@pytest.mark.parametrize("short, position", EDGE_ARCS)
+def test_data_edges_fast_and_clear_of_the_clock_edges(short, position):
+    made = calibrated(short)
+    arc = made.cell.arcs[position]
+    made.side_edges(arc, SLOWEST)
+    settle = made.settle(SLOWEST.load, arc)
+    active = EDGE_TYPES[arc.timing_type]
+    fast = bench.ramp_time(SKY130, bench.PREP_SLEW, True)
+    for run in made.engine.runs:
+        clock, data = run["sources"][arc.related_pin], run["sources"][arc.data]
+        clock_moves = moves(clock)
+        captures = crossings(clock, active)
+        assert len(captures) == 3
+        for start, end, rising in moves(data):
+            assert end - start == pytest.approx(fast, rel=1e-9)
+            cross = (start + end) / 2
+            before = max(t for t in captures if t < cross)
+            after = min(t for t in captures if t > cross)
+            # the output of the edge before has settled, the next edge is a window away
+            assert start >= before + settle
+            assert after - cross > settle
+            if made.cell.state["group"] == "latch":
+                closing = max(e for s, e, r in clock_moves if r != active and e <= start)
+                assert closing > before
+            else:
+                assert level_at(clock, start) == active * VDD
+
+
+@pytest.mark.parametrize("short, position", EDGE_ARCS)
+def test_data_setup_longer_than_the_settle_window(short, position):
+    # a stub whose setup exceeds the settle window, past the 0.1 ns short of it
+    # that the data edge at the clock's slew left at slew 5 ns
+    made = calibrated(short)
+    arc = made.cell.arcs[position]
+    made.engine.setup = made.settle(SLOWEST.load, arc) + 1.0 * NS
+    for result in made.side_edges(arc, SLOWEST):
+        for edge in arc.edges:
+            delay, transition = result[edge]
+            assert transition == pytest.approx(expected(edge)[1], rel=1e-6)
+            # the clock's 5 ns edge adds its own crossing time, not a missed capture
+            assert delay == pytest.approx(expected(edge)[0], rel=1e-6)
 
 
 @pytest.mark.parametrize("slow_level", [0, 1])

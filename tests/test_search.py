@@ -159,6 +159,107 @@ def test_limit_is_inclusive_and_just_past_it_fails():
     assert search.passes(Sample(reached=True), None, DEGRADE)
 
 
+# ==============================================================================
+# Safeguards of regula falsi
+# ==============================================================================
+CLIFF = 2101.25e-12     # dfrtn_1 RESET_B pulse width at low_vdd, CLK_N=0, D=0
+
+
+def cliff(boundary=CLIFF):
+    """Pulse width with a cliff: 4.0 ns delays just below the boundary, 1.0 ns above.
+
+    The shape of the dfrtn_1 RESET_B pulse width at low_vdd (constraint study
+    20261221T094802Z-418efd), where the search stalled 0.6 ps wide.
+    """
+    def measure(width):
+        if width < boundary - 300e-12:
+            return Sample(reached=False)
+        if width < boundary:
+            return Sample(reached=True, delay=4000e-12 + 60e-12 * (boundary - width) / 300e-12)
+        return Sample(reached=True, delay=1004e-12 + 5e-12 * math.exp(-(width - boundary) / 50e-12))
+    return measure
+
+
+def unguarded(measure, start, degrade):
+    """Width of the bracket after MAX_STEPS steps of the search as it was before the
+    safeguards: Illinois regula falsi on the push-out, and a bisection only where a
+    failing run has no delay or a step took off less than a tenth of the bracket."""
+    good, bad = start, 0.0
+    reference = measure(good).delay
+
+    def excess(found):
+        return found.delay / reference - 1 - degrade if found.delay is not None else None
+
+    f_good, f_bad, kept, stalled = excess(measure(good)), excess(measure(bad)), None, False
+    for _ in range(search.MAX_STEPS):
+        width = good - bad
+        if f_bad is not None and not stalled:
+            offset = good - f_good * (bad - good) / (f_bad - f_good)
+            offset = min(max(offset, bad + 0.4 * search.RESOLUTION),
+                         good - 0.4 * search.RESOLUTION)
+        else:
+            offset = 0.5 * (good + bad)
+        found = measure(offset)
+        if search.passes(found, reference, degrade):
+            good, f_good = offset, excess(found)
+            f_bad = f_bad * 0.5 if kept == "bad" and f_bad is not None else f_bad
+            kept = "bad"
+        else:
+            bad, f_bad = offset, excess(found)
+            f_good *= 0.5 if kept == "good" else 1.0
+            kept = "good"
+        stalled = good - bad > 0.9 * width
+    return good - bad
+
+
+def test_cliff_stalls_the_unguarded_search_and_not_the_search():
+    # the low_vdd bracket of that point, [0, 4.02 ns]
+    measure = cliff()
+    assert unguarded(measure, 4020e-12, DEGRADE) > search.RESOLUTION
+
+    found = search.find(measure, 4020e-12, DEGRADE, "stub", lower=0.0)
+    assert CLIFF <= found.value < CLIFF + search.RESOLUTION
+    assert found.steps < search.MAX_STEPS
+
+
+@pytest.mark.parametrize("start, steps", [(205e-9, 19), (210e-9, 20)])
+def test_cliff_found_within_the_step_limit(start, steps):
+    # starts chosen so that the cliff takes 19 and 20 steps
+    found = search.find(cliff(), start, DEGRADE, "stub", lower=0.0)
+    assert found.steps == steps
+    assert CLIFF <= found.value < CLIFF + search.RESOLUTION
+
+
+def test_cliff_one_step_past_the_limit_fails():
+    # this start needs 21 steps
+    with pytest.raises(SearchError, match=r"stub: bracket \[.* ps, .* ps\] still .* wide "
+                                          r"after 20 steps"):
+        search.find(cliff(), 220e-9, DEGRADE, "stub", lower=0.0)
+
+
+def test_two_steps_short_of_halving_are_followed_by_a_bisection():
+    # a flat passing side and a failing side just over the limit put regula
+    # falsi next to the failing end, where each step takes off a little
+    boundary = 0.9e-9
+
+    def shelf(offset):
+        return Sample(reached=True, delay=DELAY * (1.0 if offset >= boundary else 1.105))
+    measure, calls = counted(shelf)
+    search.find(measure, START, DEGRADE, "stub")
+    good, bad = START, -START
+    brackets = []
+    for offset in calls[2:]:
+        brackets.append((good, bad))
+        if offset >= boundary:
+            good = offset
+        else:
+            bad = offset
+    widths = [good - bad for good, bad in brackets]
+    assert widths[1] > 0.5 * widths[0] and calls[2] != pytest.approx(sum(brackets[0]) / 2)
+    assert widths[2] > 0.5 * widths[0]
+    assert calls[4] == pytest.approx(sum(brackets[2]) / 2, rel=1e-12)
+
+
 def test_step_limit_fails_naming_the_bracket():
     # a boundary the bracket cannot resolve in 20 halvings of a wide start
     with pytest.raises(SearchError, match=r"stub: bracket \[.* ps, .* ps\] still .* wide "
