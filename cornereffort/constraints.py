@@ -20,8 +20,8 @@ START = 0.2e-9
 
 # Simulator settings of the constraint runs, from the convergence study in
 # reports/benchmark.md. Near a steep push-out the boundary moves with the
-# tolerances: the looser reltol=1e-4 trtol=1 put seven boundaries up to 4.1 ps
-# from those of reltol=1e-6, and these within 0.3 ps.
+# tolerances: reltol=1e-4 trtol=1 put four of seven boundaries 1.7 to 4.5 ps
+# from those of reltol=1e-7 at a 2 ps step, and these within 0.4 ps.
 OPTIONS = "method=gear reltol=1e-5 trtol=0.05"
 MAX_STEP = 20e-12
 

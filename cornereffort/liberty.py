@@ -537,7 +537,8 @@ def written_from(path):
 
 
 def check_sources(paths, mode, corner):
-    """Refuse libraries whose data files are stale, disagree or were swept again since."""
+    """Refuse libraries whose data files are stale, disagree or were swept again since.
+    Gives the sweep of each cell, by cell."""
     notes    = [written_from(path) for path in paths]
     contents = store.inputs([source for source, _ in notes], mode, corner)
     for path, (source, checksum), content in zip(paths, notes, contents):
@@ -549,9 +550,18 @@ def check_sources(paths, mode, corner):
         if held != [record["cell"]]:
             raise LibertyError(f"{path}: holds {', '.join(held)}, but {source} "
                                f"is of {record['cell']}")
+    return {content["record"]["cell"]: content["record"]["run"] for content in contents}
 
 
-def merge(paths, out_path):
+def sweep_notes(runs):
+    """One comment per sweep, naming its cells."""
+    cells = {}
+    for cell, run in sorted(runs.items()):
+        cells.setdefault(run, []).append(cell)
+    return [f"/* sweep {run}: {', '.join(names)} */" for run, names in sorted(cells.items())]
+
+
+def merge(paths, out_path, notes=()):
     paths = [Path(path) for path in paths]
     if not paths:
         raise LibertyError(f"{out_path}: no library to merge")
@@ -579,7 +589,7 @@ def merge(paths, out_path):
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(library_text(name, header, templates,
-                                     [cells[cell] for cell in sorted(cells)]))
+                                     [cells[cell] for cell in sorted(cells)], notes))
     return out_path
 
 
@@ -601,8 +611,8 @@ def main(arguments=None):
     if not paths:
         raise SystemExit(f"liberty merge: no .lib file in {folder}")
     try:
-        check_sources(paths, options.mode, options.corner)
-        merge(paths, target)
+        runs = check_sources(paths, options.mode, options.corner)
+        merge(paths, target, sweep_notes(runs))
     except (LibertyError, store.StoreError) as error:
         raise SystemExit(f"liberty merge: {error}")
     for path in paths:

@@ -360,3 +360,29 @@ Repairing M1 to M5 raised two cases.
      - A worker stopped by a SIGTERM from outside the sweep ends like the workers that the pool itself terminates, so the job it ran cannot be told from the others running, and a worker that dies before its job starts belongs to no job.
      - The jobs that were running then fail with that reason, and the queued jobs run again in a new pool. Where no job had started, every job fails naming the worker's exit. Each new pool holds fewer jobs, so the sweep ends.
      - tests/test_sweep.py (a stub cell that sends itself SIGTERM beside a blocked one fails both and writes the rest; a death before any job started).
+
+8. The users' corner at low_vdd
+===============================
+
+The six-cell sweep at low_vdd (sweep 20261221T072010Z-ae2fe1, commit 35a9fee) failed two cells, and a constraint study showed that the constraint boundaries there moved with the simulator's tolerances. The three cases below were repaired before the six cells were swept again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - C24
+     - sdfxtp_2 CLK:Q when SCE (SCE=1, D=0) at slew 5 ns and load 0.5 fF left Q at 1.28 V when the run stopped. The data edge that prepared each clock edge ramped at the clock's own slew from 0.1 ns after the inactive clock edge, so the falling scan data crossed 50% only 3.15 ns before the next clock edge, inside the kit's falling setup of SCD at ss_n40C_1v28 (3.20 ns at 5 and 5 ns). The flop kept 1. The rising capture had the same 3.15 ns and passed, as its setup there is shorter.
+     - The data edge is a fast edge at the kit's smallest index slew (0.01 ns), placed once the output of the clock edge before has settled: a flip-flop takes it then, while its clock is still at the active level, and a latch after its closing edge (``_prepare`` in cornereffort/bench.py). At slew 5 ns a flip-flop's data now crosses a settle window plus one and a half clock ramps before the next clock edge.
+     - tests/test_bench.py (on every clock-to-output arc of the six cells at slew 5 ns, a stub cell whose setup is the settle window plus 1 ns, past the margin of the old placement, gives the stub's own delays, and fails with the bench of commit 35a9fee; every data edge is fast, starts after the settle window of the edge before, and crosses more than a settle window before the next). The six-cell sweep 20261221T135547Z-10833a wrote sdfxtp_2 at low_vdd.
+   * - C25
+     - The dfrtn_1 RESET_B pulse width at low_vdd (CLK_N=0, D=0, slew 0.01 ns) stopped 0.6 ps wide ([2101.2, 2101.7] ps) after the search's 20 steps. The runs just below the boundary reach the output after 3,991 to 4,052 ps against 1,004 ps above it (limit 1,104.8 ps), so regula falsi put each point next to the passing end, and each bisection that moved the failing end brought back the whole excess.
+     - Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, so a cliff is narrowed about as fast as by bisection (``_narrow`` in cornereffort/search.py). The count limit stays at 20 steps and the resolution at 0.5 ps.
+     - tests/test_search.py (a stub of that cliff: the search of commit 35a9fee, written out in the test, is still wider than 0.5 ps after 20 steps, and the search finds the boundary in fewer; starts that need 19 and 20 steps pass and one that needs 21 fails naming the bracket; a flat passing side with a failing side just over the limit, where two short steps are followed by a bisection). The constraint study 20261221T132454Z-85b27f found that point at 2101.6 ps.
+   * - C26
+     - Near a hold or setup boundary at 1.28 V the push-out rises steeply, and the boundary moved with the constraint runs' tolerances (``reltol=1e-4 trtol=1``): dfxtp_1 D hold_rising rise at slews 0.01 and 0.01 ns passed from -110 ps with them and from -114 ps with the delay runs' settings, against a resolution of 0.5 ps.
+     - The constraint runs use ``reltol=1e-5 trtol=0.05`` with a 20 ps step, chosen by a convergence study of seven such points at low_vdd and nominal, in which every boundary lies within 0.4 ps of that of ``reltol=1e-7`` at a 2 ps step (reports/benchmark.md, section 1.1). The three nominal entries of case C19 no longer alternate between pass and fail over 0.1 ps steps with these settings.
+     - The study of reports/benchmark.md, section 1.1 (studies 20261221T131834Z-e7ac8f to 20261221T134341Z-20ecab). A warm and a full sweep were not compared again with these settings, so open:search/warm_agreement stands.

@@ -9,6 +9,7 @@ from cornereffort import cells, corners, store, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAINS = ROOT / "tests" / "cases" / "run_nominal" / "tau.json"
+RUN = "20261221T000000Z-0a0b0c"
 
 
 def scratch(root):
@@ -27,7 +28,7 @@ def netlist(root, cell_name, mode="extracted", text=None):
 
 
 def sealed(root, cell_short, content=None, corner="nominal", mode="extracted", checks=True,
-           run="20261221T000000Z-0a0b0c", chains=False, **change):
+           run=RUN, chains=False, **change):
     """Write a data file whose record matches the files now on disk, then seal it, with
     the corner's chains beside a clocked cell."""
     root = scratch(root) if not (Path(root) / "corners.toml").is_file() else Path(root)

@@ -522,9 +522,21 @@ def test_main_merges_corner(root, capsys):
     target = merge_corner()
     text = target.read_text()
     assert text.count("cell (") == 2
-    assert text.startswith(f'{liberty.BANNER}\nlibrary ("cornereffort_nominal")')
+    run = project.RUN
+    assert text.startswith(f"{liberty.BANNER}\n/* sweep {run}: {DFXTP.name}, {DLXTN.name} */\n"
+                           f'library ("cornereffort_nominal")')
     assert capsys.readouterr().out.splitlines() == \
         [f"merged {path.relative_to(root)} into {target}" for path in sorted(paths)]
+
+
+def test_merge_names_each_sweep(root):
+    sealed(root, DFXTP, run="20261222T000000Z-0d0e0f")
+    sealed(root, DLXTN)
+    build(root, [DFXTP, DLXTN])
+    lines = merge_corner().read_text().splitlines()
+    assert lines[1:3] == [f"/* sweep {project.RUN}: {DLXTN.name} */",
+                          f"/* sweep 20261222T000000Z-0d0e0f: {DFXTP.name} */"]
+    liberty.read_library(Path("build/lib/extracted/cornereffort_nominal.lib"))
 
 
 def test_merge_refuses_library_without_data_comment(root):

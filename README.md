@@ -12,7 +12,7 @@ This release characterises six cells at the nominal corner (tt_025C_1v80) on net
 | sky130_fd_sc_hd__dlxtn_1 | latch, enable !GATE_N, data_in D | GATE_N to Q falling_edge; D to Q combinational, positive_unate, latch open |
 | sky130_fd_sc_hd__dlclkp_4 | clock_gating_integrated_cell latch_posedge, statetable | CLK to GCLK combinational, positive_unate, GATE high |
 
-Side inputs are held at the levels that make the arc. Where a timing group leaves a side input free (SCD or D of sdfxtp_2, CLK_N and D of the dfrtn_1 clear), every level is simulated and each table entry is the largest over those levels, delay and transition apart, with the level of each recorded per table and entry in the data file. The state with the largest delay need not have the slowest edge: at the dfrtn_1 clear CLK_N high gives the larger delay and CLK_N low the slower fall.
+Every output edge is measured on one clock, enable or input edge at the table's slew. The data edge that prepares a clock or enable edge is fast (0.01 ns, the kit's smallest index slew) and comes once the output has settled, for a latch after its closing edge, so that it lies outside the setup and hold windows at every slew and corner. Side inputs are held at the levels that make the arc. Where a timing group leaves a side input free (SCD or D of sdfxtp_2, CLK_N and D of the dfrtn_1 clear), every level is simulated and each table entry is the largest over those levels, delay and transition apart, with the level of each recorded per table and entry in the data file. The state with the largest delay need not have the slowest edge: at the dfrtn_1 clear CLK_N high gives the larger delay and CLK_N low the slower fall.
 
 The constraints are written with the kit's timing types, rise and fall as the kit tabulates them.
 
@@ -24,7 +24,7 @@ The constraints are written with the kit's timing types, rise and fall as the ki
 | dlxtn_1 | D to GATE_N, setup_rising, hold_rising | | GATE_N low |
 | dlclkp_4 | GATE to CLK, setup_rising, hold_rising | | CLK low |
 
-Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
+Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, because past a cliff (a failing delay four times the passing one, as at the dfrtn_1 RESET_B pulse width at low_vdd) regula falsi would keep every point next to the passing end. The constraint runs use `reltol=1e-5 trtol=0.05` and a 20 ps step, with which the boundaries of seven steep points at low_vdd and nominal lie within 0.4 ps of those at `reltol=1e-7` and 2 ps (reports/benchmark.md, section 1.1). Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
 
 The kit's ss_n40C_1v28 tables do not follow the device models that the kit ships for ngspice, so the locked limits mark low_vdd `unlike_kit`, and signoff does not compare that corner with the kit. The kit-shift check (`make kit-shift`, cornereffort/verify.py) judges it instead, on every corner that the loaded signoff configuration marks so. It passes only when the three rules below hold.
 
@@ -99,7 +99,7 @@ A sweep keeps every cell whose data file is current (section 4) and names it, so
 
 ngspice runs in-process through libngspice, called with ctypes from cornereffort/engine.py. InSpice installs too, but its shared mode adds nothing the project needs: the engine needs five calls of the sharedspice API (init, load a circuit, run a command, read a vector, and the output callback), which ctypes gives in about a hundred lines with no dependency and no second layer between the project and ngspice's error text.
 
-Each worker process owns one libngspice instance, one thread and one run folder (build/run/MODE/CORNER/worker-N), and runs one job (a cell, or the fanout chains) before it exits, because loads of one deck into one libngspice grow one after another although `destroy all` and `remcirc` run between them (reports/benchmark.md, section 2). The engine refuses a second circuit. The circuit of a cell at a corner is loaded once from cornereffort/decks/cell.sp, and every point is a change of its PWL sources and load by `alter`, then tran. `alter` replaces a PWL source's whole corner list and needs no reset, which would rebuild the extracted netlist at every run. The simulator options are set before every run, because constraint runs use looser tolerances than delay runs (reports/benchmark.md). The sweep prints circuit loads, their seconds and transient runs per cell, and for each check its runs, searches and searches that started from a guess.
+Each worker process owns one libngspice instance, one thread and one run folder (build/run/MODE/CORNER/worker-N), and runs one job (a cell, or the fanout chains) before it exits, because loads of one deck into one libngspice grow one after another although `destroy all` and `remcirc` run between them (reports/benchmark.md, section 2). The engine refuses a second circuit. The circuit of a cell at a corner is loaded once from cornereffort/decks/cell.sp, and every point is a change of its PWL sources and load by `alter`, then tran. `alter` replaces a PWL source's whole corner list and needs no reset, which would rebuild the extracted netlist at every run. The simulator options and the maximum step are set before every run, because the control inverter runs at a shorter step than the storage cells (reports/benchmark.md, section 1). The sweep prints circuit loads, their seconds and transient runs per cell, and for each check its runs, searches and searches that started from a guess.
 
 ## 4. Data flow
 

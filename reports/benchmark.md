@@ -49,16 +49,34 @@ The same study at low_vdd (ss_n40C_1v28), where the kit's grids reach a slew of 
 
 The tolerances were chosen in the same way. With ngspice's defaults (`method=gear` alone) halving a 10 ps step still moved small-load output slews by 5.6 ps, and at 1.25 ps by 0.14 ps, and the first `signoff run` of a library swept that way found a dfxtp_4 rise slew 2 ps (5.6%) from its own simulation. The sets `reltol=1e-4 trtol=0.05`, `reltol=3e-5 trtol=0.1` and `reltol=1e-5 trtol=0.15` also reach 0.1 ps only at 5 ps. `reltol=1e-5 trtol=0.05` was kept because its changes at 5 ps are the smallest (0.054 ps at most).
 
-Constraint runs decide a pass or a fail on a 10% push-out, so they use `reltol=1e-4 trtol=1` and a 20 ps step (cornereffort/constraints.py), which take about a third of the time of the delay settings. The next table compares the two on dfxtp_1 at the four corners of its constraint grid (studies 20261220T120542Z-f74058 to 20261220T121515Z-0cd376, made with `python -m cornereffort.constraints`, with and without `--delay-settings`). The pulse widths use the first slew alone.
+### 1.1 Constraint settings
 
-| slews (ns) | setup rise | setup fall | hold rise | hold fall | CLK high | CLK low |
-|---|---|---|---|---|---|---|
-| 0.01, 0.01 | 71.9 / 72.9 | 114.0 / 113.8 | -30.6 / -31.2 | -34.0 / -33.5 | 161.7 / 161.4 | 235.4 / 234.5 |
-| 0.01, 1.5 | 254.3 / 254.6 | 666.6 / 666.7 | -164.3 / -164.6 | -498.3 / -496.9 | as above | as above |
-| 1.5, 0.01 | -7.7 / -5.9 | -61.9 / -62.6 | 27.0 / 25.2 | 127.2 / 129.1 | 451.6 / 453.2 | 918.9 / 918.8 |
-| 1.5, 1.5 | 136.0 / 135.4 | 476.3 / 475.2 | -100.4 / -98.9 | -367.9 / -363.8 | as above | as above |
+Near a hold or setup boundary the push-out rises steeply, so the boundary moves with the simulator's tolerances. The constraint settings were chosen by a convergence study on seven such points, four at low_vdd and three at nominal. The nominal points are the three entries where a warm and a full search had differed by more than 0.5 ps (section 2.1), and P2 is the dfrtn_1 RESET_B pulse width that once stalled the search. Each point was searched with each setting by `python -m cornereffort.constraints --options=... --max-step ...`, and then run at every 0.1 ps over 1.5 ps on either side of the value found (`--offsets`). The boundary below is the least scanned offset above the last failing one, and every boundary was monotone (no pass below a fail) except where a span is given.
 
-Each cell gives the constraint in ps with the constraint settings, then with the delay settings of that time (`reltol=1e-5 trtol=0.05`, 5 ps step). The largest difference is 4.1 ps (hold fall at 1.5 ns), against the 30% margin by which signoff's arcs check finds the cell disturbed.
+| point | cell, corner | check, edge | slews (ns) |
+|---|---|---|---|
+| P1 | dfxtp_1, low_vdd | D hold_rising CLK, rise | 0.01, 0.01 |
+| P2 | dfrtn_1, low_vdd | RESET_B min_pulse_width, fall (CLK_N=0, D=0) | 0.01 |
+| P3 | dfrtn_1, nominal | D hold_falling CLK_N, fall | 1.5, 0.01 |
+| P4 | sdfxtp_2, nominal | D hold_rising CLK when !SCE, fall | 0.01, 1.5 |
+| P5 | dlclkp_4, nominal | GATE setup_rising CLK, fall | 1.5, 0.01 |
+| P6 | dfxtp_1, low_vdd | D setup_rising CLK, rise | 0.01, 0.01 |
+| P7 | dfrtn_1, low_vdd | RESET_B removal_falling CLK_N, rise | 0.01, 0.01 |
+
+The next table gives the boundary in ps of each point at each setting, all with `method=gear`.
+
+| setting | step (ps) | P1 | P2 | P3 | P4 | P5 | P6 | P7 |
+|---|---|---|---|---|---|---|---|---|
+| reltol=1e-4 trtol=1 (before) | 20 | -111.1 | 2101.2 | 338.0 (span 0.5) | -511.6 (span 1.8) | -16.1 (span 0.2) | 516.3 | 2930.0 |
+| reltol=1e-4 trtol=1 | 5 | -114.1 | 2100.4 | 338.2 | -512.5 | -18.1 | 520.3 | 2928.2 (span 0.2) |
+| reltol=1e-5 trtol=1 | 20 | -113.8 | 2101.5 | 338.0 | -512.2 | -17.4 | 519.0 | 2928.8 |
+| reltol=1e-4 trtol=0.05 | 20 | -114.1 | 2101.5 | 337.9 | -512.1 | -17.5 | 519.6 | 2928.2 |
+| reltol=1e-5 trtol=0.05 (chosen) | 20 | -114.5 | 2101.6 | 337.9 | -512.1 | -17.7 | 520.4 | 2927.9 |
+| reltol=1e-6 trtol=0.05 | 20 | -114.5 | 2101.6 | 338.0 | -512.2 | -17.8 | 520.7 | 2927.7 |
+| reltol=1e-6 trtol=0.05 | 5 | -114.5 | 2101.6 | 338.0 | -512.2 | -17.8 | 520.7 | 2927.7 |
+| reltol=1e-7 trtol=0.05 | 2 | -114.5 | 2101.7 | 338.0 | -512.2 | -17.8 | 520.8 | 2927.6 |
+
+The settings that the constraint runs used before put four boundaries 1.7 to 4.5 ps from those of the tightest setting, and three boundaries alternated between pass and fail over up to 1.8 ps. None of the three changes alone (a 5 ps step, reltol=1e-5 or trtol=0.05) brought every point within 0.5 ps of the tightest setting. From `reltol=1e-5 trtol=0.05` at 20 ps onwards every boundary moves by at most 0.4 ps, and none alternates, so the constraint runs now use these settings, which are the delay runs' tolerances at the storage cells' step (cornereffort/constraints.py). The studies were made at commit aa334e9 with the searches of that commit, from 20261221T131834Z-e7ac8f to 20261221T134341Z-20ecab. A constraint run takes about 1.5 times as long as with the settings before: the 80 runs of P4 at 21 offsets took 1.19 s each against 0.78 s (on a loaded machine).
 
 ## 2. Runs and loads per cell
 
