@@ -21,6 +21,7 @@ class Corner:
     name: str
     liberty: str
     header: Header
+    constraint_options: str | None = None     # simulator options of the constraint runs
 
 
 # ==============================================================================
@@ -54,10 +55,12 @@ def _table(path):
         if not isinstance(entry, dict):
             raise CornerError(f"{path}: corner.{name} is not a table")
         for key in entry:
-            if key != "liberty":
+            if key not in ("liberty", "constraint_options"):
                 raise CornerError(f"{path}: corner.{name} has unknown key {key} "
                                   f"(supply, temperature and process come from the kit file)")
         _string(entry, "liberty", f"corner.{name}.", path)
+        if "constraint_options" in entry:
+            _string(entry, "constraint_options", f"corner.{name}.", path)
     return path, table, entries
 
 
@@ -106,7 +109,8 @@ def _corner(name, path, table, entries):
     header = kit.read_header(file)
     if header.library != library:
         raise CornerError(f"{path}: corner {name}: {file} holds library {header.library}")
-    return Corner(name=name, liberty=liberty, header=header)
+    return Corner(name=name, liberty=liberty, header=header,
+                  constraint_options=entries[name].get("constraint_options"))
 
 
 def load(path=TABLE):

@@ -384,5 +384,5 @@ The six-cell sweep at low_vdd (sweep 20261221T072010Z-ae2fe1, commit 35a9fee) fa
      - tests/test_search.py (a stub of that cliff: the search of commit 35a9fee, written out in the test, is still wider than 0.5 ps after 20 steps, and the search finds the boundary in fewer; starts that need 19 and 20 steps pass and one that needs 21 fails naming the bracket; a flat passing side with a failing side just over the limit, where two short steps are followed by a bisection). The constraint study 20261221T132454Z-85b27f found that point at 2101.6 ps.
    * - C26
      - Near a hold or setup boundary at 1.28 V the push-out rises steeply, and the boundary moved with the constraint runs' tolerances (``reltol=1e-4 trtol=1``): dfxtp_1 D hold_rising rise at slews 0.01 and 0.01 ns passed from -110 ps with them and from -114 ps with the delay runs' settings, against a resolution of 0.5 ps.
-     - The constraint runs use ``reltol=1e-5 trtol=0.05`` with a 20 ps step, chosen by a convergence study of seven such points at low_vdd and nominal, in which every boundary lies within 0.4 ps of that of ``reltol=1e-7`` at a 2 ps step (reports/benchmark.md, section 1.1). The three nominal entries of case C19 no longer alternate between pass and fail over 0.1 ps steps with these settings.
-     - The study of reports/benchmark.md, section 1.1 (studies 20261221T131834Z-e7ac8f to 20261221T134341Z-20ecab). A warm and a full sweep were not compared again with these settings, so open:search/warm_agreement stands.
+     - A convergence study of seven such points at low_vdd and nominal (reports/benchmark.md, section 1.1) put every boundary within 0.4 ps of that of ``reltol=1e-7`` at a 2 ps step with ``reltol=1e-5 trtol=0.05`` at 20 ps, and with these settings the three nominal entries of case C19 no longer alternate over 0.1 ps steps. They take four times as long a run at nominal, so the corner table gives them to low_vdd alone (``constraint_options`` in corners.toml), and nominal and hot keep ``reltol=1e-4 trtol=1``.
+     - The study of reports/benchmark.md, section 1.1 (studies 20261221T131834Z-e7ac8f to 20261221T134341Z-20ecab); tests/test_corners.py and tests/test_constraints.py (the corner's own settings reach every constraint run, and the default elsewhere). At nominal the boundaries stay up to 1.7 ps from converged and still alternate (open:search/settings_nominal), and open:search/warm_agreement stands.

@@ -2,6 +2,7 @@
 # test_constraints.py    constraint benches on a fake flip-flop and latch
 # ------------------------------------------------------------------------------
 import dataclasses
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -221,6 +222,19 @@ def test_flop_setup_and_hold_found(edge, slews):
     assert setup * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
     assert hold * NS == pytest.approx(HOLD, abs=search.RESOLUTION)
     assert hold < 0 < setup
+
+
+@pytest.mark.parametrize("own", [None, "method=gear reltol=1e-5 trtol=0.05"])
+def test_constraint_runs_take_the_corners_own_options(own):
+    made = window_bench("dfxtp_1")
+    made.corner = SimpleNamespace(name="low_vdd", constraint_options=own)
+    options = []
+    run = made.engine.run
+    made.engine.run = lambda *args, **keywords: options.append(args[4]) or run(*args, **keywords)
+    check = next(check for check in made.cell.checks if check.timing_type == "setup_rising")
+    Constraints(made, 0.1, 0.0005).value(check, "rise", [0.01, 0.01])
+    assert set(options) == {own or constraints.OPTIONS}
+    assert constraints.OPTIONS != "method=gear reltol=1e-5 trtol=0.05"
 
 
 def test_negative_edge_flop_setup_found():

@@ -78,6 +78,13 @@ def test_unknown_corner_fails():
         corners.corner("fast", TABLE)
 
 
+def test_constraint_options_of_a_corner():
+    found = corners.load(TABLE)
+    assert found["low_vdd"].constraint_options == "method=gear reltol=1e-5 trtol=0.05"
+    assert found["nominal"].constraint_options is None
+    assert found["hot"].constraint_options is None
+
+
 def test_missing_table_fails(tmp_path):
     path = tmp_path / "corners.toml"
     with pytest.raises(CornerError, match=rf"{re.escape(str(path))}: cannot read"):
@@ -90,6 +97,8 @@ def test_missing_table_fails(tmp_path):
     ('kit     = "sky130A"', 'kit     = "nokit"', "kit nokit is not under PDK_ROOT"),
     ('library = "sky130_fd_sc_hd"', 'library = "nolibrary"', "library nolibrary"),
     ('liberty = "tt_025C_1v80"\n', 'liberty = "tt_025C_1v80"\nvdd = 1.8\n', "unknown key vdd"),
+    ('liberty = "tt_025C_1v80"\n', 'liberty = "tt_025C_1v80"\nconstraint_options = 1e-5\n',
+     "corner.nominal.constraint_options is missing or not a string"),
     ("[corner.nominal]", "[corner.nominal", "line 4"),
 ])
 def test_broken_table_fails(tmp_path, old, new, item):

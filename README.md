@@ -24,7 +24,7 @@ The constraints are written with the kit's timing types, rise and fall as the ki
 | dlxtn_1 | D to GATE_N, setup_rising, hold_rising | | GATE_N low |
 | dlclkp_4 | GATE to CLK, setup_rising, hold_rising | | CLK low |
 
-Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, because past a cliff (a failing delay four times the passing one, as at the dfrtn_1 RESET_B pulse width at low_vdd) regula falsi would keep every point next to the passing end. The constraint runs use `reltol=1e-5 trtol=0.05` and a 20 ps step, with which the boundaries of seven steep points at low_vdd and nominal lie within 0.4 ps of those at `reltol=1e-7` and 2 ps (reports/benchmark.md, section 1.1). Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
+Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, because past a cliff (a failing delay four times the passing one, as at the dfrtn_1 RESET_B pulse width at low_vdd) regula falsi would keep every point next to the passing end. The constraint runs use a 20 ps step and `reltol=1e-4 trtol=1`, except where the corner table gives a corner its own settings: at low_vdd, where the push-out near a boundary is steepest, `reltol=1e-5 trtol=0.05` holds the boundaries of seven steep points within 0.4 ps of those at `reltol=1e-7` and 2 ps, where the looser settings left them up to 4.5 ps away (reports/benchmark.md, section 1.1). At nominal the looser settings leave up to 1.7 ps, listed in signoff/pending, because the tighter ones take four times as long a run. Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
 
 The kit's ss_n40C_1v28 tables do not follow the device models that the kit ships for ngspice, so the locked limits mark low_vdd `unlike_kit`, and signoff does not compare that corner with the kit. The kit-shift check (`make kit-shift`, cornereffort/verify.py) judges it instead, on every corner that the loaded signoff configuration marks so. It passes only when the three rules below hold.
 
@@ -99,7 +99,7 @@ A sweep keeps every cell whose data file is current (section 4) and names it, so
 
 ngspice runs in-process through libngspice, called with ctypes from cornereffort/engine.py. InSpice installs too, but its shared mode adds nothing the project needs: the engine needs five calls of the sharedspice API (init, load a circuit, run a command, read a vector, and the output callback), which ctypes gives in about a hundred lines with no dependency and no second layer between the project and ngspice's error text.
 
-Each worker process owns one libngspice instance, one thread and one run folder (build/run/MODE/CORNER/worker-N), and runs one job (a cell, or the fanout chains) before it exits, because loads of one deck into one libngspice grow one after another although `destroy all` and `remcirc` run between them (reports/benchmark.md, section 2). The engine refuses a second circuit. The circuit of a cell at a corner is loaded once from cornereffort/decks/cell.sp, and every point is a change of its PWL sources and load by `alter`, then tran. `alter` replaces a PWL source's whole corner list and needs no reset, which would rebuild the extracted netlist at every run. The simulator options and the maximum step are set before every run, because the control inverter runs at a shorter step than the storage cells (reports/benchmark.md, section 1). The sweep prints circuit loads, their seconds and transient runs per cell, and for each check its runs, searches and searches that started from a guess.
+Each worker process owns one libngspice instance, one thread and one run folder (build/run/MODE/CORNER/worker-N), and runs one job (a cell, or the fanout chains) before it exits, because loads of one deck into one libngspice grow one after another although `destroy all` and `remcirc` run between them (reports/benchmark.md, section 2). The engine refuses a second circuit. The circuit of a cell at a corner is loaded once from cornereffort/decks/cell.sp, and every point is a change of its PWL sources and load by `alter`, then tran. `alter` replaces a PWL source's whole corner list and needs no reset, which would rebuild the extracted netlist at every run. The simulator options and the maximum step are set before every run, because constraint runs use looser tolerances than delay runs except at low_vdd, and the control inverter runs at a shorter step than the storage cells (reports/benchmark.md, section 1). The sweep prints circuit loads, their seconds and transient runs per cell, and for each check its runs, searches and searches that started from a guess.
 
 ## 4. Data flow
 

@@ -76,7 +76,9 @@ The next table gives the boundary in ps of each point at each setting, all with 
 | reltol=1e-6 trtol=0.05 | 5 | -114.5 | 2101.6 | 338.0 | -512.2 | -17.8 | 520.7 | 2927.7 |
 | reltol=1e-7 trtol=0.05 | 2 | -114.5 | 2101.7 | 338.0 | -512.2 | -17.8 | 520.8 | 2927.6 |
 
-The settings that the constraint runs used before put four boundaries 1.7 to 4.5 ps from those of the tightest setting, and three boundaries alternated between pass and fail over up to 1.8 ps. None of the three changes alone (a 5 ps step, reltol=1e-5 or trtol=0.05) brought every point within 0.5 ps of the tightest setting. From `reltol=1e-5 trtol=0.05` at 20 ps onwards every boundary moves by at most 0.4 ps, and none alternates, so the constraint runs now use these settings, which are the delay runs' tolerances at the storage cells' step (cornereffort/constraints.py). The studies were made at commit aa334e9 with the searches of that commit, from 20261221T131834Z-e7ac8f to 20261221T134341Z-20ecab. A constraint run takes about 1.5 times as long as with the settings before: the 80 runs of P4 at 21 offsets took 1.19 s each against 0.78 s (on a loaded machine).
+The settings that the constraint runs used before put four boundaries 1.7 to 4.5 ps from those of the tightest setting, and three boundaries alternated between pass and fail over up to 1.8 ps. None of the three changes alone (a 5 ps step, reltol=1e-5 or trtol=0.05) brought every point within 0.5 ps of the tightest setting. From `reltol=1e-5 trtol=0.05` at 20 ps onwards every boundary moves by at most 0.4 ps, and none alternates. The studies were made at commit aa334e9 with the searches of that commit, from 20261221T131834Z-e7ac8f to 20261221T134341Z-20ecab.
+
+Those settings cost time. On dfxtp_1 D setup_rising CLK at nominal, slews 0.01 and 0.01 ns, 82 runs at 41 offsets took 0.13 s a run with `reltol=1e-4 trtol=1` and 0.54 s with `reltol=1e-5 trtol=0.05`, which take 1,210 time points where the former take 250 (studies run one after another at commit 538aa4e, load average about 4). Among the cheaper sets, `reltol=1e-4 trtol=0.05` took 0.22 s and `reltol=1e-5 trtol=1` 0.17 s a run, and neither held P6. At the slower edges of sdfxtp_2 D hold_rising at slews 0.01 and 1.5 ns the ratio was 1.19 against 0.78 s. The six cells' constraints at nominal make about 4,400 runs in every CI sweep, so four times their time would break CI's budget of 45 minutes on two cores. The corner table therefore gives low_vdd its own constraint settings (`constraint_options` in corners.toml), and nominal and hot keep `reltol=1e-4 trtol=1` (cornereffort/constraints.py). At nominal that leaves P4 and P5 0.6 and 1.7 ps from the boundary of the tightest setting, and P3 to P5 alternating over 0.2 to 1.8 ps, which stands in signoff/pending (open:search/settings_nominal). Hot was not studied.
 
 ## 2. Runs and loads per cell
 
