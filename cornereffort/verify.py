@@ -178,7 +178,8 @@ def hand_rows(data, tau_data, model_cell, corner, listed=()):
             s_error = (None if sensitivity is None
                        else 100 * (sensitivity / effort.S_LIMIT - 1))
             key = saturation_key(corner, cell, name, edge)
-            rows.append({"cell": cell, "arc": name, "edge": edge, "cin_ff": cin * 1e3,
+            rows.append({"run": data["record"]["run"], "cell": cell, "arc": name,
+                         "edge": edge, "cin_ff": cin * 1e3,
                          "g": figures["g"], "g_hand": g, "g_error_pct": g_error,
                          "p": figures["p"], "p_hand": p, "p_error_pct": p_error,
                          "saturation_load_ff": load if sensitivity is None else load * 1e3,

@@ -442,7 +442,7 @@ HAND_ARC = {"related_pin": "CLK", "pin": "Q", "timing_type": "rising_edge", "whe
             "index_1": [0.01, 0.09], "index_2": [0.001, 0.004, 0.016],
             "cell_rise": [[0.040, 0.070, 0.190], [0.060, 0.100, 0.280]],
             "cell_fall": [[0.030, 0.060, 0.150], [0.050, 0.080, 0.230]]}
-HAND_DATA = {"cell": CELL, "arcs": [HAND_ARC],
+HAND_DATA = {"cell": CELL, "arcs": [HAND_ARC], "record": {"run": "20261221T000000Z-0a0b0c"},
              "capacitance": {"CLK": {"slews": [0.01, 0.05, 0.09], "rise": [0, 0.0019, 0],
                                      "fall": [0, 0.0021, 0]}}}
 # worked from the tables: at h = 4 the rise rows give g 1.0 and 1.5, p 1.5 and 2.0,
@@ -487,6 +487,7 @@ def test_hand_rows_pass():
     rows = verify.hand_rows(HAND_DATA, CHAINS, hand_model(), "nominal")
     assert [row["edge"] for row in rows] == ["rise", "fall"]
     assert all(row["g_pass"] for row in rows)
+    assert {row["run"] for row in rows} == {"20261221T000000Z-0a0b0c"}
     rise = rows[0]
     assert rise["s_pass"] and rise["model_s"] == pytest.approx(0.05, rel=1e-9)
 

@@ -2,7 +2,7 @@
 
 cornereffort characterises the flip-flops, latches and clock gates of sky130_fd_sc_hd in ngspice and writes the models that timing engineers load: logical-effort figures (g, p, tau and the saturation load of each arc, rise and fall apart) and NLDM Liberty that OpenSTA and Yosys read. Every number in those models comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header, its index grids and as the reference that the results are compared against.
 
-This release characterises six cells at the nominal corner (tt_025C_1v80) on netlists extracted from the kit's layout. The arcs below are written with delay and output slew tables on the kit's grid of each table, rise and fall apart, and the constraints of the second table on the kit's constraint grids. dfxtp_1 is also characterised at low_vdd (ss_n40C_1v28) and hot (tt_100C_1v80), with delays, slews, pin capacitance and effort but no constraints yet. The other cells at those corners are not built yet. What is not built yet is listed in signoff/pending.
+This release characterises six cells at the nominal corner (tt_025C_1v80) and at the users' corner low_vdd (ss_n40C_1v28) on netlists extracted from the kit's layout. The arcs below are written with delay and output slew tables on the kit's grid of each table, rise and fall apart, and the constraints of the second table on the kit's constraint grids. lib/samples holds the merged library of each of the two corners. dfxtp_1 is also characterised at hot (tt_100C_1v80), with delays, slews, pin capacitance and effort but no constraints yet, and the other cells at hot are not built yet. What is not built yet is listed in signoff/pending.
 
 | cell | state group | arcs |
 |---|---|---|
@@ -56,7 +56,7 @@ The two commands below do all the set-up (a virtual environment in .venv with th
 | command | does | two cores | eight cores |
 |---|---|---|---|
 | `make` | extracts the netlists, sweeps the six cells at nominal, writes build/lib/extracted/cornereffort_nominal.lib and build/effort_nominal.csv | about 17 min | about 10 min |
-| `make test` | unit tests, the CI sample characterised afresh (the six cells at nominal, dfxtp_1 at low_vdd and hot), `make verify` at each corner, the kit-shift check at low_vdd, and `signoff run` of signoff/ci.toml and signoff/ci_corners.toml whole | 35 min | 25 min (before the warm start) |
+| `make test` | unit tests, the CI sample characterised afresh (the six cells at nominal, dfxtp_1 at low_vdd with its constraints and at hot), `make verify` at each corner, the kit-shift check at low_vdd, and `signoff run` of signoff/ci.toml and signoff/ci_corners.toml whole | 35 min | 25 min (before the warm start) |
 
 The times were measured on clean clones with an empty HOME (reports/benchmark.md, sections 3 and 4). On two cores `make test` is the CI run of commit d21dd52 (34 min 59 s for the whole `.ci/run`), and the time of `make` is its nominal sweep (953 s) with the netlists, the merge and the fit. That run's machine simulated about a third more slowly than the one that ran commit ee3c050 in 24 min 23 s (reports/benchmark.md, section 3). On eight cores the time of `make` is the sweep 20261221T054918Z-d81f9f (593 s) with the same steps, which were not timed there, and `make test` was last timed at commit a85e447, before the warm start. A second `make` sweeps nothing while the data files are current. The `cornereffort` command lives in the virtual environment, so run `. .venv/bin/activate` once in a shell, or call `.venv/bin/cornereffort`.
 
@@ -69,6 +69,7 @@ The make targets take the variables CELLS (short names, comma separated, default
     cornereffort liberty --corner nominal -o build/lib/
     make lib          # merges the per-cell libraries of a corner
     make corners                                           # dfxtp_1 at low_vdd and hot, judged
+    make sweep lib verify CORNER=low_vdd                   # the six cells at the users' corner
     make chains chain-check CORNER=hot                     # the fanout chains alone, and their second simulation
     make kit-shift CONFIG=signoff/ci_corners.toml          # the rules of every unlike_kit corner
     python -m cornereffort.second --library build/lib/extracted/low_vdd/sky130_fd_sc_hd__dfxtp_1.lib \
