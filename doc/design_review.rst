@@ -381,7 +381,7 @@ The six-cell sweep at low_vdd (sweep 20261221T072010Z-ae2fe1, commit 35a9fee) fa
    * - C25
      - The dfrtn_1 RESET_B pulse width at low_vdd (CLK_N=0, D=0, slew 0.01 ns) stopped 0.6 ps wide ([2101.2, 2101.7] ps) after the search's 20 steps. The runs just below the boundary reach the output after 3,991 to 4,052 ps against 1,004 ps above it (limit 1,104.8 ps), so regula falsi put each point next to the passing end, and each bisection that moved the failing end brought back the whole excess.
      - Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, so a cliff is narrowed about as fast as by bisection (``_narrow`` in cornereffort/search.py). The count limit stays at 20 steps and the resolution at 0.5 ps.
-     - tests/test_search.py (a stub of that cliff: the search of commit 35a9fee, written out in the test, is still wider than 0.5 ps after 20 steps, and the search finds the boundary in fewer; starts that need 19 and 20 steps pass and one that needs 21 fails naming the bracket; a flat passing side with a failing side just over the limit, where two short steps are followed by a bisection). The constraint study 20261221T132454Z-85b27f found that point at 2101.6 ps.
+     - tests/test_search.py (a stub of that cliff: the search of commit 35a9fee, written out in the test, is still wider than 0.5 ps after 20 steps, and the search finds the boundary in fewer; starts that need 19 and 20 steps pass and one that needs 21 fails naming the bracket; a flat passing side with a failing side just over the limit, where two short steps are followed by a bisection). The constraint study 20261221T132454Z-85b27f found that point at 2101.6 ps, and the six-cell sweep 20261221T135547Z-10833a searched the whole RESET_B pulse-width table at low_vdd (150 runs for 12 searches).
    * - C26
      - Near a hold or setup boundary at 1.28 V the push-out rises steeply, and the boundary moved with the constraint runs' tolerances (``reltol=1e-4 trtol=1``): dfxtp_1 D hold_rising rise at slews 0.01 and 0.01 ns passed from -110 ps with them and from -114 ps with the delay runs' settings, against a resolution of 0.5 ps.
      - A convergence study of seven such points at low_vdd and nominal (reports/benchmark.md, section 1.1) put every boundary within 0.4 ps of that of ``reltol=1e-7`` at a 2 ps step with ``reltol=1e-5 trtol=0.05`` at 20 ps, and with these settings the three nominal entries of case C19 no longer alternate over 0.1 ps steps. They take four times as long a run at nominal, so the corner table gives them to low_vdd alone (``constraint_options`` in corners.toml), and nominal and hot keep ``reltol=1e-4 trtol=1``.

@@ -2,7 +2,7 @@
 
 cornereffort characterises the flip-flops, latches and clock gates of sky130_fd_sc_hd in ngspice and writes the models that timing engineers load: logical-effort figures (g, p, tau and the saturation load of each arc, rise and fall apart) and NLDM Liberty that OpenSTA and Yosys read. Every number in those models comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header, its index grids and as the reference that the results are compared against.
 
-This release characterises six cells at the nominal corner (tt_025C_1v80) and at the users' corner low_vdd (ss_n40C_1v28) on netlists extracted from the kit's layout. The arcs below are written with delay and output slew tables on the kit's grid of each table, rise and fall apart, and the constraints of the second table on the kit's constraint grids. lib/samples holds the merged library of each of the two corners. dfxtp_1 is also characterised at hot (tt_100C_1v80), with delays, slews, pin capacitance and effort but no constraints yet, and the other cells at hot are not built yet. What is not built yet is listed in signoff/pending.
+This release characterises six cells at the nominal corner (tt_025C_1v80) and at the users' corner low_vdd (ss_n40C_1v28) on netlists extracted from the kit's layout. The arcs below are written with delay and output slew tables on the kit's grid of each table, rise and fall apart, and the constraints of the second table on the kit's constraint grids. lib/samples holds the merged library of each of the two corners. CI rebuilds the nominal one and holds it to the committed copy. It sweeps dfxtp_1 alone at low_vdd, so the low_vdd sample is not rebuilt there; its header names the sweep that made it. dfxtp_1 is also characterised at hot (tt_100C_1v80), with delays, slews, pin capacitance and effort but no constraints yet, and the other cells at hot are not built yet. What is not built yet is listed in signoff/pending.
 
 | cell | state group | arcs |
 |---|---|---|
@@ -127,7 +127,7 @@ The reports under reports/ are short and committed, and each names the run that 
 |---|---|---|
 | benchmark.md | not generated; written from the runs it names | time-step study, runs and loads per cell, wall times |
 | reference.md | not generated; written from the runs it names | kit medians per corner, with the control inverter |
-| effort_nominal.csv | `make fit` (cornereffort fit), copied from build/ | effort figures (tau, g, p, saturation load), one row per cell, arc and edge |
+| effort_nominal.csv, effort_low_vdd.csv | `make fit` (cornereffort fit), copied from build/ | effort figures (tau, g, p, saturation load), one row per cell, arc and edge |
 | effort_corners.csv | `cornereffort fit --cells dfxtp_1 --corner low_vdd,nominal,hot` | the same figures of dfxtp_1 at the three corners |
 | unseen_CORNER.csv | `make verify` (cornereffort/verify.py) | effort model and slew tables against direct runs at every unseen midpoint |
 | capacitance_CORNER.csv | `make verify` | every pin at the smallest and largest slew against the written value |

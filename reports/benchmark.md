@@ -82,7 +82,7 @@ Those settings cost time. On dfxtp_1 D setup_rising CLK at nominal, slews 0.01 a
 
 ## 2. Runs and loads per cell
 
-The counts below come from sweep 20261221T054918Z-d81f9f at nominal (commit 32a5253, `cornereffort sweep` of the six cells on eight cores) and are committed in reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs). The columns marked "full" are those of sweep 20261221T012138Z-452c5d (commit 9e05eef, eight cores), which searched every constraint entry from the full bracket; sweep 20261221T043516Z-85ebeb (commit 7d3dd11) made the same counts. A timing group that leaves side inputs free runs one transient per side state at every point (four for the dfrtn_1 clear, two for each sdfxtp_2 group), and a check that does so runs one search per side state. A pulse width runs one search for each stored value, or four for the RESET_B pulse over the levels of CLK_N and D.
+The counts below come from sweep 20261221T054918Z-d81f9f at nominal (commit 32a5253, `cornereffort sweep` of the six cells on eight cores). reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs), now holds those of sweep 20261221T144451Z-41d362 (commit 8bc8aed, seven workers), made with the narrowing's safeguards and the fast data edges: 561, 562, 1,239, 2,279, 601 and 496 runs for the six cells in the order of the table, and 318 for the control. The columns marked "full" are those of sweep 20261221T012138Z-452c5d (commit 9e05eef, eight cores), which searched every constraint entry from the full bracket; sweep 20261221T043516Z-85ebeb (commit 7d3dd11) made the same counts. A timing group that leaves side inputs free runs one transient per side state at every point (four for the dfrtn_1 clear, two for each sdfxtp_2 group), and a check that does so runs one search per side state. A pulse width runs one search for each stored value, or four for the RESET_B pulse over the levels of CLK_N and D.
 
 | job | circuit loads | transient runs | delay, slew, capacitance and saturation runs | constraint searches | constraint runs, full / warm | runs a search, full / warm | constraints (s), full / warm | job (s), full / warm |
 |---|---|---|---|---|---|---|---|---|
@@ -99,7 +99,20 @@ Over the six cells a search took 15.06 runs from the full bracket and 9.16 with 
 
 A constraint run took 0.18 to 0.26 s in sweep 20261220T124112Z-12d0d3. The warm sweep ran eight jobs on eight workers, so each job's wall time is that of one worker, and the whole sweep took 593 s against the full sweep's 928 s, set by sdfxtp_2 in both. The shares of the warm start were chosen by replaying the tables of sweep 20261221T012138Z-452c5d with stub outcomes (cornereffort/search.py); the low_vdd runs never entered that choice.
 
-At low_vdd the six-cell sweep 20261221T051353Z-6ad187 (commit fef1996, six workers) failed sdfxtp_2 in its delay runs and dfrtn_1 in the full search of its RESET_B pulse width at the first slew (open:corner/low_vdd), so neither has a figure at low_vdd. The four other cells were swept again with the guesses from other side states (sweep 20261221T060029Z-b19892, commit 32a5253): 2,202 runs for 180 searches, 12.23 a search (dfxtp_1 12.19, dfxtp_4 12.21, dlxtn_1 12.19, dlclkp_4 12.36), against 12.20 in the earlier sweep, and the two agree within 0.08 ps on all 162 entries. Its first searches took 15.6 runs (12 to 18), those in the first row or column 13.6 (8.5 to 24) and those inside a table 8.9 (5 to 14). The changes between entries are several times those at nominal, where the first steps were chosen, so the steps along the first row and column start short and widen, and the two stored values of a pulse width differ by more than the steps from the other value reach. No sweep with constraints was made at low_vdd before the warm start; the first search of each table is the full bracket's figure there. In both sweeps every circuit loaded in 5.0 to 7.7 s.
+At low_vdd the users' command, `cornereffort sweep --cells dfxtp_1,dfxtp_4,dfrtn_1,sdfxtp_2,dlxtn_1,dlclkp_4 --corner low_vdd`, was run on a fresh clone of commit aa334e9 with eight workers and an empty HOME (sweep 20261221T135547Z-10833a). It exited 0 after 3,149 s, with the constraint settings that corners.toml now gives low_vdd. The counts below are committed in reports/runs_low_vdd.csv. Each cell is one job of one worker, so sdfxtp_2's job (3,146 s) is the sweep's wall time (open:sweep/split). Two other sweeps shared the machine for part of that time, the convergence study of section 1.1 at its start and a nominal sweep on two workers from 14:02 to 14:42.
+
+| job | circuit loads | transient runs | constraint searches | constraint runs | runs a search | job (s) |
+|---|---|---|---|---|---|---|
+| dfxtp_1 | 1 | 634 | 48 | 533 | 11.10 | 624 |
+| dfxtp_4 | 1 | 625 | 48 | 525 | 10.94 | 759 |
+| dfrtn_1 | 1 | 1,365 | 78 | 885 | 11.35 | 1,385 |
+| sdfxtp_2 | 1 | 2,391 | 228 | 2,003 | 8.79 | 3,146 |
+| dlxtn_1 | 1 | 692 | 42 | 497 | 11.83 | 431 |
+| dlclkp_4 | 1 | 620 | 42 | 517 | 12.31 | 354 |
+| inv_1 (control) | 1 | 319 | | | | 95 |
+| fanout chains | 1 | 1 | | | | 56 |
+
+Over the six cells a search took 10.21 runs (4,960 runs for 486 searches), against 12.23 on four cells in sweep 20261221T060029Z-b19892 before the narrowing's safeguards, and above the target of 8 (open:search/runs_per_search). A constraint run at low_vdd took 0.36 to 1.21 s with these settings, averaged over each table. The earlier six-cell sweeps there (20261221T051353Z-6ad187 and 20261221T072010Z-ae2fe1) failed sdfxtp_2 in its delay runs and dfrtn_1 in its RESET_B pulse width (design review, cases C24 and C25).
 
 ### 2.1 Warm and full searches
 
