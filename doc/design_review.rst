@@ -375,7 +375,7 @@ The six-cell sweep at low_vdd (sweep 20261221T072010Z-ae2fe1, commit 35a9fee) fa
      - Rule or fix
      - State
    * - C24
-     - sdfxtp_2 CLK:Q when SCE (SCE=1, D=0) at slew 5 ns and load 0.5 fF left Q at 1.28 V when the run stopped. The data edge that prepared each clock edge ramped at the clock's own slew from 0.1 ns after the inactive clock edge, so the falling scan data crossed 50% only 3.15 ns before the next clock edge, inside the kit's falling setup of SCD at ss_n40C_1v28 (3.20 ns at 5 and 5 ns). The flop kept 1. The rising capture had the same 3.15 ns and passed, as its setup there is shorter.
+     - sdfxtp_2 CLK:Q when SCE (SCE=1, D=0) at slew 5 ns and load 0.5 fF left Q at 1.28 V when the run stopped. The data edge that prepared each clock edge ramped at the clock's own slew from 0.1 ns after the inactive clock edge, so the falling scan data crossed 50% only 3.15 ns before the next clock edge, inside the kit's falling setup of SCD at ss_n40C_1v28 (3.20 ns at 5 and 5 ns) and the project's own (3.63 ns there, in lib/samples/cornereffort_low_vdd.lib). The flop kept 1. The rising capture had the same 3.15 ns and passed, as its setup there is shorter.
      - The data edge is a fast edge at the kit's smallest index slew (0.01 ns), placed once the output of the clock edge before has settled: a flip-flop takes it then, while its clock is still at the active level, and a latch after its closing edge (``_prepare`` in cornereffort/bench.py). At slew 5 ns a flip-flop's data now crosses a settle window plus one and a half clock ramps before the next clock edge.
      - tests/test_bench.py (on every clock-to-output arc of the six cells at slew 5 ns, a stub cell whose setup is the settle window plus 1 ns, past the margin of the old placement, gives the stub's own delays, and fails with the bench of commit 35a9fee; every data edge is fast, starts after the settle window of the edge before, and crosses more than a settle window before the next). The six-cell sweep 20261221T135547Z-10833a wrote sdfxtp_2 at low_vdd.
    * - C25
