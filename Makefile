@@ -115,11 +115,14 @@ unit: venv
 effort-test: venv
 	$(PYTHON) -m pytest -q tests/test_effort_record.py
 
+# The corners run beside signoff's run of the nominal library, whose fault
+# builds leave a core idle for minutes; the netlists are already extracted,
+# so that no fault copy of the project meets a netlist being written.
 test: unit
 	$(MAKE) sweep
 	$(MAKE) lib verify
-	$(MAKE) signoff
-	$(MAKE) corners
+	$(MAKE) -j3 signoff corner-low_vdd corner-hot
+	$(MAKE) kit-shift signoff CONFIG=signoff/ci_corners.toml
 
 clean:
 	rm -rf build
