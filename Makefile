@@ -22,7 +22,7 @@ force_flag = $(if $(filter yes,$(FORCE)),--force,)
 # run from the project root, so a patched copy of the project imports its own package
 CORNEREFFORT = $(PYTHON) -m cornereffort.cli
 
-.PHONY: all venv netlists sweep sweep-cells chains fit lib verify chain-check kit-shift signoff corners corner-low_vdd corner-hot test unit effort-test clean
+.PHONY: all venv netlists sweep chains fit lib verify chain-check kit-shift signoff corners test unit effort-test clean
 
 all:
 	$(MAKE) sweep
@@ -52,10 +52,6 @@ netlists: venv
 # Characterisation
 # ==============================================================================
 sweep: netlists
-	$(MAKE) sweep-cells
-
-# the sweep alone, on netlists extracted before
-sweep-cells: venv
 	$(CORNEREFFORT) sweep --cells $(CELLS) --corner $(CORNER) --netlist $(MODE) \
 	    $(jobs_flag) $(checks_flag) $(force_flag)
 
@@ -90,21 +86,11 @@ signoff: venv
 	$(PYTHON) -m cornereffort.verify agree --config $(CONFIG)
 
 # dfxtp_1 at low_vdd with its constraints, and at hot with delays, slews,
-# capacitance and effort only. The two corners run side by side, because the
-# low_vdd sweep of one cell is one long job that leaves the other workers idle.
-corners: netlists
-	$(MAKE) -j2 corner-low_vdd corner-hot
+# capacitance and effort only
+corners:
+	$(MAKE) sweep lib verify CELLS=dfxtp_1 CORNER=low_vdd
+	$(MAKE) sweep lib verify CELLS=dfxtp_1 CORNER=hot CHECKS=no
 	$(MAKE) kit-shift signoff CONFIG=signoff/ci_corners.toml
-
-corner-low_vdd:
-	$(MAKE) sweep-cells CELLS=dfxtp_1 CORNER=low_vdd
-	$(MAKE) lib CELLS=dfxtp_1 CORNER=low_vdd
-	$(MAKE) verify CELLS=dfxtp_1 CORNER=low_vdd
-
-corner-hot:
-	$(MAKE) sweep-cells CELLS=dfxtp_1 CORNER=hot CHECKS=no
-	$(MAKE) lib CELLS=dfxtp_1 CORNER=hot CHECKS=no
-	$(MAKE) verify CELLS=dfxtp_1 CORNER=hot CHECKS=no
 
 # ==============================================================================
 # Tests
@@ -115,14 +101,11 @@ unit: venv
 effort-test: venv
 	$(PYTHON) -m pytest -q tests/test_effort_record.py
 
-# The corners run beside signoff's run of the nominal library, whose fault
-# builds leave a core idle for minutes; the netlists are already extracted,
-# so that no fault copy of the project meets a netlist being written.
 test: unit
 	$(MAKE) sweep
 	$(MAKE) lib verify
-	$(MAKE) -j3 signoff corner-low_vdd corner-hot
-	$(MAKE) kit-shift signoff CONFIG=signoff/ci_corners.toml
+	$(MAKE) signoff
+	$(MAKE) corners
 
 clean:
 	rm -rf build

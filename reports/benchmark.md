@@ -157,6 +157,9 @@ At low_vdd the delay runs of dfxtp_1 took 318 s at a 5 ps step (sweep 20261220T0
 | 6b878ea | as cae98b8; long_output_dfxtp_4 sweeps dfxtp_4 with its constraints | 1,177 s (sweep 20261221T023008Z-bcac55) | 307 s | 31 min 34 s |
 | ee3c050 | as 6b878ea; every job in a fresh libngspice, constraint searches warm-started | 755 s (sweep 20261221T052230Z-c9e88d) | 320 s | 24 min 23 s |
 | d21dd52 | as ee3c050; a dead worker named and the others submitted again, s_ref in the records | 953 s (sweep 20261221T111640Z-ed3728) | 511 s | 34 min 59 s |
+| d84b080 | as d21dd52; dfxtp_1 at low_vdd with its constraints, fast data edges, the narrowing's safeguards | 1,113 s (sweep 20261221T150634Z-b5e40e) | 601 s | 45 min 56 s |
+| d03f2ed | as d84b080; the low_vdd and hot sweeps side by side | 1,330 s (sweep 20261221T155313Z-06d8f6) | 600 s | 49 min 17 s |
+| 83e5a52 | as d03f2ed; the two corners beside signoff's run of the nominal library | 1,073 s (sweep 20261221T163923Z-f8069c) | 941 s, failed | 39 min 37 s, failed |
 
 The runs from 6b878ea on were made on the two cores they are budgeted for, so no projection is needed. The two workers' jobs of 6b878ea summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
 
@@ -169,6 +172,12 @@ The run at 6b878ea is the first whose data files record everything that defines 
 The run at ee3c050 is the first with a fresh libngspice for every job and warm-started constraint searches. Its nominal sweep made the same counts as the eight-core sweep 20261221T045125Z-cbd2f2 (4,735 constraint runs against 7,320), and its circuits loaded in 6.4 to 8.9 s each, 59.3 s in all, where the two-core sweep 20261221T043516Z-85ebeb of commit 7d3dd11 spent 237.7 s (section 2.2). The corners' sweeps took 91 s at low_vdd and 58 s at hot (sweeps 20261221T054123Z-bfde74 and 20261221T054318Z-972fd1), against 147 and 95 s at 06a6e73; there too the third job of two workers now loads into a fresh libngspice. Its whole run, 24 min 23 s, is now the figure for a two-core machine, inside the CI budget of 45 minutes. The run was made without CI=true in its environment.
 
 The run at d21dd52 made exactly the committed run counts (reports/runs_nominal.csv) and took 34 min 59 s with CI=true, its sweeps 953 s at nominal, 105 s at low_vdd and 104 s at hot (sweeps 20261221T111640Z-ed3728, 20261221T114228Z-55f54e and 20261221T114453Z-245b95). The machine of that session was slower, not the code. Right after that run, the same `cornereffort sweep --cells dfxtp_1 --corner hot --no-checks --force --jobs 3` was timed twice at commit 35a9fee and twice at d21dd52 on clones with the same netlists, one after another: 91.7 and 88.3 s before the change (sweeps 20261221T115255Z-ce0b0f and 20261221T115558Z-baee7c) and 94.5 and 89.5 s after it (sweeps 20261221T115120Z-b304ea and 20261221T115428Z-1fe0c2), with dfxtp_1's job alone 86.7 to 92.9 s, where the whole hot sweep of ee3c050, that job included, took 58 s. An earlier run at commit 2bee8db, whose code is the same, took 37 min 30 s (sweep 20261221T103627Z-25ff7a, 987 s) while tests ran in loops on three other cores. 34 min 59 s is therefore the figure for a two-core machine of this speed, inside the CI budget of 45 minutes.
+
+The run at d84b080 is the first whose low_vdd sweep carries dfxtp_1's constraints, with that corner's own constraint settings (section 1.1). Its low_vdd sweep took 460 s (sweep 20261221T153658Z-c78ca1), where it had taken about 105 s without them: dfxtp_1's one job made 634 runs, 533 of them in 48 constraint searches, while the other worker finished the control and the chains and then stood idle. The hot sweep after it took 112 s (sweep 20261221T154512Z-eb544b). The nominal sweep took 1,113 s against 953 s at d21dd52, with 1.6% fewer runs (5,739 against 5,832, the control's 318 aside). Each clock-to-output run now holds two fast data edges in place of two at the clock's slew, but the runs of sdfxtp_2 CLK:Q when !SCE at the seven index slews and the fourth load took 29,784 time points with the new bench against 29,553 with that of commit a65913d (+0.8%, run one after the other beside a CI run), so the data edges explain little of it. The speed of the machine at the two times was not compared. The whole run, 45 min 56 s, was over the budget of 45 minutes, so commit d03f2ed ran the low_vdd and the hot corner side by side, for the hot corner's sweep, library and checks to fill the idle worker.
+
+The run at d03f2ed took 49 min 17 s. Its nominal sweep, the same code and counts as at d84b080, took 1,330 s against 1,113 s, so the machine simulated about a fifth more slowly than an hour before. The side-by-side corners saved nothing: the low_vdd sweep took 605 s beside the hot one (sweep 20261221T162708Z-e0d1d4), against 460 s alone, because dfxtp_1's job at low_vdd is the longest part of the step and the hot sweep took a share of its core. Signoff's run of the nominal library, on the other hand, leaves a core idle for minutes (its fault builds sweep one cell at a time), so commit 83e5a52 ran the two corners beside it (`make -j3 signoff corner-low_vdd corner-hot`).
+
+That run failed after 39 min 37 s. signoff's faults check inherited make's job server through MAKEFLAGS, so the fault build `make sweep lib CELLS=dfxtp_4` wrote dfxtp_4's library from the old data while the patched netlist was still being swept, and long_output_dfxtp_4 was not caught ("no item of arcs went from pass to fail"). Both changes to the order of `make test` were taken back, so CI runs as at d84b080: the corners one after the other, after signoff's run of the nominal library. On two cores that is 45 min 56 s at the speed of the d84b080 run and about 49 minutes at that of the d03f2ed run, over the budget of 45 minutes (open:ci/budget). dfxtp_1's constraints at low_vdd add about 6 minutes, and the one job that holds them leaves the other worker idle for most of that time, which a split of a cell's constraint searches over free workers (open:sweep/split) would use.
 
 ## 4. The two commands on eight cores
 
