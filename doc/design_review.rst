@@ -386,3 +386,18 @@ The six-cell sweep at low_vdd (sweep 20261221T072010Z-ae2fe1, commit 35a9fee) fa
      - Near a hold or setup boundary at 1.28 V the push-out rises steeply, and the boundary moved with the constraint runs' tolerances (``reltol=1e-4 trtol=1``): dfxtp_1 D hold_rising rise at slews 0.01 and 0.01 ns passed from -110 ps with them and from -114 ps with the delay runs' settings, against a resolution of 0.5 ps.
      - A convergence study of seven such points at low_vdd and nominal (reports/benchmark.md, section 1.1) put every boundary within 0.4 ps of that of ``reltol=1e-7`` at a 2 ps step with ``reltol=1e-5 trtol=0.05`` at 20 ps, and with these settings the three nominal entries of case C19 no longer alternate over 0.1 ps steps. They take four times as long a run at nominal, so the corner table gives them to low_vdd alone (``constraint_options`` in corners.toml), and nominal and hot keep ``reltol=1e-4 trtol=1``.
      - The study of reports/benchmark.md, section 1.1 (studies 20261221T131834Z-e7ac8f to 20261221T134341Z-20ecab); tests/test_corners.py and tests/test_constraints.py (the corner's own settings reach every constraint run, and the default elsewhere). At nominal the boundaries stay up to 1.7 ps from converged and still alternate (open:search/settings_nominal), and open:search/warm_agreement stands.
+
+Trying to bring CI within its budget raised one case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - C27
+     - With ``make -j3 signoff corner-low_vdd corner-hot`` in ``make test`` (commit 83e5a52), signoff's faults check inherited make's job server through MAKEFLAGS. The fault build ``make sweep lib CELLS=dfxtp_4`` then ran its two goals at once, wrote dfxtp_4's library from the old data while the patched netlist was being swept, and long_output_dfxtp_4 went uncaught ("no item of arcs went from pass to fail").
+     - ``make test`` runs ``signoff run`` on its own, never beside other targets of a parallel make (commit 9aaaf38), and .ci/run calls ``make test`` without ``-j``.
+     - The CI run at 83e5a52 (failed, 39 min 37 s on two cores). No test guards the order of ``make test``.
