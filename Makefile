@@ -9,6 +9,7 @@ JOBS    ?=
 CHECKS  ?= yes
 FORCE   ?= no
 CONFIG  ?= signoff/ci.toml
+REPORTS ?= reports
 CONTROL  = inv_1
 LIBRARY  = sky130_fd_sc_hd
 
@@ -22,7 +23,7 @@ force_flag = $(if $(filter yes,$(FORCE)),--force,)
 # run from the project root, so a patched copy of the project imports its own package
 CORNEREFFORT = $(PYTHON) -m cornereffort.cli
 
-.PHONY: all venv netlists sweep chains fit lib verify chain-check kit-shift signoff corners test unit effort-test clean
+.PHONY: all venv netlists sweep chains fit lib verify chain-check kit-shift signoff corner-sweeps corners test unit effort-test clean
 
 all:
 	$(MAKE) sweep
@@ -43,10 +44,15 @@ venv: .venv/installed
 # ==============================================================================
 # signoff extract writes build/extracted/CELL.spice, the netlist that sign-off
 # simulates too; the sweep reads only the copies under build/netlists
-netlists: venv
-	signoff extract signoff/ci.toml $(full_names)
-	mkdir -p build/netlists/extracted
-	for cell in $(full_names); do cp build/extracted/$$cell.spice build/netlists/extracted/; done
+# A netlist is extracted once, so that a run beside another never meets one
+# being written; make clean extracts them again.
+netlists: venv $(addprefix build/netlists/extracted/,$(addsuffix .spice,$(full_names)))
+
+build/netlists/extracted/%.spice:
+	signoff extract signoff/ci.toml $*
+	mkdir -p $(@D)
+	cp build/extracted/$*.spice $@.part
+	mv $@.part $@
 
 # ==============================================================================
 # Characterisation
@@ -78,19 +84,27 @@ chain-check: venv
 
 # the kit-shift check of every corner that CONFIG marks unlike_kit
 kit-shift: venv
-	$(PYTHON) -m cornereffort.verify kit-shift --config $(CONFIG)
+	$(PYTHON) -m cornereffort.kitshift check --config $(CONFIG) --reports $(REPORTS)
 
-# signoff's verdict, then the project's kit median of the same libraries against signoff's
+# signoff's verdict, then the project's kit median of the same libraries against
+# signoff's. signoff runs without make's job server, so that its fault builds run
+# their goals one after another even under make -j (design review C27).
 signoff: venv
-	signoff run $(CONFIG)
-	$(PYTHON) -m cornereffort.verify agree --config $(CONFIG)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CONFIG)
+	$(PYTHON) -m cornereffort.kitshift agree --config $(CONFIG)
 
-# dfxtp_1 at low_vdd with its constraints, and at hot with delays, slews,
-# capacitance and effort only
-corners:
-	$(MAKE) sweep lib verify CELLS=dfxtp_1 CORNER=low_vdd
-	$(MAKE) sweep lib verify CELLS=dfxtp_1 CORNER=hot CHECKS=no
-	$(MAKE) kit-shift signoff CONFIG=signoff/ci_corners.toml
+# The CI sample at low_vdd and hot: dfxtp_1 and dlxtn_1 with their constraints
+# at low_vdd, with delays, slews, capacitance and effort only at hot
+CORNER_CELLS = dfxtp_1,dlxtn_1
+
+corner-sweeps:
+	$(MAKE) sweep lib verify CELLS=$(CORNER_CELLS) CORNER=low_vdd
+	$(MAKE) sweep lib verify CELLS=$(CORNER_CELLS) CORNER=hot CHECKS=no
+
+# The CI sample's kit-shift figures go to build/reports, so that they never
+# take the place of the six cells' in reports/
+corners: corner-sweeps
+	$(MAKE) kit-shift signoff CONFIG=signoff/ci_corners.toml REPORTS=build/reports
 
 # ==============================================================================
 # Tests
@@ -101,11 +115,20 @@ unit: venv
 effort-test: venv
 	$(PYTHON) -m pytest -q tests/test_effort_record.py
 
+# The corners' sweeps run beside signoff's run of the nominal library, whose
+# fault builds sweep one cell at a time; their output follows signoff's. Every
+# netlist was extracted by the nominal sweep, and no fault build reads low_vdd
+# or hot, so a fault's copy of the project may hold their files half written.
 test: unit
 	$(MAKE) sweep
 	$(MAKE) lib verify
-	$(MAKE) signoff
-	$(MAKE) corners
+	$(MAKE) corner-sweeps > build/corner-sweeps.log 2>&1 & sweeps=$$!; \
+	    $(MAKE) signoff; signed=$$?; \
+	    wait $$sweeps; swept=$$?; \
+	    cat build/corner-sweeps.log; \
+	    echo "signoff of $(CONFIG) exited $$signed, the corners' sweeps $$swept"; \
+	    [ $$signed -eq 0 ] && [ $$swept -eq 0 ]
+	$(MAKE) kit-shift signoff CONFIG=signoff/ci_corners.toml REPORTS=build/reports
 
 clean:
 	rm -rf build

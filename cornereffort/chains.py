@@ -219,7 +219,8 @@ def main(argv=None):
 
 def check(corner_name, mode, reports, root="."):
     """The sweep's tau.json of a corner against the second simulation; failures listed."""
-    from . import corners, effort, kit, store, verify
+    from . import corners, effort, kit, store
+    from .rows import write_rows
     corner = corners.corner(corner_name, Path(root) / corners.TABLE)
     path = store.tau_path(root, mode, corner.name)
     content, = store.inputs([path], mode, corner.name, corner.header.file)
@@ -240,8 +241,7 @@ def check(corner_name, mode, reports, root="."):
             failures.append(f"chains {row['figure']}")
     suffix = corner.name if mode == "extracted" else f"{corner.name}_{mode}"
     head = {"run": content["record"]["run"], "corner": corner.name, "mode": mode}
-    verify.write_rows([{**head, **row} for row in rows], Path(reports) / f"chains_{suffix}.csv",
-                      digits=6)
+    write_rows([{**head, **row} for row in rows], Path(reports) / f"chains_{suffix}.csv", digits=6)
     return failures
 
 

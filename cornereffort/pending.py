@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # pending.py    pending list: rows, and no accuracy check parked
 # ------------------------------------------------------------------------------
+import fnmatch
 import re
 import sys
 from pathlib import Path
@@ -29,6 +30,11 @@ def rows(path):
             raise PendingError(f"{path}:{number}: not a row 'KEY  reason': {stripped!r}")
         found.append((number, parts[0], parts[1].strip()))
     return found
+
+
+def is_listed(key, rows):
+    """Whether a pending row, * allowed, covers the key."""
+    return any(fnmatch.fnmatchcase(key, row) for row in rows)
 
 
 def parked_accuracy(found):

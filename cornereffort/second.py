@@ -22,8 +22,9 @@ DECK          = Path(__file__).parent / "decks" / "second.sp"
 POINTS        = 20
 SEED          = 130
 DRAWS         = 1000     # draws allowed per arc to find its off-grid points
-STEP_LOGIC    = 5e-12    # halved at inv_1 nominal (1.4 ns, 0.6 fF): 0.06 ps at most
-STEP_STORAGE  = 20e-12   # halved at dfxtp_1 low_vdd (3.64 ns, 31 fF): 0.07 ps at most
+# Each step was halved at two points of each arc; the values moved by at most
+STEP_LOGIC    = 5e-12    # 0.06 ps (inv_1 nominal), 0.05 ps (dlclkp_4 low_vdd)
+STEP_STORAGE  = 20e-12   # 0.07 ps (dfxtp_1), 0.11 ps (dlxtn_1), 0.21 ps (dfrtn_1), low_vdd
 SETTLE        = 4        # window after a ramp, in written delays plus transitions
 TRIGGER_SHARE = 0.01     # input crossing may miss its ramp position by this share of the ramp
 PRINTED       = 1e-6     # relative resolution of the times that meas prints
@@ -212,7 +213,9 @@ def read_library(path, cell, header=None):
             if direction == "input":
                 inputs.append(pin)
             elif direction == "output":
-                outputs[pin] = pin_attributes.get("function")
+                # a statetable cell names its output by state_function
+                outputs[pin] = (pin_attributes.get("function")
+                                or pin_attributes.get("state_function"))
                 arcs.extend(_timing_arcs(path, cell, pin, child, units))
     if not arcs:
         raise SecondError(f"{path}: cell {cell} has no delay or transition table")
@@ -226,9 +229,13 @@ def read_library(path, cell, header=None):
 # ==============================================================================
 # Points
 # ==============================================================================
+def _delay_table(arc):
+    return arc.tables.get("cell_rise") or arc.tables.get("cell_fall")
+
+
 def points(arc, count=POINTS, seed=SEED):
     """Log-uniform slews and loads over the delay table's index range, none on the grid."""
-    delay = arc.tables.get("cell_rise") or arc.tables.get("cell_fall")
+    delay = _delay_table(arc)
     if delay is None:
         raise SecondError(f"{arc.cell} arc {arc.label}: no cell_rise or cell_fall table "
                           f"to take the index range from")
@@ -316,15 +323,10 @@ def combinational_sides(library, arc):
     return sides
 
 
-def flip_flop_sides(library, arc):
-    group = library.state["ff"]
+def _stored_output(library, arc, group):
+    """Output level of each stored state (0, 1), and the state that drives it high."""
     variables = group["variables"]
     function = library.outputs[arc.pin]
-    clock = arc.related_pin
-    active = EDGE_TYPES[arc.timing_type]
-    for key in ("clocked_on", "next_state"):
-        if key not in group:
-            raise SecondError(f"{library.path}: cell {library.cell} ff group has no {key}")
 
     def output(state):
         levels = {variables[0]: state}
@@ -332,10 +334,33 @@ def flip_flop_sides(library, arc):
             levels[variables[1]] = 1 - state
         return _evaluate(library, arc, function, levels)
 
-    if output(0) == output(1):
+    found = (output(0), output(1))
+    if found[0] == found[1]:
         raise SecondError(f"{library.path}: cell {library.cell} pin {arc.pin} function "
                           f"{function} does not follow the stored state")
-    raised = 1 if output(1) else 0
+    return found, found.index(1)
+
+
+def _require(library, arc, group_name, keys):
+    group = library.state[group_name]
+    for key in keys:
+        if key not in group:
+            raise SecondError(f"{library.path}: cell {library.cell} {group_name} group has "
+                              f"no {key}")
+    return group
+
+
+def _released(library, arc, group, states):
+    """Whether clear and preset are released in every state."""
+    return not any(_evaluate(library, arc, group[key], state) for key in ("clear", "preset")
+                   if key in group for state in states)
+
+
+def flip_flop_sides(library, arc):
+    group = _require(library, arc, "ff", ("clocked_on", "next_state"))
+    clock = arc.related_pin
+    active = EDGE_TYPES[arc.timing_type]
+    _, raised = _stored_output(library, arc, group)
 
     # One data input toggles between the clock edges, and every other input
     # takes each level that keeps clear and preset released.
@@ -349,8 +374,7 @@ def flip_flop_sides(library, arc):
             if arc.when and not all(_evaluate(library, arc, arc.when, state)
                                     for state in states.values()):
                 continue
-            if any(_evaluate(library, arc, group[key], state) for key in ("clear", "preset")
-                   if key in group for state in states.values()):
+            if not _released(library, arc, group, states.values()):
                 continue
             if not all(_evaluate(library, arc, group["clocked_on"], states[(edge, level)])
                        == (edge == active) for edge in (0, 1) for level in (0, 1)):
@@ -375,11 +399,248 @@ def flip_flop_sides(library, arc):
     return sides
 
 
-# Group kinds: a new kind needs its test, its planner, the tables it fills
-# and its maximum time step.
+def latch_sides(library, arc):
+    """D to Q with the latch open, or the enable edge with D opposite to the held Q."""
+    group = _require(library, arc, "latch", ("enable", "data_in"))
+    related = arc.related_pin
+    _, raised = _stored_output(library, arc, group)
+    others = [pin for pin in library.inputs if pin != related]
+    sides = []
+
+    # data arc: the related pin moves the stored state through the open latch
+    if arc.timing_type == "combinational":
+        for levels in _levels(others):
+            at = [{**levels, related: level} for level in (0, 1)]
+            if arc.when and not all(_evaluate(library, arc, arc.when, state) for state in at):
+                continue
+            if not all(_evaluate(library, arc, group["enable"], state) for state in at):
+                continue
+            if not _released(library, arc, group, at):
+                continue
+            stored = [_evaluate(library, arc, group["data_in"], state) for state in at]
+            if stored[0] == stored[1]:
+                continue
+            driving = stored.index(raised)
+            sense = "positive_unate" if driving else "negative_unate"
+            if arc.timing_sense in ("positive_unate", "negative_unate") and \
+                    arc.timing_sense != sense:
+                raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label} is "
+                                  f"{arc.timing_sense}, but the open latch makes it {sense} "
+                                  f"with {_side_text(levels)}")
+            sides.append(Side(text=_side_text(levels),
+                              initial={**levels, related: 1 - driving},
+                              events=((1, related, driving), (2, related, 1 - driving)),
+                              measured=((1, "rise"), (2, "fall")),
+                              phases=3))
+        return sides
+
+    # enable arc: closed, data moved opposite to the held state, then opened
+    active = EDGE_TYPES[arc.timing_type]
+    opened = False
+    for data in others:
+        rest = [pin for pin in others if pin != data]
+        for levels in _levels(rest):
+            states = {(edge, level): {**levels, data: level, related: edge}
+                      for edge in (0, 1) for level in (0, 1)}
+            if arc.when and not all(_evaluate(library, arc, arc.when, state)
+                                    for state in states.values()):
+                continue
+            if not _released(library, arc, group, states.values()):
+                continue
+            enable = {key: _evaluate(library, arc, group["enable"], state)
+                      for key, state in states.items()}
+            if any(enable[(active, level)] for level in (0, 1)):
+                opened = True
+            if not all(enable[(edge, level)] == (edge == active)
+                       for edge in (0, 1) for level in (0, 1)):
+                continue
+            following = [_evaluate(library, arc, group["data_in"], states[(active, level)])
+                         for level in (0, 1)]
+            if following[0] == following[1]:
+                continue
+            driving = following.index(raised)
+            sides.append(Side(
+                text=_side_text(levels, data),
+                initial={**levels, related: active, data: 1 - driving},
+                events=((1, related, 1 - active), (2, data, driving), (3, related, active),
+                        (4, related, 1 - active), (5, data, 1 - driving), (6, related, active)),
+                measured=((3, "rise"), (6, "fall")),
+                phases=7))
+    if not opened:
+        raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: the "
+                          f"{arc.timing_type} of {related} leaves the latch closed (enable "
+                          f"{group['enable']})")
+    return sides
+
+
+# ------------------------------------------------------------------------------
+# Statetable
+# ------------------------------------------------------------------------------
+_TABLE_LEVELS = {"L": 0, "H": 1}
+
+
+def _statetable(library, arc):
+    """Input nodes, internal nodes and rows of the cell's statetable."""
+    group = _require(library, arc, "statetable", ("table",))
+    variables = group["variables"]
+    where = f"{library.path}: cell {library.cell} statetable"
+    if len(variables) != 2:
+        raise SecondError(f"{where}: {len(variables)} node lists, 2 needed")
+    inputs, nodes = variables[0].split(), variables[1].split()
+    rows = []
+    for text in group["table"].split(","):
+        parts = [part.split() for part in text.split(":")]
+        if len(parts) != 3 or [len(part) for part in parts] != [len(inputs), len(nodes),
+                                                                  len(nodes)]:
+            raise SecondError(f"{where}: row {text.strip()!r} does not fit the nodes "
+                              f"{' '.join(inputs)} and {' '.join(nodes)}")
+        for value in parts[0] + parts[1]:
+            if value not in ("L", "H", "-"):
+                raise SecondError(f"{where}: row {text.strip()!r}: level {value} is not built "
+                                  f"yet")
+        for value in parts[2]:
+            if value not in ("L", "H", "N"):
+                raise SecondError(f"{where}: row {text.strip()!r}: next state {value} is not "
+                                  f"built yet")
+        rows.append(parts)
+    return inputs, nodes, rows
+
+
+def _matches(pattern, levels):
+    return all(value == "-" or (level is not None and _TABLE_LEVELS[value] == level)
+               for value, level in zip(pattern, levels))
+
+
+def table_state(table, levels, current):
+    """Internal nodes after the inputs settle at levels, None where the table leaves them open.
+
+    current holds the internal nodes before (None where unknown)."""
+    inputs, nodes, rows = table
+    state = tuple(current)
+    for _ in range(len(rows) + 1):
+        row = next((row for row in rows if _matches(row[0], [levels[pin] for pin in inputs])
+                    and _matches(row[1], state)), None)
+        if row is None:
+            return None
+        following = tuple(state[k] if value == "N" else _TABLE_LEVELS[value]
+                          for k, value in enumerate(row[2]))
+        if following == state:
+            return None if None in state else state
+        state = following
+    return None
+
+
+def clock_gate_sides(library, arc):
+    """The related pin toggles the output through a statetable's held node."""
+    table = _statetable(library, arc)
+    _, nodes, _ = table
+    function = library.outputs[arc.pin]
+    related = arc.related_pin
+    others = [pin for pin in library.inputs if pin != related]
+    sides = []
+    for levels in _levels(others):
+        at = [{**levels, related: level} for level in (0, 1)]
+        if arc.when and not all(_evaluate(library, arc, arc.when, state) for state in at):
+            continue
+
+        # a start level of the related pin that sets every held node
+        for start in (0, 1):
+            first = table_state(table, at[start], (None,) * len(nodes))
+            if first is not None:
+                break
+        else:
+            continue
+        second_state = table_state(table, at[1 - start], first)
+        third = table_state(table, at[start], second_state or first)
+        if second_state is None or third != first:
+            continue
+        outputs = [_evaluate(library, arc, function, {**at[level], **dict(zip(nodes, state))})
+                   for level, state in ((start, first), (1 - start, second_state))]
+        if outputs[0] == outputs[1]:
+            continue
+        edge = "rise" if outputs[1] else "fall"
+        sense = "positive_unate" if (1 - start) == outputs[1] else "negative_unate"
+        if arc.timing_sense in ("positive_unate", "negative_unate") and arc.timing_sense != sense:
+            raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label} is "
+                              f"{arc.timing_sense}, but the statetable makes it {sense} "
+                              f"with {_side_text(levels)}")
+        other = "fall" if edge == "rise" else "rise"
+        sides.append(Side(text=_side_text(levels),
+                          initial=at[start],
+                          events=((1, related, 1 - start), (2, related, start)),
+                          measured=((1, edge), (2, other)),
+                          phases=3))
+    return sides
+
+
+def clear_sides(library, arc):
+    """A stored state that the clear changes, then the clear at every level of the others."""
+    group = _require(library, arc, "ff", ("clocked_on", "next_state", "clear"))
+    related = arc.related_pin
+    outputs, _ = _stored_output(library, arc, group)
+    # the clear stores 0; the state before it is 1
+    edge = "fall" if outputs[0] == 0 else "rise"
+    clocks = [pin for pin in dict.fromkeys(_NAME.findall(group["clocked_on"]))
+              if pin in library.inputs]
+    if len(clocks) != 1 or related in clocks:
+        raise _not_built(library, arc, f"a clear of a flip-flop clocked on "
+                                       f"{group['clocked_on']}")
+    clock = clocks[0]
+    active = next((level for level in (0, 1)
+                   if _evaluate(library, arc, group["clocked_on"], {clock: level})), None)
+    if active is None:
+        raise SecondError(f"{library.path}: cell {library.cell} clocked_on "
+                          f"{group['clocked_on']} is never true")
+    others = [pin for pin in library.inputs if pin not in (related, clock)]
+
+    # release level of the related pin, and levels of the others that store a 1
+    store = None
+    for release in (0, 1):
+        for levels in _levels(others):
+            state = {**levels, related: release, clock: active}
+            if _released(library, arc, group, [state]) and \
+                    _evaluate(library, arc, group["next_state"], state):
+                store = levels
+                break
+        if store is not None:
+            break
+    if store is None:
+        raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: no level "
+                          f"of {', '.join(others)} stores a 1 with the clear released")
+
+    sides = []
+    for levels in _levels([clock] + others):
+        released = {**levels, related: release}
+        asserted = {**levels, related: 1 - release}
+        if arc.when and not all(_evaluate(library, arc, arc.when, state)
+                                for state in (released, asserted)):
+            continue
+        if not _released(library, arc, group, [released]):
+            continue
+        if not _evaluate(library, arc, group["clear"], asserted) or \
+                ("preset" in group and _evaluate(library, arc, group["preset"], asserted)):
+            continue
+        events = [(1, clock, active)]
+        if levels[clock] != active:
+            events.append((2, clock, levels[clock]))
+        events += [(3, pin, levels[pin]) for pin in others if levels[pin] != store[pin]]
+        events.append((4, related, 1 - release))
+        sides.append(Side(text=_side_text(levels),
+                          initial={**store, related: release, clock: 1 - active},
+                          events=tuple(events),
+                          measured=((4, edge),),
+                          phases=5))
+    return sides
+
+
+# Group kinds: a new kind needs its test, its planner and its maximum time
+# step; the tables it fills follow from the edges its planner measures.
 KINDS = {
-    "combinational": (combinational_sides, TABLES, STEP_LOGIC),
-    "flip_flop":     (flip_flop_sides,     TABLES, STEP_STORAGE),
+    "combinational": (combinational_sides, STEP_LOGIC),
+    "flip_flop":     (flip_flop_sides,     STEP_STORAGE),
+    "latch":         (latch_sides,         STEP_STORAGE),
+    "clock_gate":    (clock_gate_sides,    STEP_LOGIC),
+    "clear":         (clear_sides,         STEP_STORAGE),
 }
 
 
@@ -390,32 +651,52 @@ def kind(library, arc):
         raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: "
                           f"related pin {arc.related_pin} is not an input")
     function = library.outputs.get(arc.pin)
+    names = set(_NAME.findall(function or ""))
+    groups = set(library.state)
+    described = ", ".join(library.state) or "no state"
     if arc.timing_type == "combinational":
-        if function and set(_NAME.findall(function)) <= set(library.inputs):
+        if function and names <= set(library.inputs):
             return "combinational"
-        raise _not_built(library, arc, "a combinational arc through stored state")
+        if groups == {"latch"} and names <= set(library.state["latch"]["variables"]):
+            return "latch"
+        if groups == {"statetable"}:
+            nodes = library.state["statetable"]["variables"][-1].split()
+            if function and names <= set(library.inputs) | set(nodes):
+                return "clock_gate"
+        raise _not_built(library, arc, f"a combinational arc through stored state "
+                                       f"({described} groups)")
     if arc.timing_type in EDGE_TYPES:
-        if set(library.state) == {"ff"}:
-            variables = set(library.state["ff"]["variables"])
-            if function and set(_NAME.findall(function)) <= variables:
-                return "flip_flop"
-            raise _not_built(library, arc, f"an edge arc to function {function}")
-        groups = ", ".join(library.state) or "no state"
-        raise _not_built(library, arc, f"an edge arc of a cell with {groups} groups")
+        for group, found in (("ff", "flip_flop"), ("latch", "latch")):
+            if groups == {group}:
+                if function and names <= set(library.state[group]["variables"]):
+                    return found
+                raise _not_built(library, arc, f"an edge arc to function {function}")
+        raise _not_built(library, arc, f"an edge arc of a cell with {described} groups")
+    if arc.timing_type == "clear":
+        if groups == {"ff"} and function and names <= set(library.state["ff"]["variables"]):
+            return "clear"
+        raise _not_built(library, arc, f"a clear of a cell with {described} groups")
     raise _not_built(library, arc, f"timing_type {arc.timing_type}")
 
 
 def plan(library, arc):
     """Side states and maximum step of one arc, after its kind and tables are checked."""
-    planner, required, step = KINDS[kind(library, arc)]
-    missing = [name for name in required if name not in arc.tables]
-    if missing:
-        raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: "
-                          f"no {', '.join(missing)} table")
+    planner, step = KINDS[kind(library, arc)]
     sides = planner(library, arc)
     if not sides:
         raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: "
                           f"no side state makes the arc")
+    edges = sorted({edge for side in sides for _, edge in side.measured})
+    required = [name for name in TABLES if any(edge in name for edge in edges)]
+    missing = [name for name in required if name not in arc.tables]
+    if missing:
+        raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: "
+                          f"no {', '.join(missing)} table")
+    extra = [name for name in arc.tables if name not in required]
+    if extra:
+        raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: the "
+                          f"{', '.join(extra)} table is of an edge of {arc.pin} that the arc "
+                          f"does not make (it makes {' and '.join(edges)})")
     return sides, step
 
 
@@ -460,10 +741,18 @@ def ramps(library, slew):
 
 
 def phase_length(library, arc, point):
-    written = {name: arc.lookup(name, point) * library.time_unit for name in arc.tables}
-    delay = max(abs(written[name]) for name in ("cell_rise", "cell_fall") if name in written)
-    transition = max((abs(written[name]) for name in ("rise_transition", "fall_transition")
-                      if name in written), default=0.0)
+    """Ramp plus SETTLE written delays and transitions, the largest of any arc to the
+    same output, so that a state stored through another arc has settled too."""
+    delay = transition = 0.0
+    for other in library.arcs:
+        if other.pin != arc.pin and other is not arc:
+            continue
+        written = {name: other.lookup(name, point) * library.time_unit for name in other.tables}
+        delay = max([delay] + [abs(written[name]) for name in ("cell_rise", "cell_fall")
+                               if name in written])
+        transition = max([transition] + [abs(written[name]) for name in
+                                         ("rise_transition", "fall_transition")
+                                         if name in written])
     return max(ramps(library, point[0]).values()) + SETTLE * (delay + transition)
 
 
@@ -534,7 +823,7 @@ def runs(library, arc, sides, chosen, index, max_step):
                 values = " ".join(f"{t:.10g} {v:.6g}" for t, v in corners)
                 lines.append(f"alter @v{pin.lower()}[pwl] = [ {values} ]")
             for pin in library.outputs:
-                load = point[1] if pin == arc.pin else arc.tables["cell_rise"].index_2[0]
+                load = point[1] if pin == arc.pin else _delay_table(arc).index_2[0]
                 lines.append(f"alter c{pin.lower()} {load * library.load_unit:.10g}")
             lines.append(f"tran {max_step:.6g} {side.phases * phase:.10g} 0 {max_step:.6g}")
             taken = measurements(library, arc, point, side, name, ramp, phase)
@@ -544,7 +833,7 @@ def runs(library, arc, sides, chosen, index, max_step):
     return found
 
 
-def deck(library, header, netlist, models, every):
+def deck(library, header, netlist, models, every, kind_name):
     try:
         ports = kit.subckt_ports(netlist, library.cell)
     except kit.KitError as error:
@@ -558,12 +847,14 @@ def deck(library, header, netlist, models, every):
     if absent:
         raise SecondError(f"{netlist}: .subckt {library.cell} has no port "
                           f"{', '.join(absent)}")
-    sources = [f"{'v' + pin.lower():<9}{pin:<6}0  pwl(0 0 1e-9 0)" for pin in library.inputs]
-    loads = [f"{'c' + pin.lower():<9}{pin:<6}0  1e-15" for pin in library.outputs]
+    # a space after the pin, which may be longer than its column
+    sources = [f"{'v' + pin.lower():<9}{pin:<6} 0  pwl(0 0 1e-9 0)" for pin in library.inputs]
+    loads = [f"{'c' + pin.lower():<9}{pin:<6} 0  1e-15" for pin in library.outputs]
     saved = " ".join(f"v({pin.lower()})" for pin in (*library.inputs, *library.outputs))
     return DECK.read_text().format(
-        cell=library.cell, library=header.library, models=models, section=header.process,
-        netlist=Path(netlist).resolve(), temperature=header.temperature, vdd=header.vdd,
+        cell=library.cell, kind=kind_name, library=header.library, models=models,
+        section=header.process, netlist=Path(netlist).resolve(),
+        temperature=header.temperature, vdd=header.vdd,
         sources="\n".join(sources), ports=" ".join(ports), loads="\n".join(loads),
         saved=saved, runs="\n\n".join("\n".join(run.lines) for run in every))
 
@@ -685,25 +976,35 @@ def compare(library, every, values):
 
 
 def prepare(library_path, cell, header, netlist, models, folder, count, seed, max_step=None):
-    """Read the library, plan every arc and write the filled deck."""
+    """Read the library, plan every arc and write one filled deck for each kind.
+
+    Gives the library and, for each kind in the order of its first arc, the
+    kind, its deck and its runs."""
     library = read_library(library_path, cell, header)
-    planned = [(arc, *plan(library, arc)) for arc in library.arcs]
-    every = []
-    for index, (arc, sides, step) in enumerate(planned):
-        every += runs(library, arc, sides, points(arc, count, seed), index, max_step or step)
+    planned = [(arc, kind(library, arc), *plan(library, arc)) for arc in library.arcs]
+    grouped = {}
+    for index, (arc, found, sides, step) in enumerate(planned):
+        grouped.setdefault(found, []).extend(
+            runs(library, arc, sides, points(arc, count, seed), index, max_step or step))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"{cell}.sp"
-    deck_path.write_text(deck(library, header, netlist, models, every))
-    return library, every, deck_path
+    decks = []
+    for found, every in grouped.items():
+        deck_path = folder / f"{cell}.{found}.sp"
+        deck_path.write_text(deck(library, header, netlist, models, every, found))
+        decks.append((found, deck_path, every))
+    return library, decks
 
 
 def judge(library, cell, header, netlist, models, folder, points=POINTS, seed=SEED):
-    """Rows of every delay and transition table of the cell against its own ngspice run."""
-    written, every, deck_path = prepare(library, cell, header, netlist, models, folder,
-                                        points, seed)
-    log_path = deck_path.with_suffix(".log")
-    values = parse(simulate(deck_path, log_path), every, log_path)
+    """Rows of every delay and transition table of the cell against its own ngspice runs,
+    one ngspice process for each kind of arc."""
+    written, decks = prepare(library, cell, header, netlist, models, folder, points, seed)
+    every, values = [], {}
+    for _, deck_path, runs_of_kind in decks:
+        log_path = deck_path.with_suffix(".log")
+        values.update(parse(simulate(deck_path, log_path), runs_of_kind, log_path))
+        every += runs_of_kind
     return compare(written, every, values)
 
 

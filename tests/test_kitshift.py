@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------------------
 # test_kitshift.py    kit-shift rules and agreement with signoff's median
 # ------------------------------------------------------------------------------
+import csv
+import json
+import threading
+
 import pytest
 
-from cornereffort import verify
-from cornereffort.verify import VerifyError
+from cornereffort import kitshift
+from cornereffort.kitshift import KitShiftError
 
 CONTROL = "sky130_fd_sc_hd__inv_1"
 FLOP    = "case_flop"
@@ -94,14 +98,14 @@ def stub(rows_by_cell):
     return judge
 
 
-def check(tmp_path, errors, control_pct=32.0, judge=None, listed=()):
+def check(tmp_path, errors, control_pct=32.0, judge=None, listed=(), workers=1):
     kit_file = write_kit(tmp_path)
     cells = {cell: None if error is None else write_cell(tmp_path, cell, error)
              for cell, error in errors.items()}
     control = write_cell(tmp_path, CONTROL, control_pct) if control_pct is not None else \
         tmp_path / "missing_control.lib"
-    return verify.kit_shift("ci_corners", "low_vdd", cells, control, kit_file,
-                            judge or stub({}), listed)
+    return kitshift.kit_shift("ci_corners", "low_vdd", cells, control, kit_file,
+                              judge or stub({}), listed, workers)
 
 
 # ==============================================================================
@@ -110,7 +114,7 @@ def check(tmp_path, errors, control_pct=32.0, judge=None, listed=()):
 def test_median_by_hand(tmp_path):
     kit_file = write_kit(tmp_path)
     library = write_cell(tmp_path, FLOP, 16.0)
-    errors = verify.library_errors(library, FLOP, kit_file)
+    errors = kitshift.library_errors(library, FLOP, kit_file)
     assert len(errors) == 16
     assert errors == pytest.approx([16.0] * 16)
 
@@ -122,7 +126,7 @@ def test_median_mixed_entries(tmp_path):
     values["fall_transition"] = ((0.06, 0.16), (0.26, 0.18))  # one entry 50% off
     library = tmp_path / "mixed.lib"
     library.write_text(library_text({FLOP: [(*ARCS[FLOP], values)]}))
-    errors = sorted(verify.library_errors(library, FLOP, kit_file))
+    errors = sorted(kitshift.library_errors(library, FLOP, kit_file))
     assert errors[-2:] == pytest.approx([30.0, 50.0])
     assert errors[:-2] == pytest.approx([0.0] * 14)
 
@@ -132,7 +136,7 @@ def test_when_groups_share_the_kit_group(tmp_path):
     library = tmp_path / "when.lib"
     library.write_text(library_text({FLOP: [("CLK", "Q", "rising_edge", "!SCE", scaled(10.0)),
                                             ("CLK", "Q", "rising_edge", "SCE", scaled(20.0))]}))
-    errors = verify.library_errors(library, FLOP, kit_file)
+    errors = kitshift.library_errors(library, FLOP, kit_file)
     assert sorted(errors) == pytest.approx([10.0] * 16 + [20.0] * 16)
 
 
@@ -145,30 +149,30 @@ def test_added_index_point_not_compared(tmp_path):
             text = text.replace(f'"{row[0]:.9g}, {row[1]:.9g}"', f'"{row[0]:.9g}, 9, {row[1]:.9g}"')
     library = tmp_path / "added.lib"
     library.write_text(text)
-    assert verify.library_errors(library, FLOP, kit_file) == pytest.approx([16.0] * 16)
+    assert kitshift.library_errors(library, FLOP, kit_file) == pytest.approx([16.0] * 16)
 
 
 def test_kit_index_point_missing(tmp_path):
     kit_file = write_kit(tmp_path)
     library = write_cell(tmp_path, FLOP, 16.0)
     library.write_text(library.read_text().replace('index_1("0.01, 0.5")', 'index_1("0.01, 0.6")'))
-    with pytest.raises(VerifyError, match="index differs"):
-        verify.library_errors(library, FLOP, kit_file)
+    with pytest.raises(KitShiftError, match="index differs"):
+        kitshift.library_errors(library, FLOP, kit_file)
 
 
 def test_garbled_kit_table(tmp_path):
     kit_file = write_kit(tmp_path)
     kit_file.write_text(kit_file.read_text().replace('"0.3, 0.4"', '"0.3, 0.4, 0.5"'))
     library = write_cell(tmp_path, FLOP, 16.0)
-    with pytest.raises(VerifyError, match="values do not fit"):
-        verify.library_errors(library, FLOP, kit_file)
+    with pytest.raises(KitShiftError, match="values do not fit"):
+        kitshift.library_errors(library, FLOP, kit_file)
 
 
 def test_kit_cell_missing(tmp_path):
     kit_file = write_kit(tmp_path, cells=(CONTROL,))
     library = write_cell(tmp_path, FLOP, 16.0)
-    with pytest.raises(VerifyError, match=f"cell {FLOP} is missing"):
-        verify.library_errors(library, FLOP, kit_file)
+    with pytest.raises(KitShiftError, match=f"cell {FLOP} is missing"):
+        kitshift.library_errors(library, FLOP, kit_file)
 
 
 # ==============================================================================
@@ -253,11 +257,70 @@ def test_worst_cell_both_orders(tmp_path, capsys, flop_ps, latch_ps):
     judge = stub({FLOP: [row(flop_ps, slew=0.11)], LATCH: [row(latch_ps, slew=0.22)]})
     shifts, pooled, failures = check(tmp_path, {FLOP: 16.0, LATCH: 7.0}, judge=judge)
     assert len(failures) == 2
-    verify._shift_report("low_vdd", shifts, pooled, tmp_path)
+    kitshift._shift_report("low_vdd", shifts, pooled, tmp_path)
     worst = FLOP if flop_ps > latch_ps else LATCH
     slew = 0.11 if flop_ps > latch_ps else 0.22
     assert f"worst second-simulation point in {worst}, CLK:Q cell_rise at slew {slew:g} ns" \
         in capsys.readouterr().out
+
+
+def test_judges_at_once_keep_the_order_of_the_cells(tmp_path):
+    # the flip-flop's judge waits until the latch's has finished
+    done = threading.Event()
+
+    def judge(library, cell):
+        if cell == FLOP:
+            assert done.wait(10), "the judges did not run at once"
+            return [row(9.0, slew=0.11)]
+        if cell == LATCH:
+            done.set()
+            return [row(6.0, slew=0.22)]
+        return [row(0.5)]
+
+    shifts, _, failures = check(tmp_path, {FLOP: 16.0, LATCH: 7.0}, judge=judge, workers=3)
+    assert [shift.cell for shift in shifts] == [FLOP, LATCH, CONTROL]
+    assert [shift.worst["slew_ns"] for shift in shifts[:2]] == [0.11, 0.22]
+    assert [failure.split()[0] for failure in failures] == [FLOP, LATCH]
+
+
+def test_report_names_the_runs_and_the_pool(tmp_path):
+    shifts, pooled, _ = check(tmp_path, {FLOP: 16.0, LATCH: 7.0})
+    kitshift._shift_report("low_vdd", shifts, pooled, tmp_path,
+                           {FLOP: "run-a", LATCH: "run-b", CONTROL: "run-c"}, "ci_corners")
+    with open(tmp_path / "kitshift_low_vdd.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [(r["cell"], r["role"], r["run"]) for r in rows] == [
+        (FLOP, "cell", "run-a"), (LATCH, "cell", "run-b"), (CONTROL, "control", "run-c"),
+        ("pooled", "pool", "")]
+    assert {r["configuration"] for r in rows} == {"ci_corners"}
+    assert float(rows[-1]["kit_median_pct"]) == pytest.approx(11.5)
+    assert int(rows[-1]["entries"]) == int(rows[0]["entries"]) + int(rows[1]["entries"])
+
+
+def test_run_of_a_merged_library(tmp_path):
+    path = tmp_path / "merged.lib"
+    path.write_text(f"/* sweep run-a: {LATCH} */\n/* sweep run-b: {FLOP}, other */\n"
+                    f"library (\"x\") {{\n}}\n")
+    assert kitshift.sweep_run(path, FLOP) == "run-b"
+    assert kitshift.sweep_run(path, LATCH) == "run-a"
+
+
+def test_run_of_a_cell_library(tmp_path):
+    data = tmp_path / "cell.json"
+    data.write_text(json.dumps({"record": {"run": "run-c"}}))
+    path = tmp_path / "cell.lib"
+    path.write_text(f"/* Generated */\n/* data {data} checksum {'0' * 64} */\n"
+                    f"library (\"x\") {{\n}}\n")
+    assert kitshift.sweep_run(path, CONTROL) == "run-c"
+
+
+@pytest.mark.parametrize("text", ["library (\"x\") {\n}\n",
+                                  f"/* sweep run-a: {LATCH} */\nlibrary (\"x\") {{\n}}\n"])
+def test_library_that_names_no_run_fails(tmp_path, text):
+    path = tmp_path / "bare.lib"
+    path.write_text(text)
+    with pytest.raises(KitShiftError, match=rf"bare\.lib: no sweep named for {FLOP}"):
+        kitshift.sweep_run(path, FLOP)
 
 
 # ==============================================================================
@@ -282,7 +345,7 @@ def test_failed_second_run(tmp_path):
 
 
 def test_second_run_without_points(tmp_path):
-    with pytest.raises(VerifyError, match="no point"):
+    with pytest.raises(KitShiftError, match="no point"):
         check(tmp_path, {FLOP: 16.0}, judge=stub({FLOP: []}))
 
 
@@ -344,7 +407,7 @@ def write_config(tmp_path, flag):
 
 
 def test_configuration_flag(tmp_path):
-    config = verify.configuration(write_config(tmp_path, 'unlike_kit = "shifted"'))
+    config = kitshift.configuration(write_config(tmp_path, 'unlike_kit = "shifted"'))
     assert config.name == "case"
     assert config.corners["low_vdd"]["unlike_kit"] == "shifted"
     assert config.corners["nominal"]["unlike_kit"] is None
@@ -353,46 +416,46 @@ def test_configuration_flag(tmp_path):
 
 def test_no_flag_runs_no_rule(tmp_path, capsys):
     config = write_config(tmp_path, "")
-    assert verify.main(["kit-shift", "--config", str(config)]) == 0
+    assert kitshift.main(["check", "--config", str(config)]) == 0
     assert "no rule runs" in capsys.readouterr().out
 
 
 def test_configuration_missing(tmp_path):
-    assert verify.main(["kit-shift", "--config", str(tmp_path / "none.toml")]) == 1
+    assert kitshift.main(["check", "--config", str(tmp_path / "none.toml")]) == 1
 
 
 def test_configuration_without_cells(tmp_path):
     config = write_config(tmp_path, "")
     config.write_text(config.read_text().replace("cells", "names"))
-    with pytest.raises(VerifyError, match="cells is missing"):
-        verify.configuration(config)
+    with pytest.raises(KitShiftError, match="cells is missing"):
+        kitshift.configuration(config)
 
 
 @pytest.mark.parametrize("figure, fails", [(16.0, False), (16.0099, False), (15.9901, False),
                                            (16.0101, True), (15.9899, True)])
 def test_agree(tmp_path, figure, fails):
-    config = verify.configuration(write_config(tmp_path, ""))
+    config = kitshift.configuration(write_config(tmp_path, ""))
     kit_files = {"low_vdd": write_kit(tmp_path), "nominal": write_kit(tmp_path)}
     figures = {"kit_median_error_nominal_extracted_pct": figure,
                "kit_median_error_low_vdd_extracted_pct": figure}
-    lines, failures = verify.agree(config, figures, kit_files)
+    lines, failures = kitshift.agree(config, figures, kit_files)
     assert bool(failures) == fails
     assert len(lines) == 2
     assert sum("FAIL" in line for line in lines) == (2 if fails else 0)
 
 
 def test_agree_skips_flagged_corner(tmp_path):
-    config = verify.configuration(write_config(tmp_path, 'unlike_kit = "shifted"'))
+    config = kitshift.configuration(write_config(tmp_path, 'unlike_kit = "shifted"'))
     kit_files = {"low_vdd": write_kit(tmp_path), "nominal": write_kit(tmp_path)}
-    lines, failures = verify.agree(config, {"kit_median_error_nominal_extracted_pct": 16.0},
+    lines, failures = kitshift.agree(config, {"kit_median_error_nominal_extracted_pct": 16.0},
                                    kit_files)
     assert failures == [] and len(lines) == 1 and "nominal" in lines[0]
 
 
 def test_agree_figure_missing(tmp_path):
-    config = verify.configuration(write_config(tmp_path, 'unlike_kit = "shifted"'))
+    config = kitshift.configuration(write_config(tmp_path, 'unlike_kit = "shifted"'))
     kit_files = {"low_vdd": write_kit(tmp_path), "nominal": write_kit(tmp_path)}
-    _, failures = verify.agree(config, {}, kit_files)
+    _, failures = kitshift.agree(config, {}, kit_files)
     assert failures == ["nominal: signoff's report has no figure "
                         "kit_median_error_nominal_extracted_pct"]
 
@@ -400,5 +463,5 @@ def test_agree_figure_missing(tmp_path):
 def test_plain_configuration_refused(tmp_path, capsys):
     config = write_config(tmp_path, 'unlike_kit = "shifted"')
     config.write_text(config.read_text().replace('parasitics = "c"\n', ""))
-    assert verify.main(["kit-shift", "--config", str(config)]) == 1
+    assert kitshift.main(["check", "--config", str(config)]) == 1
     assert "extracted libraries only" in capsys.readouterr().err

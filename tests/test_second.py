@@ -81,8 +81,11 @@ def fake_log(every, missing=None, failed=None, shift=0.0):
 
 @pytest.fixture
 def prepared(tmp_path):
-    return second.prepare(CASES / "second_dfxtp.lib", DFXTP, HEADER, STUBS, MODELS, tmp_path,
-                          1, second.SEED)
+    library, decks = second.prepare(CASES / "second_dfxtp.lib", DFXTP, HEADER, STUBS, MODELS,
+                                    tmp_path, 1, second.SEED)
+    (kind, deck_path, every), = decks
+    assert kind == "flip_flop" and deck_path.name == f"{DFXTP}.flip_flop.sp"
+    return library, every, deck_path
 
 
 # ==============================================================================
@@ -315,25 +318,6 @@ def test_missing_library_names_the_file(tmp_path):
         second.judge(tmp_path / "absent.lib", DFXTP, HEADER, STUBS, MODELS, tmp_path)
 
 
-def test_latch_is_not_built_yet(tmp_path):
-    with pytest.raises(SecondError, match=r"second_latch\.lib: cell sky130_fd_sc_hd__dlxtn_1 "
-                                          r"arc GATE_N:Q \(falling_edge\): an edge arc of a cell "
-                                          r"with latch groups is not built yet"):
-        second.judge(CASES / "second_latch.lib", "sky130_fd_sc_hd__dlxtn_1", HEADER, STUBS,
-                     MODELS, tmp_path)
-
-
-def test_clear_arc_is_not_built_yet():
-    cell = "sky130_fd_sc_hd__dfrtn_1"
-    arc = arc_of(cell, "RESET_B", "Q", "clear", "positive_unate")
-    state = {"ff": {"clocked_on": "!CLK_N", "next_state": "D", "clear": "!RESET_B",
-                    "variables": ("IQ", "IQ_N")}}
-    library = library_of(cell, ("CLK_N", "D", "RESET_B"), {"Q": "IQ"}, [arc], state)
-    with pytest.raises(SecondError, match=r"dfrtn_1\.lib: cell \S+ arc RESET_B:Q \(clear\): "
-                                          r"timing_type clear is not built yet"):
-        second.plan(library, arc)
-
-
 def test_missing_table_names_the_arc(tmp_path):
     text = (CASES / "second_dfxtp.lib").read_text()
     start = text.index("                fall_transition")
@@ -403,3 +387,329 @@ def test_batch_runs_take_the_kits_spinit_settings(tmp_path):
     for setting in settings:
         name, _, value = setting.partition("=")
         assert re.search(rf"^seen {name} {value or '.+'}\s*$", log, re.MULTILINE), setting
+
+
+# ==============================================================================
+# Latch, clock gate and clear: side states
+# ==============================================================================
+LATCH      = "sky130_fd_sc_hd__dlxtn_1"
+CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_4"
+CLEARED    = "sky130_fd_sc_hd__dfrtn_1"
+LATCH_GROUP = {"latch": {"enable": "!GATE_N", "data_in": "D", "variables": ("IQ", "IQ_N")}}
+GATE_TABLE  = "L L : - : L,L H : - : H,H - : - : N"
+CLEAR_GROUP = {"ff": {"clear": "!RESET_B", "clocked_on": "!CLK_N", "next_state": "D",
+                      "variables": ("IQ", "IQ_N")}}
+
+
+def latch_library(arc, enable="!GATE_N", function="IQ"):
+    state = {"latch": {**LATCH_GROUP["latch"], "enable": enable}}
+    return library_of(LATCH, ("D", "GATE_N"), {"Q": function}, [arc], state)
+
+
+def gate_library(arc, table=GATE_TABLE):
+    state = {"statetable": {"table": table, "variables": ("CLK GATE", "M0")}}
+    return library_of(CLOCK_GATE, ("CLK", "GATE"), {"GCLK": "(CLK*M0)"}, [arc], state)
+
+
+def clear_library(arc, clear="!RESET_B"):
+    state = {"ff": {**CLEAR_GROUP["ff"], "clear": clear}}
+    return library_of(CLEARED, ("CLK_N", "D", "RESET_B"), {"Q": "IQ"}, [arc], state)
+
+
+def clear_arc(tables=("cell_fall", "fall_transition")):
+    return second.Arc(cell=CLEARED, pin="Q", related_pin="RESET_B", timing_type="clear",
+                      timing_sense="positive_unate", when=None,
+                      tables={name: flat(0.1) for name in tables})
+
+
+def walk_latch(side, phases):
+    """Q of a latch open while GATE_N is low, before and after each phase's events."""
+    levels = dict(side.initial)
+    held = levels["D"] if levels["GATE_N"] == 0 else None
+    found = []
+    for step in range(1, phases):
+        before = held
+        for at, pin, level in side.events:
+            if at == step:
+                levels[pin] = level
+        if levels["GATE_N"] == 0:
+            held = levels["D"]
+        found.append((step, before, held))
+    return found
+
+
+def test_latch_data_arc_runs_with_the_latch_open():
+    arc = arc_of(LATCH, "D", "Q", "combinational", "positive_unate")
+    library = latch_library(arc)
+    assert second.kind(library, arc) == "latch"
+    (side,), step = second.plan(library, arc)
+    assert side.text == "GATE_N=0"
+    assert side.initial == {"GATE_N": 0, "D": 0}
+    assert side.events == ((1, "D", 1), (2, "D", 0))
+    assert side.measured == ((1, "rise"), (2, "fall"))
+    assert step == second.STEP_STORAGE
+
+
+def test_latch_enable_edge_meets_the_opposite_data():
+    arc = arc_of(LATCH, "GATE_N", "Q", "falling_edge", "non_unate")
+    (side,), _ = second.plan(latch_library(arc), arc)
+    assert side.text == "D data"
+    assert side.measured == ((3, "rise"), (6, "fall"))
+    walked = {step: (before, after) for step, before, after in walk_latch(side, side.phases)}
+    # Q moves only at the measured opening edges, each time to the level opposite the held one
+    assert walked[3] == (0, 1) and walked[6] == (1, 0)
+    assert all(before == after for step, (before, after) in walked.items() if step not in (3, 6))
+    # the data moved while the latch was closed, a whole phase before it opened
+    assert [(at, level) for at, pin, level in side.events if pin == "D"] == [(2, 1), (5, 0)]
+
+
+def test_latch_enable_edge_that_closes_it_fails():
+    arc = arc_of(LATCH, "GATE_N", "Q", "falling_edge", "non_unate")
+    with pytest.raises(SecondError, match=r"GATE_N:Q: the falling_edge of GATE_N leaves the "
+                                          r"latch closed \(enable GATE_N\)"):
+        second.plan(latch_library(arc, enable="GATE_N"), arc)
+
+
+def test_latch_sense_against_the_stored_output_fails():
+    arc = arc_of(LATCH, "D", "Q", "combinational", "positive_unate")
+    with pytest.raises(SecondError, match=r"D:Q is positive_unate, but the open latch makes it "
+                                          r"negative_unate with GATE_N=0"):
+        second.plan(latch_library(arc, function="IQ_N"), arc)
+
+
+def test_clock_gate_sets_gate_while_the_clock_is_low():
+    arc = arc_of(CLOCK_GATE, "CLK", "GCLK", "combinational", "positive_unate")
+    library = gate_library(arc)
+    assert second.kind(library, arc) == "clock_gate"
+    (side,), step = second.plan(library, arc)
+    assert side.text == "GATE=1"
+    assert side.initial == {"GATE": 1, "CLK": 0}
+    assert side.events == ((1, "CLK", 1), (2, "CLK", 0))
+    assert side.measured == ((1, "rise"), (2, "fall"))
+    assert step == second.STEP_LOGIC
+
+
+def test_clock_gate_follows_the_written_table():
+    # a table that enables on GATE low gives that side level; the ngspice test catches it
+    arc = arc_of(CLOCK_GATE, "CLK", "GCLK", "combinational", "positive_unate")
+    (side,), _ = second.plan(gate_library(arc, "L L : - : H,L H : - : L,H - : - : N"), arc)
+    assert side.text == "GATE=0"
+
+
+def test_clock_gate_sense_against_the_table_fails():
+    arc = arc_of(CLOCK_GATE, "CLK", "GCLK", "combinational", "negative_unate")
+    with pytest.raises(SecondError, match=r"CLK:GCLK is negative_unate, but the statetable "
+                                          r"makes it positive_unate with GATE=1"):
+        second.plan(gate_library(arc), arc)
+
+
+@pytest.mark.parametrize("inputs, current, expected", [
+    ({"CLK": 0, "GATE": 1}, (None,), (1,)),      # transparent: set from nothing
+    ({"CLK": 0, "GATE": 0}, (1,), (0,)),
+    ({"CLK": 1, "GATE": 0}, (1,), (1,)),         # held
+    ({"CLK": 1, "GATE": 1}, (0,), (0,)),
+    ({"CLK": 1, "GATE": 1}, (None,), None),      # held, but nothing to hold
+])
+def test_table_state(inputs, current, expected):
+    arc = arc_of(CLOCK_GATE, "CLK", "GCLK", "combinational", "positive_unate")
+    table = second._statetable(gate_library(arc), arc)
+    assert second.table_state(table, inputs, current) == expected
+
+
+@pytest.mark.parametrize("table, words", [
+    ("L L : - : L,L H : H", r"row 'L H : H' does not fit the nodes CLK GATE and M0"),
+    ("L L : - : L,L H : - : X", r"row 'L H : - : X': next state X is not built yet"),
+    ("L R : - : L", r"row 'L R : - : L': level R is not built yet"),
+])
+def test_garbled_statetable_fails(table, words):
+    arc = arc_of(CLOCK_GATE, "CLK", "GCLK", "combinational", "positive_unate")
+    with pytest.raises(SecondError, match=words):
+        second.plan(gate_library(arc, table), arc)
+
+
+def test_clear_stores_a_one_then_clears_at_every_side_level():
+    arc = clear_arc()
+    library = clear_library(arc)
+    assert second.kind(library, arc) == "clear"
+    sides, step = second.plan(library, arc)
+    assert step == second.STEP_STORAGE
+    assert [side.text for side in sides] == ["CLK_N=0, D=0", "CLK_N=0, D=1",
+                                             "CLK_N=1, D=0", "CLK_N=1, D=1"]
+    for side in sides:
+        # D high and the clock's falling edge store a 1, then the clear pulls Q low
+        assert side.initial == {"D": 1, "RESET_B": 1, "CLK_N": 1}
+        assert side.events[0] == (1, "CLK_N", 0)
+        assert side.events[-1] == (4, "RESET_B", 0)
+        assert side.measured == ((4, "fall"),)
+    assert sides[2].events == ((1, "CLK_N", 0), (2, "CLK_N", 1), (3, "D", 0), (4, "RESET_B", 0))
+    assert sides[1].events == ((1, "CLK_N", 0), (4, "RESET_B", 0))
+
+
+@pytest.mark.parametrize("larger", [0, 3])
+def test_clear_takes_the_larger_side_value(larger):
+    arc = clear_arc()
+    library = clear_library(arc)
+    sides, step = second.plan(library, arc)
+    every = second.runs(library, arc, sides, [(0.05, 0.005)], 0, step)
+    # one side slowest in delay, another in transition
+    slow = {"cell_fall": larger, "fall_transition": 3 - larger}
+    values = {item.name: 3e-11 if position == slow[item.table] else 2e-11
+              for position, run in enumerate(every) for item in run.measurements}
+    rows = {row["table"]: row for row in second.compare(library, every, values)}
+    assert rows["cell_fall"]["side"] == sides[larger].text
+    assert rows["fall_transition"]["side"] == sides[3 - larger].text
+    assert all(row["ngspice_ps"] == pytest.approx(30.0) for row in rows.values())
+
+
+def test_clear_written_as_a_rising_edge_fails():
+    arc = clear_arc(("cell_rise", "rise_transition"))
+    with pytest.raises(SecondError, match=r"RESET_B:Q: no cell_fall, fall_transition table"):
+        second.plan(clear_library(arc), arc)
+    arc = clear_arc(("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+    with pytest.raises(SecondError, match=r"RESET_B:Q: the cell_rise, rise_transition table is "
+                                          r"of an edge of Q that the arc does not make \(it "
+                                          r"makes fall\)"):
+        second.plan(clear_library(arc), arc)
+
+
+def test_clear_of_a_flip_flop_with_two_clocks_is_not_built():
+    arc = clear_arc()
+    library = clear_library(arc)
+    state = {"ff": {**CLEAR_GROUP["ff"], "clocked_on": "!CLK_N & D"}}
+    library = library_of(CLEARED, ("CLK_N", "D", "RESET_B"), {"Q": "IQ"}, [arc], state)
+    with pytest.raises(SecondError, match=r"RESET_B:Q \(clear\): a clear of a flip-flop clocked "
+                                          r"on !CLK_N & D is not built yet"):
+        second.plan(library, arc)
+
+
+def test_preset_is_not_built_yet():
+    arc = second.Arc(cell=CLEARED, pin="Q", related_pin="RESET_B", timing_type="preset",
+                     timing_sense="negative_unate", when=None,
+                     tables={name: flat(0.1) for name in ("cell_rise", "rise_transition")})
+    with pytest.raises(SecondError, match=r"RESET_B:Q \(preset\): timing_type preset is not "
+                                          r"built yet"):
+        second.plan(clear_library(arc), arc)
+
+
+# ==============================================================================
+# Latch, clock gate and clear: their tables at one point in ngspice
+# ==============================================================================
+# The case libraries hold the project's own bench tables of the plain cells at
+# nominal (second_generate.py); each kind is judged at one point.
+CASE_CELLS = {"latch": "dlxtn_1", "clock_gate": "dlclkp_4", "clear": "dfrtn_1"}
+
+
+def judge_case(short, folder, path=None):
+    header = corners.corner("nominal", TABLE).header
+    return second.judge(path or CASES / f"second_{short}.lib", f"sky130_fd_sc_hd__{short}",
+                        header, PLAIN, corners.models_path(TABLE), folder, points=1)
+
+
+def rewritten(tmp_path, short, *pairs):
+    text = (CASES / f"second_{short}.lib").read_text()
+    for old, new in pairs:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / f"{short}_rewritten.lib"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def agreed(tmp_path_factory):
+    """One ngspice run of each kind on its case library, rows and folder."""
+    found = {}
+    for kind, short in CASE_CELLS.items():
+        folder = tmp_path_factory.mktemp(kind)
+        found[kind] = (judge_case(short, folder), folder)
+    return found
+
+
+@pytest.mark.parametrize("kind", list(CASE_CELLS))
+def test_case_library_agrees(agreed, kind):
+    rows, _ = agreed[kind]
+    assert rows and all(row["pass"] for row in rows), rows
+    assert {row["timing_type"] for row in rows} == {
+        "latch": {"combinational", "falling_edge"}, "clock_gate": {"combinational"},
+        "clear": {"clear"}}[kind]
+
+
+SWAPPED = (("cell_rise (", "swapped ("), ("cell_fall (", "cell_rise ("), ("swapped (", "cell_fall ("),
+           ("rise_transition (", "swapped ("), ("fall_transition (", "rise_transition ("),
+           ("swapped (", "fall_transition ("))
+
+
+@pytest.mark.parametrize("kind", ["latch", "clock_gate"])
+def test_swapped_edges_are_caught(agreed, tmp_path, kind):
+    # the swap leaves every phase as long, so the deck is the one already run
+    short = CASE_CELLS[kind]
+    _, folder = agreed[kind]
+    library, decks = second.prepare(rewritten(tmp_path, short, *SWAPPED),
+                                    f"sky130_fd_sc_hd__{short}", corners.corner("nominal",
+                                                                                TABLE).header,
+                                    PLAIN, corners.models_path(TABLE), tmp_path, 1, second.SEED)
+    (_, deck_path, every), = decks
+    ran = folder / deck_path.name
+    assert deck_path.read_text() == ran.read_text()
+    log = ran.with_suffix(".log")
+    rows = second.compare(library, every, second.parse(log.read_text(), every, log))
+    failed = {(row["arc"], row["table"]) for row in rows if not row["pass"]}
+    arcs = {row["arc"] for row in rows}
+    assert {table for _, table in failed} >= {"cell_rise", "cell_fall"}
+    assert {arc for arc, _ in failed} == arcs
+
+
+def test_swapped_clear_edge_is_caught(tmp_path):
+    path = rewritten(tmp_path, "dfrtn_1", ("cell_fall (", "cell_rise ("),
+                     ("fall_transition (", "rise_transition ("))
+    with pytest.raises(SecondError, match=r"RESET_B:Q: no cell_fall, fall_transition table"):
+        judge_case("dfrtn_1", tmp_path, path)
+
+
+@pytest.mark.parametrize("kind, pairs, words", [
+    ("latch", (('enable : "!GATE_N"', 'enable : "GATE_N"'),
+               ('timing_type : "falling_edge"', 'timing_type : "rising_edge"')),
+     r"arc (GATE_N|D):Q .*measurement \w+ failed"),
+    ("clock_gate", (("L L : - : L,L H : - : H", "L L : - : H,L H : - : L"),),
+     r"arc CLK:GCLK .*side GATE=0 .*measurement \w+ failed"),
+    ("clear", (('clear : "!RESET_B"', 'clear : "RESET_B"'),),
+     r"arc RESET_B:Q .*measurement \w+ failed"),
+])
+def test_wrong_side_level_is_caught(tmp_path, kind, pairs, words):
+    short = CASE_CELLS[kind]
+    path = rewritten(tmp_path, short, *pairs)
+    with pytest.raises(SecondError, match=words):
+        rows = judge_case(short, tmp_path / "run", path)
+        assert all(row["pass"] for row in rows), rows
+
+
+def test_clear_at_one_clock_level_is_caught(tmp_path):
+    # the case library takes the clear with CLK_N low only; the slowest level is high
+    rows = judge_case("dfrtn_1", tmp_path, CASES / "second_dfrtn_1_clk_n_low.lib")
+    failed = [row for row in rows if not row["pass"]]
+    assert [row["table"] for row in failed] == ["fall_transition"]
+    assert failed[0]["side"].startswith("CLK_N=1")
+    assert failed[0]["error_ps"] < -failed[0]["bound_ps"]
+
+
+@pytest.mark.parametrize("kind", list(CASE_CELLS))
+def test_missing_case_table_fails(tmp_path, kind):
+    short = CASE_CELLS[kind]
+    text = (CASES / f"second_{short}.lib").read_text()
+    start = text.index("                cell_fall (")
+    end = text.index("}", start) + 2
+    path = tmp_path / "short.lib"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(SecondError, match=r"short\.lib: cell \S+ arc \S+: no cell_fall table"):
+        judge_case(short, tmp_path, path)
+
+
+@pytest.mark.parametrize("kind", list(CASE_CELLS))
+def test_garbled_case_table_fails(tmp_path, kind):
+    short = CASE_CELLS[kind]
+    text = (CASES / f"second_{short}.lib").read_text()
+    start = text.index("values(", text.index("cell_fall ("))
+    path = tmp_path / "garbled.lib"
+    path.write_text(text[:start] + "values(\"0.1, x.2\", " + text[start + 7:])
+    with pytest.raises(SecondError, match=r"garbled\.lib"):
+        judge_case(short, tmp_path, path)

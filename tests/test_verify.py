@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from cornereffort import effort, kit, store, verify
+from cornereffort.rows import ReportError
 from cornereffort.verify import VerifyError
 
 CASES = Path(__file__).parent / "cases"
@@ -97,7 +98,7 @@ def test_worst_negative_values():
 
 
 def test_worst_empty():
-    with pytest.raises(VerifyError, match="size"):
+    with pytest.raises(ReportError, match="size"):
         verify.worst([], "size")
 
 
@@ -173,7 +174,7 @@ def test_missing_unseen():
     arc = make_arc()
     model = model_of(arc)
     del arc["unseen"]
-    with pytest.raises(VerifyError, match="CLK:Q has no unseen points"):
+    with pytest.raises(ReportError, match="CLK:Q has no unseen points"):
         verify.unseen_rows({"cell": CELL, "record": RECORD, "arcs": [arc]}, model)
 
 
@@ -181,7 +182,7 @@ def test_arc_missing_from_model():
     arc = make_arc()
     model = model_of(arc)
     arc["related_pin"] = "D"
-    with pytest.raises(VerifyError, match="D:Q is not in the effort model"):
+    with pytest.raises(ReportError, match="D:Q is not in the effort model"):
         verify.unseen_rows({"cell": CELL, "record": RECORD, "arcs": [arc]}, model)
 
 
@@ -189,7 +190,7 @@ def test_edge_missing_from_model():
     arc = make_arc()
     model = model_of(arc)
     del model["arcs"]["CLK:Q"]["fall"]
-    with pytest.raises(VerifyError, match="CLK:Q fall is not in the effort model"):
+    with pytest.raises(ReportError, match="CLK:Q fall is not in the effort model"):
         verify.unseen_rows({"cell": CELL, "record": RECORD, "arcs": [arc]}, model)
 
 
@@ -237,7 +238,7 @@ def test_capacitance_bound(shift, passes, edge, position):
 
 
 def test_capacitance_missing_pin():
-    with pytest.raises(verify.VerifyError, match="no capacitance of pin D"):
+    with pytest.raises(verify.ReportError, match="no capacitance of pin D"):
         verify.capacitance_rows(capacitance_data((0.0, 0.0), (0.0, 0.0)), ["CLK", "D"])
 
 
@@ -298,7 +299,7 @@ def test_kit_median_moves():
 def test_kit_index_differs(index, value):
     data = control_data()
     data["arcs"][0][index] = value
-    with pytest.raises(VerifyError, match="index differs"):
+    with pytest.raises(ReportError, match="index differs"):
         verify.kit_median_pct(data, KIT)
 
 
@@ -317,7 +318,7 @@ def test_kit_added_midpoint():
 def test_kit_values_off_index():
     data = control_data()
     data["arcs"][0]["index_2"] = [0.0005, 0.005, 0.05]
-    with pytest.raises(VerifyError, match="entries on a 2 by 3 index"):
+    with pytest.raises(ReportError, match="entries on a 2 by 3 index"):
         verify.kit_median_pct(data, KIT)
 
 
@@ -329,14 +330,14 @@ def test_kit_cell_missing():
 
 
 def test_kit_no_arcs():
-    with pytest.raises(VerifyError, match="case_inv"):
+    with pytest.raises(ReportError, match="case_inv"):
         verify.kit_median_pct({"cell": "case_inv", "arcs": []}, KIT)
 
 
 def test_kit_table_short():
     data = control_data()
     del data["arcs"][0]["cell_fall"][1]
-    with pytest.raises(VerifyError, match="cell_fall"):
+    with pytest.raises(ReportError, match="cell_fall"):
         verify.kit_median_pct(data, KIT)
 
 
@@ -382,7 +383,7 @@ def test_load_count_changed(tmp_path, loads):
 def test_cell_not_committed(tmp_path):
     path = committed(tmp_path)
     counts = {"dfxtp_1": {"loads": 1, "runs": 200}, "dfxtp_4": {"loads": 1, "runs": 200}}
-    with pytest.raises(VerifyError) as caught:
+    with pytest.raises(ReportError) as caught:
         verify.count_rows(counts, path)
     assert str(path) in str(caught.value)
     assert "dfxtp_4" in str(caught.value)
@@ -542,9 +543,9 @@ def test_when_arc_key():
 def test_missing_capacitance_and_arc_fail():
     data = copy.deepcopy(HAND_DATA)
     del data["capacitance"]["CLK"]
-    with pytest.raises(VerifyError, match="no capacitance of pin CLK"):
+    with pytest.raises(ReportError, match="no capacitance of pin CLK"):
         verify.hand_rows(data, CHAINS, hand_model(), "nominal")
-    with pytest.raises(VerifyError, match="CLK:Q is not in the effort model"):
+    with pytest.raises(ReportError, match="CLK:Q is not in the effort model"):
         verify.hand_rows(HAND_DATA, CHAINS, {"arcs": {}}, "nominal")
 
 

@@ -1,4 +1,4 @@
-* second.sp {cell} at {library}: second simulation of the written tables
+* second.sp {cell} at {library}: {kind} arcs, second simulation of the written tables
 * ------------------------------------------------------------------------------
 .lib "{models}" {section}
 .include "{netlist}"
