@@ -22,9 +22,12 @@ DECK          = Path(__file__).parent / "decks" / "second.sp"
 POINTS        = 20
 SEED          = 130
 DRAWS         = 1000     # draws allowed per arc to find its off-grid points
-# Each step was halved at two points of each arc; the values moved by at most
-STEP_LOGIC    = 5e-12    # 0.06 ps (inv_1 nominal), 0.05 ps (dlclkp_4 low_vdd)
-STEP_STORAGE  = 20e-12   # 0.07 ps (dfxtp_1), 0.11 ps (dlxtn_1), 0.21 ps (dfrtn_1), low_vdd
+# Halving the step moved the measured values by at most: 0.06 ps at inv_1 nominal
+# (1.4 ns, 0.6 fF) and 0.05 ps at dlclkp_4 low_vdd (two points), for STEP_LOGIC;
+# 0.07 ps at dfxtp_1 low_vdd (3.64 ns, 31 fF), 0.11 ps at dlxtn_1 and 0.21 ps at
+# dfrtn_1 low_vdd (two points of each arc), for STEP_STORAGE.
+STEP_LOGIC    = 5e-12
+STEP_STORAGE  = 20e-12
 SETTLE        = 4        # window after a ramp, in written delays plus transitions
 TRIGGER_SHARE = 0.01     # input crossing may miss its ramp position by this share of the ramp
 PRINTED       = 1e-6     # relative resolution of the times that meas prints
