@@ -115,20 +115,22 @@ unit: venv
 effort-test: venv
 	$(PYTHON) -m pytest -q tests/test_effort_record.py
 
-# The corners' sweeps run beside signoff's run of the nominal library, whose
-# fault builds sweep one cell at a time; their output follows signoff's. Every
-# netlist was extracted by the nominal sweep, and no fault build reads low_vdd
-# or hot, so a fault's copy of the project may hold their files half written.
-test: unit
-	$(MAKE) sweep
-	$(MAKE) lib verify
-	$(MAKE) corner-sweeps > build/corner-sweeps.log 2>&1 & sweeps=$$!; \
-	    $(MAKE) signoff; signed=$$?; \
-	    wait $$sweeps; swept=$$?; \
-	    cat build/corner-sweeps.log; \
-	    echo "signoff of $(CONFIG) exited $$signed, the corners' sweeps $$swept"; \
-	    [ $$signed -eq 0 ] && [ $$swept -eq 0 ]
-	$(MAKE) kit-shift signoff CONFIG=signoff/ci_corners.toml REPORTS=build/reports
+# The CI sample of low_vdd and hot and its kit-shift check run as one background
+# job beside the unit tests, the nominal sweep and signoff's run of the nominal
+# library, and its output follows theirs. Every netlist is extracted first. No
+# fault build of signoff reads low_vdd or hot, so a fault's copy of the project
+# may hold their files half written.
+test: venv
+	$(MAKE) netlists
+	$(MAKE) corner-sweeps kit-shift CONFIG=signoff/ci_corners.toml REPORTS=build/reports \
+	    > build/corners.log 2>&1 & corners=$$!; \
+	    $(MAKE) unit sweep && $(MAKE) lib verify && $(MAKE) signoff; nominal=$$?; \
+	    wait $$corners; cornered=$$?; \
+	    echo "== the corners' sweeps and kit-shift check (build/corners.log)"; \
+	    cat build/corners.log; \
+	    echo "the nominal steps exited $$nominal, the corners' $$cornered"; \
+	    [ $$nominal -eq 0 ] && [ $$cornered -eq 0 ]
+	$(MAKE) signoff CONFIG=signoff/ci_corners.toml
 
 clean:
 	rm -rf build

@@ -298,32 +298,38 @@ def _evaluate(library, arc, expression, levels):
         raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: {error}") from None
 
 
+def _side_levels(library, arc):
+    """Each level of the inputs other than the related pin at which the arc's `when`
+    holds, with the two states of the related pin."""
+    related = arc.related_pin
+    for levels in _levels([pin for pin in library.inputs if pin != related]):
+        at = [{**levels, related: level} for level in (0, 1)]
+        if not arc.when or all(_evaluate(library, arc, arc.when, state) for state in at):
+            yield levels, at
+
+
 def combinational_sides(library, arc):
     function = library.outputs[arc.pin]
-    related = arc.related_pin
-    others = [pin for pin in library.inputs if pin != related]
     sides = []
-    for levels in _levels(others):
-        at = [{**levels, related: level} for level in (0, 1)]
-        if arc.when and not all(_evaluate(library, arc, arc.when, state) for state in at):
-            continue
+    for levels, at in _side_levels(library, arc):
         low, high = (_evaluate(library, arc, function, state) for state in at)
-        if low == high:
-            continue
-
-        # related level that drives the output high
-        driving = 1 if high else 0
-        sense = "positive_unate" if driving else "negative_unate"
-        if arc.timing_sense in ("positive_unate", "negative_unate") and arc.timing_sense != sense:
-            raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label} is "
-                              f"{arc.timing_sense}, but {function} is {sense} "
-                              f"with {_side_text(levels)}")
-        sides.append(Side(text=_side_text(levels),
-                          initial={**levels, related: 1 - driving},
-                          events=((1, related, driving), (2, related, 1 - driving)),
-                          measured=((1, "rise"), (2, "fall")),
-                          phases=3))
+        if low != high:
+            # the related level that drives the output high
+            sides.append(_toggle_side(library, arc, levels, high, f"{function} is"))
     return sides
+
+
+def _toggle_side(library, arc, levels, driving, saying):
+    """The related pin drives the output up in phase 1 and down in phase 2; its
+    sense, from the level that drives the output high, must be the written one."""
+    related = arc.related_pin
+    sense = "positive_unate" if driving else "negative_unate"
+    if arc.timing_sense in ("positive_unate", "negative_unate") and arc.timing_sense != sense:
+        raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label} is "
+                          f"{arc.timing_sense}, but {saying} {sense} with {_side_text(levels)}")
+    return Side(text=_side_text(levels), initial={**levels, related: 1 - driving},
+                events=((1, related, driving), (2, related, 1 - driving)),
+                measured=((1, "rise"), (2, "fall")), phases=3)
 
 
 def _stored_output(library, arc, group):
@@ -359,87 +365,12 @@ def _released(library, arc, group, states):
                    if key in group for state in states)
 
 
-def flip_flop_sides(library, arc):
-    group = _require(library, arc, "ff", ("clocked_on", "next_state"))
-    clock = arc.related_pin
-    active = EDGE_TYPES[arc.timing_type]
-    _, raised = _stored_output(library, arc, group)
-
-    # One data input toggles between the clock edges, and every other input
-    # takes each level that keeps clear and preset released.
-    others = [pin for pin in library.inputs if pin != clock]
-    sides = []
-    for data in others:
-        rest = [pin for pin in others if pin != data]
-        for levels in _levels(rest):
-            states = {(edge, level): {**levels, data: level, clock: edge}
-                      for edge in (0, 1) for level in (0, 1)}
-            if arc.when and not all(_evaluate(library, arc, arc.when, state)
-                                    for state in states.values()):
-                continue
-            if not _released(library, arc, group, states.values()):
-                continue
-            if not all(_evaluate(library, arc, group["clocked_on"], states[(edge, level)])
-                       == (edge == active) for edge in (0, 1) for level in (0, 1)):
-                continue
-            following = [_evaluate(library, arc, group["next_state"], states[(active, level)])
-                         for level in (0, 1)]
-            if following[0] == following[1]:
-                continue
-
-            # data level that stores the state driving the output high
-            driving = following.index(raised)
-            sides.append(Side(
-                text=_side_text(levels, data),
-                initial={**levels, clock: 1 - active, data: 1 - driving},
-                events=((1, clock, active),
-                        (2, clock, 1 - active), (2, data, driving),
-                        (3, clock, active),
-                        (4, clock, 1 - active), (4, data, 1 - driving),
-                        (5, clock, active)),
-                measured=((3, "rise"), (5, "fall")),
-                phases=6))
-    return sides
-
-
-def latch_sides(library, arc):
-    """D to Q with the latch open, or the enable edge with D opposite to the held Q."""
-    group = _require(library, arc, "latch", ("enable", "data_in"))
-    related = arc.related_pin
-    _, raised = _stored_output(library, arc, group)
+def _edge_states(library, arc, group, related):
+    """(data pin, levels of the rest, states) of an edge arc: one data input moves
+    between the related pin's edges, and every other input takes each level at
+    which the arc's `when` holds and clear and preset stay released. The states
+    are keyed by (related level, data level)."""
     others = [pin for pin in library.inputs if pin != related]
-    sides = []
-
-    # data arc: the related pin moves the stored state through the open latch
-    if arc.timing_type == "combinational":
-        for levels in _levels(others):
-            at = [{**levels, related: level} for level in (0, 1)]
-            if arc.when and not all(_evaluate(library, arc, arc.when, state) for state in at):
-                continue
-            if not all(_evaluate(library, arc, group["enable"], state) for state in at):
-                continue
-            if not _released(library, arc, group, at):
-                continue
-            stored = [_evaluate(library, arc, group["data_in"], state) for state in at]
-            if stored[0] == stored[1]:
-                continue
-            driving = stored.index(raised)
-            sense = "positive_unate" if driving else "negative_unate"
-            if arc.timing_sense in ("positive_unate", "negative_unate") and \
-                    arc.timing_sense != sense:
-                raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label} is "
-                                  f"{arc.timing_sense}, but the open latch makes it {sense} "
-                                  f"with {_side_text(levels)}")
-            sides.append(Side(text=_side_text(levels),
-                              initial={**levels, related: 1 - driving},
-                              events=((1, related, driving), (2, related, 1 - driving)),
-                              measured=((1, "rise"), (2, "fall")),
-                              phases=3))
-        return sides
-
-    # enable arc: closed, data moved opposite to the held state, then opened
-    active = EDGE_TYPES[arc.timing_type]
-    opened = False
     for data in others:
         rest = [pin for pin in others if pin != data]
         for levels in _levels(rest):
@@ -448,27 +379,86 @@ def latch_sides(library, arc):
             if arc.when and not all(_evaluate(library, arc, arc.when, state)
                                     for state in states.values()):
                 continue
-            if not _released(library, arc, group, states.values()):
+            if _released(library, arc, group, states.values()):
+                yield data, levels, states
+
+
+def _driving(library, arc, stored, states, active, raised):
+    """Data level whose stored state drives the output high, after the active edge;
+    None where the stored state does not follow the data."""
+    following = [_evaluate(library, arc, stored, states[(active, level)]) for level in (0, 1)]
+    return None if following[0] == following[1] else following.index(raised)
+
+
+def flip_flop_sides(library, arc):
+    group = _require(library, arc, "ff", ("clocked_on", "next_state"))
+    clock = arc.related_pin
+    active = EDGE_TYPES[arc.timing_type]
+    _, raised = _stored_output(library, arc, group)
+
+    sides = []
+    for data, levels, states in _edge_states(library, arc, group, clock):
+        if not all(_evaluate(library, arc, group["clocked_on"], states[(edge, level)])
+                   == (edge == active) for edge in (0, 1) for level in (0, 1)):
+            continue
+        driving = _driving(library, arc, group["next_state"], states, active, raised)
+        if driving is None:
+            continue
+        sides.append(Side(
+            text=_side_text(levels, data),
+            initial={**levels, clock: 1 - active, data: 1 - driving},
+            events=((1, clock, active),
+                    (2, clock, 1 - active), (2, data, driving),
+                    (3, clock, active),
+                    (4, clock, 1 - active), (4, data, 1 - driving),
+                    (5, clock, active)),
+            measured=((3, "rise"), (5, "fall")),
+            phases=6))
+    return sides
+
+
+def latch_sides(library, arc):
+    """D to Q with the latch open, or the enable edge with D opposite to the held Q."""
+    group = _require(library, arc, "latch", ("enable", "data_in"))
+    related = arc.related_pin
+    _, raised = _stored_output(library, arc, group)
+    sides = []
+
+    # data arc: the related pin moves the stored state through the open latch
+    if arc.timing_type == "combinational":
+        for levels, at in _side_levels(library, arc):
+            if not all(_evaluate(library, arc, group["enable"], state) for state in at):
                 continue
-            enable = {key: _evaluate(library, arc, group["enable"], state)
-                      for key, state in states.items()}
-            if any(enable[(active, level)] for level in (0, 1)):
-                opened = True
-            if not all(enable[(edge, level)] == (edge == active)
-                       for edge in (0, 1) for level in (0, 1)):
+            if not _released(library, arc, group, at):
                 continue
-            following = [_evaluate(library, arc, group["data_in"], states[(active, level)])
-                         for level in (0, 1)]
-            if following[0] == following[1]:
+            stored = [_evaluate(library, arc, group["data_in"], state) for state in at]
+            if stored[0] == stored[1]:
                 continue
-            driving = following.index(raised)
-            sides.append(Side(
-                text=_side_text(levels, data),
-                initial={**levels, related: active, data: 1 - driving},
-                events=((1, related, 1 - active), (2, data, driving), (3, related, active),
-                        (4, related, 1 - active), (5, data, 1 - driving), (6, related, active)),
-                measured=((3, "rise"), (6, "fall")),
-                phases=7))
+            sides.append(_toggle_side(library, arc, levels, stored.index(raised),
+                                      "the open latch makes it"))
+        return sides
+
+    # enable arc: closed, data moved opposite to the held state, then opened
+    active = EDGE_TYPES[arc.timing_type]
+    opened = False
+    for data, levels, states in _edge_states(library, arc, group, related):
+        enable = {key: _evaluate(library, arc, group["enable"], state)
+                  for key, state in states.items()}
+        if any(enable[(active, level)] for level in (0, 1)):
+            opened = True
+        if not all(enable[(edge, level)] == (edge == active)
+                   for edge in (0, 1) for level in (0, 1)):
+            continue
+        driving = _driving(library, arc, group["data_in"], states, active, raised)
+        if driving is None:
+            continue
+        sides.append(Side(
+            text=_side_text(levels, data),
+            initial={**levels, related: active, data: 1 - driving},
+            events=((1, related, 1 - active), (2, data, driving), (3, related, active),
+                    (4, related, 1 - active), (5, data, 1 - driving), (6, related, active)),
+            measured=((3, "rise"), (6, "fall")),
+            phases=7))
     if not opened:
         raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label}: the "
                           f"{arc.timing_type} of {related} leaves the latch closed (enable "
@@ -539,12 +529,8 @@ def clock_gate_sides(library, arc):
     _, nodes, _ = table
     function = library.outputs[arc.pin]
     related = arc.related_pin
-    others = [pin for pin in library.inputs if pin != related]
     sides = []
-    for levels in _levels(others):
-        at = [{**levels, related: level} for level in (0, 1)]
-        if arc.when and not all(_evaluate(library, arc, arc.when, state) for state in at):
-            continue
+    for levels, at in _side_levels(library, arc):
 
         # a start level of the related pin that sets every held node
         for start in (0, 1):

@@ -399,5 +399,27 @@ Trying to bring CI within its budget raised one case.
      - State
    * - C27
      - With ``make -j3 signoff corner-low_vdd corner-hot`` in ``make test`` (commit 83e5a52), signoff's faults check inherited make's job server through MAKEFLAGS. The fault build ``make sweep lib CELLS=dfxtp_4`` then ran its two goals at once, wrote dfxtp_4's library from the old data while the patched netlist was being swept, and long_output_dfxtp_4 went uncaught ("no item of arcs went from pass to fail").
-     - ``make test`` runs ``signoff run`` on its own, never beside other targets of a parallel make (commit 9aaaf38), and .ci/run calls ``make test`` without ``-j``.
-     - The CI run at 83e5a52 (failed, 39 min 37 s on two cores). No test guards the order of ``make test``.
+     - ``make signoff`` runs ``signoff run`` with MAKEFLAGS, MFLAGS and MAKELEVEL removed from its environment, so that its fault builds share no job server, whatever make calls it. ``make test`` runs the corners' sweeps beside it as a background job of one recipe line, never as goals of a parallel make, and .ci/run calls ``make test`` without ``-j``.
+     - tests/test_makefile.py (a stand-in signoff on PATH sees none of the three variables under ``make signoff`` and ``make -j3 signoff``, and sees them with the recipe of commit 9aaaf38). The CI run at 83e5a52 failed after 39 min 37 s on two cores.
+
+9. Every arc kind in the second simulation
+==========================================
+
+The second simulation gained the latch (dlxtn_1 D to Q and GATE_N to Q), the clock gate (dlclkp_4 CLK to GCLK) and the clear (dfrtn_1 RESET_B to Q), each kind in a deck of its own, so that the kit-shift check judges the six cells at low_vdd. Building them raised two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - C28
+     - The second simulation's deck wrote each source and load as the pin name in a column six characters wide followed at once by its node, so a pin name of six or more letters ran into the node (``vgate_n  GATE_N0  pwl(...)``). ngspice stopped on that line in every deck of dlxtn_1 and of dfrtn_1 (RESET_B), the flip-flop arc of dfrtn_1 included. CI had run it only on dfxtp_1 and inv_1, whose pin names are shorter.
+     - A space follows the pin column in every source and load line (``deck`` in cornereffort/second.py).
+     - tests/test_second.py (the case libraries of dlxtn_1 and dfrtn_1, with the pins GATE_N and RESET_B, run in ngspice at one point and agree with the project's bench).
+   * - C29
+     - The kit-shift check of the CI sample (dfxtp_1, dlxtn_1 and the control) wrote reports/kitshift_low_vdd.csv and reports/second_low_vdd.csv, the files that hold the six cells' figures, on every CI run.
+     - ``make corners`` and ``make test`` give the CI sample's check build/reports/; the check of signoff/cornereffort.toml writes reports/, and every row names its configuration and sweep.
+     - Makefile; tests/test_kitshift.py (the report names its configuration, each cell's sweep and the pooled median).

@@ -2,7 +2,7 @@
 
 cornereffort characterises the flip-flops, latches and clock gates of sky130_fd_sc_hd in ngspice and writes the models that timing engineers load: logical-effort figures (g, p, tau and the saturation load of each arc, rise and fall apart) and NLDM Liberty that OpenSTA and Yosys read. Every number in those models comes from the project's own ngspice runs. The kit's shipped Liberty is read only for its header, its index grids and as the reference that the results are compared against.
 
-This release characterises six cells at the nominal corner (tt_025C_1v80) and at the users' corner low_vdd (ss_n40C_1v28) on netlists extracted from the kit's layout. The arcs below are written with delay and output slew tables on the kit's grid of each table, rise and fall apart, and the constraints of the second table on the kit's constraint grids. lib/samples holds the merged library of each of the two corners. CI rebuilds the nominal one and holds it to the committed copy. It sweeps dfxtp_1 alone at low_vdd, so the low_vdd sample is not rebuilt there; its header names the sweep that made it. dfxtp_1 is also characterised at hot (tt_100C_1v80), with delays, slews, pin capacitance and effort but no constraints yet, and the other cells at hot are not built yet. What is not built yet is listed in signoff/pending.
+This release characterises six cells at the nominal corner (tt_025C_1v80) and at the users' corner low_vdd (ss_n40C_1v28) on netlists extracted from the kit's layout. The arcs below are written with delay and output slew tables on the kit's grid of each table, rise and fall apart, and the constraints of the second table on the kit's constraint grids. lib/samples holds the merged library of each of the two corners. CI rebuilds the nominal one and holds it to the committed copy. It sweeps dfxtp_1 and dlxtn_1 alone at low_vdd, so the low_vdd sample is rebuilt only by a sweep of the six cells there, which `signoff run signoff/cornereffort.toml` holds to the committed copy; the header of each sample names the sweep that made it. dfxtp_1 and dlxtn_1 are also characterised at hot (tt_100C_1v80), with delays, slews, pin capacitance and effort but no constraints yet, and the other cells at hot are not built yet. What is not built yet is listed in signoff/pending.
 
 | cell | state group | arcs |
 |---|---|---|
@@ -26,7 +26,7 @@ The constraints are written with the kit's timing types, rise and fall as the ki
 
 Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, because past a cliff (a failing delay four times the passing one, as at the dfrtn_1 RESET_B pulse width at low_vdd) regula falsi would keep every point next to the passing end. The constraint runs use a 20 ps step and `reltol=1e-4 trtol=1`, except where the corner table gives a corner its own settings: at low_vdd, where the push-out near a boundary is steepest, `reltol=1e-5 trtol=0.05` holds the boundaries of seven steep points within 0.4 ps of those at `reltol=1e-7` and 2 ps, where the looser settings left them up to 4.5 ps away (reports/benchmark.md, section 1.1). At nominal the looser settings leave up to 1.7 ps, listed in signoff/pending, because the tighter ones take four times as long a run. Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
 
-The kit's ss_n40C_1v28 tables do not follow the device models that the kit ships for ngspice, so the locked limits mark low_vdd `unlike_kit`, and signoff does not compare that corner with the kit. The kit-shift check (`make kit-shift`, cornereffort/verify.py) judges it instead, on every corner that the loaded signoff configuration marks so. It passes only when the three rules below hold.
+The kit's ss_n40C_1v28 tables do not follow the device models that the kit ships for ngspice, so the locked limits mark low_vdd `unlike_kit`, and signoff does not compare that corner with the kit. The kit-shift check (`make kit-shift`, cornereffort/kitshift.py) judges it instead, on every corner that the loaded signoff configuration marks so. It passes only when the three rules below hold.
 
 | rule | bound |
 |---|---|
@@ -35,6 +35,18 @@ The kit's ss_n40C_1v28 tables do not follow the device models that the kit ships
 | every cell and the control against the second simulation | at most 5% or 2 ps at 20 random off-grid points per arc, or the cell is left out and listed |
 
 The medians are signoff's reference figure, the absolute relative error of every cell_rise, cell_fall, rise_transition and fall_transition entry against the kit's table of the same arc and index. After every `signoff run`, `make signoff` recomputes that figure from the same libraries at every corner that signoff compares and fails if the two differ by more than 0.01 (percentage points). The second simulation is a plain ngspice batch deck (cornereffort/decks/second.sp), run as its own process and measured by ngspice's own `meas` lines, with the stimulus, side states and thresholds read from the written Liberty and the points drawn log-uniformly over each table's index range from a fixed seed. It shares no code with the engine, the bench or the measurement module.
+
+The second simulation knows five kinds of arc, each run as a deck of its own (build/run/second/MODE/CORNER/CELL/CELL.KIND.sp) in its own ngspice process, and each kind's side states come from the written state group.
+
+| kind | arcs | stimulus and side states |
+|---|---|---|
+| combinational | inv_1 A to Y | the related pin toggles at every level of the other inputs that makes the arc |
+| flip-flop | CLK to Q, CLK_N to Q | a data level stored by one clock edge, the opposite level by the next; clear and preset released |
+| latch | dlxtn_1 D to Q, GATE_N to Q | D toggles with the latch open (enable true); for the enable edge the latch is closed, D moves opposite to the held Q a phase before, and the opening edge is measured |
+| clock gate | dlclkp_4 CLK to GCLK | the statetable's held node is set from its inputs while CLK is low (GATE high), then CLK toggles |
+| clear | dfrtn_1 RESET_B to Q, cell_fall and fall_transition | a 1 is stored by a clock edge, the clock and data are moved to each of their levels, then the clear falls; each table takes the largest value over the levels, as a group without `when` does |
+
+Every phase lasts the larger ramp plus four times the largest written delay and transition of any arc to the same output, so that the state stored through another arc (the clock edge before a clear) has settled. An arc whose tables do not match its edges (a clear written with cell_rise) or whose edge contradicts its state group (a falling_edge of GATE_N that would close the latch) is refused before any run. A library whose side attributes are wrong but consistent (the latch's enable and edge both of the wrong level, a statetable that enables on GATE low, a clear of the wrong level) leaves an output that never moves, which ngspice reports as a failed measurement naming the cell, arc, point and side.
 
 The control inverter sky130_fd_sc_hd__inv_1 is swept with the first sweep of every corner and written to build/lib/extracted/CORNER/control/, out of the merged library. Its grid holds the kit's index points and the geometric midpoint of every interval (13 by 13), because on the kit's 7 by 7 grid its tables missed the second simulation by up to 7.3% between index points.
 
@@ -56,7 +68,7 @@ The two commands below do all the set-up (a virtual environment in .venv with th
 | command | does | two cores | eight cores |
 |---|---|---|---|
 | `make` | extracts the netlists, sweeps the six cells at nominal, writes build/lib/extracted/cornereffort_nominal.lib and build/effort_nominal.csv | about 19 min | about 10 min |
-| `make test` | unit tests, the CI sample characterised afresh (the six cells at nominal, dfxtp_1 at low_vdd with its constraints and at hot), `make verify` at each corner, the kit-shift check at low_vdd, and `signoff run` of signoff/ci.toml and signoff/ci_corners.toml whole | 46 min | 25 min (before the warm start) |
+| `make test` | unit tests, the CI sample characterised afresh (the six cells at nominal; dfxtp_1 and dlxtn_1 at low_vdd with their constraints and at hot without, swept beside signoff's run of the nominal library), `make verify` at each corner, the kit-shift check at low_vdd, and `signoff run` of signoff/ci.toml and signoff/ci_corners.toml whole | 46 min | 25 min (before the warm start) |
 
 The times were measured on clean clones with an empty HOME (reports/benchmark.md, sections 3 and 4). On two cores `make test` is the CI run of commit d84b080 (45 min 56 s for the whole `.ci/run`, over the budget of 45 minutes, see signoff/pending), and the time of `make` is its nominal sweep (1,113 s) with the netlists, the merge and the fit. The machine of those runs simulated about a third more slowly than the one that ran commit ee3c050 in 24 min 23 s (reports/benchmark.md, section 3). On eight cores the time of `make` is the sweep 20261221T054918Z-d81f9f (593 s) with the same steps, which were not timed there, and `make test` was last timed at commit a85e447, before the warm start. A second `make` sweeps nothing while the data files are current. The `cornereffort` command lives in the virtual environment, so run `. .venv/bin/activate` once in a shell, or call `.venv/bin/cornereffort`.
 
@@ -68,10 +80,11 @@ The make targets take the variables CELLS (short names, comma separated, default
     cornereffort fit --arc "CLK:Q when !SCE" --cells sdfxtp_2 --corner nominal --report x.csv
     cornereffort liberty --corner nominal -o build/lib/
     make lib          # merges the per-cell libraries of a corner
-    make corners                                           # dfxtp_1 at low_vdd and hot, judged
+    make corners                                           # dfxtp_1 and dlxtn_1 at low_vdd and hot, judged
     make sweep lib verify CORNER=low_vdd                   # the six cells at the users' corner
     make chains chain-check CORNER=hot                     # the fanout chains alone, and their second simulation
-    make kit-shift CONFIG=signoff/ci_corners.toml          # the rules of every unlike_kit corner
+    make kit-shift CONFIG=signoff/cornereffort.toml        # the rules of every unlike_kit corner, six cells
+    make signoff CONFIG=signoff/cornereffort.toml          # the six cells at nominal and low_vdd
     python -m cornereffort.second --library build/lib/extracted/low_vdd/sky130_fd_sc_hd__dfxtp_1.lib \
         --cell dfxtp_1 --corner low_vdd                    # the second simulation of one library
     python -m cornereffort.constraints --cell dfrtn_1 --corner low_vdd \
@@ -94,7 +107,7 @@ A sweep keeps every cell whose data file is current (section 4) and names it, so
 | OpenSTA (`sta`) and Yosys | the Liberty writer's tests and the mapping test (tests/test_mapping.py) |
 | Python 3.11 with NumPy | the package |
 
-`signoff run signoff/ci.toml` (the six cells at nominal) and `signoff run signoff/ci_corners.toml` (dfxtp_1 at the three corners) are the project's sign-off. The last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make test` fails on SIGNOFF FAIL and SIGNOFF ERROR.
+`signoff run signoff/ci.toml` (the six cells at nominal, with the planted faults) and `signoff run signoff/ci_corners.toml` (dfxtp_1 and dlxtn_1 at the three corners) are the project's sign-off in CI, and `signoff run signoff/cornereffort.toml` (the six cells at nominal and low_vdd, with constraints) that of the release library, run after a sweep of the six cells at both corners. The last line gives the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. `make test` fails on SIGNOFF FAIL and SIGNOFF ERROR.
 
 ## 3. Simulation engine
 
@@ -113,7 +126,7 @@ Every stage reads only the files of the stage before it. Every data file records
 | fit | `cornereffort fit` | effort.csv and effort.json |
 | liberty | `cornereffort liberty`, `make lib` | build/lib/extracted/CORNER/CELL.lib, build/lib/extracted/CORNER/control/sky130_fd_sc_hd__inv_1.lib, build/lib/extracted/cornereffort_CORNER.lib |
 | verify | `make verify` | reports/unseen_CORNER.csv, reports/capacitance_CORNER.csv, reports/hand_CORNER.csv, reports/chains_CORNER.csv |
-| kit shift | `make kit-shift CONFIG=...` | reports/kitshift_CORNER.csv, reports/second_CORNER.csv |
+| kit shift | `make kit-shift CONFIG=...` | reports/kitshift_CORNER.csv, reports/second_CORNER.csv (CI's sample: build/reports/) |
 
 ## 5. Pending list
 
@@ -133,9 +146,9 @@ The reports under reports/ are short and committed, and each names the run that 
 | capacitance_CORNER.csv | `make verify` | every pin at the smallest and largest slew against the written value |
 | hand_CORNER.csv | `make verify` | g and p of every arc edge and the model's \|S\| at its saturation load against a hand calculation from the sweep's data |
 | chains_CORNER.csv | `make verify` (cornereffort/chains.py) | tau, p_inv, FO4 and s_ref of the sweep against the second simulation of the chains |
-| kitshift_low_vdd.csv | `make kit-shift` (cornereffort/verify.py) | each cell's and the control's kit median and worst second-simulation value |
-| second_low_vdd.csv | `make kit-shift` | every second-simulation value against the written table |
+| kitshift_low_vdd.csv | `make kit-shift CONFIG=signoff/cornereffort.toml` (cornereffort/kitshift.py) | each cell's and the control's kit median, sweep and worst second-simulation value, and the pooled median |
+| second_low_vdd.csv | `make kit-shift CONFIG=signoff/cornereffort.toml` | every second-simulation value against the written table |
 | runs_CORNER.csv | not generated; the counts printed by the sweep | committed run counts that `make verify` holds each sweep to |
 | constraints_low_vdd.md | not generated; written from the study run it names (`python -m cornereffort.constraints`) | dfrtn_1 recovery and removal at low_vdd, smallest slews |
 
-`make verify` and `make kit-shift` rewrite their CSV files on every run, so after a CI run they hold that run's figures.
+`make verify` rewrites its CSV files on every run, so after a CI run they hold that run's figures. The kit-shift check of the CI sample writes to build/reports/, so reports/kitshift_low_vdd.csv and reports/second_low_vdd.csv keep the six cells' figures.

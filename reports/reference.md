@@ -55,4 +55,22 @@ The kit's RESET_B to Q group of dfrtn_1 also holds cell_rise and rise_transition
 
 ## 4. Reading
 
-At low_vdd the control inverter, a cell with no sequential behaviour and the smallest netlist, lies twice as far from the kit's table as dfxtp_1 does, while the second simulation, which shares no code with the sweep, agrees with both libraries within 1.7%. The miss therefore follows the corner's shipped tables and not the flip-flop's measurement. The other five cells at low_vdd and hot, and every constraint at those corners, are not characterised yet (open:corner/low_vdd, open:corner/hot), so the pooled median at low_vdd is that of dfxtp_1 alone. The plain netlist mode is not built, so its medians are not measured here.
+At low_vdd the control inverter, a cell with no sequential behaviour and the smallest netlist, lies twice as far from the kit's table as dfxtp_1 does, while the second simulation, which shares no code with the sweep, agrees with both libraries within 1.7%. The miss therefore follows the corner's shipped tables and not the flip-flop's measurement. That run held dfxtp_1 alone at low_vdd; section 5 gives the six cells there, where the second simulation agrees with every cell within 2.6%. The other cells at hot, and every constraint there, are not characterised yet (open:corner/hot). The plain netlist mode is not built, so its medians are not measured here.
+
+## 5. The six cells at low_vdd
+
+Sweep 20261221T184127Z-f88340 (the simulating modules of commit b28e443, unchanged since) swept the six cells at low_vdd with their constraints and wrote a merged library equal to lib/samples/cornereffort_low_vdd.lib (sweep 20261221T135547Z-10833a) in every figure. `make kit-shift CONFIG=signoff/cornereffort.toml` judged it by the three rules of the kit-shift check and wrote reports/kitshift_low_vdd.csv and reports/second_low_vdd.csv. The second simulation ran 20 off-grid points of every arc, every side state that the arc's group allows, with one deck for each kind of arc: flip-flop, latch, clock gate, clear and combinational. The table gives each cell's median against the kit, the largest relative error of the second simulation and the value nearest its bound of 5% or 2 ps, here the same value in every cell.
+
+| cell | entries | kit median | second-simulation values | largest error, nearest its bound | share of the bound |
+|---|---|---|---|---|---|
+| dfxtp_1 | 196 | 16.01% | 80 | -0.96% (-31.89 ps, CLK:Q cell_rise at 3.545 ns, 0.94 fF) | 0.19 |
+| dfxtp_4 | 196 | 9.86% | 80 | +1.10% (+4.97 ps, CLK:Q fall_transition at 0.016 ns, 159.8 fF) | 0.22 |
+| dfrtn_1 | 294 | 22.13% | 120 | +2.59% (+19.34 ps, RESET_B:Q fall_transition at 0.011 ns, 78.2 fF) | 0.52 |
+| sdfxtp_2 | 392 | 8.01% | 160 | -1.00% (-32.08 ps, CLK:Q when !SCE cell_rise at 2.927 ns, 6.67 fF) | 0.20 |
+| dlxtn_1 | 392 | 11.42% | 160 | +0.74% (+1.99 ps, GATE_N:Q fall_transition at 0.017 ns, 26.3 fF) | 0.15 |
+| dlclkp_4 | 196 | 21.06% | 80 | -1.33% (-33.87 ps, CLK:GCLK cell_rise at 3.236 ns, 52.2 fF) | 0.27 |
+| inv_1 (control) | 196 | 32.85% | 80 | +1.54% (+2.81 ps, A:Y fall_transition at 0.501 ns, 16.9 fF) | 0.31 |
+
+The six cells pool to a median of 12.48% over 1,666 entries, against the bound of 20%, and the control's 32.85% stays above the reference bar of 10%, so all three rules hold and every cell stays in the library. dfrtn_1 and dlclkp_4 lie more than 20% from the kit's tables and within 2.6% of the second simulation, so their distance is that of the corner's shipped tables, as the control's is. The dfrtn_1 clear's fall transition at the smallest slew and a large load is the value nearest its bound: the library takes the slowest of the four levels of CLK_N and D from the sweep, and the second simulation its own slowest, here CLK_N low.
+
+`signoff run signoff/cornereffort.toml` on the same libraries (nominal from sweep 20261221T184127Z-6ed0ac, equal to lib/samples/cornereffort_nominal.lib in every figure) ended SIGNOFF OPEN: lock, rebuilt (both samples), logic (12 items), arcs (256 items, the constraints of both corners at one grid point each) and reference (nominal) passed, and liberty failed only at hot/present, which stands in signoff/pending because hot has no library in that configuration yet. `make signoff CONFIG=signoff/cornereffort.toml` recomputed signoff's pooled median at nominal, 4.8230% over 1,666 entries, to the fourth decimal.
