@@ -23,9 +23,10 @@ POINTS        = 20
 SEED          = 130
 DRAWS         = 1000     # draws allowed per arc to find its off-grid points
 # Halving the step moved the measured values by at most: 0.06 ps at inv_1 nominal
-# (1.4 ns, 0.6 fF) and 0.05 ps at dlclkp_4 low_vdd (two points), for STEP_LOGIC;
-# 0.07 ps at dfxtp_1 low_vdd (3.64 ns, 31 fF), 0.11 ps at dlxtn_1 and 0.21 ps at
-# dfrtn_1 low_vdd (two points of each arc), for STEP_STORAGE.
+# (1.4 ns, 0.6 fF) and 0.04 ps at dlclkp_4 low_vdd (two points), for STEP_LOGIC;
+# 0.07 ps at dfxtp_1 low_vdd (3.64 ns, 31 fF), 0.12 ps at dlxtn_1 and 0.21 ps at
+# dfrtn_1 low_vdd (two points of each arc), for STEP_STORAGE (reports/benchmark.md,
+# section 1.2).
 STEP_LOGIC    = 5e-12
 STEP_STORAGE  = 20e-12
 SETTLE        = 4        # window after a ramp, in written delays plus transitions
@@ -985,10 +986,12 @@ def prepare(library_path, cell, header, netlist, models, folder, count, seed, ma
     return library, decks
 
 
-def judge(library, cell, header, netlist, models, folder, points=POINTS, seed=SEED):
+def judge(library, cell, header, netlist, models, folder, points=POINTS, seed=SEED,
+          max_step=None):
     """Rows of every delay and transition table of the cell against its own ngspice runs,
-    one ngspice process for each kind of arc."""
-    written, decks = prepare(library, cell, header, netlist, models, folder, points, seed)
+    one ngspice process for each kind of arc; max_step (s) replaces each kind's own."""
+    written, decks = prepare(library, cell, header, netlist, models, folder, points, seed,
+                             max_step)
     every, values = [], {}
     for _, deck_path, runs_of_kind in decks:
         log_path = deck_path.with_suffix(".log")
@@ -1018,6 +1021,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=None)
     parser.add_argument("--csv", default=None)
     parser.add_argument("--points", type=int, default=POINTS)
+    parser.add_argument("--max-step", type=float, default=None,
+                        help="maximum time step (ps) in place of each kind's own, for a step study")
     arguments = parser.parse_args(argv)
 
     cell = arguments.cell
@@ -1029,8 +1034,9 @@ def main(argv=None):
     try:
         corner = corners.corner(arguments.corner)
         started = time.time()
+        max_step = arguments.max_step * 1e-12 if arguments.max_step else None
         rows = judge(arguments.library, cell, corner.header, netlist, corners.models_path(),
-                     folder, arguments.points)
+                     folder, arguments.points, max_step=max_step)
     except (SecondError, corners.CornerError, kit.KitError) as error:
         print(f"second: {error}", file=sys.stderr)
         return 2
@@ -1043,7 +1049,8 @@ def main(argv=None):
         print(f"{verdict} {cell} {label}: nearest its bound {row['table']} {row['error_ps']:+.2f} ps "
               f"({row['error_pct']:+.2f}%, bound {row['bound_ps']:.2f} ps) at slew "
               f"{row['slew_ns']:.4g} ns, load {row['load_pf'] * 1e3:.4g} fF, side {row['side']}")
-    print(f"{len(rows)} rows from one ngspice run in {seconds:.1f} s ({folder})")
+    print(f"{len(rows)} rows in {seconds:.1f} s, one ngspice process for each kind of arc "
+          f"({folder})")
     if arguments.csv:
         write_rows(rows, arguments.csv)
     return 0 if all(row["pass"] for row in rows) else 1

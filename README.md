@@ -34,7 +34,7 @@ The kit's ss_n40C_1v28 tables do not follow the device models that the kit ships
 | the median pooled over every cell of the corner | at most 20%, or the corner is left out with every cell's median listed |
 | every cell and the control against the second simulation | at most 5% or 2 ps at 20 random off-grid points per arc, or the cell is left out and listed |
 
-The medians are signoff's reference figure, the absolute relative error of every cell_rise, cell_fall, rise_transition and fall_transition entry against the kit's table of the same arc and index. After every `signoff run`, `make signoff` recomputes that figure from the same libraries at every corner that signoff compares and fails if the two differ by more than 0.01 (percentage points). The second simulation is a plain ngspice batch deck (cornereffort/decks/second.sp), run as its own process and measured by ngspice's own `meas` lines, with the stimulus, side states and thresholds read from the written Liberty and the points drawn log-uniformly over each table's index range from a fixed seed. It shares no code with the engine, the bench or the measurement module.
+The medians are signoff's reference figure, the absolute relative error of every cell_rise, cell_fall, rise_transition and fall_transition entry against the kit's table of the same arc and index. After every `signoff run`, `make signoff` recomputes that figure from the same libraries at every corner that signoff compares and fails if the two differ by more than 0.01 (percentage points). The second simulation is a plain ngspice batch deck (cornereffort/decks/second.sp), filled for each kind of arc and run as its own process, measured by ngspice's own `meas` lines, with the stimulus, side states and thresholds read from the written Liberty and the points drawn log-uniformly over each table's index range from a fixed seed. It shares no code with the engine, the bench or the measurement module.
 
 The second simulation knows five kinds of arc, each run as a deck of its own (build/run/second/MODE/CORNER/CELL/CELL.KIND.sp) in its own ngspice process, and each kind's side states come from the written state group.
 

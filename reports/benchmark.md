@@ -80,6 +80,18 @@ The settings that the constraint runs used before put four boundaries 1.7 to 4.5
 
 Those settings cost time. On dfxtp_1 D setup_rising CLK at nominal, slews 0.01 and 0.01 ns, 82 runs at 41 offsets took 0.13 s a run with `reltol=1e-4 trtol=1` and 0.54 s with `reltol=1e-5 trtol=0.05`, which take 1,210 time points where the former take 250 (studies run one after another at commit 538aa4e, load average about 4). Among the cheaper sets, `reltol=1e-4 trtol=0.05` took 0.22 s and `reltol=1e-5 trtol=1` 0.17 s a run, and neither held P6. At the slower edges of sdfxtp_2 D hold_rising at slews 0.01 and 1.5 ns the ratio was 1.19 against 0.78 s. The six cells' constraints at nominal make about 4,400 runs in every CI sweep, so four times their time would break CI's budget of 45 minutes on two cores. The corner table therefore gives low_vdd its own constraint settings (`constraint_options` in corners.toml), and nominal and hot keep `reltol=1e-4 trtol=1` (cornereffort/constraints.py). At nominal that leaves P4 and P5 0.6 and 1.7 ps from the boundary of the tightest setting, and P3 to P5 alternating over 0.2 to 1.8 ps, which stands in signoff/pending (open:search/settings_nominal). Hot was not studied.
 
+### 1.2 Second simulation
+
+The second simulation's decks run at a fixed maximum step for each kind of arc: 5 ps for combinational arcs and the clock gate, 20 ps for flip-flops, the latch and the clear. The three kinds added with the latch, the clock gate and the clear were run at their own step and at half of it, on lib/samples/cornereffort_low_vdd.lib with the extracted netlists, at two points of every arc (`python -m cornereffort.second --library lib/samples/cornereffort_low_vdd.lib --cell CELL --corner low_vdd --points 2 --max-step STEP --csv ...`). The table gives the largest change of a measured value.
+
+| cell | kinds | max step (ps) | halved to (ps) | values | worst change (ps) | where |
+|---|---|---|---|---|---|---|
+| dlxtn_1 | latch | 20 | 10 | 16 | 0.116 | GATE_N:Q cell_rise, slew 0.425 ns, load 8.37 fF |
+| dfrtn_1 | flip-flop, clear | 20 | 10 | 12 | 0.211 | RESET_B:Q cell_fall, slew 1.769 ns, load 4.63 fF |
+| dlclkp_4 | clock gate | 5 | 2.5 | 8 | 0.044 | CLK:GCLK cell_fall, slew 0.651 ns, load 76.8 fF |
+
+Every change is under a tenth of the 2 ps floor of the second simulation's bound, so the steps stand.
+
 ## 2. Runs and loads per cell
 
 The counts below come from sweep 20261221T054918Z-d81f9f at nominal (commit 32a5253, `cornereffort sweep` of the six cells on eight cores). reports/runs_nominal.csv, against which `make verify` checks every CI sweep (no change of load count, at most 10% more runs), now holds those of sweep 20261221T144451Z-41d362 (commit 8bc8aed, seven workers), made with the narrowing's safeguards and the fast data edges: 561, 562, 1,239, 2,279, 601 and 496 runs for the six cells in the order of the table, and 318 for the control. The columns marked "full" are those of sweep 20261221T012138Z-452c5d (commit 9e05eef, eight cores), which searched every constraint entry from the full bracket; sweep 20261221T043516Z-85ebeb (commit 7d3dd11) made the same counts. A timing group that leaves side inputs free runs one transient per side state at every point (four for the dfrtn_1 clear, two for each sdfxtp_2 group), and a check that does so runs one search per side state. A pulse width runs one search for each stored value, or four for the RESET_B pulse over the levels of CLK_N and D.
