@@ -320,14 +320,19 @@ def combinational_sides(library, arc):
     return sides
 
 
-def _toggle_side(library, arc, levels, driving, saying):
-    """The related pin drives the output up in phase 1 and down in phase 2; its
-    sense, from the level that drives the output high, must be the written one."""
-    related = arc.related_pin
+def _check_sense(library, arc, driving, saying, levels):
+    """The written sense against the related level that drives the output high."""
     sense = "positive_unate" if driving else "negative_unate"
     if arc.timing_sense in ("positive_unate", "negative_unate") and arc.timing_sense != sense:
         raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label} is "
                           f"{arc.timing_sense}, but {saying} {sense} with {_side_text(levels)}")
+
+
+def _toggle_side(library, arc, levels, driving, saying):
+    """The related pin drives the output up in phase 1 and down in phase 2; its
+    sense, from the level that drives the output high, must be the written one."""
+    related = arc.related_pin
+    _check_sense(library, arc, driving, saying, levels)
     return Side(text=_side_text(levels), initial={**levels, related: 1 - driving},
                 events=((1, related, driving), (2, related, 1 - driving)),
                 measured=((1, "rise"), (2, "fall")), phases=3)
@@ -541,20 +546,16 @@ def clock_gate_sides(library, arc):
         else:
             continue
         second_state = table_state(table, at[1 - start], first)
-        third = table_state(table, at[start], second_state or first)
-        if second_state is None or third != first:
+        if second_state is None or table_state(table, at[start], second_state) != first:
             continue
         outputs = [_evaluate(library, arc, function, {**at[level], **dict(zip(nodes, state))})
                    for level, state in ((start, first), (1 - start, second_state))]
         if outputs[0] == outputs[1]:
             continue
-        edge = "rise" if outputs[1] else "fall"
-        sense = "positive_unate" if (1 - start) == outputs[1] else "negative_unate"
-        if arc.timing_sense in ("positive_unate", "negative_unate") and arc.timing_sense != sense:
-            raise SecondError(f"{library.path}: cell {library.cell} arc {arc.label} is "
-                              f"{arc.timing_sense}, but the statetable makes it {sense} "
-                              f"with {_side_text(levels)}")
-        other = "fall" if edge == "rise" else "rise"
+        # the related level that drives the output high
+        _check_sense(library, arc, (1 - start) if outputs[1] else start,
+                     "the statetable makes it", levels)
+        edge, other = ("rise", "fall") if outputs[1] else ("fall", "rise")
         sides.append(Side(text=_side_text(levels),
                           initial=at[start],
                           events=((1, related, 1 - start), (2, related, start)),

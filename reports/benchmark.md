@@ -172,6 +172,8 @@ At low_vdd the delay runs of dfxtp_1 took 318 s at a 5 ps step (sweep 20261220T0
 | d84b080 | as d21dd52; dfxtp_1 at low_vdd with its constraints, fast data edges, the narrowing's safeguards | 1,113 s (sweep 20261221T150634Z-b5e40e) | 601 s | 45 min 56 s |
 | d03f2ed | as d84b080; the low_vdd and hot sweeps side by side | 1,330 s (sweep 20261221T155313Z-06d8f6) | 600 s | 49 min 17 s |
 | 83e5a52 | as d03f2ed; the two corners beside signoff's run of the nominal library | 1,073 s (sweep 20261221T163923Z-f8069c) | 941 s, failed | 39 min 37 s, failed |
+| 6d6f5d5 | as d84b080 with dlxtn_1 at low_vdd (with its constraints) and hot; the corners' sweeps beside signoff's run of the nominal library, signoff without make's job server | 1,173 s (sweep 20261221T191333Z-d6c101) | 1,123 s | 48 min 26 s |
+| 411c08c | as 6d6f5d5; the corners' sweeps and kit-shift check from the start, beside the unit tests, the nominal sweep and signoff's run | 1,547 s (sweep 20261221T200817Z-ce9fbc) | 520 s | 43 min 55 s |
 
 The runs from 6b878ea on were made on the two cores they are budgeted for, so no projection is needed. The two workers' jobs of 6b878ea summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
 
@@ -190,6 +192,10 @@ The run at d84b080 is the first whose low_vdd sweep carries dfxtp_1's constraint
 The run at d03f2ed took 49 min 17 s. Its nominal sweep, the same code and counts as at d84b080, took 1,330 s against 1,113 s, so the machine simulated about a fifth more slowly than an hour before. The side-by-side corners saved nothing: the low_vdd sweep took 605 s beside the hot one (sweep 20261221T162708Z-e0d1d4), against 460 s alone, because dfxtp_1's job at low_vdd is the longest part of the step and the hot sweep took a share of its core. Signoff's run of the nominal library, on the other hand, leaves a core idle for minutes (its fault builds sweep one cell at a time), so commit 83e5a52 ran the two corners beside it (`make -j3 signoff corner-low_vdd corner-hot`).
 
 That run failed after 39 min 37 s. signoff's faults check inherited make's job server through MAKEFLAGS, so the fault build `make sweep lib CELLS=dfxtp_4` wrote dfxtp_4's library from the old data while the patched netlist was still being swept, and long_output_dfxtp_4 was not caught ("no item of arcs went from pass to fail"). Both changes to the order of `make test` were taken back, so CI runs as at d84b080: the corners one after the other, after signoff's run of the nominal library. On two cores that is 45 min 56 s at the speed of the d84b080 run and about 49 minutes at that of the d03f2ed run, over the budget of 45 minutes (open:ci/budget). dfxtp_1's constraints at low_vdd add about 6 minutes, and the one job that holds them leaves the other worker idle for most of that time, which a split of a cell's constraint searches over free workers (open:sweep/split) would use.
+
+The run at 6d6f5d5 adds dlxtn_1 to the CI sample at low_vdd, with its constraints, and at hot, so that a latch and its second simulation run at the shifted corner on every landing, and the unit tests of the second simulation's latch, clock gate and clear (about 75 s, seven ngspice processes). `make signoff` now runs `signoff run` with make's variables removed (design review C27), so the corners' sweeps ran beside signoff's run of the nominal library as a background job of the recipe. All faults were caught, and the run took 48 min 26 s. Beside the corners signoff's faults check took 1,123 s and its arcs check 89 s, against about 600 s and 42 s alone, and the low_vdd sweep took 1,042 s (sweep 20261221T193352Z-9bac54) against about 460 s alone, so the two shared both cores for 22 minutes while the unit tests had left one core idle for four.
+
+The run at 411c08c starts the corners' sweeps and their kit-shift check at once, in the background, and runs the unit tests, the nominal sweep, `make lib verify` and signoff's run of the nominal library in the foreground. The unit tests took 414 s beside the low_vdd sweep (239 s alone), the nominal sweep 1,547 s, and the background job finished after about 30 minutes (low_vdd sweep 20261221T200122Z-299ed7, 907 s; hot sweep 20261221T201755Z-24fb6b, 275 s), before the nominal sweep. signoff's run of the nominal library then had both cores: faults 520 s, arcs 42 s. The whole run took 43 min 55 s on two cores, inside the budget of 45 minutes by a minute; a machine a fifth slower, as at d03f2ed, would take it over. Its low_vdd kit-shift check of dfxtp_1, dlxtn_1 and the control pooled 12.20% and passed. open:ci/budget left signoff/pending with this run.
 
 ## 4. The two commands on eight cores
 
