@@ -174,6 +174,7 @@ At low_vdd the delay runs of dfxtp_1 took 318 s at a 5 ps step (sweep 20261220T0
 | 83e5a52 | as d03f2ed; the two corners beside signoff's run of the nominal library | 1,073 s (sweep 20261221T163923Z-f8069c) | 941 s, failed | 39 min 37 s, failed |
 | 6d6f5d5 | as d84b080 with dlxtn_1 at low_vdd (with its constraints) and hot; the corners' sweeps beside signoff's run of the nominal library, signoff without make's job server | 1,173 s (sweep 20261221T191333Z-d6c101) | 1,123 s | 48 min 26 s |
 | 411c08c | as 6d6f5d5; the corners' sweeps and kit-shift check from the start, beside the unit tests, the nominal sweep and signoff's run | 1,547 s (sweep 20261221T200817Z-ce9fbc) | 520 s | 43 min 55 s |
+| 8b8e908 | as 411c08c; second.py's planners share their loops, `--max-step` | 1,547 s (sweep 20261221T210243Z-a63536) | 473 s | 44 min 12 s |
 
 The runs from 6b878ea on were made on the two cores they are budgeted for, so no projection is needed. The two workers' jobs of 6b878ea summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
 
@@ -196,6 +197,8 @@ That run failed after 39 min 37 s. signoff's faults check inherited make's job s
 The run at 6d6f5d5 adds dlxtn_1 to the CI sample at low_vdd, with its constraints, and at hot, so that a latch and its second simulation run at the shifted corner on every landing, and the unit tests of the second simulation's latch, clock gate and clear (about 75 s, seven ngspice processes). `make signoff` now runs `signoff run` with make's variables removed (design review C27), so the corners' sweeps ran beside signoff's run of the nominal library as a background job of the recipe. All faults were caught, and the run took 48 min 26 s. Beside the corners signoff's faults check took 1,123 s and its arcs check 89 s, against about 600 s and 42 s alone, and the low_vdd sweep took 1,042 s (sweep 20261221T193352Z-9bac54) against about 460 s alone, so the two shared both cores for 22 minutes while the unit tests had left one core idle for four.
 
 The run at 411c08c starts the corners' sweeps and their kit-shift check at once, in the background, and runs the unit tests, the nominal sweep, `make lib verify` and signoff's run of the nominal library in the foreground. The unit tests took 414 s beside the low_vdd sweep (239 s alone), the nominal sweep 1,547 s, and the background job finished after about 30 minutes (low_vdd sweep 20261221T200122Z-299ed7, 907 s; hot sweep 20261221T201755Z-24fb6b, 275 s), before the nominal sweep. signoff's run of the nominal library then had both cores: faults 520 s, arcs 42 s. The whole run took 43 min 55 s on two cores, inside the budget of 45 minutes by a minute; a machine a fifth slower, as at d03f2ed, would take it over. Its low_vdd kit-shift check of dfxtp_1, dlxtn_1 and the control pooled 12.20% and passed. open:ci/budget left signoff/pending with this run.
+
+The run at 8b8e908, the same arrangement, took 44 min 12 s: the unit tests 488 s beside the low_vdd sweep (20261221T205433Z-4b542d, 1,061 s), the nominal sweep 1,547 s, the hot sweep 317 s (20261221T211339Z-e6caef), signoff's faults check 473 s and its arcs check 38 s. Two runs within 17 s of each other put the figure for a two-core machine of this speed at 44 minutes.
 
 ## 4. The two commands on eight cores
 
