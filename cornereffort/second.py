@@ -600,12 +600,8 @@ def clear_sides(library, arc):
                           f"of {', '.join(others)} stores a 1 with the clear released")
 
     sides = []
-    for levels in _levels([clock] + others):
-        released = {**levels, related: release}
-        asserted = {**levels, related: 1 - release}
-        if arc.when and not all(_evaluate(library, arc, arc.when, state)
-                                for state in (released, asserted)):
-            continue
+    for levels, at in _side_levels(library, arc):
+        released, asserted = at[release], at[1 - release]
         if not _released(library, arc, group, [released]):
             continue
         if not _evaluate(library, arc, group["clear"], asserted) or \
@@ -736,7 +732,7 @@ def phase_length(library, arc, point):
     same output, so that a state stored through another arc has settled too."""
     delay = transition = 0.0
     for other in library.arcs:
-        if other.pin != arc.pin and other is not arc:
+        if other.pin != arc.pin:
             continue
         written = {name: other.lookup(name, point) * library.time_unit for name in other.tables}
         delay = max([delay] + [abs(written[name]) for name in ("cell_rise", "cell_fall")
