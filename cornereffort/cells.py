@@ -66,6 +66,7 @@ class Check:
     when: str | None = None
     held: tuple = ()
     free: tuple = ()
+    histories: tuple = ()       # what the cell went through before, the bench's own first
 
     @property
     def label(self):
@@ -138,8 +139,11 @@ DFRTN_1 = Cell(
           Arc("RESET_B", "Q", "clear", "positive_unate", free=("CLK_N", "D"))),
     checks=(Check("D", "CLK_N", "setup_falling", BOTH, held=(("RESET_B", 1),)),
             Check("D", "CLK_N", "hold_falling", BOTH, held=(("RESET_B", 1),)),
-            Check("RESET_B", "CLK_N", "recovery_falling", ("rise",), held=(("D", 1),)),
-            Check("RESET_B", "CLK_N", "removal_falling", ("rise",), held=(("D", 1),)),
+            # a clear held while the clock runs charges nodes that float under clear
+            Check("RESET_B", "CLK_N", "recovery_falling", ("rise",), held=(("D", 1),),
+                  histories=("dc", "clocked")),
+            Check("RESET_B", "CLK_N", "removal_falling", ("rise",), held=(("D", 1),),
+                  histories=("dc", "clocked")),
             Check("CLK_N", "CLK_N", "min_pulse_width", BOTH, held=(("RESET_B", 1),)),
             Check("RESET_B", "RESET_B", "min_pulse_width", ("fall",), free=("CLK_N", "D"))),
 )
@@ -183,8 +187,10 @@ DLXTN_1 = Cell(
     functions={"Q": "IQ"},
     arcs=(Arc("GATE_N", "Q", "falling_edge", "non_unate", data="D"),
           Arc("D", "Q", "combinational", "positive_unate", held=(("GATE_N", 0),))),
-    checks=(Check("D", "GATE_N", "setup_rising", BOTH),
-            Check("D", "GATE_N", "hold_rising", BOTH),
+    # a GATE_N pulse before the latch is opened moves its setup and hold by up to
+    # 7 ps at nominal, either way (reports/constraints_histories.md)
+    checks=(Check("D", "GATE_N", "setup_rising", BOTH, histories=("dc", "clocked")),
+            Check("D", "GATE_N", "hold_rising", BOTH, histories=("dc", "clocked")),
             Check("GATE_N", "GATE_N", "min_pulse_width", ("fall",))),
 )
 
@@ -203,8 +209,9 @@ DLCLKP_4 = Cell(
                     "GCLK": (("clock_gate_out_pin", "true"),
                              ("state_function", "(CLK*M0)"))},
     internal=("M0",),
-    checks=(Check("GATE", "CLK", "setup_rising", BOTH),
-            Check("GATE", "CLK", "hold_rising", BOTH),
+    # so does a CLK pulse before the gate's latch is opened, by up to 4 ps
+    checks=(Check("GATE", "CLK", "setup_rising", BOTH, histories=("dc", "clocked")),
+            Check("GATE", "CLK", "hold_rising", BOTH, histories=("dc", "clocked")),
             Check("CLK", "CLK", "min_pulse_width", ("fall",))),
 )
 

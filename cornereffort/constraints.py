@@ -25,6 +25,11 @@ START = 0.2e-9
 OPTIONS = "method=gear reltol=1e-4 trtol=1"
 MAX_STEP = 20e-12
 
+# What the cell went through before the measured edges. While RESET_B holds
+# the clear, nodes of the series stacks that it gates float, and a clock pulse
+# under clear charges them, so a cell in use can start from either.
+HISTORIES = ("dc", "clocked")
+
 RELATED_EDGE = {"setup_rising": True, "hold_rising": True, "setup_falling": False,
                 "hold_falling": False, "recovery_rising": True, "removal_rising": True,
                 "recovery_falling": False, "removal_falling": False}
@@ -32,6 +37,14 @@ RELATED_EDGE = {"setup_rising": True, "hold_rising": True, "setup_falling": Fals
 
 class ConstraintError(RuntimeError):
     pass
+
+
+class StateError(ConstraintError):
+    """A history that left the output away from its old level before the measured edges."""
+
+    def __init__(self, text, volts):
+        super().__init__(text)
+        self.volts = volts
 
 
 # ==============================================================================
@@ -43,6 +56,7 @@ class Sequence:
         self.vdd = bench.vdd
         self.thresholds = bench.thresholds
         self.stimulus = bench.stimulus(levels, what)
+        self.what = what
         self.window = window
         self.cursor = START
 
@@ -157,12 +171,15 @@ class Constraints:
         self.runs = 0
         self.searches = 0
         self.warm = 0
+        self.confirmed = 0
         self.max_step = MAX_STEP
         self.options = bench.corner.constraint_options or OPTIONS
 
     def counts(self):
-        """Runs, searches, and searches found from a narrow bracket next to a guess, so far."""
-        return {"runs": self.runs, "searches": self.searches, "warm": self.warm}
+        """Runs, searches, searches found from a narrow bracket next to a guess, and
+        histories run at another history's two ends, so far."""
+        return {"runs": self.runs, "searches": self.searches, "warm": self.warm,
+                "confirmed": self.confirmed}
 
     def window(self):
         return self.bench.settle(self.load)
@@ -172,46 +189,73 @@ class Constraints:
         return self.bench.simulate(sequence.stimulus, self.load, stop, [output],
                                    self.max_step, self.options)
 
-    def what(self, check, edge, slews, state):
+    def what(self, check, edge, slews, state, history):
         text = ", ".join(f"{pin}={level}" for pin, level in state.items())
         slew_text = ", ".join(f"{slew:.6g}" for slew in slews)
         return (f"{self.cell.name} at {self.bench.corner.name}, {check.label} {edge}"
-                + (f" ({text})" if text else "") + f", slews ({slew_text}) ns")
+                + (f" ({text})" if text else "") + f", slews ({slew_text}) ns, "
+                + history_text(history, check.related_pin))
 
     # ==========================================================================
-    # Search over side states
+    # Search over side states and histories
     # ==========================================================================
     def value(self, check, edge, slews, table=None, at=None):
-        """Constraint (ns) of one table entry: the largest over the side states.
+        """Constraint (ns) of one table entry, the largest over the side states and
+        histories: (value, side state, search result, history).
 
         With a table and the entry's position in it, every search starts from
-        the values that the table's earlier entries found at the same side state.
+        the values that the table's earlier entries found at the same side state
+        and history. A history after the first is run at the two offsets where
+        the first one's search ended, and searched in full only where an outcome
+        differs there.
         """
         results = []
         start = search.half_width([s * 1e-9 for s in slews], self.bench.delay_ref)
-        lower = 0.0 if check.timing_type == "min_pulse_width" else None
-        for state, what, measure_at in self.probes(check, edge, slews):
-            key = tuple(sorted(state.items()))
-            near = table.near(key, at) if table else None
-            try:
-                found = search.find(measure_at, start, self.degrade, what, lower=lower,
-                                    near=near, timed=table.timed(key) if table else True)
-            except search.SearchError as error:
-                raise ConstraintError(str(error)) from None
-            self.searches += 1
-            self.warm += found.warm
-            if table:
-                table.found.setdefault(key, {})[at] = found.value
-                table.delays.setdefault(key, found.reference is not None)
-            results.append((found.value * 1e9, state, found))
+        first, *others = self.histories(check)
+        probes = {history: self.probes(check, edge, slews, history)
+                  for history in (first, *others)}
+        for position, (state, what, measure_at) in enumerate(probes[first]):
+            found = self.search(check, measure_at, start, what, table_key(state, first), table,
+                                at)
+            results.append((found.value * 1e9, state, found, first))
+            for history in others:
+                _, what, measure_at = probes[history][position]
+                passing, failing, known = search.confirm(measure_at, found, start,
+                                                         self.degrade)
+                self.confirmed += 1
+                if passing and not failing:
+                    if table:
+                        table.found.setdefault(table_key(state, history), {})[at] = found.value
+                    continue
+                again = self.search(check, measure_at, start, what, table_key(state, history),
+                                    table, at, known)
+                results.append((again.value * 1e9, state, again, history))
         return worst(results)
 
-    def outcomes(self, check, edge, slews, offsets):
+    def search(self, check, measure_at, start, what, key, table=None, at=None, known=None):
+        """One full or warm-started search, kept in the table under its key (side state
+        and history)."""
+        lower = 0.0 if check.timing_type == "min_pulse_width" else None
+        near = table.near(key, at) if table else None
+        try:
+            found = search.find(measure_at, start, self.degrade, what, lower=lower, near=near,
+                                timed=table.timed(key) if table else True, known=known)
+        except search.SearchError as error:
+            raise ConstraintError(str(error)) from None
+        self.searches += 1
+        self.warm += found.warm
+        if table:
+            table.found.setdefault(key, {})[at] = found.value
+            table.delays.setdefault(key, found.reference is not None)
+        return found
+
+    def outcomes(self, check, edge, slews, offsets, history=None):
         """Pass or fail at each offset (s) of one entry, for every side state that moves
         the output: (state, offset, passes, sample, the delay limit or None)."""
         rows = []
         start = search.half_width([s * 1e-9 for s in slews], self.bench.delay_ref)
-        for state, what, measure_at in self.probes(check, edge, slews):
+        for state, what, measure_at in self.probes(check, edge, slews,
+                                                   history or self.histories(check)[0]):
             relaxed = measure_at(start)
             if not relaxed.reached:
                 raise ConstraintError(f"{what}: the relaxed end of the bracket fails")
@@ -222,19 +266,49 @@ class Constraints:
                              sample, limit))
         return rows
 
-    def probes(self, check, edge, slews):
+    def history_rows(self, check, edge, slews, first, second):
+        """HistoryRow of every side state of one entry, for the history study."""
+        rows = []
+        start = search.half_width([s * 1e-9 for s in slews], self.bench.delay_ref)
+        pairs = zip(self.probes(check, edge, slews, first),
+                    self.probes(check, edge, slews, second))
+        for (state, what, measure_first), (_, other, measure_second) in pairs:
+            row = HistoryRow(check.label, edge, tuple(slews), state)
+            before = self.runs
+            try:
+                found = self.search(check, measure_first, start, what,
+                                    table_key(state, first))
+                row.value, row.failing = found.value, found.failing
+            except StateError as error:
+                row.first_volts = error.volts
+            if row.value is not None:
+                try:
+                    passing, failing, known = search.confirm(measure_second, found, start,
+                                                             self.degrade)
+                    row.second_passes, row.second_fails = passing, not failing
+                    if row.differs:
+                        again = self.search(check, measure_second, start, other,
+                                            table_key(state, second), known=known)
+                        row.second_value = again.value
+                except StateError as error:
+                    row.second_volts = error.volts
+            row.runs = self.runs - before
+            rows.append(row)
+        return rows
+
+    def probes(self, check, edge, slews, history):
         """(side state, its name, measure function) of every side state that moves the
         output; an error where none does."""
         found = []
         for state in check.side_states:
             for captured in self.captured_values(check, state):
-                what = self.what(check, edge, slews, {**state, **captured})
-                measure_at = self.probe(check, edge, slews, state, captured, what)
+                what = self.what(check, edge, slews, {**state, **captured}, history)
+                measure_at = self.probe(check, edge, slews, state, captured, what, history)
                 if measure_at is not None:
                     found.append(({**state, **captured}, what, measure_at))
         if not found:
-            raise ConstraintError(f"{self.what(check, edge, slews, {})}: no side state "
-                                  f"moves the output")
+            raise ConstraintError(f"{self.what(check, edge, slews, {}, history)}: no side "
+                                  f"state moves the output")
         return found
 
     def captured_values(self, check, state):
@@ -251,10 +325,24 @@ class Constraints:
         clear = self.cell.state.get("clear")
         return clear.lstrip("!") if clear else None
 
-    def probe(self, check, edge, slews, state, captured, what):
+    def histories(self, check):
+        """The check's histories, its bench's own where the cell table names none."""
+        if check.histories:
+            return check.histories
+        # a flip-flop's data pins and every pulse width store their old state by edges
+        flop_data = self.cell.state.get("group") == "ff" and \
+            check.timing_type.startswith(("setup", "hold"))
+        return ("clocked",) if flop_data or check.timing_type == "min_pulse_width" else ("dc",)
+
+    def probe(self, check, edge, slews, state, captured, what, history):
         group = self.cell.state.get("group")
         rising = edge == "rise"
+        if history not in HISTORIES:
+            raise BenchError(f"{what}: no history {history!r} (known: {', '.join(HISTORIES)})")
         if check.timing_type == "min_pulse_width":
+            # a pulse width's bench stores its old state by edges of its own
+            if history != "clocked":
+                raise BenchError(f"{what}: a pulse width has no history but its own")
             if check.pin == self.reset_pin():
                 return self.clear_pulse(check, rising, slews[0], state, what)
             if group == "ff":
@@ -265,14 +353,14 @@ class Constraints:
             if group == "statetable":
                 return self.gate_pulse(check, rising, slews[0], state, captured["stored"], what)
         elif check.timing_type.startswith(("recovery", "removal")):
-            return self.reset_release(check, slews, state, what)
+            return self.reset_release(check, slews, state, what, history)
         elif check.timing_type.startswith(("setup", "hold")):
             if group == "ff":
-                return self.flop_data(check, rising, slews, state, what)
+                return self.flop_data(check, rising, slews, state, what, history)
             if group == "latch":
-                return self.latch_data(check, rising, slews, state, what)
+                return self.latch_data(check, rising, slews, state, what, history)
             if group == "statetable":
-                return self.gate_enable(check, rising, slews, state, what)
+                return self.gate_enable(check, rising, slews, state, what, history)
         raise BenchError(f"{what}: no bench for {check.timing_type} on a {group} cell")
 
     # ==========================================================================
@@ -296,21 +384,40 @@ class Constraints:
     def sequence(self, levels, what):
         return Sequence(self.bench, levels, what, self.window())
 
-    def pair(self, sequence, check, slews, offset, related_first, related_high, pin_high):
-        """The related and the constrained edge at the offset, after the set-up; one run."""
+    def pulse_related(self, sequence, pin, history):
+        """The clocked history: the related pin away from its level and back, each edge
+        settled before the next."""
+        if history == "clocked":
+            rest = sequence.stimulus.level(pin) > 0
+            sequence.prep(pin, not rest)
+            sequence.prep(pin, rest)
+
+    def pair(self, sequence, check, slews, offset, related_first, related_high, pin_high, old):
+        """The related and the constrained edge at the offset, after the set-up; one run.
+
+        The output must sit at its old level when the first of the two edges
+        starts, or the history has not set the state that the check changes.
+        """
         lead = self.lead(slews)
         begin = sequence.cursor + lead
         related_at, pin_at = self.order(offset, begin, related_first)
         related_start = sequence.edge(check.related_pin, related_at, slews[0], related_high)
         pin_start = sequence.edge(check.pin, pin_at, slews[1], pin_high)
         stop = max(related_at, pin_at) + lead + sequence.window
-        run = self.simulate(sequence, stop, self.cell.outputs[0])
-        return run, Placed(related_at, related_start, pin_at, pin_start, stop)
+        output = self.cell.outputs[0]
+        run = self.simulate(sequence, stop, output)
+        placed = Placed(related_at, related_start, pin_at, pin_start, stop)
+        volts = float(np.interp(placed.first_start, run["time"], run[output.lower()]))
+        if abs(volts - old * self.bench.vdd) > SETTLE_SHARE * self.bench.vdd:
+            raise StateError(f"{sequence.what}, offset {offset * 1e12:.1f} ps: {output} at "
+                             f"{volts:.3f} V before the measured edges, not at its old level "
+                             f"{old}", volts)
+        return run, placed
 
     # ==========================================================================
     # Flip-flop data pins
     # ==========================================================================
-    def flop_data(self, check, rising, slews, state, what):
+    def flop_data(self, check, rising, slews, state, what, history):
         clock, output, pin = check.related_pin, self.cell.outputs[0], check.pin
         active = RELATED_EDGE[check.timing_type]
         new, old = int(rising), int(not rising)
@@ -324,14 +431,17 @@ class Constraints:
         target = captured_new if setup else captured_old
 
         def measure_at(offset):
-            # store the value the measured edge must change
+            # store the value the measured edge must change; from the DC point
+            # the feedback loop picks a value of its own, which pair refuses
             stored = old if setup else new
             sequence = self.sequence({**levels, clock: int(not active), pin: stored}, what)
-            sequence.prep(clock, active)
-            sequence.prep(clock, not active, settle=setup)
+            if history == "clocked":
+                sequence.prep(clock, active)
+                sequence.prep(clock, not active, settle=setup)
             if not setup:
                 sequence.prep(pin, bool(old))
-            run, at = self.pair(sequence, check, slews, offset, not setup, active, rising)
+            run, at = self.pair(sequence, check, slews, offset, not setup, active, rising,
+                                1 - target)
             return moved(self.bench, run, output, bool(target), at.related, at.related_start,
                          at.stop)
         return measure_at
@@ -339,7 +449,7 @@ class Constraints:
     # ==========================================================================
     # Reset release
     # ==========================================================================
-    def reset_release(self, check, slews, state, what):
+    def reset_release(self, check, slews, state, what, history):
         clock, output, reset = check.related_pin, self.cell.outputs[0], check.pin
         active = RELATED_EDGE[check.timing_type]
         asserted = self.asserted(reset)
@@ -349,8 +459,9 @@ class Constraints:
             # the clear holds the output low from the start, so no clock edge stores it
             sequence = self.sequence({**self.cell.levels, **state, clock: int(not active),
                                       reset: asserted}, what)
+            self.pulse_related(sequence, clock, history)
             run, at = self.pair(sequence, check, slews, offset, not recovery, active,
-                                not asserted)
+                                not asserted, 0)
             if recovery:
                 return moved(self.bench, run, output, True, at.related, at.related_start, at.stop)
             return stayed(self.bench, run, output, False, at.first_start, at.stop)
@@ -359,7 +470,7 @@ class Constraints:
     # ==========================================================================
     # Latch data pin and clock gate enable
     # ==========================================================================
-    def latch_data(self, check, rising, slews, state, what):
+    def latch_data(self, check, rising, slews, state, what, history):
         enable, output, pin = check.related_pin, self.cell.outputs[0], check.pin
         closing = RELATED_EDGE[check.timing_type]
         new, old = int(rising), int(not rising)
@@ -369,13 +480,14 @@ class Constraints:
             # the latch is open from the start, so the output follows the data
             sequence = self.sequence({**self.cell.levels, **state, enable: int(not closing),
                                       pin: old}, what)
-            run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising)
+            self.pulse_related(sequence, enable, history)
+            run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising, old)
             if setup:
                 return moved(self.bench, run, output, bool(new), at.pin, at.pin_start, at.stop)
             return stayed(self.bench, run, output, bool(old), at.first_start, at.stop)
         return measure_at
 
-    def gate_enable(self, check, rising, slews, state, what):
+    def gate_enable(self, check, rising, slews, state, what, history):
         clock, output, pin = check.related_pin, self.cell.outputs[0], check.pin
         closing = RELATED_EDGE[check.timing_type]
         new, old = int(rising), int(not rising)
@@ -386,7 +498,8 @@ class Constraints:
             # the latch is open while the clock is low, so it holds the old enable
             sequence = self.sequence({**self.cell.levels, **state, clock: int(not closing),
                                       pin: old}, what)
-            run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising)
+            self.pulse_related(sequence, clock, history)
+            run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising, 0)
             if enabled:
                 return moved(self.bench, run, output, True, at.related, at.related_start, at.stop)
             return stayed(self.bench, run, output, False, at.first_start, at.stop)
@@ -481,7 +594,8 @@ class Constraints:
 
 
 class Table:
-    """Values (s) found so far in one constraint table, per side state, in row order."""
+    """Values (s) found so far in one constraint table, per side state and history, in row
+    order."""
 
     def __init__(self, index_1, index_2):
         self.index_1, self.index_2 = list(index_1), list(index_2)
@@ -524,6 +638,15 @@ class Placed:
         return min(self.related_start, self.pin_start)
 
 
+def table_key(state, history):
+    return tuple(sorted(state.items())) + (("history", history),)
+
+
+def history_text(history, pin):
+    return {"dc": "from the DC operating point",
+            "clocked": f"after a {pin} pulse"}.get(history, f"history {history!r}")
+
+
 def worst(results):
     """The largest constraint of the side states; a tie keeps the first."""
     best = max(range(len(results)), key=lambda position: results[position][0])
@@ -533,11 +656,9 @@ def worst(results):
 # ==============================================================================
 # One point of chosen checks, for studies
 # ==============================================================================
-def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
-          delay_settings=False, state=None, offsets=None, options=None, max_step=None):
-    """Constraints of the named checks at one slew point, each with its run count;
-    with offsets (s), the outcome at each offset instead of a search. options and
-    max_step (s) replace the constraint runs' simulator settings."""
+def study_bench(cell_name, corner_name, labels, mode="extracted", root=".", state=None):
+    """A loaded, calibrated bench of one cell for studies: (run id, corner, checks,
+    constraints at the sweep's load)."""
     root = Path(root).resolve()
     cell = cells.lookup(cell_name)
     corner = corners.corner(corner_name, root / "corners.toml")
@@ -562,7 +683,21 @@ def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
     if missing:
         raise ConstraintError(f"{cell.name}: no check {', '.join(missing)}")
     # the first arc's smallest load, as in the sweep
-    found = Constraints(bench, 0.0, loads[0])
+    return run, corner, checks, Constraints(bench, 0.0, loads[0])
+
+
+def degrade_of(corner, cell, check):
+    return kit.read_number(corner.header.file, cell.name, check.pin, check.related_pin,
+                           check.timing_type, "violation_delay_degrade_pct") / 100
+
+
+def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
+          delay_settings=False, state=None, offsets=None, options=None, max_step=None):
+    """Constraints of the named checks at one slew point, each with its run count;
+    with offsets (s), the outcome at each offset instead of a search. options and
+    max_step (s) replace the constraint runs' simulator settings."""
+    run, corner, checks, found = study_bench(cell_name, corner_name, labels, mode, root, state)
+    bench = found.bench
     if delay_settings:
         found.options, found.max_step = bench.options, bench.max_step
     found.options = options or found.options
@@ -570,21 +705,72 @@ def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
     rows = []
     for check in checks:
         for edge in check.edges:
-            found.degrade = kit.read_number(corner.header.file, cell.name, check.pin,
-                                            check.related_pin, check.timing_type,
-                                            "violation_delay_degrade_pct") / 100
+            found.degrade = degrade_of(corner, found.cell, check)
             point = slews[:2 if check.pin != check.related_pin else 1]
             if offsets:
                 rows.extend((check.label, edge, *row)
                             for row in found.outcomes(check, edge, point, offsets))
                 continue
             before = found.runs
-            value, state, result = found.value(check, edge, point)
+            value, state, result, _ = found.value(check, edge, point)
             rows.append((check.label, edge, value, state, found.runs - before, result))
     return run, rows
 
 
+@dataclasses.dataclass
+class HistoryRow:
+    """One side state of one table entry from two histories (values in s)."""
+    check: str
+    edge: str
+    slews: tuple
+    state: dict
+    value: float | None = None          # the first history's passing end
+    failing: float | None = None        # and its failing end
+    first_volts: float | None = None    # output where the first history set no old state
+    second_passes: bool | None = None   # the second history at the passing end
+    second_fails: bool | None = None    # and at the failing end
+    second_volts: float | None = None
+    second_value: float | None = None   # its own search, where an outcome differs
+    runs: int = 0
+
+    @property
+    def differs(self):
+        return self.second_passes is not None and \
+            not (self.second_passes and self.second_fails)
+
+
+def grid_corners(corner, cell, check, edge):
+    """The slews (ns) of the four corners of a constraint table, two ends of a pulse width."""
+    table = kit.read_table(corner.header.file, cell.name, check.pin, check.related_pin,
+                           f"{edge}_constraint", check.timing_type)
+    ends = [table.index_1[0], table.index_1[-1]]
+    if not table.index_2:
+        return [(a,) for a in ends]
+    return [(a, b) for a in ends for b in (table.index_2[0], table.index_2[-1])]
+
+
+def history_study(cell_name, corner_name, labels, pair, slews=None, mode="extracted", root="."):
+    """Each check from two histories, by the sweep's comparison: the first searched,
+    the second run at the two ends where that search ended and searched in full
+    only where an outcome differs. A history that leaves the output away from its
+    old level gives that level as a result. Points are the table's grid corners
+    unless slews are given."""
+    first, second = pair
+    run, corner, checks, found = study_bench(cell_name, corner_name, labels, mode, root)
+    rows = []
+    for check in checks:
+        for edge in check.edges:
+            found.degrade = degrade_of(corner, found.cell, check)
+            points = [tuple(point[:2 if check.pin != check.related_pin else 1])
+                      for point in slews] if slews else grid_corners(corner, found.cell, check,
+                                                                      edge)
+            for point in points:
+                rows.extend(found.history_rows(check, edge, list(point), first, second))
+    return run, rows
+
+
 MAX_OFFSETS = 200
+SLEWS = "0.01,0.01"
 
 
 def offset_range(text):
@@ -607,7 +793,8 @@ def main(arguments=None):
                                      description="constraints of chosen checks at one point")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--corner", default="nominal")
-    parser.add_argument("--slews", default="0.01,0.01", help="related,constrained (ns)")
+    parser.add_argument("--slews", default=None,
+                        help=f"related,constrained (ns), default {SLEWS}")
     parser.add_argument("--check", action="append", required=True,
                         help="a check's label, e.g. 'RESET_B recovery_falling CLK_N'")
     parser.add_argument("--state", default="", help="side inputs to hold, e.g. SCD=1")
@@ -619,7 +806,13 @@ def main(arguments=None):
                         help="maximum time step of the constraint runs (ps)")
     parser.add_argument("--offsets", default=None,
                         help="FIRST:LAST:STEP in ps: the outcome at each offset, no search")
+    parser.add_argument("--histories", default=None,
+                        help="FIRST,SECOND: each check from both histories (dc, clocked) at "
+                             "the four grid corners of its tables, or at --slews")
     options = parser.parse_args(arguments)
+    if options.histories:
+        return histories_main(parser, options)
+    options.slews = options.slews or SLEWS
     slews = [float(value) for value in options.slews.split(",")]
     state = {pin: int(level) for pin, level in
              (item.split("=") for item in options.state.split(",") if item)}
@@ -657,6 +850,48 @@ def main(arguments=None):
         reference = f"{result.reference * 1e12:.1f}" if result.reference else "-"
         print(f"{label:<36} {edge:<5} {value * 1e3:>10.1f} {runs:>5} {result.doublings:>9} "
               f"{reference:>14}  {state}")
+    return 0
+
+
+def histories_main(parser, options):
+    pair = options.histories.split(",")
+    if len(pair) != 2 or pair[0] == pair[1] or not set(pair) <= set(HISTORIES):
+        parser.error(f"--histories {options.histories!r}: two of {', '.join(HISTORIES)}")
+    if options.offsets or options.state or options.delay_settings or options.options or \
+            options.max_step:
+        parser.error("--histories takes only --cell, --corner, --check and --slews")
+    slews = [[float(value) for value in options.slews.split(",")]] if options.slews else None
+    try:
+        run, rows = history_study(options.cell, options.corner, options.check, pair, slews)
+    except (ConstraintError, BenchError, EngineError, ValueError, OSError) as error:
+        print(f"python -m cornereffort.constraints: {error}", file=sys.stderr)
+        return 1
+    first, second = pair
+    print(f"study {run}: {options.cell} at {options.corner}, histories {first} then {second}, "
+          f"constraint settings")
+    print(f"{'check':<36} {'edge':<5} {'slews (ns)':<11} {first + ' (ps)':>12} "
+          f"{'fails (ps)':>10} {second + ' there':>14} {second + ' (ps)':>12} {'runs':>5}  "
+          f"side state")
+
+    def volts(value):
+        return f"Q {value:.3f} V"
+
+    for row in rows:
+        slew_text = ",".join(f"{slew:g}" for slew in row.slews)
+        if row.value is None:
+            own, failing = volts(row.first_volts), "-"
+        else:
+            own, failing = f"{row.value * 1e12:.1f}", f"{row.failing * 1e12:.1f}"
+        if row.second_volts is not None:
+            there, value = volts(row.second_volts), "-"
+        elif row.second_passes is None:
+            there, value = "-", "-"
+        else:
+            there = f"{'pass' if row.second_passes else 'fail'}/" \
+                    f"{'fail' if row.second_fails else 'pass'}"
+            value = f"{row.second_value * 1e12:.1f}" if row.second_value is not None else "same"
+        print(f"{row.check:<36} {row.edge:<5} {slew_text:<11} {own:>12} {failing:>10} "
+              f"{there:>14} {value:>12} {row.runs:>5}  {row.state}")
     return 0
 
 

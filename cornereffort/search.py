@@ -54,7 +54,7 @@ def _ps(value):
     return f"{value * 1e12:.1f} ps"
 
 
-def find(measure, start, degrade, what, lower=None, near=None, timed=True):
+def find(measure, start, degrade, what, lower=None, near=None, timed=True, known=None):
     """Least offset that passes, with fails below it.
 
     measure(offset) gives a Sample. The full bracket is [-h, h], or [lower, h]
@@ -72,9 +72,10 @@ def find(measure, start, degrade, what, lower=None, near=None, timed=True):
     still measured at the full bracket's upper end h, because a narrow
     bracket's own upper end can already be pushed out. timed=False says that
     the outcome has no delay, as an earlier search of the same bench found, so
-    a narrow bracket runs no reference.
+    a narrow bracket runs no reference. known holds samples already run,
+    by offset, which are not run again.
     """
-    samples = {}
+    samples = dict(known or {})
 
     def sample(offset):
         if offset not in samples:
@@ -86,7 +87,7 @@ def find(measure, start, degrade, what, lower=None, near=None, timed=True):
         if warm is not None:
             good, bad, reference, widenings = warm
             return _narrow(sample, samples, good, bad, reference, degrade, what, doublings=0,
-                           warm=True, widenings=widenings)
+                           warm=True, widenings=widenings, seeded=len(known or {}))
 
     # full bracket
     h = start
@@ -107,7 +108,29 @@ def find(measure, start, degrade, what, lower=None, near=None, timed=True):
                 f"{'passing' if upper_passes else 'failing'}")
         h *= 2
     return _narrow(sample, samples, h, low, reference, degrade, what, doublings=doubling,
-                   warm=False)
+                   warm=False, seeded=len(known or {}))
+
+
+def confirm(measure, found, start, degrade):
+    """Outcomes of another history where a search ended: (passes at the passing end,
+    passes at the failing end, samples by offset).
+
+    The other history runs at the two ends of the found bracket, and first at
+    the relaxed end h where the search had a reference, because its own delay
+    there is the one its push-out is judged against. A relaxed end that fails
+    passes nowhere. The samples can seed a full search of that history.
+    """
+    samples = {}
+    reference = None
+    if found.reference is not None:
+        samples[start] = measure(start)
+        if not samples[start].reached:
+            return False, False, samples
+        reference = samples[start].delay
+    for offset in (found.value, found.failing):
+        samples[offset] = measure(offset)
+    return (passes(samples[found.value], reference, degrade),
+            passes(samples[found.failing], reference, degrade), samples)
 
 
 def _warm_bracket(sample, start, degrade, lower, guess, step, timed=True):
@@ -182,8 +205,9 @@ def beside(mine, other, at):
 
 
 def _narrow(sample, samples, good, bad, reference, degrade, what, doublings, warm,
-            widenings=0):
-    """Regula falsi and bisection from a bracket whose good end passes and bad end fails."""
+            widenings=0, seeded=0):
+    """Regula falsi and bisection from a bracket whose good end passes and bad end fails;
+    runs counts the samples beyond the seeded ones."""
     # A failing run's push-out counts at most as far over the limit as the
     # limit lies over the reference. Past a cliff (4.0 ns against 1.0 ns at
     # the dfrtn_1 RESET_B pulse width at low_vdd) the true excess would pin
@@ -226,7 +250,7 @@ def _narrow(sample, samples, good, bad, reference, degrade, what, doublings, war
             kept = "good"
         widths.append(good - bad)
     return Found(value=good, failing=bad, reference=reference, doublings=doublings,
-                 steps=steps, runs=len(samples), warm=warm, widenings=widenings)
+                 steps=steps, runs=len(samples) - seeded, warm=warm, widenings=widenings)
 
 
 def passes(found, reference, degrade):

@@ -173,9 +173,13 @@ def check_values(content, path):
         for edge in ("rise", "fall"):
             table = check.get(f"{edge}_constraint") if isinstance(check, dict) else None
             if isinstance(table, dict):
-                _check_table(table.get("values"),
-                             f"{path}: {check.get('pin')} {check.get('timing_type')} "
-                             f"{edge}_constraint", False)
+                where = f"{path}: {check.get('pin')} {check.get('timing_type')} " \
+                        f"{edge}_constraint"
+                _check_table(table.get("values"), where, False)
+                # every entry names the history it was searched from
+                if "history" not in table:
+                    raise StoreError(f"{where} has no history (swept before histories were "
+                                     f"recorded)")
 
 
 # ==============================================================================

@@ -221,7 +221,8 @@ def check_tables(bench, corner, load):
         started, before = time.time(), constraints.counts()
         entry = {"pin": check.pin, "related_pin": check.related_pin,
                  "timing_type": check.timing_type, "when": check.when,
-                 "side_states": list(check.side_states), "load": load}
+                 "side_states": list(check.side_states),
+                 "histories": list(constraints.histories(check)), "load": load}
         for edge in check.edges:
             kit_table = kit.read_table(corner.header.file, cell.name, check.pin,
                                        check.related_pin, f"{edge}_constraint", check.timing_type)
@@ -232,14 +233,16 @@ def check_tables(bench, corner, load):
             points = [[(a, b) for b in index_2] if index_2 else [(a,)] for a in index_1]
             # the fixed row order, each search warm-started from the entries before it
             found = Table(index_1, index_2)
-            tables = {name: [] for name in ("values", "side_state", "runs", "searches", "warm")}
+            tables = {name: [] for name in ("values", "side_state", "history", "runs",
+                                            "searches", "warm", "confirmed")}
             for i, row in enumerate(points):
                 for table in tables.values():
                     table.append([])
                 for j, slews in enumerate(row):
                     earlier = constraints.counts()
-                    value, state, _ = constraints.value(check, edge, list(slews), found, (i, j))
-                    figures = {"values": value, "side_state": state,
+                    value, state, _, history = constraints.value(check, edge, list(slews), found,
+                                                                 (i, j))
+                    figures = {"values": value, "side_state": state, "history": history,
                                **{name: count - earlier[name]
                                   for name, count in constraints.counts().items()}}
                     for name, figure in figures.items():
@@ -252,7 +255,7 @@ def check_tables(bench, corner, load):
         done = {name: count - before[name] for name, count in constraints.counts().items()}
         _say(f"{cell.short} {corner.name}: {check.label}, {done['runs']} runs, "
              f"{done['searches']} searches, {done['warm']} from a neighbour, "
-             f"{time.time() - started:.1f} s")
+             f"{done['confirmed']} histories run at two ends, {time.time() - started:.1f} s")
     return entries
 
 

@@ -2,17 +2,19 @@
 # test_constraints.py    constraint benches on a fake flip-flop and latch
 # ------------------------------------------------------------------------------
 import dataclasses
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from cornereffort import constraints, search
+from cornereffort import constraints, corners, search, sweep
 from cornereffort.constraints import Constraints, Sequence
 from cornereffort.search import Sample
 
 from test_bench import MID, NS, SKEWED, SKY130, VDD, crossings, fake_bench, input_corners
 
+ROOT = Path(__file__).resolve().parents[1]
 SETUP = 0.083 * NS
 HOLD = -0.031 * NS
 DELAY = 0.30 * NS
@@ -217,8 +219,8 @@ def test_flop_setup_and_hold_found(edge, slews):
     made = window_bench("dfxtp_1")
     checks = {check.timing_type: check for check in made.cell.checks}
     found = Constraints(made, 0.1, 0.0005)
-    setup, _, _ = found.value(checks["setup_rising"], edge, list(slews))
-    hold, _, _ = found.value(checks["hold_rising"], edge, list(slews))
+    setup, _, _, _ = found.value(checks["setup_rising"], edge, list(slews))
+    hold, _, _, _ = found.value(checks["hold_rising"], edge, list(slews))
     assert setup * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
     assert hold * NS == pytest.approx(HOLD, abs=search.RESOLUTION)
     assert hold < 0 < setup
@@ -240,7 +242,7 @@ def test_constraint_runs_take_the_corners_own_options(own):
 def test_negative_edge_flop_setup_found():
     made = window_bench("dfrtn_1", clock="CLK_N", active=False)
     check = next(check for check in made.cell.checks if check.timing_type == "setup_falling")
-    value, state, _ = Constraints(made, 0.1, 0.0005).value(check, "rise", [0.1, 0.1])
+    value, state, _, _ = Constraints(made, 0.1, 0.0005).value(check, "rise", [0.1, 0.1])
     assert value * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
     assert state == {"RESET_B": 1}
 
@@ -261,7 +263,7 @@ def test_search_failure_names_the_point():
     made.engine.output = lambda sources: [(0.0, 0.0)]
     check = next(check for check in made.cell.checks if check.timing_type == "setup_rising")
     with pytest.raises(constraints.ConstraintError, match=r"dfxtp_1 at nominal, D setup_rising "
-                                                          r"CLK rise, slews \(0.5, 0.1\) ns: no "
+                                                          r"CLK rise, slews \(0.5, 0.1\) ns, after a CLK pulse: no "
                                                           r"bracket"):
         Constraints(made, 0.1, 0.0005).value(check, "rise", [0.5, 0.1])
 
@@ -270,15 +272,16 @@ def test_search_failure_names_the_point():
 # A fake latch and clock gate with the same window
 # ==============================================================================
 class LatchEngine(WindowEngine):
-    """A latch open from the start that closes at GATE_N's rising crossing.
+    """A latch open from the start that closes at GATE_N's last rising crossing.
 
     Q follows D until SETUP before that crossing, ignores D from HOLD after
-    it, and goes to mid-rail for a D edge between the two.
+    it, and goes to mid-rail for a D edge between the two. A GATE_N pulse
+    before it, with D held, changes nothing.
     """
 
     def output(self, sources):
         data = sources["D"]
-        (closing,) = crossings(sources["GATE_N"], True)
+        *_, closing = crossings(sources["GATE_N"], True)
         q = VDD if data[0][1] > MID else 0.0
         corners = [(0.0, q)]
         edges = sorted((at, rising) for rising in (True, False) for at in crossings(data, rising))
@@ -294,12 +297,13 @@ class LatchEngine(WindowEngine):
 
 
 class GateEngine(WindowEngine):
-    """A clock gate whose latch follows GATE until SETUP before CLK rises and
-    ignores it from HOLD after; GCLK follows CLK when the latch holds a 1."""
+    """A clock gate whose latch follows GATE until SETUP before CLK's last rise
+    and ignores it from HOLD after; GCLK follows CLK when the latch holds a 1.
+    A CLK pulse before that rise is left out of GCLK."""
 
     def output(self, sources):
         gate = sources["GATE"]
-        (rising_clock,) = crossings(sources["CLK"], True)
+        *_, rising_clock = crossings(sources["CLK"], True)
         enable = 1.0 if gate[0][1] > MID else 0.0
         for at, rising in sorted((at, rising) for rising in (True, False)
                                  for at in crossings(gate, rising)):
@@ -323,23 +327,37 @@ def test_latch_and_clock_gate_setup_and_hold_found(short, engine, edge):
     made.delay_ref = DELAY
     checks = {check.timing_type: check for check in made.cell.checks}
     found = Constraints(made, 0.1, 0.0005)
-    setup, _, _ = found.value(checks["setup_rising"], edge, [0.1, 0.1])
-    hold, _, _ = found.value(checks["hold_rising"], edge, [0.1, 0.1])
+    setup, _, _, _ = found.value(checks["setup_rising"], edge, [0.1, 0.1])
+    hold, _, _, _ = found.value(checks["hold_rising"], edge, [0.1, 0.1])
     assert setup * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
     assert hold * NS == pytest.approx(HOLD, abs=search.RESOLUTION)
 
 
 class ResetEngine(WindowEngine):
     """dfrtn_1 held clear from the start: a CLK_N fall captures D only when
-    RESET_B rose SETUP before it, and leaves Q low when RESET_B rises REMOVAL
-    after it; between the two Q goes to mid-rail."""
+    RESET_B rose a recovery before it, and leaves Q low when RESET_B rises a
+    removal after it; between the two Q goes to mid-rail.
+
+    The last CLK_N fall is the measured one. A fall before it, under clear,
+    is the clocked history, whose recovery and removal are given apart; a
+    leak makes that fall lift Q to the rail, as a clear that fails to hold.
+    """
+
+    def __init__(self, cell, recovery=None, removal=None, leak=False):
+        super().__init__(cell, clock="CLK_N", active=False)
+        self.recovery = {"dc": SETUP, "clocked": SETUP, **(recovery or {})}
+        self.removal = {"dc": REMOVAL, "clocked": REMOVAL, **(removal or {})}
+        self.leak = leak
 
     def output(self, sources):
         (release,) = crossings(sources["RESET_B"], True)
-        (clock,) = crossings(sources["CLK_N"], False)
+        *before, clock = crossings(sources["CLK_N"], False)
+        history = "clocked" if before else "dc"
         corners = [(0.0, 0.0)]
-        if release < clock + REMOVAL:
-            target = VDD if release <= clock - SETUP else MID
+        if before and self.leak:
+            corners += [(before[0], 0.0), (before[0] + RAMP, VDD)]
+        elif release < clock + self.removal[history]:
+            target = VDD if release <= clock - self.recovery[history] else MID
             start = clock + DELAY - RAMP / 2
             corners += [(start, 0.0), (start + RAMP, target)]
         return corners
@@ -348,17 +366,107 @@ class ResetEngine(WindowEngine):
 REMOVAL = 0.047 * NS
 
 
-def test_recovery_and_removal_found():
+def reset_checks(engine):
     made = fake_bench("dfrtn_1")
-    made.engine = ResetEngine(made.cell)
+    made.engine = engine(made.cell)
     made.delay_ref = DELAY
     checks = {check.timing_type: check for check in made.cell.checks}
-    found = Constraints(made, 0.1, 0.0005)
-    recovery, state, _ = found.value(checks["recovery_falling"], "rise", [0.1, 0.1])
-    removal, _, _ = found.value(checks["removal_falling"], "rise", [0.1, 0.1])
+    return Constraints(made, 0.1, 0.0005), checks["recovery_falling"], checks["removal_falling"]
+
+
+def test_recovery_and_removal_found():
+    found, recovery_check, removal_check = reset_checks(ResetEngine)
+    recovery, state, _, history = found.value(recovery_check, "rise", [0.1, 0.1])
+    removal, _, _, _ = found.value(removal_check, "rise", [0.1, 0.1])
     assert recovery * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
     assert removal * NS == pytest.approx(REMOVAL, abs=search.RESOLUTION)
-    assert state == {"D": 1}
+    assert state == {"D": 1} and history == "dc"
+
+
+# ==============================================================================
+# Histories
+# ==============================================================================
+def test_histories_with_the_same_outcomes_make_one_search():
+    # the clocked history gives the same boundaries, so it runs at the two ends
+    # (and at the relaxed end for the recovery's delay) and is never searched
+    found, recovery_check, removal_check = reset_checks(ResetEngine)
+    assert recovery_check.histories == removal_check.histories == ("dc", "clocked")
+    for check, runs in ((recovery_check, 3), (removal_check, 2)):
+        before = found.counts()
+        value, _, result, history = found.value(check, "rise", [0.1, 0.1])
+        done = {name: count - before[name] for name, count in found.counts().items()}
+        assert history == "dc" and done["searches"] == 1 and done["confirmed"] == 1
+        assert done["runs"] == result.runs + runs
+
+
+@pytest.mark.parametrize("which", ["recovery", "removal"])
+@pytest.mark.parametrize("dc, clocked", [(0.083, 0.121), (0.121, 0.083)])
+def test_histories_that_differ_write_the_worse(which, dc, clocked):
+    engine = lambda cell: ResetEngine(cell, **{which: {"dc": dc * NS, "clocked": clocked * NS}})
+    found, recovery_check, removal_check = reset_checks(engine)
+    check = recovery_check if which == "recovery" else removal_check
+    before = found.counts()
+    value, _, _, history = found.value(check, "rise", [0.1, 0.1])
+    assert found.counts()["searches"] - before["searches"] == 2
+    assert value * NS == pytest.approx(max(dc, clocked) * NS, abs=search.RESOLUTION)
+    assert history == ("dc" if dc > clocked else "clocked")
+
+
+def test_second_history_warm_starts_from_the_first():
+    # the clocked history lies 60 ps later everywhere; each of its searches
+    # starts from the dc value at the same entry, so only the first search of
+    # the dc history takes the full bracket
+    engine = lambda cell: ResetEngine(cell, recovery={"clocked": SETUP + 0.06 * NS})
+    found, recovery_check, _ = reset_checks(engine)
+    table = constraints.Table(GRID, GRID)
+    for i, a in enumerate(GRID):
+        for j, b in enumerate(GRID):
+            value, _, _, history = found.value(recovery_check, "rise", [a, b], table, (i, j))
+            assert value * NS == pytest.approx(SETUP + 0.06 * NS, abs=search.RESOLUTION)
+            assert history == "clocked"
+    assert found.counts()["searches"] == 18 and found.counts()["warm"] == 17
+
+
+def test_sweep_tables_record_each_entry_history():
+    # the clocked recovery lies later and the dc removal, so the two tables
+    # take their values and histories from opposite histories
+    made = fake_bench("dfrtn_1")
+    made.engine = ResetEngine(made.cell, recovery={"clocked": SETUP + 0.06 * NS},
+                              removal={"clocked": REMOVAL - 0.02 * NS})
+    made.delay_ref = DELAY
+    made.corner = corners.corner("nominal", ROOT / "corners.toml")
+    made.cell = dataclasses.replace(made.cell, checks=tuple(
+        check for check in made.cell.checks if check.timing_type.startswith(("rec", "rem"))))
+    tables = sweep.check_tables(made, made.corner, 0.0005)
+    expected = {"recovery_falling": (SETUP + 0.06 * NS, "clocked"),
+                "removal_falling": (REMOVAL, "dc")}
+    for entry in tables:
+        value, history = expected[entry["timing_type"]]
+        table = entry["rise_constraint"]
+        assert entry["histories"] == ["dc", "clocked"]
+        assert table["history"] == [[history] * 3] * 3
+        assert np.array(table["values"]) * NS == pytest.approx(np.full((3, 3), value),
+                                                               abs=search.RESOLUTION)
+        assert table["confirmed"] == [[1] * 3] * 3
+        assert sum(map(sum, table["searches"])) == 18
+
+
+def test_history_that_sets_no_old_state_is_an_error():
+    found, recovery_check, _ = reset_checks(lambda cell: ResetEngine(cell, leak=True))
+    with pytest.raises(constraints.StateError, match=r"dfrtn_1 at nominal, RESET_B "
+                       r"recovery_falling CLK_N rise \(D=1\), slews \(0.1, 0.1\) ns, after a "
+                       r"CLK_N pulse, offset [-0-9.]+ ps: Q at 1.800 V before the measured "
+                       r"edges, not at its old level 0") as error:
+        found.value(recovery_check, "rise", [0.1, 0.1])
+    assert error.value.volts == pytest.approx(VDD)
+
+
+def test_pulse_width_has_no_other_history():
+    made = window_bench("dfxtp_1")
+    check = next(check for check in made.cell.checks if check.timing_type == "min_pulse_width")
+    other = dataclasses.replace(check, histories=("dc",))
+    with pytest.raises(constraints.BenchError, match="no history but its own"):
+        Constraints(made, 0.1, 0.0005).value(other, "rise", [0.01])
 
 
 # ==============================================================================
@@ -399,7 +507,7 @@ def test_clock_pulse_widths_found(edge, width):
     made.engine = PulseEngine(made.cell)
     made.delay_ref = DELAY
     check = next(check for check in made.cell.checks if check.timing_type == "min_pulse_width")
-    value, state, _ = Constraints(made, 0.1, 0.0005).value(check, edge, [0.01])
+    value, state, _, _ = Constraints(made, 0.1, 0.0005).value(check, edge, [0.01])
     assert value * NS == pytest.approx(width, abs=search.RESOLUTION)
     assert state["stored"] in (0, 1)
 
@@ -448,8 +556,9 @@ def test_warm_table_without_delay_runs_no_relaxed_end(monkeypatch):
     found = Constraints(made, 0.1, 0.0005)
     table = constraints.Table(GRID, GRID)
     found.value(check, "rise", [0.01, 0.01], table, (0, 0))
-    (key,) = table.found
-    assert table.timed(key) is False
+    assert set(table.found) == {constraints.table_key({}, "dc"),
+                                constraints.table_key({}, "clocked")}
+    assert table.timed(constraints.table_key({}, "dc")) is False
     offsets, find = [], search.find
 
     def recorded(measure, start, *arguments, **keywords):
@@ -457,7 +566,7 @@ def test_warm_table_without_delay_runs_no_relaxed_end(monkeypatch):
         return find(lambda offset: offsets.append(offset) or measure(offset), start,
                     *arguments, **keywords)
     monkeypatch.setattr(search, "find", recorded)
-    value, _, result = found.value(check, "rise", [0.01, 0.5], table, (0, 1))
+    value, _, result, _ = found.value(check, "rise", [0.01, 0.5], table, (0, 1))
     assert result.warm and result.reference is None
     assert value * NS == pytest.approx(HOLD, abs=search.RESOLUTION)
     # the first entry is the bracket's relaxed end, never run
@@ -503,7 +612,7 @@ def test_second_side_state_runs_fewer_than_the_first():
         table = constraints.Table(GRID, GRID)
         for i, a in enumerate(GRID):
             for j, b in enumerate(GRID):
-                value, _, _ = found.value(check, "rise", [a, b], table, (i, j))
+                value, _, _, _ = found.value(check, "rise", [a, b], table, (i, j))
                 assert value * NS == pytest.approx(SETUP, abs=search.RESOLUTION)
     finally:
         search.find = saved
@@ -554,7 +663,7 @@ def test_study_runs_at_the_slews_it_is_given(tmp_path, monkeypatch, offsets):
     monkeypatch.setattr(constraints.kit, "subckt_ports", lambda netlist, name: [])
     monkeypatch.setattr(made, "calibrate", lambda arc, slews, loads: None)
     monkeypatch.setattr(Constraints, "value", lambda self, check, edge, slews, *rest:
-                        seen.append(list(slews)) or (0.1, {}, None))
+                        seen.append(list(slews)) or (0.1, {}, None, "clocked"))
     monkeypatch.setattr(Constraints, "outcomes", lambda self, check, edge, slews, offsets:
                         seen.append(list(slews)) or [])
     project_root = tmp_path

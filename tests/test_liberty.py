@@ -117,8 +117,9 @@ def fake_check(check, base=0.05):
             values = [[base - 0.03 * i + 0.07 * j + 0.011 * offset for j in range(3)]
                       for i in range(3)]
             index_2 = slews
+        history = [["dc"] * 3 for _ in range(3)] if index_2 else ["clocked"] * 3
         entry[f"{edge}_constraint"] = {"index_1": slews, "index_2": index_2, "values": values,
-                                       "degrade": 0.1}
+                                       "history": history, "degrade": 0.1}
     return entry
 
 

@@ -479,3 +479,54 @@ def test_beside_at_a_first_entry_takes_the_other_value():
 def test_beside_without_the_entry_fails():
     with pytest.raises(KeyError):
         search.beside({}, {(0, 0): 1e-10}, (0, 1))
+
+
+# ==============================================================================
+# Another history at the ends of a search
+# ==============================================================================
+def ended(value, failing, reference=DELAY):
+    return search.Found(value=value, failing=failing, reference=reference, doublings=0,
+                        steps=0, runs=0)
+
+
+@pytest.mark.parametrize("boundary, outcomes", [
+    (100e-12, (True, False)),       # inside the bracket: the same outcomes
+    (100.6e-12, (False, False)),    # just above the passing end
+    (99.4e-12, (True, True)),       # just below the failing end
+])
+def test_confirm_outcomes_at_the_two_ends(boundary, outcomes):
+    measure, calls = counted(step_at(boundary))
+    passing, failing, known = search.confirm(measure, ended(100.3e-12, 99.8e-12, None), START,
+                                             DEGRADE)
+    assert (passing, failing) == outcomes
+    # no delay, so no relaxed end is run
+    assert calls == [100.3e-12, 99.8e-12] and set(known) == set(calls)
+
+
+def test_confirm_judges_against_its_own_relaxed_delay():
+    # the other history is twice as slow everywhere: against the first one's
+    # reference it would fail at both ends
+    def measure(offset):
+        first = push_out(100e-12)(offset)
+        return Sample(first.reached, first.delay * 2 if first.reached else None)
+    found = search.find(push_out(100e-12), START, DEGRADE, "stub")
+    measured, calls = counted(measure)
+    passing, failing, known = search.confirm(measured, found, START, DEGRADE)
+    assert (passing, failing) == (True, False)
+    assert calls == [START, found.value, found.failing]
+
+
+def test_confirm_with_a_failing_relaxed_end_passes_nowhere():
+    measure, calls = counted(lambda offset: Sample(reached=False))
+    assert search.confirm(measure, ended(100.3e-12, 99.8e-12), START, DEGRADE)[:2] == \
+        (False, False)
+    assert calls == [START]
+
+
+def test_known_samples_are_not_run_again():
+    measure, calls = counted(push_out(120e-12))
+    known = {START: measure(START), -START: measure(-START)}
+    found = search.find(measure, START, DEGRADE, "stub", known=known)
+    assert calls.count(START) == calls.count(-START) == 1
+    assert found.runs == len(set(calls)) - 2
+    assert abs(found.value - search.find(push_out(120e-12), START, DEGRADE, "stub").value) < 1e-18

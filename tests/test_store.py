@@ -298,8 +298,20 @@ def test_negative_delay_and_hold_are_kept(tmp_path):
     # the control inverter's fall at a slow input, and a hold time
     path = sealed_file(tmp_path, {**arc_with(cell_fall=[[-0.0224, 0.01]]),
                                   "checks": [{"pin": "D", "timing_type": "hold_rising",
-                                              "rise_constraint": {"values": [[-0.03]]}}]})
+                                              "rise_constraint": {"values": [[-0.03]],
+                                                                  "history": [["clocked"]]}}]})
     assert store.read(path)["arcs"][0]["cell_fall"] == [[-0.0224, 0.01]]
+
+
+def test_constraint_table_without_history_is_refused(tmp_path):
+    # a file swept before histories were recorded is stale
+    path = sealed_file(tmp_path, {"checks": [{"pin": "RESET_B",
+                                              "timing_type": "recovery_falling",
+                                              "rise_constraint": {"values": [[-0.3]]}}]})
+    with pytest.raises(StoreError, match=re.escape(
+            f"{path}: RESET_B recovery_falling rise_constraint has no history (swept before "
+            f"histories were recorded)")):
+        store.read(path)
 
 
 # ==============================================================================

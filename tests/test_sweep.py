@@ -355,6 +355,15 @@ def test_edited_file_sweeps_again(project_root, capsys):
     assert "dfxtp_1 stale (content does not match its checksum" in capsys.readouterr().out
 
 
+def test_file_without_histories_sweeps_again(project_root, capsys):
+    checks = [{"pin": "RESET_B", "timing_type": "removal_falling",
+               "rise_constraint": {"values": [[0.43]]}}]
+    project.sealed(project_root, "dfrtn_1", content={"checks": checks})
+    stub_sweep(project_root, "dfrtn_1")
+    assert "dfrtn_1 stale (RESET_B removal_falling rise_constraint has no history" in \
+        capsys.readouterr().out
+
+
 def test_sweep_without_checks_keeps_a_file_with_them(project_root, capsys):
     first = stub_sweep(project_root, "dfxtp_1")
     capsys.readouterr()
