@@ -423,3 +423,48 @@ The second simulation gained the latch (dlxtn_1 D to Q and GATE_N to Q), the clo
      - The kit-shift check of the CI sample (dfxtp_1, dlxtn_1 and the control) wrote reports/kitshift_low_vdd.csv and reports/second_low_vdd.csv, the files that hold the six cells' figures, on every CI run.
      - ``make corners`` and ``make test`` give the CI sample's check build/reports/; the check of signoff/cornereffort.toml writes reports/, and every row names its configuration and sweep.
      - Makefile; tests/test_kitshift.py (the report names its configuration, each cell's sweep and the pooled median).
+
+10. Constraint histories
+========================
+
+Held-back bisection searches by an independent deck, which applied one CLK_N pulse under clear before the measured edges, found that the landed dfrtn_1 recovery and removal depend on what the cell went through before them (H1). Started from the DC operating point instead, the same deck gave the project's values within 1.1 ps at the eight low_vdd grid corners of the two tables. Two more faults (H2, H3) were found in the plan of the repair. The table gives the project's state for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - H1
+     - The recovery and removal benches of dfrtn_1 started from the DC operating point under clear with the clock stopped. While RESET_B holds the clear, nodes of the series stacks that it gates float, and a CLK_N pulse under clear charges them. After such a pulse the recovery at low_vdd was 47 ps larger at (0.01, 5) ns (17.9% of the written value) and the removal about 240 ps smaller, so a recovery from one history alone is optimistic for the other. At nominal the two differ by 8 and 19 ps at (0.01, 0.01) ns.
+     - The history before the measured edges is part of a check's side state (``HISTORIES`` in cornereffort/constraints.py). Recovery and removal run from the DC operating point and after a fast CLK_N pulse under clear, settled, and the larger constraint is written with its history per entry. The study of the benches whose old state the inputs set found the same effect, smaller, on the latch's D (up to 21 ps at low_vdd) and the clock gate's GATE (up to 19 ps), so those checks take both histories too (case C30).
+     - tests/test_constraints.py (a stub reset whose histories differ, both orders, for recovery and removal; the sweep's tables record each entry's history); reports/constraints_histories.md (the study at both corners, and the dfrtn_1 tables of both sample libraries before and after). HISTORY_SWEEPS
+   * - H2
+     - A second history that can never reach its state: the RESET_B pulse width needs a stored 1 with the clear released, which a clock pulse under clear wipes, and from the DC operating point with the clock stopped the extracted dfxtp_1 holds Q = !D at nominal, so neither of its setup_rising edges can start from its old value.
+     - Only the checks whose old state the inputs set take the DC history. A flip-flop's data pins and every pulse width keep their bench's own history, which stores the state by edges (``histories`` in cornereffort/constraints.py, a bench's own history first). Before the measured edges the output must sit at its old level within 2% of the supply, or the run fails naming the cell, check, slews, offset and history; the study records the level that the DC point picks as a result.
+     - tests/test_constraints.py (a stub whose clocked history lifts Q before the measured edges fails with that message; a pulse width asked for another history is refused). The study's rows of dfxtp_1 D and dfrtn_1 D at both corners: dfxtp_1 never holds its old state from the DC point (Q = !D at nominal, 0 or 0.08 V at low_vdd), and dfrtn_1 holds Q = 0 at nominal and Q = 1 at low_vdd whatever D is (case C31).
+   * - H3
+     - Taking the worse wherever two histories differ by more than 0.5 ps fires on the simulator's own alternation: dlclkp_4 GATE setup_rising fall at (1.5, 0.01) ns lands at -16.38 and -15.80 ps on the same bench (C19), so a history with identical physics would double that check's searches and write the larger of two noisy values.
+     - The second history is run at the two offsets where the first one's search ended, and at the relaxed end where the outcome has a delay, since its push-out is judged against its own relaxed delay (``confirm`` in cornereffort/search.py). It is searched in full only where an outcome differs there, warm-started from the first history's value at the same entry and seeded with the runs already made.
+     - tests/test_search.py (outcomes at the two ends just inside and past the bracket, a second history twice as slow judged against its own relaxed delay, a relaxed end that fails, seeded runs not repeated); tests/test_constraints.py (equal outcomes make no full search; a second history 60 ps later is warm-started at every entry, 17 of 18 searches).
+
+Building the histories raised two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - C30
+     - The latch's D and the clock gate's GATE were searched from the DC operating point alone, the latch held open and the gate's CLK low. After a pulse of the related pin (the latch closed and opened again, the clock high and low again) with the data held, the latch's setup_rising rise is 5 to 7 ps larger at nominal and 18 to 21 ps at low_vdd, and the gate's setup_rising fall 2.5 to 4.4 ps and 3.4 to 7.1 ps larger. The holds of both are larger from the DC point.
+     - dlxtn_1 D and dlclkp_4 GATE setup_rising and hold_rising take both histories (cornereffort/cells.py), as a check whose outcome differs at any grid corner must.
+     - The study 20261222T025318Z at both corners (reports/constraints_histories.md, section 2) and sweeps NOMINAL_SWEEP and LOW_VDD_SWEEP.
+   * - C31
+     - From the DC operating point the extracted dfrtn_1 holds Q = 1 at low_vdd whatever D is. Where that is the old state, D setup_falling fall, its setup is 8.5 to 9.4 ps larger than after a CLK_N pulse at all four grid corners (study 20261222T025318Z-ae5579), while at nominal the DC point holds Q = 0 and gives a smaller rising setup. A flip-flop whose clock has been stopped long with that state may therefore need up to 9.4 ps more setup than is written.
+     - Not repaired. A flip-flop's data pins keep the clocked history, because the DC point picks the stored state itself and cannot be made to give the other, so the larger of both cannot be taken at every entry.
+     - Stands in signoff/pending as open:history/dfrtn_1_data_dc with the measured difference.

@@ -26,6 +26,15 @@ The constraints are written with the kit's timing types, rise and fall as the ki
 
 Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, because past a cliff (a failing delay four times the passing one, as at the dfrtn_1 RESET_B pulse width at low_vdd) regula falsi would keep every point next to the passing end. The constraint runs use a 20 ps step and `reltol=1e-4 trtol=1`, except where the corner table gives a corner its own settings: at low_vdd, where the push-out near a boundary is steepest, `reltol=1e-5 trtol=0.05` holds the boundaries of seven steep points within 0.4 ps of those at `reltol=1e-7` and 2 ps, where the looser settings left them up to 4.5 ps away (reports/benchmark.md, section 1.1). At nominal the looser settings leave up to 1.7 ps, listed in signoff/pending, because the tighter ones take four times as long a run. Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
 
+What the cell went through before the measured edges is part of a check's side state, because a cell in use reaches a check from more than one history. While RESET_B holds the clear, nodes of the series stacks that it gates float, and a CLK_N pulse under clear charges them, so dfrtn_1's recovery at low_vdd is up to 273 ps larger after such a pulse than from the DC operating point with the clock stopped, and its removal up to 255 ps smaller (reports/constraints_histories.md). Two histories are simulated, and the bench of each check names its own first.
+
+| history | before the measured edges | checks that run it |
+|---|---|---|
+| `dc` | nothing: the run starts from the DC operating point, the inputs at the levels that set the old state | dfrtn_1 RESET_B recovery and removal, dlxtn_1 D setup and hold (latch open), dlclkp_4 GATE setup and hold (CLK low), each as its own history |
+| `clocked` | the related pin pulsed once, away from its level and back, each edge fast and settled | the same checks as their second history; a flip-flop's data pins and every pulse width as their own |
+
+The second history is first run at the two offsets where the first one's search ended, and at the relaxed end where the outcome has a delay, because its push-out is judged against its own relaxed delay. Only where an outcome differs there is it searched in full, warm-started from the first history's value at the same entry, and the larger constraint is written. The data file records the history of every entry beside its side state, and a file without it is stale. A flip-flop's data pins keep the clocked history alone, because with the clock stopped the DC operating point picks a state of its own (Q = !D in the extracted dfxtp_1 at nominal), and a RESET_B pulse width needs a stored 1 that a clock pulse under clear would wipe. Before the measured edges the output must sit at its old level within 2% of the supply, or the run stops with an error that names the cell, check, slews, offset and history.
+
 The kit's ss_n40C_1v28 tables do not follow the device models that the kit ships for ngspice, so the locked limits mark low_vdd `unlike_kit`, and signoff does not compare that corner with the kit. The kit-shift check (`make kit-shift`, cornereffort/kitshift.py) judges it instead, on every corner that the loaded signoff configuration marks so. It passes only when the three rules below hold.
 
 | rule | bound |
@@ -91,7 +100,11 @@ The make targets take the variables CELLS (short names, comma separated, default
         --slews 0.01,0.01 --check "RESET_B removal_falling CLK_N"   # one point of a check
     python -m cornereffort.constraints --cell dlclkp_4 --slews 1.5,0.01 \
         --check "GATE setup_rising CLK" --offsets=-16.9:-15.3:0.1  # pass or fail at each offset (ps)
+    python -m cornereffort.constraints --cell dlxtn_1 --corner low_vdd --histories dc,clocked \
+        --check "D setup_rising GATE_N"                    # both histories at the table's four grid corners
     python -m cornereffort.compare OLD NEW --cells sky130_fd_sc_hd__dfxtp_1   # two sweeps' constraint tables, entry by entry
+    python -m cornereffort.compare lib/samples/cornereffort_nominal.lib build/data/extracted/nominal \
+        --cells sky130_fd_sc_hd__dfrtn_1 --entries         # a library against a sweep, every entry with its history
 
 A sweep keeps every cell whose data file is current (section 4) and names it, so a sweep typed again after a failure or an interrupt sweeps only the cells that are missing or stale. `--force` sweeps them all. An interrupt (Ctrl-C, or SIGTERM) stops the workers at once, keeps the data files completed before it, and prints the cells written and the cells not swept. A worker process that dies (a crash of ngspice, or the kernel's out-of-memory kill) fails its own cell, named with the signal and the worker's run folder, and removes that cell's stale data file. Python's process pool fails every other running and queued job with it, so the sweep submits those jobs again to a new pool and writes them as usual. `cornereffort fit` without `--corner` fits every corner that has data, and without `--cells` every cell with data there, and it prints the corners it fitted. `--no-checks` on `sweep` skips the constraint searches and keeps a file that was swept with them, because that file serves a sweep without them. On `liberty` it writes each cell with the constraints that its data holds, and none for a cell swept without them, which `cornereffort liberty` otherwise refuses to write.
 
@@ -150,5 +163,6 @@ The reports under reports/ are short and committed, and each names the run that 
 | second_low_vdd.csv | `make kit-shift CONFIG=signoff/cornereffort.toml` | every second-simulation value against the written table |
 | runs_CORNER.csv | not generated; the counts printed by the sweep | committed run counts that `make verify` holds each sweep to |
 | constraints_low_vdd.md | not generated; written from the study run it names (`python -m cornereffort.constraints`) | dfrtn_1 recovery and removal at low_vdd, smallest slews |
+| constraints_histories.md | not generated; written from the study runs and sweeps it names (`python -m cornereffort.constraints --histories`, `python -m cornereffort.compare --entries`) | each check from both histories at the grid corners of its tables, at nominal and low_vdd, and the dfrtn_1 reset tables before and after |
 
 `make verify` rewrites its CSV files on every run, so after a CI run they hold that run's figures. The kit-shift check of the CI sample writes to build/reports/, so reports/kitshift_low_vdd.csv and reports/second_low_vdd.csv keep the six cells' figures.
