@@ -439,8 +439,8 @@ Held-back bisection searches by an independent deck, which applied one CLK_N pul
      - State
    * - H1
      - The recovery and removal benches of dfrtn_1 started from the DC operating point under clear with the clock stopped. While RESET_B holds the clear, nodes of the series stacks that it gates float, and a CLK_N pulse under clear charges them. After such a pulse the recovery at low_vdd was 47 ps larger at (0.01, 5) ns (17.9% of the written value) and the removal about 240 ps smaller, so a recovery from one history alone is optimistic for the other. At nominal the two differ by 8 and 19 ps at (0.01, 0.01) ns.
-     - The history before the measured edges is part of a check's side state (``HISTORIES`` in cornereffort/constraints.py). Recovery and removal run from the DC operating point and after a fast CLK_N pulse under clear, settled, and the larger constraint is written with its history per entry. The study of the benches whose old state the inputs set found the same effect, smaller, on the latch's D (up to 21 ps at low_vdd) and the clock gate's GATE (up to 19 ps), so those checks take both histories too (case C30).
-     - tests/test_constraints.py (a stub reset whose histories differ, both orders, for recovery and removal; the sweep's tables record each entry's history); reports/constraints_histories.md (the study at both corners, and the dfrtn_1 tables of both sample libraries before and after). HISTORY_SWEEPS
+     - The history before the measured edges is part of a check's side state (``HISTORIES`` in cornereffort/constraints.py). Recovery and removal run from the DC operating point and after a fast CLK_N pulse under clear, settled, and the larger constraint is written with its history per entry. The study of the benches whose old state the inputs set found the same effect, smaller, on the latch's D and the clock gate's GATE, so those checks take both histories too (case C30).
+     - tests/test_constraints.py (a stub reset whose histories differ, both orders, for recovery and removal; the sweep's tables record each entry's history); reports/constraints_histories.md (the study at both corners, and the dfrtn_1 tables of both sample libraries before and after). In sweeps 20261222T025815Z-5d0305 and 20261222T025810Z-96b4cd the recovery took the clocked history at 8 of 9 entries at nominal (up to 7.1 ps larger) and at all 9 at low_vdd (22 to 273 ps larger), and the removal kept the dc history and its values at every entry.
    * - H2
      - A second history that can never reach its state: the RESET_B pulse width needs a stored 1 with the clear released, which a clock pulse under clear wipes, and from the DC operating point with the clock stopped the extracted dfxtp_1 holds Q = !D at nominal, so neither of its setup_rising edges can start from its old value.
      - Only the checks whose old state the inputs set take the DC history. A flip-flop's data pins and every pulse width keep their bench's own history, which stores the state by edges (``histories`` in cornereffort/constraints.py, a bench's own history first). Before the measured edges the output must sit at its old level within 2% of the supply, or the run fails naming the cell, check, slews, offset and history; the study records the level that the DC point picks as a result.
@@ -450,7 +450,7 @@ Held-back bisection searches by an independent deck, which applied one CLK_N pul
      - The second history is run at the two offsets where the first one's search ended, and at the relaxed end where the outcome has a delay, since its push-out is judged against its own relaxed delay (``confirm`` in cornereffort/search.py). It is searched in full only where an outcome differs there, warm-started from the first history's value at the same entry and seeded with the runs already made.
      - tests/test_search.py (outcomes at the two ends just inside and past the bracket, a second history twice as slow judged against its own relaxed delay, a relaxed end that fails, seeded runs not repeated); tests/test_constraints.py (equal outcomes make no full search; a second history 60 ps later is warm-started at every entry, 17 of 18 searches).
 
-Building the histories raised two cases.
+Building the histories raised three cases.
 
 .. list-table::
    :header-rows: 1
@@ -461,10 +461,14 @@ Building the histories raised two cases.
      - Rule or fix
      - State
    * - C30
-     - The latch's D and the clock gate's GATE were searched from the DC operating point alone, the latch held open and the gate's CLK low. After a pulse of the related pin (the latch closed and opened again, the clock high and low again) with the data held, the latch's setup_rising rise is 5 to 7 ps larger at nominal and 18 to 21 ps at low_vdd, and the gate's setup_rising fall 2.5 to 4.4 ps and 3.4 to 7.1 ps larger. The holds of both are larger from the DC point.
+     - The latch's D and the clock gate's GATE were searched from the DC operating point alone, the latch held open and the gate's CLK low. After a pulse of the related pin (the latch closed and opened again, the clock high and low again) with the data held, the latch's setup_rising rise is 5.2 to 7.3 ps larger at the four grid corners at nominal and 17.5 to 20.9 ps at low_vdd, and the gate's setup_rising fall 2.5 to 4.4 ps and 3.4 to 7.1 ps larger. The holds of both are mostly larger from the DC point, but the latch's hold_rising rise at (0.01, 0.01) ns at low_vdd is 15.4 ps larger after the pulse.
      - dlxtn_1 D and dlclkp_4 GATE setup_rising and hold_rising take both histories (cornereffort/cells.py), as a check whose outcome differs at any grid corner must.
-     - The study 20261222T025318Z at both corners (reports/constraints_histories.md, section 2) and sweeps NOMINAL_SWEEP and LOW_VDD_SWEEP.
+     - The study at both corners (reports/constraints_histories.md, section 1). In sweeps 20261222T025815Z-5d0305 and 20261222T025810Z-96b4cd every entry of the two cells that moved took the clocked history, by up to 7.3 ps at nominal and 21.0 ps at low_vdd, and dlxtn_1 and dlclkp_4 made 858 and 767 runs at nominal (601 and 496 before) and 1,034 and 1,001 at low_vdd (692 and 620).
    * - C31
-     - From the DC operating point the extracted dfrtn_1 holds Q = 1 at low_vdd whatever D is. Where that is the old state, D setup_falling fall, its setup is 8.5 to 9.4 ps larger than after a CLK_N pulse at all four grid corners (study 20261222T025318Z-ae5579), while at nominal the DC point holds Q = 0 and gives a smaller rising setup. A flip-flop whose clock has been stopped long with that state may therefore need up to 9.4 ps more setup than is written.
+     - From the DC operating point the extracted dfrtn_1 holds Q = 1 at low_vdd whatever D is. Where that is the old state, D setup_falling fall, its setup is 8.5 to 9.4 ps larger than after a CLK_N pulse at all four grid corners (study 20261222T031129Z-b45bf9), while at nominal the DC point holds Q = 0 and gives a smaller rising setup. A flip-flop whose clock has been stopped long with that state may therefore need up to 9.4 ps more setup than is written.
      - Not repaired. A flip-flop's data pins keep the clocked history, because the DC point picks the stored state itself and cannot be made to give the other, so the larger of both cannot be taken at every entry.
      - Stands in signoff/pending as open:history/dfrtn_1_data_dc with the measured difference.
+   * - C32
+     - dlxtn_1 D hold_rising fall at (5, 0.01) ns at low_vdd: the dc history ends at 797.3 ps from the full bracket in the study and at 803.23 ps from the warm start in the sweeps, and the clocked history fails at 797.3 ps and passes at 789.1 ps, so the outcome is not monotone in the offset over about 14 ps with the converged settings of low_vdd.
+     - Not repaired. The sweep writes the larger value of its warm search, 803.23 ps, as before the change.
+     - Stands in signoff/pending as open:search/alternation_low_vdd.

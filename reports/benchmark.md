@@ -130,6 +130,21 @@ Over the six cells a search took 10.21 runs (4,960 runs for 486 searches), again
 
 On every constraint entry of the six cells at nominal, each warm sweep (20261221T045125Z-cbd2f2 and 20261221T054918Z-d81f9f) was compared with the full sweep 20261221T043516Z-85ebeb by `python -m cornereffort.compare` (339 entries). In both, 336 agree within the search's resolution of 0.5 ps, and the same three move by more: dfrtn_1 D hold_falling fall at slews (1.5, 0.01) ns (338.38 to 337.84 ps), sdfxtp_2 D hold_rising fall when !SCE at (0.01, 1.5) ns (-512.41 to -511.81 ps, the largest, 0.60 ps) and dlclkp_4 GATE setup_rising fall at (1.5, 0.01) ns (-16.38 to -15.80 ps). At those three entries the outcome itself is not monotone in the offset. Runs 0.1 ps apart around each boundary (`python -m cornereffort.constraints --offsets`, the probe of the same bench without a search) pass and fail in turn: dfrtn_1 fails at 337.4, 337.6 and 337.9 ps and passes at 337.5, 337.7, 337.8 and from 338.0 ps (study 20261221T051759Z-2b4c7b, a delay limit of 991.11 ps against delays of 987.2 to 992.2 ps); sdfxtp_2's pushed-out delay wanders between 307.47 and 307.75 ps about its limit of 307.68 ps from -512.5 to -511.7 ps (study 20261221T051759Z-d7a1d0); and dlclkp_4, whose output must stay low, passes at -16.3 ps and fails at -16.2 ps (study 20261221T051816Z-666180). So the two searches stop on different crossings of a noisy edge. The constraint runs' loose tolerances (`reltol=1e-4 trtol=1`, section 1) are the likely source; the three entries were not run with tighter ones. lib/samples/cornereffort_nominal.lib, rebuilt from sweep 20261221T054918Z-d81f9f, differs from the sample of the full search (commit 4ed1e9e) only in constraint values, by at most 0.604 ps (the sdfxtp_2 entry above); the three moves over 0.5 ps stand in signoff/pending (open:search/warm_agreement).
 
+### 2.3 Constraint histories
+
+Recovery and removal of dfrtn_1, the latch's D and the clock gate's GATE run from two histories (README, section on constraints). The second history costs two or three runs at every entry, where it is run at the ends of the first one's search, and a warm-started search where an outcome differs there. The table gives the transient runs of the three cells before (sweeps 20261221T144451Z-41d362 at nominal and 20261221T135547Z-10833a at low_vdd) and with both histories (sweeps 20261222T025815Z-5d0305 and 20261222T025810Z-96b4cd, commit 1c47110, eight workers each, the two sweeps side by side on eight cores). The other three cells made the same counts as before. The seconds are those of the checks that gained a history, from the sweep's log, each job sharing the machine with fifteen others for the first minutes.
+
+| corner | cell | runs before | runs after | searches with a second history | checks that gained a history (s) |
+|---|---|---|---|---|---|
+| nominal | dfrtn_1 | 1,239 | 1,380 | 17 of 18 | 24 |
+| nominal | dlxtn_1 | 601 | 858 | 33 of 36 | 37 |
+| nominal | dlclkp_4 | 496 | 767 | 35 of 36 | 61 |
+| low_vdd | dfrtn_1 | 1,365 | 1,570 | 18 of 18 | 127 |
+| low_vdd | dlxtn_1 | 692 | 1,034 | 36 of 36 | 168 |
+| low_vdd | dlclkp_4 | 620 | 1,001 | 35 of 36 | 246 |
+
+At nominal the six cells made 5,026 constraint runs for 571 searches (8.80 a search, the runs at the first history's ends included), against 4,357 for 486 before, and at low_vdd 5,888 for 575 (10.24), against 4,960 for 486. The 669 added runs at nominal took about a minute of one core in all, and the 342 added runs of dlxtn_1 at low_vdd, the only cell of the CI sample there that gained a history, about 80 s. A second history was searched in full at almost every entry, because the two histories' outcomes differ at the first one's ends wherever their boundaries lie more than the search's resolution apart, even where the first history gives the larger value and is written.
+
 ### 2.2 Circuit loads
 
 Loads of one deck after another into one libngspice grow, although the engine ran `destroy all` and `remcirc` between them. The sweeps below are held to one or two cores by `taskset`, so a worker loads several circuits.
