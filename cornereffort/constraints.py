@@ -873,8 +873,10 @@ def histories_main(parser, options):
           f"{'fails (ps)':>10} {second + ' there':>14} {second + ' (ps)':>12} {'runs':>5}  "
           f"side state")
 
+    output = cells.lookup(options.cell).outputs[0]
+
     def volts(value):
-        return f"Q {value:.3f} V"
+        return f"{output} {value:.3f} V"
 
     for row in rows:
         slew_text = ",".join(f"{slew:g}" for slew in row.slews)

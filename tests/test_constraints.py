@@ -340,10 +340,10 @@ class ResetEngine(WindowEngine):
 
     The last CLK_N fall is the measured one. A fall before it, under clear,
     is the clocked history, whose recovery and removal are given apart; a
-    leak makes that fall lift Q to the rail, as a clear that fails to hold.
+    leak (V) makes that fall lift Q by that much, as a clear that fails to hold.
     """
 
-    def __init__(self, cell, recovery=None, removal=None, leak=False):
+    def __init__(self, cell, recovery=None, removal=None, leak=0.0):
         super().__init__(cell, clock="CLK_N", active=False)
         self.recovery = {"dc": SETUP, "clocked": SETUP, **(recovery or {})}
         self.removal = {"dc": REMOVAL, "clocked": REMOVAL, **(removal or {})}
@@ -354,12 +354,13 @@ class ResetEngine(WindowEngine):
         *before, clock = crossings(sources["CLK_N"], False)
         history = "clocked" if before else "dc"
         corners = [(0.0, 0.0)]
-        if before and self.leak:
-            corners += [(before[0], 0.0), (before[0] + RAMP, VDD)]
-        elif release < clock + self.removal[history]:
+        low = self.leak if before else 0.0
+        if low:
+            corners += [(before[0], 0.0), (before[0] + RAMP, low)]
+        if release < clock + self.removal[history]:
             target = VDD if release <= clock - self.recovery[history] else MID
             start = clock + DELAY - RAMP / 2
-            corners += [(start, 0.0), (start + RAMP, target)]
+            corners += [(start, low), (start + RAMP, target)]
         return corners
 
 
@@ -452,13 +453,81 @@ def test_sweep_tables_record_each_entry_history():
 
 
 def test_history_that_sets_no_old_state_is_an_error():
-    found, recovery_check, _ = reset_checks(lambda cell: ResetEngine(cell, leak=True))
+    found, recovery_check, _ = reset_checks(lambda cell: ResetEngine(cell, leak=VDD))
     with pytest.raises(constraints.StateError, match=r"dfrtn_1 at nominal, RESET_B "
                        r"recovery_falling CLK_N rise \(D=1\), slews \(0.1, 0.1\) ns, after a "
                        r"CLK_N pulse, offset [-0-9.]+ ps: Q at 1.800 V before the measured "
                        r"edges, not at its old level 0") as error:
         found.value(recovery_check, "rise", [0.1, 0.1])
     assert error.value.volts == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("clocked, differs", [(SETUP + 0.06 * NS, True), (SETUP, False)])
+def test_history_rows_compare_the_second_at_the_first_ones_ends(clocked, differs):
+    found, recovery_check, _ = reset_checks(
+        lambda cell: ResetEngine(cell, recovery={"clocked": clocked}))
+    (row,) = found.history_rows(recovery_check, "rise", [0.1, 0.1], "dc", "clocked")
+    assert row.value == pytest.approx(SETUP, abs=search.RESOLUTION)
+    assert row.differs is differs
+    assert (row.second_passes, row.second_fails) == ((False, True) if differs else (True, True))
+    if differs:
+        assert row.second_value == pytest.approx(clocked, abs=search.RESOLUTION)
+    else:
+        assert row.second_value is None
+
+
+def test_history_rows_give_the_level_of_a_history_that_sets_no_state():
+    found, recovery_check, _ = reset_checks(lambda cell: ResetEngine(cell, leak=VDD))
+    (row,) = found.history_rows(recovery_check, "rise", [0.1, 0.1], "dc", "clocked")
+    assert row.value is not None and row.second_volts == pytest.approx(VDD)
+    assert row.second_passes is None and not row.differs
+    (row,) = found.history_rows(recovery_check, "rise", [0.1, 0.1], "clocked", "dc")
+    assert row.value is None and row.first_volts == pytest.approx(VDD)
+
+
+def test_grid_corners_of_a_table_and_a_pulse_width():
+    corner = corners.corner("nominal", ROOT / "corners.toml")
+    cell = constraints.cells.lookup("dfrtn_1")
+    checks = {check.timing_type: check for check in cell.checks}
+    assert constraints.grid_corners(corner, cell, checks["recovery_falling"], "rise") == \
+        [(0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5)]
+    pulse = next(check for check in cell.checks if check.pin == "CLK_N"
+                 and check.timing_type == "min_pulse_width")
+    assert constraints.grid_corners(corner, cell, pulse, "rise") == [(0.01,), (1.5,)]
+
+
+@pytest.mark.parametrize("pair", ["dc", "dc,dc", "dc,nokit", "dc,clocked,dc"])
+def test_histories_option_needs_two_known_histories(capsys, pair):
+    with pytest.raises(SystemExit):
+        constraints.main(["--cell", "dfrtn_1", "--check", "x", "--histories", pair])
+    assert "--histories" in capsys.readouterr().err
+
+
+def test_histories_table_names_the_cells_output(monkeypatch, capsys):
+    rows = [constraints.HistoryRow("GATE setup_rising CLK", "fall", (0.01, 0.01), {},
+                                   value=140.1e-12, failing=139.8e-12, second_passes=False,
+                                   second_fails=True, second_value=142.6e-12, runs=34),
+            constraints.HistoryRow("GATE hold_rising CLK", "rise", (1.5, 1.5), {},
+                                   first_volts=1.8, runs=3)]
+    monkeypatch.setattr(constraints, "history_study", lambda *arguments: ("run-1", rows))
+    assert constraints.main(["--cell", "dlclkp_4", "--check", "x",
+                             "--histories", "dc,clocked"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("study run-1: dlclkp_4 at nominal, histories dc then clocked")
+    assert out[2].split() == ["GATE", "setup_rising", "CLK", "fall", "0.01,0.01", "140.1",
+                              "139.8", "fail/fail", "142.6", "34", "{}"]
+    assert out[3].split()[5:8] == ["GCLK", "1.800", "V"]
+
+
+@pytest.mark.parametrize("share, fails", [(0.0199, False), (0.0201, True)])
+def test_old_level_within_two_percent_of_the_supply(share, fails):
+    # a leak just inside the limit passes, and its output stays off the new rail
+    found, recovery_check, _ = reset_checks(lambda cell: ResetEngine(cell, leak=share * VDD))
+    if fails:
+        with pytest.raises(constraints.StateError, match=f"Q at {share * VDD:.3f} V"):
+            found.value(recovery_check, "rise", [0.1, 0.1])
+    else:
+        assert found.value(recovery_check, "rise", [0.1, 0.1])[3] == "dc"
 
 
 def test_pulse_width_has_no_other_history():
