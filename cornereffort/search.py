@@ -76,6 +76,7 @@ def find(measure, start, degrade, what, lower=None, near=None, timed=True, known
     by offset, which are not run again.
     """
     samples = dict(known or {})
+    seeded = len(samples)
 
     def sample(offset):
         if offset not in samples:
@@ -87,7 +88,7 @@ def find(measure, start, degrade, what, lower=None, near=None, timed=True, known
         if warm is not None:
             good, bad, reference, widenings = warm
             return _narrow(sample, samples, good, bad, reference, degrade, what, doublings=0,
-                           warm=True, widenings=widenings, seeded=len(known or {}))
+                           warm=True, widenings=widenings, seeded=seeded)
 
     # full bracket
     h = start
@@ -108,7 +109,7 @@ def find(measure, start, degrade, what, lower=None, near=None, timed=True, known
                 f"{'passing' if upper_passes else 'failing'}")
         h *= 2
     return _narrow(sample, samples, h, low, reference, degrade, what, doublings=doubling,
-                   warm=False, seeded=len(known or {}))
+                   warm=False, seeded=seeded)
 
 
 def confirm(measure, found, start, degrade):
