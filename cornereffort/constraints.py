@@ -215,7 +215,7 @@ class Constraints:
         probes = {history: self.probes(check, edge, slews, history)
                   for history in (first, *others)}
         for position, (state, what, measure_at) in enumerate(probes[first]):
-            found = self.search(check, measure_at, start, what, table_key(state, first), table,
+            found = self.find(check, measure_at, start, what, table_key(state, first), table,
                                 at)
             results.append((found.value * 1e9, state, found, first))
             for history in others:
@@ -227,12 +227,12 @@ class Constraints:
                     if table:
                         table.found.setdefault(table_key(state, history), {})[at] = found.value
                     continue
-                again = self.search(check, measure_at, start, what, table_key(state, history),
+                again = self.find(check, measure_at, start, what, table_key(state, history),
                                     table, at, known)
                 results.append((again.value * 1e9, state, again, history))
         return worst(results)
 
-    def search(self, check, measure_at, start, what, key, table=None, at=None, known=None):
+    def find(self, check, measure_at, start, what, key, table=None, at=None, known=None):
         """One full or warm-started search, kept in the table under its key (side state
         and history)."""
         lower = 0.0 if check.timing_type == "min_pulse_width" else None
@@ -276,7 +276,7 @@ class Constraints:
             row = HistoryRow(check.label, edge, tuple(slews), state)
             before = self.runs
             try:
-                found = self.search(check, measure_first, start, what,
+                found = self.find(check, measure_first, start, what,
                                     table_key(state, first))
                 row.value, row.failing = found.value, found.failing
             except StateError as error:
@@ -287,7 +287,7 @@ class Constraints:
                                                              self.degrade)
                     row.second_passes, row.second_fails = passing, not failing
                     if row.differs:
-                        again = self.search(check, measure_second, start, other,
+                        again = self.find(check, measure_second, start, other,
                                             table_key(state, second), known=known)
                         row.second_value = again.value
                 except StateError as error:
