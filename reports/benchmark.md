@@ -190,6 +190,7 @@ At low_vdd the delay runs of dfxtp_1 took 318 s at a 5 ps step (sweep 20261220T0
 | 6d6f5d5 | as d84b080 with dlxtn_1 at low_vdd (with its constraints) and hot; the corners' sweeps beside signoff's run of the nominal library, signoff without make's job server | 1,173 s (sweep 20261221T191333Z-d6c101) | 1,123 s | 48 min 26 s |
 | 411c08c | as 6d6f5d5; the corners' sweeps and kit-shift check from the start, beside the unit tests, the nominal sweep and signoff's run | 1,547 s (sweep 20261221T200817Z-ce9fbc) | 520 s | 43 min 55 s |
 | 8b8e908 | as 411c08c; second.py's planners share their loops, `--max-step` | 1,547 s (sweep 20261221T210243Z-a63536) | 473 s | 44 min 12 s |
+| cb44471 | as 8b8e908; recovery and removal of dfrtn_1, the latch's D and the clock gate's GATE from two histories | 726 s (sweep 20261222T031526Z-d48007) | 247 s | 21 min 8 s |
 
 The runs from 6b878ea on were made on the two cores they are budgeted for, so no projection is needed. The two workers' jobs of 6b878ea summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
 
@@ -214,6 +215,8 @@ The run at 6d6f5d5 adds dlxtn_1 to the CI sample at low_vdd, with its constraint
 The run at 411c08c starts the corners' sweeps and their kit-shift check at once, in the background, and runs the unit tests, the nominal sweep, `make lib verify` and signoff's run of the nominal library in the foreground. The unit tests took 414 s beside the low_vdd sweep (239 s alone), the nominal sweep 1,547 s, and the background job finished after about 30 minutes (low_vdd sweep 20261221T200122Z-299ed7, 907 s; hot sweep 20261221T201755Z-24fb6b, 275 s), before the nominal sweep. signoff's run of the nominal library then had both cores: faults 520 s, arcs 42 s. The whole run took 43 min 55 s on two cores, inside the budget of 45 minutes by a minute; a machine a fifth slower, as at d03f2ed, would take it over. Its low_vdd kit-shift check of dfxtp_1, dlxtn_1 and the control pooled 12.20% and passed. open:ci/budget left signoff/pending with this run.
 
 The run at 8b8e908, the same arrangement, took 44 min 12 s: the unit tests 488 s beside the low_vdd sweep (20261221T205433Z-4b542d, 1,061 s), the nominal sweep 1,547 s, the hot sweep 317 s (20261221T211339Z-e6caef), signoff's faults check 473 s and its arcs check 38 s. Two runs within 17 s of each other put the figure for a two-core machine of this speed at 44 minutes.
+
+The run at cb44471 adds the second constraint history of dfrtn_1, dlxtn_1 and dlclkp_4 (section 2.3). It took 21 min 8 s with CI=true and an empty HOME on cores 0 and 1, while the six-cell low_vdd sweep, the history study and `signoff run signoff/cornereffort.toml` ran on the other six cores for most of it. Its nominal sweep made the committed counts (reports/runs_nominal.csv), the unit tests took 215 s beside the low_vdd sweep 20261222T031149Z-f04e3e (415 s), and the hot sweep took 136 s (20261222T031919Z-4e56ba). The machine was faster than that of the runs above. The speed probe of the architecture's budget, `cornereffort sweep --cells dfxtp_1 --corner hot --no-checks --force --jobs 3` on the same two cores, took 70.4 s just before the run (sweep 20261222T031011Z-3bd195, the other six cores busy with the two six-cell sweeps) and 64.6 and 53.6 s just after it (sweeps 20261222T033322Z-292be9 and 20261222T033426Z-423eeb, the other cores idle). Scaled to a probe of 90 s the run takes 27.0 to 35.5 minutes, and the smallest probe gives the largest figure, 35.5 minutes, inside the budget of 45.
 
 ## 4. The two commands on eight cores
 
