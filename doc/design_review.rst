@@ -438,7 +438,7 @@ Held-back bisection searches by an independent deck, which applied one CLK_N pul
      - Rule or fix
      - State
    * - H1
-     - The recovery and removal benches of dfrtn_1 started from the DC operating point under clear with the clock stopped. While RESET_B holds the clear, nodes of the series stacks that it gates float, and a CLK_N pulse under clear charges them. After such a pulse the recovery at low_vdd was 47 ps larger at (0.01, 5) ns (17.9% of the written value) and the removal about 240 ps smaller, so a recovery from one history alone is optimistic for the other. At nominal the two differ by 8 and 19 ps at (0.01, 0.01) ns.
+     - The recovery and removal benches of dfrtn_1 started from the DC operating point under clear with the clock stopped. While RESET_B holds the clear, nodes of the series stacks that it gates float, and a CLK_N pulse under clear charges them. After such a pulse the recovery at low_vdd was 47 ps larger at (0.01, 5) ns and up to 273 ps larger elsewhere, and the removal about 240 ps smaller, so a recovery from one history alone is optimistic for the other. At nominal the two differ by 8 and 19 ps at (0.01, 0.01) ns.
      - The history before the measured edges is part of a check's side state (``HISTORIES`` in cornereffort/constraints.py). Recovery and removal run from the DC operating point and after a fast CLK_N pulse under clear, settled, and the larger constraint is written with its history per entry. The study of the benches whose old state the inputs set found the same effect, smaller, on the latch's D and the clock gate's GATE, so those checks take both histories too (case C30).
      - tests/test_constraints.py (a stub reset whose histories differ, both orders, for recovery and removal; the sweep's tables record each entry's history); reports/constraints_histories.md (the study at both corners, and the dfrtn_1 tables of both sample libraries before and after). In sweeps 20261222T025815Z-5d0305 and 20261222T025810Z-96b4cd the recovery took the clocked history at 8 of 9 entries at nominal (up to 7.1 ps larger) and at all 9 at low_vdd (22 to 273 ps larger), and the removal kept the dc history and its values at every entry.
    * - H2

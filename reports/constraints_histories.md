@@ -204,7 +204,7 @@ A check whose second history changes an outcome at any grid corner takes both hi
 
 ## 4. The dfrtn_1 reset tables before and after
 
-The tables give every entry of the two reset tables in the committed sample libraries before this change (sweeps 20261221T144451Z-41d362 at nominal and 20261221T184127Z-f88340 at low_vdd) and in the sweeps with both histories (20261222T025815Z-5d0305 and 20261222T025810Z-96b4cd, eight workers each, run side by side), with the history of each new entry. They were printed by
+The tables give every entry of the two reset tables in the committed sample libraries before this change (sweeps 20261221T144451Z-41d362 at nominal and 20261221T135547Z-10833a at low_vdd) and in the sweeps with both histories (20261222T025815Z-5d0305 and 20261222T025810Z-96b4cd, eight workers each, run side by side), with the history of each new entry. They were printed by
 
     python -m cornereffort.compare OLD.lib build/data/extracted/CORNER --cells sky130_fd_sc_hd__dfrtn_1 --entries
 
