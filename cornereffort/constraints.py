@@ -216,7 +216,7 @@ class Constraints:
                   for history in (first, *others)}
         for position, (state, what, measure_at) in enumerate(probes[first]):
             found = self.find(check, measure_at, start, what, table_key(state, first), table,
-                                at)
+                              at)
             results.append((found.value * 1e9, state, found, first))
             for history in others:
                 _, what, measure_at = probes[history][position]
@@ -228,7 +228,7 @@ class Constraints:
                         table.found.setdefault(table_key(state, history), {})[at] = found.value
                     continue
                 again = self.find(check, measure_at, start, what, table_key(state, history),
-                                    table, at, known)
+                                  table, at, known)
                 results.append((again.value * 1e9, state, again, history))
         return worst(results)
 
@@ -277,7 +277,7 @@ class Constraints:
             before = self.runs
             try:
                 found = self.find(check, measure_first, start, what,
-                                    table_key(state, first))
+                                  table_key(state, first))
                 row.value, row.failing = found.value, found.failing
             except StateError as error:
                 row.first_volts = error.volts
@@ -288,7 +288,7 @@ class Constraints:
                     row.second_passes, row.second_fails = passing, not failing
                     if row.differs:
                         again = self.find(check, measure_second, start, other,
-                                            table_key(state, second), known=known)
+                                          table_key(state, second), known=known)
                         row.second_value = again.value
                 except StateError as error:
                     row.second_volts = error.volts

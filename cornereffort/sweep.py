@@ -18,7 +18,7 @@ from . import bench as benches
 from . import cells as cell_table
 from . import corners, effort, kit, measure, store
 from .bench import Bench, Point, Stimulus, param_lines, source_lines
-from .constraints import Constraints, Table
+from .constraints import Constraints, Table, degrade_of
 
 FANOUTS = (1, 2, 3, 4, 6, 8)
 CHAIN_STAGES = 5
@@ -226,9 +226,7 @@ def check_tables(bench, corner, load):
         for edge in check.edges:
             kit_table = kit.read_table(corner.header.file, cell.name, check.pin,
                                        check.related_pin, f"{edge}_constraint", check.timing_type)
-            constraints.degrade = kit.read_number(
-                corner.header.file, cell.name, check.pin, check.related_pin, check.timing_type,
-                "violation_delay_degrade_pct") / 100
+            constraints.degrade = degrade_of(corner, cell, check)
             index_1, index_2 = list(kit_table.index_1), list(kit_table.index_2)
             points = [[(a, b) for b in index_2] if index_2 else [(a,)] for a in index_1]
             # the fixed row order, each search warm-started from the entries before it
