@@ -172,7 +172,7 @@ class Constraints:
         self.searches = 0
         self.warm = 0
         self.confirmed = 0
-        self.max_step = MAX_STEP
+        self.max_step = bench.corner.constraint_step or MAX_STEP
         self.options = bench.corner.constraint_options or OPTIONS
 
     def counts(self):

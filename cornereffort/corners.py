@@ -22,6 +22,7 @@ class Corner:
     liberty: str
     header: Header
     constraint_options: str | None = None     # simulator options of the constraint runs
+    constraint_step: float | None = None      # their maximum time step (s)
 
 
 # ==============================================================================
@@ -55,13 +56,28 @@ def _table(path):
         if not isinstance(entry, dict):
             raise CornerError(f"{path}: corner.{name} is not a table")
         for key in entry:
-            if key not in ("liberty", "constraint_options"):
+            if key not in ("liberty", "constraint_options", "constraint_step"):
                 raise CornerError(f"{path}: corner.{name} has unknown key {key} "
                                   f"(supply, temperature and process come from the kit file)")
         _string(entry, "liberty", f"corner.{name}.", path)
         if "constraint_options" in entry:
             _string(entry, "constraint_options", f"corner.{name}.", path)
+        if "constraint_step" in entry:
+            _step(entry["constraint_step"], f"corner.{name}.constraint_step", path)
     return path, table, entries
+
+
+# a step in ps, as the tran line takes it; the storage cells' delay runs use 20 ps
+STEP_RANGE = (0.1, 100.0)
+
+
+def _step(value, where, path):
+    low, high = STEP_RANGE
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CornerError(f"{path}: {where} is not a number of ps")
+    if not low <= value <= high:
+        raise CornerError(f"{path}: {where} = {value} ps lies outside {low:g} to {high:g} ps")
+    return value * 1e-12
 
 
 def kit_directory(path=TABLE):
@@ -109,8 +125,10 @@ def _corner(name, path, table, entries):
     header = kit.read_header(file)
     if header.library != library:
         raise CornerError(f"{path}: corner {name}: {file} holds library {header.library}")
+    step = entries[name].get("constraint_step")
     return Corner(name=name, liberty=liberty, header=header,
-                  constraint_options=entries[name].get("constraint_options"))
+                  constraint_options=entries[name].get("constraint_options"),
+                  constraint_step=step * 1e-12 if step is not None else None)
 
 
 def load(path=TABLE):
