@@ -18,11 +18,11 @@ from .search import Sample
 PEAK_SHARE = 0.10
 START = 0.2e-9
 
-# Simulator settings of the constraint runs, unless the corner table gives its
-# own. The convergence study in reports/benchmark.md, section 1.1, put three
-# nominal boundaries within 1.7 ps of those of reltol=1e-7 with these, at a
-# quarter of the time of a run with the settings that hold them within 0.4 ps.
-OPTIONS = "method=gear reltol=1e-4 trtol=1"
+# Simulator settings of a corner whose table entry gives none. Every corner of
+# corners.toml gives its own, chosen by a convergence study (reports/benchmark.md,
+# section 1.1); these held every grid corner at hot and seven steep points at
+# low_vdd within 0.5 ps.
+OPTIONS = "method=gear reltol=1e-5 trtol=0.05"
 MAX_STEP = 20e-12
 
 # What the cell went through before the measured edges. While RESET_B holds
@@ -831,6 +831,10 @@ def main(arguments=None):
     settings = "delay" if options.delay_settings else "constraint"
     if options.options or options.max_step:
         settings += f" settings with '{options.options or ''}', step {options.max_step or '-'} ps"
+    elif not options.delay_settings:
+        corner = corners.corner(options.corner)
+        settings += f" settings of the corner ('{corner.constraint_options or OPTIONS}', " \
+                    f"step {(corner.constraint_step or MAX_STEP) * 1e12:g} ps)"
     else:
         settings += " settings"
     print(f"study {run}: {options.cell} at {options.corner}, slews {options.slews} ns, "

@@ -252,9 +252,10 @@ def value_of(row, path):
                                f"{entry_key(row)}") from None
 
 
-def compare(rows, reference=REFERENCE, path="rows"):
+def compare(rows, reference=REFERENCE, path="rows", unheld=()):
     """Summary of every setting against the reference's values, by check
-    ((cell, check) -> {setting: Summary}) and over all checks ({setting: Summary})."""
+    ((cell, check) -> {setting: Summary}) and over all checks but the unheld
+    entries ({setting: Summary})."""
     values = {}
     for row in rows:
         values.setdefault(row["setting"], {})[entry_key(row)] = (value_of(row, path), row)
@@ -275,7 +276,7 @@ def compare(rows, reference=REFERENCE, path="rows"):
                 total.missing += 1
                 continue
             difference = value - known
-            for summary in (check, total):
+            for summary in (check, total) if key not in unheld else (check,):
                 if summary.worst is None or abs(difference) > summary.worst:
                     summary.worst, summary.signed, summary.where = \
                         abs(difference), difference, key
@@ -284,6 +285,23 @@ def compare(rows, reference=REFERENCE, path="rows"):
             if key[0] in {other[0] for other in found} and key not in found:
                 total.missing += 1
     return by_check, overall
+
+
+def unheld(rows, reference=REFERENCE, path="rows"):
+    """Entries that no setting holds within BOUND of the reference: {key: (least
+    difference, its setting)}."""
+    truth = {entry_key(row): value_of(row, path) for row in rows
+             if row["setting"] == str(reference)}
+    best = {}
+    for row in rows:
+        key = entry_key(row)
+        if row["setting"] == str(reference) or truth.get(key) is None:
+            continue
+        value = value_of(row, path)
+        difference = abs(value - truth[key]) if value is not None else float("inf")
+        if key not in best or difference < best[key][0]:
+            best[key] = (difference, row["setting"])
+    return {key: found for key, found in best.items() if found[0] > BOUND * 1e12}
 
 
 def choose(overall):
@@ -338,6 +356,40 @@ def scan_figures(row):
     return boundary, max(0.0, max(fails) - min(passes))
 
 
+@dataclass
+class ScanSummary:
+    setting: str
+    scanned: int = 0
+    alternating: int = 0            # scans with a pass below a fail
+    widest: float = 0.0             # widest alternation span (ps)
+    where: tuple | None = None
+    away: int = 0                   # scanned boundaries more than BOUND from the reference
+
+
+def scan_summary(scans, rows, reference=REFERENCE, path="scans"):
+    """{setting: ScanSummary} of the scans against the reference's search values."""
+    truth = {entry_key(row): value_of(row, path) for row in rows
+             if row["setting"] == str(reference)}
+    found = {}
+    for scan in scans:
+        summary = found.setdefault(scan["setting"], ScanSummary(scan["setting"]))
+        if scan["error"]:
+            raise ConvergenceError(f"{path}: scan {entry_key(scan)} failed: {scan['error']}")
+        figures = scan_figures(scan)
+        if figures is None:
+            raise ConvergenceError(f"{path}: scan {entry_key(scan)} holds no fail below a "
+                                   f"pass")
+        boundary, span = figures
+        summary.scanned += 1
+        summary.alternating += span > 0
+        if span > summary.widest:
+            summary.widest, summary.where = span, entry_key(scan)
+        known = truth.get(entry_key(scan))
+        if boundary is None or known is None or abs(boundary - known) > BOUND * 1e12:
+            summary.away += 1
+    return found
+
+
 # ==============================================================================
 # Command
 # ==============================================================================
@@ -368,6 +420,10 @@ def main(arguments=None):
     scans.add_argument("rows", nargs="+")
     report = commands.add_parser("report", help="the table and the setting chosen")
     report.add_argument("--scans", default=None)
+    report.add_argument("--reference", default=str(REFERENCE),
+                        help=f"OPTIONS@STEP of the reference, default {REFERENCE}")
+    report.add_argument("--entries", default=None,
+                        help="CSV of cell, check, edge, slews: only those entries")
     report.add_argument("rows", nargs="+")
     options = parser.parse_args(arguments)
     try:
@@ -417,7 +473,12 @@ def scan_main(options):
 
 def report_main(options):
     rows = [row for path in options.rows for row in read_rows(path, FIELDS)]
-    by_check, overall = compare(rows, path=", ".join(options.rows))
+    if options.entries:
+        entries = entries_of(options.entries)
+        rows = [row for row in rows if entry_key(row)[:4] in entries]
+    path, reference = ", ".join(options.rows), Setting.parse(options.reference)
+    left_out = unheld(rows, reference, path)
+    by_check, overall = compare(rows, reference, path, left_out)
     settings = list(overall)
     print("| check | " + " | ".join(Setting.parse(name).name for name in settings) + " |")
     print("|---|" + "---|" * len(settings))
@@ -442,24 +503,24 @@ def report_main(options):
         per_run = f"{summary.per_run:.3f}" if summary.per_run else "-"
         print(f"| {Setting.parse(name).name} | {worst} | {where} | {summary.misses} | "
               f"{summary.missing} | {summary.runs} | {per_run} | {summary.seconds:.0f} |")
+    for key, (difference, setting) in sorted(left_out.items()):
+        print(f"held by no setting: {' '.join(key)}, at best {difference:.2f} ps "
+              f"({Setting.parse(setting).name})")
     failed = [row for row in rows if row["error"]]
     for row in failed:
         print(f"failed: {Setting.parse(row['setting']).name} {' '.join(entry_key(row))}: "
               f"{row['error']}")
     if options.scans:
         print()
-        print("| entry | setting | boundary from the scan (ps) | alternation span (ps) |")
-        print("|---|---|---|---|")
-        for row in read_rows(options.scans, SCAN_FIELDS):
-            if row["error"]:
-                print(f"| {' '.join(entry_key(row))} | {Setting.parse(row['setting']).name} "
-                      f"| failed: {row['error']} | |")
-                continue
-            figures = scan_figures(row)
-            boundary, span = figures if figures else (None, None)
-            print(f"| {' '.join(entry_key(row))} | {Setting.parse(row['setting']).name} | "
-                  f"{f'{boundary:.1f}' if boundary is not None else 'no crossing'} | "
-                  f"{f'{span:.1f}' if span is not None else '-'} |")
+        print("| setting | entries scanned | alternating | widest span (ps) | where | "
+              "scanned boundary over 0.5 ps from the reference |")
+        print("|---|---|---|---|---|---|")
+        found = scan_summary(read_rows(options.scans, SCAN_FIELDS), rows, reference,
+                             options.scans)
+        for name, summary in found.items():
+            where = " ".join(summary.where) if summary.where else "-"
+            print(f"| {Setting.parse(name).name} | {summary.scanned} | {summary.alternating} | "
+                  f"{summary.widest:.1f} | {where} | {summary.away} |")
     chosen = choose(overall)
     print()
     print(f"chosen: {Setting.parse(chosen.setting).name}, {chosen.per_run:.3f} s a run"

@@ -10,6 +10,7 @@ import pytest
 
 from cornereffort import constraints, corners, search, sweep
 from cornereffort.constraints import Constraints, Sequence
+from cornereffort.engine import Engine
 from cornereffort.search import Sample
 
 from test_bench import MID, NS, SKEWED, SKY130, VDD, crossings, fake_bench, input_corners
@@ -226,17 +227,59 @@ def test_flop_setup_and_hold_found(edge, slews):
     assert hold < 0 < setup
 
 
-@pytest.mark.parametrize("own", [None, "method=gear reltol=1e-5 trtol=0.05"])
+@pytest.mark.parametrize("own", [None, "method=gear reltol=1e-6 trtol=0.1"])
 def test_constraint_runs_take_the_corners_own_options(own):
     made = window_bench("dfxtp_1")
-    made.corner = SimpleNamespace(name="low_vdd", constraint_options=own)
+    made.corner = SimpleNamespace(name="low_vdd", constraint_options=own, constraint_step=None)
     options = []
     run = made.engine.run
     made.engine.run = lambda *args, **keywords: options.append(args[4]) or run(*args, **keywords)
     check = next(check for check in made.cell.checks if check.timing_type == "setup_rising")
     Constraints(made, 0.1, 0.0005).value(check, "rise", [0.01, 0.01])
     assert set(options) == {own or constraints.OPTIONS}
-    assert constraints.OPTIONS != "method=gear reltol=1e-5 trtol=0.05"
+    assert constraints.OPTIONS != "method=gear reltol=1e-6 trtol=0.1"
+
+
+class TranEngine(Engine):
+    """The engine's own run, its commands kept and its vectors flat."""
+
+    def __init__(self):
+        self.lines, self.runs = [], 0
+
+    def command(self, line):
+        self.lines.append(line)
+
+    def vector(self, name):
+        return np.array([0.0, 1e-9])
+
+
+@pytest.mark.parametrize("name", ["nominal", "hot", "low_vdd"])
+def test_corners_step_and_options_reach_the_tran_line(name):
+    corner = corners.corner(name, ROOT / "corners.toml")
+    made = window_bench("dfxtp_1")
+    made.corner = corner
+    calls = []
+    run = made.engine.run
+    made.engine.run = lambda *args, **keywords: calls.append(args) or run(*args, **keywords)
+    check = next(check for check in made.cell.checks if check.timing_type == "hold_rising")
+    Constraints(made, 0.1, 0.0005).value(check, "fall", [0.5, 0.5])
+    step = corner.constraint_step or constraints.MAX_STEP
+    assert {(args[2], args[4]) for args in calls} == \
+        {(step, corner.constraint_options or constraints.OPTIONS)}
+
+    # the same arguments through the engine's run
+    engine = TranEngine()
+    params, stop, max_step, vectors, options = calls[-1]
+    engine.run(params, stop, max_step, vectors, options)
+    assert f"option {options}" in engine.lines
+    assert f"tran {step:.6g} {stop:.12g} 0 {step:.6g}" in engine.lines
+
+
+@pytest.mark.parametrize("name", ["nominal", "hot"])
+def test_nominal_and_hot_have_their_own_constraint_settings(name):
+    # chosen by the convergence study of reports/benchmark.md, section 1.1
+    corner = corners.corner(name, ROOT / "corners.toml")
+    assert corner.constraint_options and corner.constraint_step
 
 
 def test_negative_edge_flop_setup_found():

@@ -81,8 +81,28 @@ def test_unknown_corner_fails():
 def test_constraint_options_of_a_corner():
     found = corners.load(TABLE)
     assert found["low_vdd"].constraint_options == "method=gear reltol=1e-5 trtol=0.05"
-    assert found["nominal"].constraint_options is None
-    assert found["hot"].constraint_options is None
+    assert found["nominal"].constraint_options == "method=gear reltol=1e-5 trtol=1"
+    assert found["nominal"].constraint_step == pytest.approx(5e-12)
+    assert found["hot"].constraint_options == "method=gear reltol=1e-5 trtol=0.05"
+    assert found["hot"].constraint_step == pytest.approx(20e-12)
+    assert found["low_vdd"].constraint_step is None
+
+
+@pytest.mark.parametrize("step", [0.1, 5, 100])
+def test_constraint_step_in_ps(tmp_path, step):
+    text = GOOD + f"constraint_step = {step}\n"
+    assert corners.load(_table(tmp_path, text))["nominal"].constraint_step == \
+        pytest.approx(step * 1e-12)
+
+
+@pytest.mark.parametrize("value, message", [
+    ("0.09", "outside 0.1 to 100 ps"), ("100.1", "outside 0.1 to 100 ps"),
+    ("0", "outside"), ("-5", "outside"), ('"5"', "not a number"), ("true", "not a number")])
+def test_bad_constraint_step_fails(tmp_path, value, message):
+    path = _table(tmp_path, GOOD + f"constraint_step = {value}\n")
+    with pytest.raises(CornerError, match=rf"corners\.toml: corner\.nominal\.constraint_step"
+                                          rf".*{message}"):
+        corners.load(path)
 
 
 def test_missing_table_fails(tmp_path):
