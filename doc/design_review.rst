@@ -472,3 +472,29 @@ Building the histories raised three cases.
      - dlxtn_1 D hold_rising fall at (5, 0.01) ns at low_vdd: the dc history ends at 797.3 ps from the full bracket in the study and at 803.23 ps from the warm start in the sweeps, and the clocked history fails at 797.3 ps and passes at 789.1 ps, so the outcome is not monotone in the offset over about 14 ps with the converged settings of low_vdd.
      - Not repaired. The sweep writes the larger value of its warm search, 803.23 ps, as before the change.
      - Stands in signoff/pending as open:search/alternation_low_vdd.
+
+11. Constraint settings at nominal and hot
+==========================================
+
+Held-back latch points found a nominal constraint that moved with the simulator's tolerances past the 2 ps floor (H7). Two faults of the plan to repair it (H9, H10) were found before it was built. The table gives the project's state for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - #
+     - Case
+     - Rule or fix
+     - State
+   * - H7
+     - At nominal the constraint runs' ``reltol=1e-4 trtol=1`` at 20 ps wrote dlxtn_1 D setup_rising rise 13.0 ps and hold_rising rise -2.8 ps at (1.5, 0.01) ns, where converged runs (the project's study command at ``reltol=1e-7`` and 2 ps, and an independent bench) give 9.9 and +0.4 ps. The written hold was 3.2 ps optimistic, past the 2 ps floor.
+     - Each corner's constraint settings are the cheapest that hold every grid corner of every table, with every side state and history, within 0.5 ps of a converged reference (``python -m cornereffort.convergence``). Nominal takes ``reltol=1e-5 trtol=1`` at 5 ps and hot ``reltol=1e-5 trtol=0.05`` at 20 ps (corners.toml).
+     - reports/benchmark.md, section 1.1: the settings before left 176 of 272 nominal grid-corner boundaries more than 0.5 ps from the reference, the holds up to 4.2 ps below it, and 166 of 272 at hot; the chosen settings hold every one, within 0.44 and 0.47 ps. In the study the latch's dc history at (1.5, 0.01) ns gives setup 9.91 ps with the reference, and hold +0.35 ps with the reference and the 2 ps check alike. tests/test_convergence.py (the cheaper of two holding settings, costs in both orders; a setting 0.501 ps away, either sign, rejected).
+   * - H9
+     - A 5 ps step is the cheapest setting that holds the H7 hold within 0.2 ps, but the maximum step is the ``tran`` line's. corners.toml accepted only ``liberty`` and ``constraint_options``, and every corner's constraint runs used 20 ps, so a step written as an option would change nothing while a test of the options still passed.
+     - ``constraint_step`` (ps) per corner beside ``constraint_options``, read by the constraint runs and by the study command's defaults; a step outside 0.1 to 100 ps or not a number is refused naming the file and key.
+     - tests/test_constraints.py (the options and step of nominal, hot and low_vdd reach every constraint run and the engine's own ``option`` and ``tran`` lines); tests/test_corners.py (steps just past both limits, a string and a boolean refused).
+   * - H10
+     - A convergence study of every grid corner with 0.1 ps scans and a reference at ``reltol=1e-7`` and 2 ps (1.1 to 1.3 s a run) would take 2 to 3 hours on eight cores.
+     - The reference is ``reltol=1e-6 trtol=0.05`` at 20 ps, checked against ``reltol=1e-7`` at 2 ps at ten grid corners, and scans run only where a candidate's search lands more than 0.5 ps from the reference.
+     - At the ten grid corners (17 searches) the two references agree within 0.05 ps. The study took about 39 minutes of eight cores: 1,988 and 1,935 s of searches at nominal and hot side by side, then 342 s of scans and the 2 ps check (reports/benchmark.md, section 1.1).

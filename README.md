@@ -24,7 +24,7 @@ The constraints are written with the kit's timing types, rise and fall as the ki
 | dlxtn_1 | D to GATE_N, setup_rising, hold_rising | | GATE_N low |
 | dlclkp_4 | GATE to CLK, setup_rising, hold_rising | | CLK low |
 
-Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, because past a cliff (a failing delay four times the passing one, as at the dfrtn_1 RESET_B pulse width at low_vdd) regula falsi would keep every point next to the passing end. The constraint runs use a 20 ps step and `reltol=1e-4 trtol=1`, except where the corner table gives a corner its own settings: at low_vdd, where the push-out near a boundary is steepest, `reltol=1e-5 trtol=0.05` holds the boundaries of seven steep points within 0.4 ps of those at `reltol=1e-7` and 2 ps, where the looser settings left them up to 4.5 ps away (reports/benchmark.md, section 1.1). At nominal the looser settings leave up to 1.7 ps, listed in signoff/pending, because the tighter ones take four times as long a run. Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
+Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there. The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, because past a cliff (a failing delay four times the passing one, as at the dfrtn_1 RESET_B pulse width at low_vdd) regula falsi would keep every point next to the passing end. Near a boundary the push-out is steep enough for the simulator's tolerances to move it, so each corner's constraint runs take their own options and maximum step from corners.toml (`constraint_options`, and `constraint_step` in ps). At nominal and hot they are the cheapest settings that hold every grid corner of every constraint table, with every side state and history, within 0.5 ps of `reltol=1e-6 trtol=0.05`, by the study `python -m cornereffort.convergence` (reports/benchmark.md, section 1.1): `reltol=1e-5 trtol=1` at 5 ps at nominal and `reltol=1e-5 trtol=0.05` at 20 ps at hot, about 0.3 s a run. The settings used before, `reltol=1e-4 trtol=1` at 20 ps, left holds up to 4.6 ps optimistic. At low_vdd, `reltol=1e-5 trtol=0.05` at 20 ps holds seven steep points within 0.4 ps of `reltol=1e-7` at 2 ps; its grid corners have not been studied in the same way. Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
 
 What the cell went through before the measured edges is part of a check's side state, because a cell in use reaches a check from more than one history. While RESET_B holds the clear, nodes of the series stacks that it gates float, and a CLK_N pulse under clear charges them, so dfrtn_1's recovery at low_vdd is up to 273 ps larger after such a pulse than from the DC operating point with the clock stopped, and its removal up to 255 ps smaller (reports/constraints_histories.md). Two histories are simulated, and the bench of each check names its own first.
 
@@ -105,6 +105,11 @@ The make targets take the variables CELLS (short names, comma separated, default
     python -m cornereffort.compare OLD NEW --cells sky130_fd_sc_hd__dfxtp_1   # two sweeps' constraint tables, entry by entry
     python -m cornereffort.compare lib/samples/cornereffort_nominal.lib build/data/extracted/nominal \
         --cells sky130_fd_sc_hd__dfrtn_1 --entries         # a library against a sweep, every entry with its history
+    python -m cornereffort.convergence search --corner hot --jobs 8 -o build/convergence/hot.csv
+                                                           # every grid corner with the reference and each candidate setting
+    python -m cornereffort.convergence scan --corner hot -o build/convergence/scan_hot.csv build/convergence/hot.csv
+    python -m cornereffort.convergence report --scans build/convergence/scan_hot.csv build/convergence/hot.csv
+                                                           # the table of reports/benchmark.md 1.1 and the setting chosen
 
 A sweep keeps every cell whose data file is current (section 4) and names it, so a sweep typed again after a failure or an interrupt sweeps only the cells that are missing or stale. `--force` sweeps them all. An interrupt (Ctrl-C, or SIGTERM) stops the workers at once, keeps the data files completed before it, and prints the cells written and the cells not swept. A worker process that dies (a crash of ngspice, or the kernel's out-of-memory kill) fails its own cell, named with the signal and the worker's run folder, and removes that cell's stale data file. Python's process pool fails every other running and queued job with it, so the sweep submits those jobs again to a new pool and writes them as usual. `cornereffort fit` without `--corner` fits every corner that has data, and without `--cells` every cell with data there, and it prints the corners it fitted. `--no-checks` on `sweep` skips the constraint searches and keeps a file that was swept with them, because that file serves a sweep without them. On `liberty` it writes each cell with the constraints that its data holds, and none for a cell swept without them, which `cornereffort liberty` otherwise refuses to write.
 
@@ -126,7 +131,7 @@ A sweep keeps every cell whose data file is current (section 4) and names it, so
 
 ngspice runs in-process through libngspice, called with ctypes from cornereffort/engine.py. InSpice installs too, but its shared mode adds nothing the project needs: the engine needs five calls of the sharedspice API (init, load a circuit, run a command, read a vector, and the output callback), which ctypes gives in about a hundred lines with no dependency and no second layer between the project and ngspice's error text.
 
-Each worker process owns one libngspice instance, one thread and one run folder (build/run/MODE/CORNER/worker-N), and runs one job (a cell, or the fanout chains) before it exits, because loads of one deck into one libngspice grow one after another although `destroy all` and `remcirc` run between them (reports/benchmark.md, section 2). The engine refuses a second circuit. The circuit of a cell at a corner is loaded once from cornereffort/decks/cell.sp, and every point is a change of its PWL sources and load by `alter`, then tran. `alter` replaces a PWL source's whole corner list and needs no reset, which would rebuild the extracted netlist at every run. The simulator options and the maximum step are set before every run, because constraint runs use looser tolerances than delay runs except at low_vdd, and the control inverter runs at a shorter step than the storage cells (reports/benchmark.md, section 1). The sweep prints circuit loads, their seconds and transient runs per cell, and for each check its runs, searches and searches that started from a guess.
+Each worker process owns one libngspice instance, one thread and one run folder (build/run/MODE/CORNER/worker-N), and runs one job (a cell, or the fanout chains) before it exits, because loads of one deck into one libngspice grow one after another although `destroy all` and `remcirc` run between them (reports/benchmark.md, section 2). The engine refuses a second circuit. The circuit of a cell at a corner is loaded once from cornereffort/decks/cell.sp, and every point is a change of its PWL sources and load by `alter`, then tran. `alter` replaces a PWL source's whole corner list and needs no reset, which would rebuild the extracted netlist at every run. The simulator options and the maximum step are set before every run, because constraint runs use other settings than delay runs, and the control inverter runs at a shorter step than the storage cells (reports/benchmark.md, section 1). The sweep prints circuit loads, their seconds and transient runs per cell, and for each check its runs, searches and searches that started from a guess.
 
 ## 4. Data flow
 

@@ -78,7 +78,87 @@ The next table gives the boundary in ps of each point at each setting, all with 
 
 The settings that the constraint runs used before put four boundaries 1.7 to 4.5 ps from those of the tightest setting, and three boundaries alternated between pass and fail over up to 1.8 ps. None of the three changes alone (a 5 ps step, reltol=1e-5 or trtol=0.05) brought every point within 0.5 ps of the tightest setting. From `reltol=1e-5 trtol=0.05` at 20 ps onwards every boundary moves by at most 0.4 ps, and none alternates. The studies were made at commit aa334e9 with the searches of that commit, from 20261221T131834Z-e7ac8f to 20261221T134341Z-20ecab.
 
-Those settings cost time. On dfxtp_1 D setup_rising CLK at nominal, slews 0.01 and 0.01 ns, 82 runs at 41 offsets took 0.13 s a run with `reltol=1e-4 trtol=1` and 0.54 s with `reltol=1e-5 trtol=0.05`, which take 1,210 time points where the former take 250 (studies run one after another at commit 538aa4e, load average about 4). Among the cheaper sets, `reltol=1e-4 trtol=0.05` took 0.22 s and `reltol=1e-5 trtol=1` 0.17 s a run, and neither held P6. At the slower edges of sdfxtp_2 D hold_rising at slews 0.01 and 1.5 ns the ratio was 1.19 against 0.78 s. The six cells' constraints at nominal make about 4,400 runs in every CI sweep, so four times their time would break CI's budget of 45 minutes on two cores. The corner table therefore gives low_vdd its own constraint settings (`constraint_options` in corners.toml), and nominal and hot keep `reltol=1e-4 trtol=1` (cornereffort/constraints.py). At nominal that leaves P4 and P5 0.6 and 1.7 ps from the boundary of the tightest setting, and P3 to P5 alternating over 0.2 to 1.8 ps, which stands in signoff/pending (open:search/settings_nominal). Hot was not studied.
+Those settings cost time. On dfxtp_1 D setup_rising CLK at nominal, slews 0.01 and 0.01 ns, 82 runs at 41 offsets took 0.13 s a run with `reltol=1e-4 trtol=1` and 0.54 s with `reltol=1e-5 trtol=0.05`, which take 1,210 time points where the former take 250 (studies run one after another at commit 538aa4e, load average about 4). Among the cheaper sets, `reltol=1e-4 trtol=0.05` took 0.22 s and `reltol=1e-5 trtol=1` 0.17 s a run, and neither held P6. At the slower edges of sdfxtp_2 D hold_rising at slews 0.01 and 1.5 ns the ratio was 1.19 against 0.78 s. The corner table therefore gave low_vdd its own constraint settings (`constraint_options` in corners.toml), and nominal and hot kept `reltol=1e-4 trtol=1` at 20 ps until the study below.
+
+#### Every grid corner at nominal and hot
+
+Seven points were too few for nominal and hot: at (1.5, 0.01) ns the latch's D hold_rising rise was written -2.8 ps where converged runs give +0.4 ps (design review H7). The settings of both corners were therefore chosen by a study of every constraint table of the six cells, `python -m cornereffort.convergence search --corner CORNER --jobs 4`, at commit 3abc55e. At the four grid corners of every setup, hold, recovery and removal table and the two ends of every pulse width, each side state and each history of the check was searched from the full bracket with each setting, 272 searches a setting at each corner. The reference is `reltol=1e-6 trtol=0.05` at 20 ps. It was checked against `reltol=1e-7 trtol=0.05` at 2 ps at the ten grid corners below (17 searches with their side states and histories), and no boundary moved by more than 0.05 ps.
+
+| corner | cell | check, edge | slews (ns) | why chosen |
+|---|---|---|---|---|
+| nominal | dlxtn_1 | D hold_rising GATE_N, rise | 1.5, 0.01 | design review H7 |
+| nominal | dlclkp_4 | GATE setup_rising CLK, rise | 1.5, 1.5 | the one miss of F |
+| nominal | dlxtn_1 | D setup_rising GATE_N, rise | 1.5, 1.5 | the worst difference of E |
+| nominal | dfrtn_1 | D hold_falling CLK_N, fall | 0.01, 1.5 | the worst difference of A |
+| nominal | dfxtp_1 | D hold_rising CLK, fall | 1.5, 1.5 | 4.1 ps from converged runs at review |
+| nominal | sdfxtp_2 | D hold_rising CLK when !SCE, fall | 0.01, 1.5 | P4 above |
+| hot | dfrtn_1 | D hold_falling CLK_N, fall | 0.01, 1.5 | the worst difference of E |
+| hot | dlclkp_4 | GATE setup_rising CLK, rise | 0.01, 0.01 | the worst difference of F |
+| hot | dlclkp_4 | GATE hold_rising CLK, fall | 1.5, 1.5 | the worst difference of A |
+| hot | sdfxtp_2 | SCD hold_rising CLK when SCE, fall | 1.5, 1.5 | the worst difference of D |
+
+The candidates, all with `method=gear`, are lettered in the next table.
+
+| setting | options | step (ps) |
+|---|---|---|
+| A (before) | reltol=1e-4 trtol=1 | 20 |
+| B | reltol=1e-4 trtol=1 | 5 |
+| C | reltol=1e-4 trtol=0.05 | 20 |
+| D | reltol=1e-5 trtol=1 | 20 |
+| E | reltol=1e-5 trtol=1 | 5 |
+| F | reltol=1e-5 trtol=0.05 | 20 |
+
+The next table gives, for each check and setting, the signed difference from the reference (ps) of largest size over the check's edges, grid corners, side states and histories, at nominal and then at hot. A negative difference is an optimistic constraint.
+
+| check | nominal A | B | C | D | E | F | hot A | B | C | D | E | F |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| dfrtn_1 CLK_N min_pulse_width | -1.3 | -0.4 | -0.2 | -0.4 | -0.3 | -0.2 | -1.6 | +0.4 | +0.4 | -0.4 | -0.3 | -0.1 |
+| dfrtn_1 D hold_falling CLK_N | -4.2 | -0.7 | -0.4 | -0.6 | -0.4 | -0.1 | -3.3 | -0.7 | -0.4 | -0.6 | -0.5 | +0.3 |
+| dfrtn_1 D setup_falling CLK_N | -3.2 | -0.6 | +0.2 | -0.5 | -0.3 | +0.2 | -2.3 | -0.5 | +0.2 | -0.3 | -0.2 | +0.1 |
+| dfrtn_1 RESET_B min_pulse_width | +0.9 | -0.4 | -0.4 | -0.4 | -0.3 | -0.4 | +0.8 | -0.3 | -0.4 | +0.4 | -0.3 | -0.4 |
+| dfrtn_1 RESET_B recovery_falling CLK_N | -3.2 | -0.5 | +0.3 | +0.3 | -0.2 | +0.0 | -3.8 | -0.5 | +0.3 | +0.4 | +0.3 | +0.2 |
+| dfrtn_1 RESET_B removal_falling CLK_N | +1.8 | +0.4 | +0.4 | +0.4 | +0.4 | -0.4 | +2.1 | +0.4 | +0.4 | +0.4 | +0.4 | +0.4 |
+| dfxtp_1 CLK min_pulse_width | -1.6 | -0.5 | -0.3 | -0.3 | -0.2 | -0.1 | +1.0 | -0.4 | +0.3 | -0.4 | -0.4 | -0.3 |
+| dfxtp_1 D hold_rising CLK | -4.2 | +0.5 | -0.7 | -1.0 | +0.3 | -0.1 | -3.5 | -0.7 | -0.5 | -1.2 | +0.3 | -0.1 |
+| dfxtp_1 D setup_rising CLK | -1.9 | -0.4 | +0.3 | +0.5 | -0.2 | +0.1 | -1.9 | -0.5 | +0.2 | +0.3 | -0.2 | +0.1 |
+| dfxtp_4 CLK min_pulse_width | -1.0 | -0.3 | -0.3 | -0.4 | +0.1 | -0.3 | +0.9 | +0.2 | -0.2 | +0.3 | +0.1 | -0.1 |
+| dfxtp_4 D hold_rising CLK | -3.8 | +0.3 | -0.7 | -1.2 | +0.3 | +0.2 | -3.5 | -0.4 | -0.4 | -0.9 | -0.3 | -0.1 |
+| dfxtp_4 D setup_rising CLK | -1.7 | +0.5 | +0.6 | +0.8 | -0.3 | +0.1 | -1.8 | +0.5 | +0.4 | +0.7 | -0.2 | +0.1 |
+| dlclkp_4 CLK min_pulse_width | +1.2 | +0.4 | +0.1 | +0.2 | +0.2 | +0.0 | +1.1 | +0.6 | +0.3 | +0.3 | +0.3 | +0.1 |
+| dlclkp_4 GATE hold_rising CLK | -3.8 | -0.6 | -0.6 | -0.8 | -0.3 | -0.3 | -4.5 | -0.6 | -0.5 | -1.0 | -0.4 | -0.1 |
+| dlclkp_4 GATE setup_rising CLK | +2.6 | +0.3 | +1.2 | +1.3 | +0.3 | +0.5 | +3.5 | +0.4 | +0.9 | +0.8 | +0.3 | +0.5 |
+| dlxtn_1 D hold_rising GATE_N | -3.9 | -0.7 | -0.7 | -1.1 | +0.4 | +0.4 | -3.5 | -0.7 | -0.4 | -0.7 | -0.4 | +0.0 |
+| dlxtn_1 D setup_rising GATE_N | +3.7 | +1.0 | +0.6 | +0.8 | +0.4 | +0.1 | +3.8 | +0.8 | +0.5 | +0.8 | +0.4 | +0.2 |
+| dlxtn_1 GATE_N min_pulse_width | -0.7 | +0.6 | -0.2 | -0.3 | +0.2 | -0.1 | +0.9 | +0.7 | +0.2 | +0.2 | +0.2 | -0.1 |
+| sdfxtp_2 CLK min_pulse_width | -1.0 | +0.3 | -0.3 | +0.3 | +0.3 | -0.1 | -0.6 | +0.2 | -0.2 | +0.3 | +0.2 | -0.1 |
+| sdfxtp_2 D hold_rising CLK when !SCE | -4.1 | +0.3 | -0.9 | -1.2 | +0.3 | -0.1 | -3.6 | -0.5 | -0.8 | -1.0 | -0.2 | +0.2 |
+| sdfxtp_2 D setup_rising CLK when !SCE | +1.3 | -0.3 | +0.4 | +0.7 | +0.4 | -0.2 | +1.3 | -0.3 | +0.5 | +0.7 | -0.1 | +0.1 |
+| sdfxtp_2 SCD hold_rising CLK when SCE | -4.0 | -0.4 | -0.8 | -1.1 | -0.2 | -0.1 | -3.6 | -0.2 | -0.8 | -1.3 | +0.2 | +0.2 |
+| sdfxtp_2 SCD setup_rising CLK when SCE | +1.5 | +0.4 | +0.4 | +0.7 | +0.3 | +0.1 | +1.5 | +0.4 | +0.5 | +0.8 | -0.4 | -0.3 |
+| sdfxtp_2 SCE hold_rising CLK | -4.0 | +0.4 | -0.7 | -1.1 | +0.3 | +0.3 | -3.6 | -0.5 | -0.6 | -1.2 | -0.2 | -0.2 |
+| sdfxtp_2 SCE setup_rising CLK | +1.8 | +0.6 | +0.3 | +0.5 | +0.2 | +0.1 | +1.9 | +0.5 | +0.3 | +0.7 | -0.3 | -0.1 |
+| setting | worst (ps) | entries over 0.5 ps | alternating, widest span (ps) | runs | s a run | searches (s) | | worst (ps) | entries over 0.5 ps | alternating, widest span (ps) | runs | s a run | searches (s) |
+
+The next table sums each setting over all checks: the worst difference, the entries more than 0.5 ps from the reference, and the runs and seconds of the 272 searches, timed around each search, so the circuit load and calibration are left out. Where a setting's search landed more than 0.5 ps from the reference, it was run at every 0.1 ps over both boundaries and 0.5 ps beyond (`python -m cornereffort.convergence scan`), and an outcome alternates where a pass lies below a fail. The reference's searches took 0.548 s a run at nominal and 0.539 s at hot, and the check at 2 ps took 1.40 and 1.55 s.
+
+| corner | setting | worst difference (ps) | entries over 0.5 ps | scans that alternate, widest span (ps) | runs | s a run | searches (s) |
+|---|---|---|---|---|---|---|---|
+| nominal | A | -4.20 | 176 | 9 of 176, 0.9 | 4,088 | 0.111 | 452 |
+| nominal | B | +0.97 | 16 | none of 16 | 4,056 | 0.259 | 1,050 |
+| nominal | C | +1.17 | 22 | none of 22 | 4,065 | 0.174 | 706 |
+| nominal | D | +1.33 | 42 | none of 42 | 4,060 | 0.159 | 645 |
+| nominal | E (chosen) | +0.44 | 0 | not scanned | 4,054 | 0.311 | 1,262 |
+| nominal | F | +0.52 | 1 | none of 1 | 4,056 | 0.295 | 1,196 |
+| hot | A | -4.55 | 166 | 11 of 166, 1.2 | 4,070 | 0.105 | 428 |
+| hot | B | +0.82 | 13 | none of 13 | 4,079 | 0.264 | 1,079 |
+| hot | C | +0.87 | 17 | none of 17 | 4,058 | 0.167 | 679 |
+| hot | D | -1.31 | 43 | none of 43 | 4,054 | 0.157 | 635 |
+| hot | E | -0.45 | 0 | not scanned | 4,075 | 0.299 | 1,218 |
+| hot | F (chosen) | +0.47 | 0 | not scanned | 4,065 | 0.283 | 1,151 |
+
+The settings before (A) put 176 of the 272 nominal boundaries more than 0.5 ps from the reference, the holds up to 4.2 ps below it, and their outcomes alternate over up to 0.9 ps at nine entries (dfrtn_1 D hold_falling fall at (0.01, 1.5) ns the widest) and 1.2 ps at eleven at hot. Every other miss is a shift: no outcome of B, C, D or F alternates where it was scanned. The cheapest setting that holds every grid corner within 0.5 ps is E at nominal (0.311 s a run) and F at hot (0.283 s a run), about 2.8 and 2.7 times the cost of A. F misses at nominal only at dlclkp_4 GATE setup_rising rise at (1.5, 1.5) ns in the clocked history, where its search ended at 327.71 ps and the reference's at 327.19 ps. The scan puts F's boundary between 327.3 and 327.4 ps, and the search's resolution left the rest, but the rule judges the searches and was kept. No grid corner is held by no candidate. corners.toml gives nominal `reltol=1e-5 trtol=1` at 5 ps and hot `reltol=1e-5 trtol=0.05` at 20 ps.
+
+The two corners' searches ran side by side on eight cores, four workers each, and took 1,988 s at nominal and 1,935 s at hot (run folders worker-study-20261222T043625Z-04a628 to worker-study-20261222T050847Z-6c6100 under build/run/extracted/nominal and hot, each job a folder). The scans (257 at nominal, 239 at hot, three workers each) and the check at 2 ps (two workers and one) then ran side by side in 342 s, so the whole study took about 39 minutes of the machine.
 
 ### 1.2 Second simulation
 
