@@ -210,21 +210,6 @@ Over the six cells a search took 10.21 runs (4,960 runs for 486 searches), again
 
 On every constraint entry of the six cells at nominal, each warm sweep (20261221T045125Z-cbd2f2 and 20261221T054918Z-d81f9f) was compared with the full sweep 20261221T043516Z-85ebeb by `python -m cornereffort.compare` (339 entries). In both, 336 agree within the search's resolution of 0.5 ps, and the same three move by more: dfrtn_1 D hold_falling fall at slews (1.5, 0.01) ns (338.38 to 337.84 ps), sdfxtp_2 D hold_rising fall when !SCE at (0.01, 1.5) ns (-512.41 to -511.81 ps, the largest, 0.60 ps) and dlclkp_4 GATE setup_rising fall at (1.5, 0.01) ns (-16.38 to -15.80 ps). At those three entries the outcome itself is not monotone in the offset. Runs 0.1 ps apart around each boundary (`python -m cornereffort.constraints --offsets`, the probe of the same bench without a search) pass and fail in turn: dfrtn_1 fails at 337.4, 337.6 and 337.9 ps and passes at 337.5, 337.7, 337.8 and from 338.0 ps (study 20261221T051759Z-2b4c7b, a delay limit of 991.11 ps against delays of 987.2 to 992.2 ps); sdfxtp_2's pushed-out delay wanders between 307.47 and 307.75 ps about its limit of 307.68 ps from -512.5 to -511.7 ps (study 20261221T051759Z-d7a1d0); and dlclkp_4, whose output must stay low, passes at -16.3 ps and fails at -16.2 ps (study 20261221T051816Z-666180). So the two searches stop on different crossings of a noisy edge. The constraint runs' loose tolerances (`reltol=1e-4 trtol=1`, section 1) are the likely source; the three entries were not run with tighter ones. lib/samples/cornereffort_nominal.lib, rebuilt from sweep 20261221T054918Z-d81f9f, differs from the sample of the full search (commit 4ed1e9e) only in constraint values, by at most 0.604 ps (the sdfxtp_2 entry above); the three moves over 0.5 ps stand in signoff/pending (open:search/warm_agreement).
 
-### 2.3 Constraint histories
-
-Recovery and removal of dfrtn_1, the latch's D and the clock gate's GATE run from two histories (README, section on constraints). The second history costs two or three runs at every entry, where it is run at the ends of the first one's search, and a warm-started search where an outcome differs there. The table gives the transient runs of the three cells before (sweeps 20261221T144451Z-41d362 at nominal and 20261221T135547Z-10833a at low_vdd) and with both histories (sweeps 20261222T025815Z-5d0305 and 20261222T025810Z-96b4cd, commit 1c47110, eight workers each, the two sweeps side by side on eight cores). The other three cells made the same counts as before. The seconds are those of the checks that gained a history, from the sweep's log, each job sharing the machine with fifteen others for the first minutes.
-
-| corner | cell | runs before | runs after | searches with a second history | checks that gained a history (s) |
-|---|---|---|---|---|---|
-| nominal | dfrtn_1 | 1,239 | 1,380 | 17 of 18 | 24 |
-| nominal | dlxtn_1 | 601 | 858 | 33 of 36 | 37 |
-| nominal | dlclkp_4 | 496 | 767 | 35 of 36 | 61 |
-| low_vdd | dfrtn_1 | 1,365 | 1,570 | 18 of 18 | 127 |
-| low_vdd | dlxtn_1 | 692 | 1,034 | 36 of 36 | 168 |
-| low_vdd | dlclkp_4 | 620 | 1,001 | 35 of 36 | 246 |
-
-At nominal the six cells made 5,026 constraint runs for 571 searches (8.80 a search, the runs at the first history's ends included), against 4,357 for 486 before, and at low_vdd 5,888 for 575 (10.24), against 4,960 for 486. The 669 added runs at nominal took about a minute of one core in all, and the 342 added runs of dlxtn_1 at low_vdd, the only cell of the CI sample there that gained a history, about 80 s. A second history was searched in full at almost every entry, because the two histories' outcomes differ at the first one's ends wherever their boundaries lie more than the search's resolution apart, even where the first history gives the larger value and is written.
-
 ### 2.2 Circuit loads
 
 Loads of one deck after another into one libngspice grow, although the engine ran `destroy all` and `remcirc` between them. The sweeps below are held to one or two cores by `taskset`, so a worker loads several circuits.
@@ -248,6 +233,68 @@ At low_vdd the delay runs of dfxtp_1 took 318 s at a 5 ps step (sweep 20261220T0
 | hot | dfxtp_1 | 1 | 101 | 94 |
 | hot | inv_1 | 1 | 318 | 45 |
 | hot | fanout chains | 1 | 1 | 39 |
+
+### 2.3 Constraint histories
+
+Recovery and removal of dfrtn_1, the latch's D and the clock gate's GATE run from two histories (README, section on constraints). The second history costs two or three runs at every entry, where it is run at the ends of the first one's search, and a warm-started search where an outcome differs there. The table gives the transient runs of the three cells before (sweeps 20261221T144451Z-41d362 at nominal and 20261221T135547Z-10833a at low_vdd) and with both histories (sweeps 20261222T025815Z-5d0305 and 20261222T025810Z-96b4cd, commit 1c47110, eight workers each, the two sweeps side by side on eight cores). The other three cells made the same counts as before. The seconds are those of the checks that gained a history, from the sweep's log, each job sharing the machine with fifteen others for the first minutes.
+
+| corner | cell | runs before | runs after | searches with a second history | checks that gained a history (s) |
+|---|---|---|---|---|---|
+| nominal | dfrtn_1 | 1,239 | 1,380 | 17 of 18 | 24 |
+| nominal | dlxtn_1 | 601 | 858 | 33 of 36 | 37 |
+| nominal | dlclkp_4 | 496 | 767 | 35 of 36 | 61 |
+| low_vdd | dfrtn_1 | 1,365 | 1,570 | 18 of 18 | 127 |
+| low_vdd | dlxtn_1 | 692 | 1,034 | 36 of 36 | 168 |
+| low_vdd | dlclkp_4 | 620 | 1,001 | 35 of 36 | 246 |
+
+At nominal the six cells made 5,026 constraint runs for 571 searches (8.80 a search, the runs at the first history's ends included), against 4,357 for 486 before, and at low_vdd 5,888 for 575 (10.24), against 4,960 for 486. The 669 added runs at nominal took about a minute of one core in all, and the 342 added runs of dlxtn_1 at low_vdd, the only cell of the CI sample there that gained a history, about 80 s. A second history was searched in full at almost every entry, because the two histories' outcomes differ at the first one's ends wherever their boundaries lie more than the search's resolution apart, even where the first history gives the larger value and is written.
+
+### 2.4 Converged constraint settings at nominal
+
+With the settings that the study of section 1.1 chose for nominal (`reltol=1e-5 trtol=1` at 5 ps), the six cells were swept again on eight workers (sweep 20261222T052315Z-ad096d, commit 0bba0c2, the machine otherwise idle). The next table gives each job's constraint runs and searches, the seconds of its checks from the sweep's log, and the job's wall time. The counts are committed in reports/runs_nominal.csv.
+
+| job | transient runs | constraint runs | searches | runs a search | checks (s) | s a run | job (s) |
+|---|---|---|---|---|---|---|---|
+| dfxtp_1 | 558 | 457 | 48 | 9.52 | 117 | 0.256 | 179 |
+| dfxtp_4 | 561 | 460 | 48 | 9.58 | 160 | 0.348 | 233 |
+| dfrtn_1 | 1,368 | 880 | 95 | 9.26 | 257 | 0.292 | 448 |
+| sdfxtp_2 | 2,258 | 1,866 | 228 | 8.18 | 691 | 0.370 | 998 |
+| dlxtn_1 | 858 | 662 | 75 | 8.83 | 106 | 0.160 | 162 |
+| dlclkp_4 | 766 | 663 | 78 | 8.50 | 149 | 0.225 | 185 |
+
+The six cells made 4,988 constraint runs for 572 searches (8.72 a search), against 5,026 for 571 in sweep 20261222T025815Z-5d0305 with the settings before, so the counts barely moved and the cost is the time a run: 1,480 s of checks, 0.297 s a run, against 484 s for 4,450 runs (0.109 s a run) in the warm sweep of section 2. The sweep took 1,000 s, set by sdfxtp_2 (592 s in that warm sweep).
+
+Against the sample library of commit d455850 (sweep 20261221T144451Z-41d362, one history and the settings before), `python -m cornereffort.compare --entries` moves 233 of the 339 constraint entries by 0.5 ps or more, and 234 against the sample of sweep 20261222T025815Z-5d0305, which differs from it by the histories alone. The next table sums the moves against d455850 by cell and kind of check. Every entry is listed in reports/constraint_settings_nominal.txt.
+
+| cell | checks | entries | moved 0.5 ps or more | largest rise (ps) | largest fall (ps) |
+|---|---|---|---|---|---|
+| dfxtp_1 | setup | 18 | 13 | +1.65 | -1.42 |
+| dfxtp_1 | hold | 18 | 15 | +3.89 | -1.73 |
+| dfxtp_1 | pulse width | 6 | 3 | +1.74 | -0.84 |
+| dfxtp_4 | setup | 18 | 13 | +1.54 | -1.71 |
+| dfxtp_4 | hold | 18 | 13 | +3.80 | -1.62 |
+| dfxtp_4 | pulse width | 6 | 2 | +1.30 | -0.69 |
+| dfrtn_1 | setup, recovery | 27 | 20 | +7.87 | -1.09 |
+| dfrtn_1 | hold, removal | 27 | 16 | +4.51 | -0.95 |
+| dfrtn_1 | pulse width | 9 | 4 | +0.73 | -0.52 |
+| sdfxtp_2 | setup | 54 | 35 | +0.98 | -2.01 |
+| sdfxtp_2 | hold | 54 | 42 | +3.76 | -1.21 |
+| sdfxtp_2 | pulse width | 6 | 2 | +0.78 | -0.34 |
+| dlxtn_1 | setup | 18 | 16 | +6.71 | -2.00 |
+| dlxtn_1 | hold | 18 | 12 | +3.44 | -0.93 |
+| dlxtn_1 | pulse width | 3 | 2 | +0.90 | -0.32 |
+| dlclkp_4 | setup | 18 | 12 | +4.18 | -1.69 |
+| dlclkp_4 | hold | 18 | 14 | +3.47 | -0.71 |
+| dlclkp_4 | pulse width | 3 | 0 | +0.00 | -0.28 |
+
+The holds rose by up to 4.5 ps, as the study's differences of the settings before foretold, and the setups moved both ways. The largest rises of the dfrtn_1 recovery (7.87 ps) and of the latch's and clock gate's setups (6.71 and 4.18 ps) are mostly the clocked history: against the sample of 5d0305 they are 2.91, 0.88 and 0.22 ps. At the latch entry of design review H7, D at (1.5, 0.01) ns, the written values are below.
+
+| entry | d455850 (ps) | 5d0305, two histories (ps) | ad096d, the new settings (ps) | study reference (ps) |
+|---|---|---|---|---|
+| setup_rising rise_constraint | 12.99 | 18.27 | 15.08 | 14.84 (clocked), 9.91 (dc) |
+| hold_rising rise_constraint | -2.78 | -2.78 | +0.14 | +0.35 (dc), -4.23 (clocked) |
+
+The written hold now takes the dc history, which the settings before had put 3.2 ps low, and the setup the clocked one.
 
 ## 3. CI wall time
 
