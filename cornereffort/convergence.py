@@ -89,6 +89,18 @@ def probes_of(found, check, edge, point):
             yield history, state, what, measure_at
 
 
+def timed(found, row, work, errors):
+    """The row with work()'s fields, or the error it raised, and its runs and seconds."""
+    before, began = found.runs, time.perf_counter()
+    try:
+        row.update(work())
+    except errors as error:
+        row["error"] = str(error)
+    row["runs"] = found.runs - before
+    row["seconds"] = f"{time.perf_counter() - began:.3f}"
+    return row
+
+
 def search_job(root, corner_name, cell_name, setting, entries=None):
     """Rows of a full search at every grid corner, side state and history of every
     constraint table of the cell, or at the entries (cell, check, edge, slews) given."""
@@ -111,17 +123,13 @@ def search_job(root, corner_name, cell_name, setting, entries=None):
                     row = {"cell": cell_name, "check": check.label, "edge": edge,
                            "slews": slews, "state": state_text(state), "history": history,
                            "setting": str(setting), "error": ""}
-                    before, began = found.runs, time.perf_counter()
-                    try:
+
+                    def work():
                         result = search.find(measure_at, start, found.degrade, what,
                                              lower=lower)
-                        row["value_ps"] = f"{result.value * 1e12:.3f}"
-                        row["failing_ps"] = f"{result.failing * 1e12:.3f}"
-                    except (search.SearchError, StateError) as error:
-                        row["error"] = str(error)
-                    row["runs"] = found.runs - before
-                    row["seconds"] = f"{time.perf_counter() - began:.3f}"
-                    rows.append(row)
+                        return {"value_ps": f"{result.value * 1e12:.3f}",
+                                "failing_ps": f"{result.failing * 1e12:.3f}"}
+                    rows.append(timed(found, row, work, (search.SearchError, StateError)))
         print(f"{cell_name} {corner_name} {setting.name}: {check.label} done, "
               f"{found.runs} runs", flush=True)
     return rows
@@ -142,22 +150,20 @@ def scan_job(root, corner_name, cell_name, setting, scans):
         start = search.half_width([slew * 1e-9 for slew in point], found.bench.delay_ref)
         row = dict(zip(SCAN_FIELDS, (*key, str(setting), f"{offsets[0] * 1e12:.3f}")))
         row["error"] = ""
-        before, began = found.runs, time.perf_counter()
-        try:
-            measure_at = next(measure for own, probed, _, measure in
-                              probes_of(found, check, edge, point)
-                              if own == history and state_text(probed) == state)
+
+        def work():
+            measure_at = next((measure for own, probed, _, measure in
+                               probes_of(found, check, edge, point)
+                               if own == history and state_text(probed) == state), None)
+            if measure_at is None:
+                raise ConvergenceError(f"{key}: no such side state and history")
             relaxed = measure_at(start)
             if not relaxed.reached:
                 raise ConvergenceError(f"{key}: the relaxed end of the bracket fails")
-            row["outcomes"] = "".join(
+            return {"outcomes": "".join(
                 "p" if search.passes(measure_at(offset), relaxed.delay, found.degrade) else "f"
-                for offset in offsets)
-        except (StopIteration, ConvergenceError, StateError) as error:
-            row["error"] = str(error) or f"{key}: no such side state and history"
-        row["runs"] = found.runs - before
-        row["seconds"] = f"{time.perf_counter() - began:.3f}"
-        rows.append(row)
+                for offset in offsets)}
+        rows.append(timed(found, row, work, (ConvergenceError, StateError)))
         print(f"{cell_name} {corner_name} {setting.name}: scanned {label} {edge} ({slews}) "
               f"{state} {history}", flush=True)
     return rows
@@ -447,11 +453,15 @@ def search_main(options):
     jobs = sorted(((".", options.corner, name, setting, entries) for name in names
                    for setting in settings),
                   key=lambda job: -CELL_WEIGHT.get(job[2], 1.0) * setting_weight(job[3]))
+    return run_and_write(jobs, options, search_job, FIELDS, "searches")
+
+
+def run_and_write(jobs, options, task, fields, what):
     began = time.time()
-    rows = run_jobs(jobs, options.jobs, search_job)
-    write_rows(options.output, FIELDS, rows)
-    print(f"convergence: {len(rows)} searches at {options.corner} in "
-          f"{time.time() - began:.0f} s on {options.jobs} workers, {options.output}")
+    rows = run_jobs(jobs, options.jobs, task) if jobs else []
+    write_rows(options.output, fields, rows)
+    print(f"convergence: {len(rows)} {what} at {options.corner} in {time.time() - began:.0f} s "
+          f"on {options.jobs} workers, {options.output}")
     return 0
 
 
@@ -463,12 +473,7 @@ def scan_main(options):
     jobs = [(".", options.corner, cell_name, Setting.parse(setting), scans)
             for (cell_name, setting), scans in wanted.items()]
     jobs.sort(key=lambda job: -len(job[4]) * setting_weight(job[3]))
-    began = time.time()
-    found = run_jobs(jobs, options.jobs, scan_job) if jobs else []
-    write_rows(options.output, SCAN_FIELDS, found)
-    print(f"convergence: {len(found)} scans at {options.corner} in {time.time() - began:.0f} s "
-          f"on {options.jobs} workers, {options.output}")
-    return 0
+    return run_and_write(jobs, options, scan_job, SCAN_FIELDS, "scans")
 
 
 def report_main(options):

@@ -6,7 +6,7 @@ import pytest
 from cornereffort import convergence
 from cornereffort.convergence import (FIELDS, REFERENCE, ConvergenceError, Setting, choose,
                                       compare, misses, read_rows, scan_figures, scan_offsets,
-                                      scan_summary, unheld, write_rows)
+                                      scan_summary, timed, unheld, write_rows)
 
 CHEAP = "method=gear reltol=1e-4 trtol=1@20"
 DEAR = "method=gear reltol=1e-5 trtol=0.05@20"
@@ -212,6 +212,31 @@ def test_scan_summary_refuses_a_failed_scan():
     rows = study({CHEAP: (11.0, -5.0)}, {CHEAP: 1.0})
     with pytest.raises(ConvergenceError, match="failed: relaxed end"):
         scan_summary([{**scan("0.01,0.01", ""), "error": "relaxed end fails"}], rows)
+
+
+class Counted:
+    runs = 3
+
+
+@pytest.mark.parametrize("fails", [False, True])
+def test_timed_row_keeps_its_runs_and_the_error(fails):
+    found = Counted()
+
+    def work():
+        found.runs += 4
+        if fails:
+            raise ConvergenceError("no bracket")
+        return {"value_ps": "1.000"}
+    row = timed(found, {"error": ""}, work, (ConvergenceError,))
+    assert row["runs"] == 4 and float(row["seconds"]) >= 0
+    assert (row["error"], "value_ps" in row) == (("no bracket", False) if fails else ("", True))
+
+
+def test_timed_row_lets_other_errors_through():
+    def work():
+        raise KeyError("garbled")
+    with pytest.raises(KeyError):
+        timed(Counted(), {"error": ""}, work, (ConvergenceError,))
 
 
 # ==============================================================================
