@@ -277,19 +277,19 @@ def compare(rows, reference=REFERENCE, path="rows", unheld=()):
                 summary.runs += int(row["runs"])
                 summary.seconds += float(row["seconds"])
             known = truth.get(key, (None, None))[0]
+            judged = (check, total) if key not in unheld else (check,)
             if value is None or known is None:
-                check.missing += 1
-                total.missing += 1
+                for summary in judged:
+                    summary.missing += 1
                 continue
             difference = value - known
-            for summary in (check, total) if key not in unheld else (check,):
+            for summary in judged:
                 if summary.worst is None or abs(difference) > summary.worst:
                     summary.worst, summary.signed, summary.where = \
                         abs(difference), difference, key
                 summary.misses += abs(difference) > BOUND * 1e12
-        for key in truth:
-            if key[0] in {other[0] for other in found} and key not in found:
-                total.missing += 1
+        studied = {key[0] for key in found}
+        total.missing += sum(key[0] in studied and key not in found for key in truth)
     return by_check, overall
 
 

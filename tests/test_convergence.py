@@ -97,6 +97,24 @@ def test_failed_search_does_not_hold():
     assert choose(overall) is None
 
 
+def test_entry_that_every_setting_failed_is_named_and_left_out():
+    rows = study({CHEAP: (10.0, -5.0), DEAR: (10.2, -5.2)}, {CHEAP: 1.0, DEAR: 3.0})
+    rows[3] = row(CHEAP, None, slews="1.5,1.5", error="no bracket")
+    rows[5] = row(DEAR, None, slews="1.5,1.5", error="no bracket")
+    left_out = unheld(rows)
+    assert [key[3] for key in left_out] == ["1.5,1.5"]
+    _, overall = compare(rows, unheld=left_out)
+    assert overall[CHEAP].missing == 0 and choose(overall).setting == CHEAP
+
+
+def test_failed_reference_blocks_a_choice():
+    rows = study({CHEAP: (10.0, -5.0)}, {CHEAP: 1.0})
+    rows[1] = row(str(REFERENCE), None, slews="1.5,1.5", error="no bracket")
+    assert unheld(rows) == {}
+    _, overall = compare(rows, unheld=unheld(rows))
+    assert overall[CHEAP].missing == 1 and choose(overall) is None
+
+
 def test_entry_left_out_of_a_setting_does_not_hold():
     rows = study({CHEAP: (10.0, -5.0)}, {CHEAP: 1.0})[:-1]
     _, overall = compare(rows)
