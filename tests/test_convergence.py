@@ -49,10 +49,13 @@ def test_bad_setting_fails(text):
 # ==============================================================================
 # Choice
 # ==============================================================================
+@pytest.mark.parametrize("cheap_values, dear_values",
+                         [((10.4, -5.3), (9.8, -4.9)), ((9.8, -4.9), (10.4, -5.3))])
 @pytest.mark.parametrize("cheap_seconds, dear_seconds, chosen",
                          [(1.0, 3.0, CHEAP), (3.0, 1.0, DEAR)])
-def test_cheaper_of_two_holding_settings_chosen(cheap_seconds, dear_seconds, chosen):
-    values = {CHEAP: (10.4, -5.3), DEAR: (9.8, -4.9)}
+def test_cheaper_of_two_holding_settings_chosen(cheap_seconds, dear_seconds, chosen,
+                                                cheap_values, dear_values):
+    values = {CHEAP: cheap_values, DEAR: dear_values}
     _, overall = compare(study(values, {CHEAP: cheap_seconds, DEAR: dear_seconds}))
     assert overall[CHEAP].holds and overall[DEAR].holds
     assert choose(overall).setting == chosen
