@@ -13,7 +13,7 @@ from pathlib import Path
 from . import cells, search, store
 from .bench import BenchError
 from .constraints import (ConstraintError, StateError, degrade_of, grid_corners, offset_range,
-                          study_bench)
+                          study_bench, table_key)
 from .engine import EngineError
 
 # a boundary within the search's resolution of the reference's is held
@@ -110,7 +110,6 @@ def search_job(root, corner_name, cell_name, setting, entries=None):
     rows = []
     for check in checks:
         found.degrade = degrade_of(corner, found.cell, check)
-        lower = 0.0 if check.timing_type == "min_pulse_width" else None
         for edge in check.edges:
             for point in grid_corners(corner, found.cell, check, edge):
                 slews = ",".join(f"{slew:g}" for slew in point)
@@ -125,11 +124,12 @@ def search_job(root, corner_name, cell_name, setting, entries=None):
                            "setting": str(setting), "error": ""}
 
                     def work():
-                        result = search.find(measure_at, start, found.degrade, what,
-                                             lower=lower)
+                        # a full search, kept in no table
+                        result = found.find(check, measure_at, start, what,
+                                            table_key(state, history))
                         return {"value_ps": f"{result.value * 1e12:.3f}",
                                 "failing_ps": f"{result.failing * 1e12:.3f}"}
-                    rows.append(timed(found, row, work, (search.SearchError, StateError)))
+                    rows.append(timed(found, row, work, (ConstraintError,)))
         print(f"{cell_name} {corner_name} {setting.name}: {check.label} done, "
               f"{found.runs} runs", flush=True)
     return rows

@@ -77,7 +77,6 @@ def _step(value, where, path):
         raise CornerError(f"{path}: {where} is not a number of ps")
     if not low <= value <= high:
         raise CornerError(f"{path}: {where} = {value} ps lies outside {low:g} to {high:g} ps")
-    return value * 1e-12
 
 
 def kit_directory(path=TABLE):
