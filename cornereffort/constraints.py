@@ -24,6 +24,9 @@ START = 0.2e-9
 # low_vdd within 0.5 ps.
 OPTIONS = "method=gear reltol=1e-5 trtol=0.05"
 MAX_STEP = 20e-12
+# How much longer than the settle window an output that must not move is watched,
+# where the corner gives no constraint_watch: the longest that corners.toml gives.
+WATCH = 250e-9
 
 # What the cell went through before the measured edges. While RESET_B holds
 # the clear, nodes of the series stacks that it gates float, and a clock pulse
@@ -174,6 +177,7 @@ class Constraints:
         self.confirmed = 0
         self.max_step = bench.corner.constraint_step or MAX_STEP
         self.options = bench.corner.constraint_options or OPTIONS
+        self.watch = watch_of(bench.corner)
 
     def counts(self):
         """Runs, searches, searches found from a narrow bracket next to a guess, and
@@ -392,7 +396,14 @@ class Constraints:
             sequence.prep(pin, not rest)
             sequence.prep(pin, rest)
 
-    def pair(self, sequence, check, slews, offset, related_first, related_high, pin_high, old):
+    def stop(self, last, lead, window, stays):
+        """End of a run whose last input edge crosses at last: the settle window after
+        it, and the watch beyond where the output must not move, because a latch left
+        between its states can resolve long after the window."""
+        return last + lead + window + (self.watch if stays else 0.0)
+
+    def pair(self, sequence, check, slews, offset, related_first, related_high, pin_high, old,
+             stays=False):
         """The related and the constrained edge at the offset, after the set-up; one run.
 
         The output must sit at its old level when the first of the two edges
@@ -403,7 +414,7 @@ class Constraints:
         related_at, pin_at = self.order(offset, begin, related_first)
         related_start = sequence.edge(check.related_pin, related_at, slews[0], related_high)
         pin_start = sequence.edge(check.pin, pin_at, slews[1], pin_high)
-        stop = max(related_at, pin_at) + lead + sequence.window
+        stop = self.stop(max(related_at, pin_at), lead, sequence.window, stays)
         output = self.cell.outputs[0]
         run = self.simulate(sequence, stop, output)
         placed = Placed(related_at, related_start, pin_at, pin_start, stop)
@@ -461,7 +472,7 @@ class Constraints:
                                       reset: asserted}, what)
             self.pulse_related(sequence, clock, history)
             run, at = self.pair(sequence, check, slews, offset, not recovery, active,
-                                not asserted, 0)
+                                not asserted, 0, stays=not recovery)
             if recovery:
                 return moved(self.bench, run, output, True, at.related, at.related_start, at.stop)
             return stayed(self.bench, run, output, False, at.first_start, at.stop)
@@ -481,7 +492,8 @@ class Constraints:
             sequence = self.sequence({**self.cell.levels, **state, enable: int(not closing),
                                       pin: old}, what)
             self.pulse_related(sequence, enable, history)
-            run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising, old)
+            run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising, old,
+                                stays=not setup)
             if setup:
                 return moved(self.bench, run, output, bool(new), at.pin, at.pin_start, at.stop)
             return stayed(self.bench, run, output, bool(old), at.first_start, at.stop)
@@ -499,7 +511,8 @@ class Constraints:
             sequence = self.sequence({**self.cell.levels, **state, clock: int(not closing),
                                       pin: old}, what)
             self.pulse_related(sequence, clock, history)
-            run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising, 0)
+            run, at = self.pair(sequence, check, slews, offset, not setup, closing, rising, 0,
+                                stays=not enabled)
             if enabled:
                 return moved(self.bench, run, output, True, at.related, at.related_start, at.stop)
             return stayed(self.bench, run, output, False, at.first_start, at.stop)
@@ -508,13 +521,13 @@ class Constraints:
     # ==========================================================================
     # Pulse widths
     # ==========================================================================
-    def pulse_run(self, sequence, pin, width, slew, high):
+    def pulse_run(self, sequence, pin, width, slew, high, stays=False):
         """The pulse after the set-up; one run. Gives the run, the first crossing,
         the pulse's start and the stop time."""
         lead = self.lead([slew])
         begin = sequence.cursor + lead
         start = sequence.pulse(pin, begin, width, slew, high)
-        stop = begin + width + lead + sequence.window
+        stop = self.stop(begin + width, lead, sequence.window, stays)
         return self.simulate(sequence, stop, self.cell.outputs[0]), begin, start, stop
 
     def clock_pulse(self, check, high, slew, state, stored, what):
@@ -586,7 +599,8 @@ class Constraints:
                                      what)
             sequence.prep(clock, True)
             sequence.prep(gate, bool(stored))
-            run, begin, start, stop = self.pulse_run(sequence, clock, width, slew, high)
+            run, begin, start, stop = self.pulse_run(sequence, clock, width, slew, high,
+                                                     stays=not stored)
             if stored:
                 return moved(self.bench, run, output, True, begin + width, start, stop)
             return settled_low(self.bench, run, output, start, stop)
@@ -636,6 +650,11 @@ class Placed:
     @property
     def first_start(self):
         return min(self.related_start, self.pin_start)
+
+
+def watch_of(corner):
+    """The corner's watch (s), WATCH where it gives none."""
+    return corner.constraint_watch if corner.constraint_watch is not None else WATCH
 
 
 def table_key(state, history):
@@ -692,16 +711,19 @@ def degrade_of(corner, cell, check):
 
 
 def study(cell_name, corner_name, slews, labels, mode="extracted", root=".",
-          delay_settings=False, state=None, offsets=None, options=None, max_step=None):
+          delay_settings=False, state=None, offsets=None, options=None, max_step=None,
+          watch=None):
     """Constraints of the named checks at one slew point, each with its run count;
     with offsets (s), the outcome at each offset instead of a search. options and
-    max_step (s) replace the constraint runs' simulator settings."""
+    max_step (s) replace the constraint runs' simulator settings, and watch (s) the
+    corner's watch."""
     run, corner, checks, found = study_bench(cell_name, corner_name, labels, mode, root, state)
     bench = found.bench
     if delay_settings:
         found.options, found.max_step = bench.options, bench.max_step
     found.options = options or found.options
     found.max_step = max_step or found.max_step
+    found.watch = watch if watch is not None else found.watch
     rows = []
     for check in checks:
         for edge in check.edges:
@@ -804,6 +826,9 @@ def main(arguments=None):
                         help="simulator options of the constraint runs, e.g. 'reltol=1e-6'")
     parser.add_argument("--max-step", type=float, default=None,
                         help="maximum time step of the constraint runs (ps)")
+    parser.add_argument("--watch", type=float, default=None,
+                        help="how much longer than the settle window an output that must "
+                             "not move is watched (ns), instead of the corner's")
     parser.add_argument("--offsets", default=None,
                         help="FIRST:LAST:STEP in ps: the outcome at each offset, no search")
     parser.add_argument("--histories", default=None,
@@ -820,25 +845,29 @@ def main(arguments=None):
         offsets = offset_range(options.offsets) if options.offsets else None
     except ConstraintError as error:
         parser.error(str(error))
+    if options.watch is not None and not 0 <= options.watch <= corners.WATCH_RANGE[1]:
+        parser.error(f"--watch {options.watch:g}: not 0 to {corners.WATCH_RANGE[1]:g} ns")
     try:
         run, rows = study(options.cell, options.corner, slews, options.check,
                           delay_settings=options.delay_settings, state=state, offsets=offsets,
                           options=options.options,
-                          max_step=options.max_step * 1e-12 if options.max_step else None)
+                          max_step=options.max_step * 1e-12 if options.max_step else None,
+                          watch=options.watch * 1e-9 if options.watch is not None else None)
     except (ConstraintError, BenchError, EngineError, ValueError, OSError) as error:
         print(f"python -m cornereffort.constraints: {error}", file=sys.stderr)
         return 1
     settings = "delay" if options.delay_settings else "constraint"
+    corner = corners.corner(options.corner)
     if options.options or options.max_step:
         settings += f" settings with '{options.options or ''}', step {options.max_step or '-'} ps"
     elif not options.delay_settings:
-        corner = corners.corner(options.corner)
         settings += f" settings of the corner ('{corner.constraint_options or OPTIONS}', " \
                     f"step {(corner.constraint_step or MAX_STEP) * 1e12:g} ps)"
     else:
         settings += " settings"
+    watch = options.watch if options.watch is not None else watch_of(corner) * 1e9
     print(f"study {run}: {options.cell} at {options.corner}, slews {options.slews} ns, "
-          f"{settings}")
+          f"{settings}, watch {watch:g} ns")
     if offsets:
         print(f"{'check':<36} {'edge':<5} {'offset (ps)':>11} {'outcome':>7} {'delay (ps)':>10} "
               f"{'limit (ps)':>10}  side state")
@@ -862,7 +891,7 @@ def histories_main(parser, options):
     if len(pair) != 2 or pair[0] == pair[1] or not set(pair) <= set(HISTORIES):
         parser.error(f"--histories {options.histories!r}: two of {', '.join(HISTORIES)}")
     if options.offsets or options.state or options.delay_settings or options.options or \
-            options.max_step:
+            options.max_step or options.watch is not None:
         parser.error("--histories takes only --cell, --corner, --check and --slews")
     slews = [[float(value) for value in options.slews.split(",")]] if options.slews else None
     try:

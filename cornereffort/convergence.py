@@ -14,6 +14,7 @@ from . import cells, search, store
 from .bench import BenchError
 from .constraints import (ConstraintError, StateError, degrade_of, grid_corners, offset_range,
                           study_bench, table_key)
+from .corners import WATCH_RANGE
 from .engine import EngineError
 
 # a boundary within the search's resolution of the reference's is held
@@ -29,27 +30,41 @@ CELLS = ("dfxtp_1", "dfxtp_4", "dfrtn_1", "sdfxtp_2", "dlxtn_1", "dlclkp_4")
 class Setting:
     options: str
     step: float                     # ps
+    watch: float | None = None      # ns; None is the corner's
 
     @property
     def name(self):
-        return f"{self.options.removeprefix('method=gear ')} at {self.step:g} ps"
+        name = f"{self.options.removeprefix('method=gear ')} at {self.step:g} ps"
+        return name if self.watch is None else f"{name}, watch {self.watch:g} ns"
 
     @classmethod
     def parse(cls, text):
-        """OPTIONS@STEP, the step in ps."""
-        options, _, step = text.rpartition("@")
+        """OPTIONS@STEP or OPTIONS@STEP@WATCH, the step in ps and the watch in ns."""
+        options, *numbers = text.split("@")
         try:
-            value = float(step)
+            if len(numbers) not in (1, 2):
+                raise ValueError
+            step, *watch = (float(number) for number in numbers)
         except ValueError:
-            raise ConvergenceError(f"setting {text!r}: not OPTIONS@STEP with the step "
-                                   f"in ps") from None
-        if not options or value <= 0:
+            raise ConvergenceError(f"setting {text!r}: not OPTIONS@STEP or OPTIONS@STEP@WATCH "
+                                   f"with the step in ps and the watch in ns") from None
+        if not options or step <= 0:
             raise ConvergenceError(f"setting {text!r}: no options or a step that is not "
                                    f"positive")
-        return cls(options, value)
+        if watch and not WATCH_RANGE[0] <= watch[0] <= WATCH_RANGE[1]:
+            raise ConvergenceError(f"setting {text!r}: a watch outside {WATCH_RANGE[0]:g} to "
+                                   f"{WATCH_RANGE[1]:g} ns")
+        return cls(options, step, watch[0] if watch else None)
+
+    def apply(self, found):
+        """Set the constraint runs' settings of found (a Constraints)."""
+        found.options, found.max_step = self.options, self.step * 1e-12
+        if self.watch is not None:
+            found.watch = self.watch * 1e-9
 
     def __str__(self):
-        return f"{self.options}@{self.step:g}"
+        text = f"{self.options}@{self.step:g}"
+        return text if self.watch is None else f"{text}@{self.watch:g}"
 
 
 REFERENCE = Setting("method=gear reltol=1e-6 trtol=0.05", 20)
@@ -106,7 +121,7 @@ def search_job(root, corner_name, cell_name, setting, entries=None):
     constraint table of the cell, or at the entries (cell, check, edge, slews) given."""
     labels = [check.label for check in cells.lookup(cell_name).checks]
     _, corner, checks, found = study_bench(cell_name, corner_name, labels, root=root)
-    found.options, found.max_step = setting.options, setting.step * 1e-12
+    setting.apply(found)
     rows = []
     for check in checks:
         found.degrade = degrade_of(corner, found.cell, check)
@@ -139,7 +154,7 @@ def scan_job(root, corner_name, cell_name, setting, scans):
     """Outcomes at every offset of each (entry key, offsets) with the setting."""
     labels = sorted({key[1] for key, _ in scans})
     _, corner, checks, found = study_bench(cell_name, corner_name, labels, root=root)
-    found.options, found.max_step = setting.options, setting.step * 1e-12
+    setting.apply(found)
     by_label = {check.label: check for check in checks}
     rows = []
     for key, offsets in scans:
@@ -179,7 +194,8 @@ def setting_weight(setting):
     # tighter tolerances and shorter steps take more time points a run
     options = dict(item.split("=") for item in setting.options.split() if "=" in item)
     return (1e-4 / float(options.get("reltol", 1e-3))) ** 0.5 \
-        * (1 / float(options.get("trtol", 7))) ** 0.3 * (20 / setting.step) ** 0.6
+        * (1 / float(options.get("trtol", 7))) ** 0.3 * (20 / setting.step) ** 0.6 \
+        * (1 + (setting.watch or 0) / 50)
 
 
 def run_jobs(jobs, workers, task):
@@ -413,8 +429,8 @@ def main(arguments=None):
     searches.add_argument("--corner", default="nominal")
     searches.add_argument("--cells", default=",".join(CELLS))
     searches.add_argument("--setting", action="append", default=None,
-                          help="OPTIONS@STEP (ps), repeated; default the reference and the "
-                               "candidates")
+                          help="OPTIONS@STEP (ps) or OPTIONS@STEP@WATCH (ns), repeated; "
+                               "default the reference and the candidates")
     searches.add_argument("--entries", default=None,
                           help="CSV of cell, check, edge, slews: only those entries")
     searches.add_argument("--jobs", type=int, default=8)
@@ -427,7 +443,8 @@ def main(arguments=None):
     report = commands.add_parser("report", help="the table and the setting chosen")
     report.add_argument("--scans", default=None)
     report.add_argument("--reference", default=str(REFERENCE),
-                        help=f"OPTIONS@STEP of the reference, default {REFERENCE}")
+                        help=f"OPTIONS@STEP or OPTIONS@STEP@WATCH of the reference, "
+                             f"default {REFERENCE}")
     report.add_argument("--entries", default=None,
                         help="CSV of cell, check, edge, slews: only those entries")
     report.add_argument("rows", nargs="+")

@@ -23,6 +23,7 @@ class Corner:
     header: Header
     constraint_options: str | None = None     # simulator options of the constraint runs
     constraint_step: float | None = None      # their maximum time step (s)
+    constraint_watch: float | None = None     # time an output that must not move is watched (s)
 
 
 # ==============================================================================
@@ -56,27 +57,35 @@ def _table(path):
         if not isinstance(entry, dict):
             raise CornerError(f"{path}: corner.{name} is not a table")
         for key in entry:
-            if key not in ("liberty", "constraint_options", "constraint_step"):
+            if key not in ("liberty", "constraint_options", "constraint_step",
+                           "constraint_watch"):
                 raise CornerError(f"{path}: corner.{name} has unknown key {key} "
                                   f"(supply, temperature and process come from the kit file)")
         _string(entry, "liberty", f"corner.{name}.", path)
         if "constraint_options" in entry:
             _string(entry, "constraint_options", f"corner.{name}.", path)
         if "constraint_step" in entry:
-            _step(entry["constraint_step"], f"corner.{name}.constraint_step", path)
+            _number(entry["constraint_step"], f"corner.{name}.constraint_step", path,
+                    STEP_RANGE, "ps")
+        if "constraint_watch" in entry:
+            _number(entry["constraint_watch"], f"corner.{name}.constraint_watch", path,
+                    WATCH_RANGE, "ns")
     return path, table, entries
 
 
 # a step in ps, as the tran line takes it; the storage cells' delay runs use 20 ps
 STEP_RANGE = (0.1, 100.0)
+# a watch in ns beyond the settle window; 0 judges the output within the window
+WATCH_RANGE = (0.0, 10000.0)
 
 
-def _step(value, where, path):
-    low, high = STEP_RANGE
+def _number(value, where, path, limits, unit):
+    low, high = limits
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise CornerError(f"{path}: {where} is not a number of ps")
+        raise CornerError(f"{path}: {where} is not a number of {unit}")
     if not low <= value <= high:
-        raise CornerError(f"{path}: {where} = {value} ps lies outside {low:g} to {high:g} ps")
+        raise CornerError(f"{path}: {where} = {value} {unit} lies outside {low:g} to "
+                          f"{high:g} {unit}")
 
 
 def kit_directory(path=TABLE):
@@ -125,9 +134,11 @@ def _corner(name, path, table, entries):
     if header.library != library:
         raise CornerError(f"{path}: corner {name}: {file} holds library {header.library}")
     step = entries[name].get("constraint_step")
+    watch = entries[name].get("constraint_watch")
     return Corner(name=name, liberty=liberty, header=header,
                   constraint_options=entries[name].get("constraint_options"),
-                  constraint_step=step * 1e-12 if step is not None else None)
+                  constraint_step=step * 1e-12 if step is not None else None,
+                  constraint_watch=watch * 1e-9 if watch is not None else None)
 
 
 def load(path=TABLE):

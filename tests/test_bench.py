@@ -422,7 +422,8 @@ def fake_bench(short, lag=None, setup=0.0):
     made = object.__new__(Bench)
     made.engine = FakeEngine(cell, lag, setup)
     made.cell = cell
-    made.corner = SimpleNamespace(name="nominal", constraint_options=None, constraint_step=None)
+    made.corner = SimpleNamespace(name="nominal", constraint_options=None, constraint_step=None,
+                                  constraint_watch=None)
     made.vdd = VDD
     made.thresholds = SKY130
     made.max_step = bench.MAX_STEP

@@ -230,7 +230,8 @@ def test_flop_setup_and_hold_found(edge, slews):
 @pytest.mark.parametrize("own", [None, "method=gear reltol=1e-6 trtol=0.1"])
 def test_constraint_runs_take_the_corners_own_options(own):
     made = window_bench("dfxtp_1")
-    made.corner = SimpleNamespace(name="low_vdd", constraint_options=own, constraint_step=None)
+    made.corner = SimpleNamespace(name="low_vdd", constraint_options=own, constraint_step=None,
+                                  constraint_watch=None)
     options = []
     run = made.engine.run
     made.engine.run = lambda *args, **keywords: options.append(args[4]) or run(*args, **keywords)

@@ -105,6 +105,23 @@ def test_bad_constraint_step_fails(tmp_path, value, message):
         corners.load(path)
 
 
+@pytest.mark.parametrize("watch", [0, 2.5, 10000])
+def test_constraint_watch_in_ns(tmp_path, watch):
+    text = GOOD + f"constraint_watch = {watch}\n"
+    assert corners.load(_table(tmp_path, text))["nominal"].constraint_watch == \
+        pytest.approx(watch * 1e-9)
+
+
+@pytest.mark.parametrize("value, message", [
+    ("-0.001", "outside 0 to 10000 ns"), ("10000.1", "outside 0 to 10000 ns"),
+    ('"250"', "not a number"), ("false", "not a number")])
+def test_bad_constraint_watch_fails(tmp_path, value, message):
+    path = _table(tmp_path, GOOD + f"constraint_watch = {value}\n")
+    with pytest.raises(CornerError, match=rf"corners\.toml: corner\.nominal\.constraint_watch"
+                                          rf".*{message}"):
+        corners.load(path)
+
+
 def test_missing_table_fails(tmp_path):
     path = tmp_path / "corners.toml"
     with pytest.raises(CornerError, match=rf"{re.escape(str(path))}: cannot read"):
