@@ -26,7 +26,7 @@ OPTIONS = "method=gear reltol=1e-5 trtol=0.05"
 MAX_STEP = 20e-12
 # How much longer than the settle window an output that must not move is watched,
 # where the corner gives no constraint_watch: the longest that corners.toml gives.
-WATCH = 250e-9
+WATCH = 400e-9
 
 # What the cell went through before the measured edges. While RESET_B holds
 # the clear, nodes of the series stacks that it gates float, and a clock pulse

@@ -23,7 +23,7 @@ class Corner:
     header: Header
     constraint_options: str | None = None     # simulator options of the constraint runs
     constraint_step: float | None = None      # their maximum time step (s)
-    constraint_watch: float | None = None     # time an output that must not move is watched (s)
+    constraint_watch: float | None = None     # an unmoving output watched past the window (s)
 
 
 # ==============================================================================

@@ -377,6 +377,115 @@ def test_latch_and_clock_gate_setup_and_hold_found(short, engine, edge):
     assert hold * NS == pytest.approx(HOLD, abs=search.RESOLUTION)
 
 
+# ==============================================================================
+# Outputs that must not move, watched beyond the settle window
+# ==============================================================================
+LATE = 0.02 * NS
+WATCH = 40 * NS
+
+
+class LateGateEngine(GateEngine):
+    """GateEngine whose latch, when GATE rises from HOLD to HOLD + LATE after
+    CLK's last rise, is left between its states and resolves to 1 resolve
+    after that rise, when GCLK rises."""
+
+    def __init__(self, cell, resolve):
+        super().__init__(cell)
+        self.resolve = resolve
+
+    def output(self, sources):
+        *_, rising_clock = crossings(sources["CLK"], True)
+        rises = crossings(sources["GATE"], True)
+        if rises and rising_clock + HOLD <= rises[-1] < rising_clock + HOLD + LATE:
+            start = rising_clock + self.resolve
+            return [(0.0, 0.0), (start, 0.0), (start + RAMP, VDD)]
+        return super().output(sources)
+
+
+def late_gate_hold(resolve, watch):
+    made = fake_bench("dlclkp_4")
+    made.engine = LateGateEngine(made.cell, resolve)
+    made.delay_ref = DELAY
+    check = next(check for check in made.cell.checks if check.timing_type == "hold_rising")
+    found = Constraints(made, 0.1, 0.0005)
+    found.watch = watch
+    value, _, _, _ = found.value(check, "rise", [0.1, 0.1])
+    # the later edge near both boundaries is CLK's, at a negative offset
+    return value * NS, found.lead([0.1, 0.1]) + found.window() + watch
+
+
+@pytest.mark.parametrize("resolve, watch, hold", [
+    (20 * NS, WATCH, HOLD + LATE), (20 * NS, 0.0, HOLD)], ids=["watched", "window only"])
+def test_late_resolution_within_the_watch_fails_the_hold(resolve, watch, hold):
+    value, _ = late_gate_hold(resolve, watch)
+    assert value == pytest.approx(hold, abs=search.RESOLUTION)
+
+
+@pytest.mark.parametrize("past, hold", [(-0.01 * NS, HOLD + LATE), (0.001 * NS, HOLD)])
+def test_resolution_just_past_the_watch_is_not_seen(past, hold):
+    # a GCLK rise that starts before the run's end fails; one that starts after
+    # it is the method's limit, so the watch must cover the corner's slowest
+    _, end = late_gate_hold(0.0, WATCH)
+    value, _ = late_gate_hold(end + past, WATCH)
+    assert value == pytest.approx(hold, abs=search.RESOLUTION)
+
+
+def test_watch_lengthens_only_a_run_whose_output_must_stay():
+    found = Constraints(window_bench("dfxtp_1"), 0.1, 0.0005)
+    found.watch = 7 * NS
+    assert found.stop(1 * NS, 0.2 * NS, 0.5 * NS, False) == pytest.approx(1.7 * NS)
+    assert found.stop(1 * NS, 0.2 * NS, 0.5 * NS, True) == pytest.approx(8.7 * NS)
+
+
+@pytest.mark.parametrize("watch, expected", [(None, constraints.WATCH), (0.0, 0.0),
+                                             (5 * NS, 5 * NS)])
+def test_watch_of_a_corner(watch, expected):
+    assert constraints.watch_of(SimpleNamespace(constraint_watch=watch)) == expected
+
+
+def test_fallback_watch_is_the_longest_of_the_corners():
+    table = corners.load(ROOT / "corners.toml")
+    assert constraints.WATCH == max(corner.constraint_watch for corner in table.values())
+
+
+# every (cell, check, edge, stored level or None) whose output must not move
+STAYS = {("dfrtn_1", "RESET_B removal_falling CLK_N", "rise", None),
+         ("dlxtn_1", "D hold_rising GATE_N", "rise", None),
+         ("dlxtn_1", "D hold_rising GATE_N", "fall", None),
+         ("dlclkp_4", "GATE setup_rising CLK", "fall", None),
+         ("dlclkp_4", "GATE hold_rising CLK", "rise", None),
+         ("dlclkp_4", "CLK min_pulse_width", "fall", 0)}
+
+
+class Stopped(Exception):
+    pass
+
+
+@pytest.mark.parametrize("short", ["dfxtp_1", "dfxtp_4", "dfrtn_1", "sdfxtp_2", "dlxtn_1",
+                                   "dlclkp_4"])
+def test_only_outputs_that_must_not_move_are_watched(monkeypatch, short):
+    seen = []
+
+    def stop(self, last, lead, window, stays):
+        seen.append(stays)
+        raise Stopped
+
+    monkeypatch.setattr(Constraints, "stop", stop)
+    found = Constraints(window_bench(short), 0.1, 0.0005)
+    judged = set()
+    for check in found.cell.checks:
+        for edge in check.edges:
+            slews = [0.1, 0.1][:2 if check.pin != check.related_pin else 1]
+            for history in found.histories(check):
+                for state, _, measure_at in found.probes(check, edge, slews, history):
+                    with pytest.raises(Stopped):
+                        measure_at(0.5 * NS)
+                    key = (short, check.label, edge, state.get("stored"))
+                    assert seen.pop() is (key in STAYS), key
+                    judged.add(key)
+    assert {key for key in STAYS if key[0] == short} <= judged
+
+
 class ResetEngine(WindowEngine):
     """dfrtn_1 held clear from the start: a CLK_N fall captures D only when
     RESET_B rose a recovery before it, and leaves Q low when RESET_B rises a

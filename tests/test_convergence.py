@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_convergence.py    comparison with the reference and the setting chosen
 # ------------------------------------------------------------------------------
+from types import SimpleNamespace
+
 import pytest
 
 from cornereffort import convergence
@@ -39,8 +41,26 @@ def test_setting_parsed():
     assert Setting.parse(str(setting)) == setting
 
 
+def test_setting_with_a_watch_parsed():
+    setting = Setting.parse("method=gear reltol=1e-5 trtol=0.05@20@250")
+    assert (setting.step, setting.watch) == (20.0, 250.0)
+    assert setting.name == "reltol=1e-5 trtol=0.05 at 20 ps, watch 250 ns"
+    assert Setting.parse(str(setting)) == setting
+    assert Setting.parse("reltol=1e-5@20@0").watch == 0.0
+
+
+@pytest.mark.parametrize("watch, expected", [(None, 3e-9), (0.0, 0.0), (250.0, 250e-9)])
+def test_setting_sets_the_watch_only_where_it_gives_one(watch, expected):
+    found = SimpleNamespace(options=None, max_step=None, watch=3e-9)
+    Setting("reltol=1e-5", 20.0, watch).apply(found)
+    assert (found.options, found.max_step) == ("reltol=1e-5", pytest.approx(20e-12))
+    assert found.watch == pytest.approx(expected)
+
+
 @pytest.mark.parametrize("text", ["method=gear reltol=1e-5", "@5", "reltol=1e-5@0",
-                                  "reltol=1e-5@-2", "reltol=1e-5@fast"])
+                                  "reltol=1e-5@-2", "reltol=1e-5@fast", "reltol=1e-5@20@-0.1",
+                                  "reltol=1e-5@20@10000.1", "reltol=1e-5@20@long",
+                                  "reltol=1e-5@20@5@5"])
 def test_bad_setting_fails(text):
     with pytest.raises(ConvergenceError, match="setting"):
         Setting.parse(text)
