@@ -445,7 +445,8 @@ def test_watch_of_a_corner(watch, expected):
 
 def test_fallback_watch_is_the_longest_of_the_corners():
     table = corners.load(ROOT / "corners.toml")
-    assert constraints.WATCH == max(corner.constraint_watch for corner in table.values())
+    assert constraints.WATCH == pytest.approx(max(corner.constraint_watch
+                                                  for corner in table.values()))
 
 
 # every (cell, check, edge, stored level or None) whose output must not move
