@@ -498,3 +498,7 @@ Held-back latch points found a nominal constraint that moved with the simulator'
      - A convergence study of every grid corner with 0.1 ps scans and a reference at ``reltol=1e-7`` and 2 ps (1.1 to 1.3 s a run) would take 2 to 3 hours on eight cores.
      - The reference is ``reltol=1e-6 trtol=0.05`` at 20 ps, checked against ``reltol=1e-7`` at 2 ps at ten grid corners, and scans run only where a candidate's search lands more than 0.5 ps from the reference.
      - At the ten grid corners (17 searches) the two references agree within 0.05 ps. The study took about 39 minutes of eight cores: 1,988 and 1,935 s of searches at nominal and hot side by side, then 342 s of scans and the 2 ps check (reports/benchmark.md, section 1.1).
+   * - C33
+     - At low_vdd a latch left between its states near a hold boundary resolves long after the settle window.
+     - An output that must not move is watched for the corner's ``constraint_watch``.
+     - tests/test_constraint_rows.py; reports/benchmark.md, section 1.1.

@@ -24,7 +24,7 @@ The constraints are written with the kit's timing types, rise and fall as the ki
 | dlxtn_1 | D to GATE_N, setup_rising, hold_rising | | GATE_N low |
 | dlclkp_4 | GATE to CLK, setup_rising, hold_rising | | CLK low |
 
-Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there, watched through the settle window and then for the corner's `constraint_watch` (corners.toml): 400 ns at low_vdd, none at nominal and hot. Near a hold boundary a latch left between its states resolves slowly at 1.28 V and -40 C, the dlclkp_4 latch up to 260 ns after the clock edge, and a pulse that begins after the run has ended is not seen. Each corner's watch is the shortest studied that holds every grid corner of those tables, with every side state and history, within 0.5 ps of a watch of 1,000 ns at low_vdd and 100 ns at nominal and hot (reports/benchmark.md, section 1.1). The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, because past a cliff (a failing delay four times the passing one, as at the dfrtn_1 RESET_B pulse width at low_vdd) regula falsi would keep every point next to the passing end. Near a boundary the push-out is steep enough for the simulator's tolerances to move it, so each corner's constraint runs take their own options and maximum step from corners.toml (`constraint_options`, and `constraint_step` in ps). At nominal and hot they are the cheapest settings that hold every grid corner of every constraint table, with every side state and history, within 0.5 ps of `reltol=1e-6 trtol=0.05`, by the study `python -m cornereffort.convergence` (reports/benchmark.md, section 1.1): `reltol=1e-5 trtol=1` at 5 ps at nominal and `reltol=1e-5 trtol=0.05` at 20 ps at hot, about 0.3 s a run. The settings used before, `reltol=1e-4 trtol=1` at 20 ps, left holds up to 4.6 ps optimistic. At low_vdd, `reltol=1e-5 trtol=0.05` at 20 ps holds seven steep points within 0.4 ps of `reltol=1e-7` at 2 ps; its grid corners have not been studied in the same way. Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
+Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there, watched through the settle window and then for the corner's `constraint_watch` (corners.toml): 400 ns at low_vdd, none at nominal and hot. Near a hold boundary a latch left between its states resolves slowly at 1.28 V and -40 C, and a pulse that begins after the run has ended is not seen: judged within the settle window alone, the low_vdd holds of dlclkp_4 GATE and dlxtn_1 D come out up to 44 and 41 ps optimistic, and with a 100 ns watch up to 4.2 ps. Each corner's watch is the shortest studied that holds every grid corner of those checks, with every side state and history, within 0.5 ps of a watch of 1,000 ns at low_vdd and 100 ns at nominal and hot (reports/benchmark.md, section 1.1). The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, because past a cliff (a failing delay four times the passing one, as at the dfrtn_1 RESET_B pulse width at low_vdd) regula falsi would keep every point next to the passing end. Near a boundary the push-out is steep enough for the simulator's tolerances to move it, so each corner's constraint runs take their own options and maximum step from corners.toml (`constraint_options`, and `constraint_step` in ps). At nominal and hot they are the cheapest settings that hold every grid corner of every constraint table, with every side state and history, within 0.5 ps of `reltol=1e-6 trtol=0.05`, by the study `python -m cornereffort.convergence` (reports/benchmark.md, section 1.1): `reltol=1e-5 trtol=1` at 5 ps at nominal and `reltol=1e-5 trtol=0.05` at 20 ps at hot, about 0.3 s a run. The settings used before, `reltol=1e-4 trtol=1` at 20 ps, left holds up to 4.6 ps optimistic. At low_vdd, `reltol=1e-5 trtol=0.05` at 20 ps holds seven steep points within 0.4 ps of `reltol=1e-7` at 2 ps; its grid corners have not been studied in the same way. Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
 
 What the cell went through before the measured edges is part of a check's side state, because a cell in use reaches a check from more than one history. While RESET_B holds the clear, nodes of the series stacks that it gates float, and a CLK_N pulse under clear charges them, so dfrtn_1's recovery at low_vdd is up to 273 ps larger after such a pulse than from the DC operating point with the clock stopped, and its removal up to 255 ps smaller (reports/constraints_histories.md). Two histories are simulated, and the bench of each check names its own first.
 
@@ -110,6 +110,9 @@ The make targets take the variables CELLS (short names, comma separated, default
     python -m cornereffort.convergence scan --corner hot -o build/convergence/scan_hot.csv build/convergence/hot.csv
     python -m cornereffort.convergence report --scans build/convergence/scan_hot.csv build/convergence/hot.csv
                                                            # the table of reports/benchmark.md 1.1 and the setting chosen
+    python -m cornereffort.convergence search --corner low_vdd --cells dfrtn_1,dlxtn_1,dlclkp_4 --entries ENTRIES \
+        --setting "method=gear reltol=1e-5 trtol=0.05@20@1000" --setting "method=gear reltol=1e-5 trtol=0.05@20@400" \
+        -o build/watch/low_vdd.csv                         # the watch (ns) after @STEP; ENTRIES a CSV of cell, check, edge, slews
 
 A sweep keeps every cell whose data file is current (section 4) and names it, so a sweep typed again after a failure or an interrupt sweeps only the cells that are missing or stale. `--force` sweeps them all. An interrupt (Ctrl-C, or SIGTERM) stops the workers at once, keeps the data files completed before it, and prints the cells written and the cells not swept. A worker process that dies (a crash of ngspice, or the kernel's out-of-memory kill) fails its own cell, named with the signal and the worker's run folder, and removes that cell's stale data file. Python's process pool fails every other running and queued job with it, so the sweep submits those jobs again to a new pool and writes them as usual. `cornereffort fit` without `--corner` fits every corner that has data, and without `--cells` every cell with data there, and it prints the corners it fitted. `--no-checks` on `sweep` skips the constraint searches and keeps a file that was swept with them, because that file serves a sweep without them. On `liberty` it writes each cell with the constraints that its data holds, and none for a cell swept without them, which `cornereffort liberty` otherwise refuses to write.
 
