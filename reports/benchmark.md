@@ -160,6 +160,46 @@ The settings before (A) put 176 of the 272 nominal boundaries more than 0.5 ps f
 
 The two corners' searches ran side by side on eight cores, four workers each, and took 1,988 s at nominal and 1,935 s at hot (run folders worker-study-20261222T043625Z-04a628 to worker-study-20261222T050847Z-6c6100 under build/run/extracted/nominal and hot, each job a folder). The scans (257 at nominal, 239 at hot, three workers each) and the check at 2 ps (two workers and one) then ran side by side in 342 s, so the whole study took about 39 minutes of the machine.
 
+#### The watch of an output that must not move
+
+Where the output must not move (dfrtn_1 RESET_B removal, dlxtn_1 D hold, dlclkp_4 GATE hold rise and setup fall, and the dlclkp_4 CLK low pulse with a stored 0), a latch left between its states near the boundary can resolve after the settle window that ends the run of an output that moves, and a pulse that begins after a run has ended is not seen. Each corner therefore watches such an output for `constraint_watch` beyond the settle window (corners.toml). The watch was chosen by `python -m cornereffort.convergence search --corner CORNER --cells dfrtn_1,dlxtn_1,dlclkp_4 --entries ENTRIES`, with `--setting OPTIONS@STEP@WATCH` once for each watch, at commit 0a43feb. ENTRIES held the four grid corners of each of those five tables and the two ends of the pulse width, 22 entries at each corner, and each entry was searched from the full bracket with every side state and history, 44 searches a watch (the stored 1 of the pulse width among them, whose output moves). Each corner kept its own options and step. The reference watch is 1,000 ns at low_vdd and 100 ns at nominal and hot. At low_vdd the search's resolution is reached by 400 and 500 ns alike, and at nominal and hot 5 and 20 ns give the reference's values exactly.
+
+The next table gives, for each check and watch, the signed difference from the reference (ps) of largest size over the check's edges, grid corners, side states and histories. A negative difference is an optimistic constraint.
+
+| check | low_vdd 0 ns | 100 ns | 150 ns | 250 ns | 400 ns | 500 ns | nominal 0 ns | 5 ns | 20 ns | hot 0 ns | 5 ns | 20 ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| dfrtn_1 RESET_B removal_falling CLK_N | +8.6 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 |
+| dlclkp_4 CLK min_pulse_width | +1.3 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 |
+| dlclkp_4 GATE hold_rising CLK | -44.2 | -4.2 | -2.1 | -0.8 | -0.4 | -0.4 | -0.3 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 |
+| dlclkp_4 GATE setup_rising CLK | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 |
+| dlxtn_1 D hold_rising GATE_N | -41.0 | -0.4 | -0.4 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 | +0.0 |
+
+The next table sums each watch over the five checks, with the runs and seconds of its 44 searches, timed around each search.
+
+| corner | watch (ns) | worst difference (ps) | where | entries over 0.5 ps | runs | s a run | searches (s) |
+|---|---|---|---|---|---|---|---|
+| low_vdd | 1,000 (reference) | | | | 783 | 6.020 | 4,714 |
+| low_vdd | 0 | -44.20 | dlclkp_4 GATE hold_rising rise (5, 5) ns, clocked | 29 | 783 | 0.267 | 209 |
+| low_vdd | 100 | -4.17 | the same | 7 | 783 | 0.802 | 628 |
+| low_vdd | 150 | -2.09 | the same | 5 | 783 | 1.083 | 848 |
+| low_vdd | 250 | -0.83 | dlclkp_4 GATE hold_rising rise (0.01, 5) ns, clocked | 3 | 783 | 1.698 | 1,330 |
+| low_vdd | 400 (chosen) | -0.42 | dlclkp_4 GATE hold_rising rise (5, 5) ns, dc | 0 | 783 | 2.358 | 1,846 |
+| low_vdd | 500 | -0.42 | dlclkp_4 GATE hold_rising rise (5, 0.01) ns, clocked | 0 | 783 | 2.873 | 2,250 |
+| nominal | 100 (reference) | | | | 730 | 2.648 | 1,933 |
+| nominal | 0 (chosen) | -0.28 | dlclkp_4 GATE hold_rising rise (0.01, 0.01) ns, clocked | 0 | 730 | 0.195 | 142 |
+| nominal | 5 | 0.00 | | 0 | 730 | 0.329 | 240 |
+| nominal | 20 | 0.00 | | 0 | 730 | 0.680 | 496 |
+| hot | 100 (reference) | | | | 726 | 0.865 | 628 |
+| hot | 0 (chosen) | 0.00 | | 0 | 726 | 0.199 | 145 |
+| hot | 5 | 0.00 | | 0 | 726 | 0.270 | 196 |
+| hot | 20 | 0.00 | | 0 | 726 | 0.361 | 262 |
+
+Judged within the settle window alone, the low_vdd holds come out up to 44.2 ps optimistic on dlclkp_4 GATE and 41.0 ps on dlxtn_1 D: at (0.01, 0.01) ns the gate's dc history ends at -236.04 ps against -196.93 ps, and the latch's at -1191.42 ps against -1150.41 ps. There the removal comes out up to 8.6 ps larger, because Q's small rise after a late release has not settled within 2% of ground when the window ends. The shortest watch that holds every entry within 0.5 ps of the reference is 400 ns at low_vdd, about 8.8 times the cost a run of no watch on these checks, and none at nominal and hot. At nominal no watch leaves one entry 0.28 ps optimistic against a 100 ns watch, within the rule. The moving outcomes keep the window alone: at the first entry of six low_vdd checks whose output moves (dfxtp_1 D setup rise and fall and hold rise, dlxtn_1 D setup rise, dlclkp_4 GATE setup rise, dfrtn_1 recovery), ten offsets about the written value each gave the same outcome and delay with a 400 ns watch as without.
+
+With the 400 ns watch the dlxtn_1 D hold_rising fall at (5, 0.01) ns at low_vdd, whose outcome had alternated over about 14 ps (design review C32), is monotone: `python -m cornereffort.constraints --cell dlxtn_1 --corner low_vdd --slews 5,0.01 --check "D hold_rising GATE_N" --offsets=785:812:0.5` (study 20261222T180230Z-49d283, the dc history, the 400 ns watch of corners.toml) fails at every offset up to 806.0 ps and passes at every one from 806.5 ps, and the full searches of the study end at 806.45 ps (dc) and 803.04 ps (clocked) with every watch from 150 ns.
+
+The three corners' searches ran side by side on eight cores, four workers at low_vdd and two each at nominal and hot, and took 2,075, 1,491 and 706 s; the 400 and 500 ns searches at low_vdd then took 1,019 s on six workers (run folders worker-study-20261222T171011Z-1d09dd to worker-study-20261222T175429Z-d47178 under build/run/extracted/low_vdd, and from 20261222T171011Z under nominal and hot).
+
 ### 1.2 Second simulation
 
 The second simulation's decks run at a fixed maximum step for each kind of arc: 5 ps for combinational arcs and the clock gate, 20 ps for flip-flops, the latch and the clear. The three kinds added with the latch, the clock gate and the clear were run at their own step and at half of it, on lib/samples/cornereffort_low_vdd.lib with the extracted netlists, at two points of every arc (`python -m cornereffort.second --library lib/samples/cornereffort_low_vdd.lib --cell CELL --corner low_vdd --points 2 --max-step STEP --csv ...`). The table gives the largest change of a measured value.
