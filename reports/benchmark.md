@@ -194,7 +194,7 @@ The next table sums each watch over the five checks, with the runs and seconds o
 | hot | 5 | 0.00 | | 0 | 726 | 0.270 | 196 |
 | hot | 20 | 0.00 | | 0 | 726 | 0.361 | 262 |
 
-Judged within the settle window alone, the low_vdd holds come out up to 44.2 ps optimistic on dlclkp_4 GATE and 41.0 ps on dlxtn_1 D: at (0.01, 0.01) ns the gate's dc history ends at -236.04 ps against -196.93 ps, and the latch's at -1191.42 ps against -1150.41 ps. There the removal comes out up to 8.6 ps larger, because Q's small rise after a late release has not settled within 2% of ground when the window ends. The shortest watch that holds every entry within 0.5 ps of the reference is 400 ns at low_vdd, about 8.8 times the cost a run of no watch on these checks, and none at nominal and hot. At nominal no watch leaves one entry 0.28 ps optimistic against a 100 ns watch, within the rule. The moving outcomes keep the window alone: at the first entry of six low_vdd checks whose output moves (dfxtp_1 D setup rise and fall and hold rise, dlxtn_1 D setup rise, dlclkp_4 GATE setup rise, dfrtn_1 recovery), ten offsets about the written value each gave the same outcome and delay with a 400 ns watch as without.
+Judged within the settle window alone, the low_vdd holds come out up to 44.2 ps optimistic on dlclkp_4 GATE and 41.0 ps on dlxtn_1 D: at (0.01, 0.01) ns the gate's dc history ends at -236.04 ps against -196.93 ps, and the latch's at -1191.42 ps against -1150.41 ps. There the removal comes out up to 8.6 ps larger, because Q's small rise after a late release has not settled within 2% of ground when the window ends. The shortest watch that holds every entry within 0.5 ps of the reference is 400 ns at low_vdd, about 8.8 times the cost a run of no watch on these checks, and none at nominal and hot. At nominal no watch leaves one entry 0.28 ps optimistic against a 100 ns watch, within the rule. The outcomes that move keep the window alone. That rests on one probe, made with a copy of commit 0a43feb whose runs all took the watch, a change not committed: at the first entry of six low_vdd checks whose output moves (dfxtp_1 D setup rise and fall and hold rise, dlxtn_1 D setup rise, dlclkp_4 GATE setup rise, dfrtn_1 recovery), ten offsets about the written value each gave the same outcome and delay with a 400 ns watch as without.
 
 With the 400 ns watch the dlxtn_1 D hold_rising fall at (5, 0.01) ns at low_vdd, whose outcome had alternated over about 14 ps (design review C32), is monotone: `python -m cornereffort.constraints --cell dlxtn_1 --corner low_vdd --slews 5,0.01 --check "D hold_rising GATE_N" --offsets=785:812:0.5` (study 20261222T180230Z-49d283, the dc history, the 400 ns watch of corners.toml) fails at every offset up to 806.0 ps and passes at every one from 806.5 ps, and the full searches of the study end at 806.45 ps (dc) and 803.04 ps (clocked) with every watch from 150 ns.
 
