@@ -657,6 +657,20 @@ def test_histories_option_needs_two_known_histories(capsys, pair):
     assert "--histories" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("watch", ["-0.001", "10000.1", "long"])
+def test_watch_option_out_of_range_or_garbled_fails(capsys, watch):
+    with pytest.raises(SystemExit):
+        constraints.main(["--cell", "dlclkp_4", "--check", "x", f"--watch={watch}"])
+    assert "--watch" in capsys.readouterr().err
+
+
+def test_histories_option_refuses_a_watch(capsys):
+    with pytest.raises(SystemExit):
+        constraints.main(["--cell", "dlclkp_4", "--check", "x", "--histories", "dc,clocked",
+                          "--watch", "5"])
+    assert "--histories takes only" in capsys.readouterr().err
+
+
 def test_histories_table_names_the_cells_output(monkeypatch, capsys):
     rows = [constraints.HistoryRow("GATE setup_rising CLK", "fall", (0.01, 0.01), {},
                                    value=140.1e-12, failing=139.8e-12, second_passes=False,
@@ -895,6 +909,24 @@ def test_study_runs_at_the_slews_it_is_given(tmp_path, monkeypatch, offsets):
     constraints.study("dfxtp_1", "nominal", [1.5, 0.5], ["D setup_rising CLK"],
                       root=project_root, offsets=offsets)
     assert seen == [[1.5, 0.5], [1.5, 0.5]]
+
+
+@pytest.mark.parametrize("watch, expected", [(None, 0.0), (0.0, 0.0), (7e-9, 7e-9)])
+def test_study_takes_the_corners_watch_unless_given(tmp_path, monkeypatch, watch, expected):
+    # nominal's corners.toml watch is 0; a watch given replaces it, 0 included
+    made = window_bench("dlclkp_4")
+    made.corner = corners.corner("nominal", ROOT / "corners.toml")
+    seen = []
+    monkeypatch.setattr(constraints, "Engine", lambda path: None)
+    monkeypatch.setattr(constraints, "Bench", lambda *arguments: made)
+    monkeypatch.setattr(constraints.kit, "subckt_ports", lambda netlist, name: [])
+    monkeypatch.setattr(made, "calibrate", lambda arc, slews, loads: None)
+    monkeypatch.setattr(Constraints, "value", lambda self, *rest:
+                        seen.append(self.watch) or (0.1, {}, None, "dc"))
+    (tmp_path / "corners.toml").write_text((ROOT / "corners.toml").read_text())
+    constraints.study("dlclkp_4", "nominal", [0.01, 0.01], ["GATE hold_rising CLK"],
+                      root=tmp_path, watch=watch)
+    assert seen and all(value == expected for value in seen)
 
 
 @pytest.mark.parametrize("cell, text", [("nokit_cell", "cell 'nokit_cell' is not characterised"),
