@@ -86,39 +86,32 @@ def test_constraint_options_of_a_corner():
     assert found["hot"].constraint_options == "method=gear reltol=1e-5 trtol=0.05"
     assert found["hot"].constraint_step == pytest.approx(20e-12)
     assert found["low_vdd"].constraint_step is None
+    assert found["low_vdd"].constraint_watch == pytest.approx(400e-9)
+    assert found["nominal"].constraint_watch == found["hot"].constraint_watch == 0.0
 
 
-@pytest.mark.parametrize("step", [0.1, 5, 100])
-def test_constraint_step_in_ps(tmp_path, step):
-    text = GOOD + f"constraint_step = {step}\n"
-    assert corners.load(_table(tmp_path, text))["nominal"].constraint_step == \
-        pytest.approx(step * 1e-12)
+@pytest.mark.parametrize("key, value, seconds", [
+    ("constraint_step", 0.1, 0.1e-12), ("constraint_step", 5, 5e-12),
+    ("constraint_step", 100, 100e-12), ("constraint_watch", 0, 0.0),
+    ("constraint_watch", 2.5, 2.5e-9), ("constraint_watch", 10000, 10e-6)])
+def test_constraint_step_in_ps_and_watch_in_ns(tmp_path, key, value, seconds):
+    text = GOOD + f"{key} = {value}\n"
+    assert getattr(corners.load(_table(tmp_path, text))["nominal"], key) == \
+        pytest.approx(seconds, abs=0)
 
 
-@pytest.mark.parametrize("value, message", [
-    ("0.09", "outside 0.1 to 100 ps"), ("100.1", "outside 0.1 to 100 ps"),
-    ("0", "outside"), ("-5", "outside"), ('"5"', "not a number"), ("true", "not a number")])
-def test_bad_constraint_step_fails(tmp_path, value, message):
-    path = _table(tmp_path, GOOD + f"constraint_step = {value}\n")
-    with pytest.raises(CornerError, match=rf"corners\.toml: corner\.nominal\.constraint_step"
-                                          rf".*{message}"):
-        corners.load(path)
-
-
-@pytest.mark.parametrize("watch", [0, 2.5, 10000])
-def test_constraint_watch_in_ns(tmp_path, watch):
-    text = GOOD + f"constraint_watch = {watch}\n"
-    assert corners.load(_table(tmp_path, text))["nominal"].constraint_watch == \
-        pytest.approx(watch * 1e-9)
-
-
-@pytest.mark.parametrize("value, message", [
-    ("-0.001", "outside 0 to 10000 ns"), ("10000.1", "outside 0 to 10000 ns"),
-    ('"250"', "not a number"), ("false", "not a number")])
-def test_bad_constraint_watch_fails(tmp_path, value, message):
-    path = _table(tmp_path, GOOD + f"constraint_watch = {value}\n")
-    with pytest.raises(CornerError, match=rf"corners\.toml: corner\.nominal\.constraint_watch"
-                                          rf".*{message}"):
+@pytest.mark.parametrize("key, value, message", [
+    ("constraint_step", "0.09", "outside 0.1 to 100 ps"),
+    ("constraint_step", "100.1", "outside 0.1 to 100 ps"),
+    ("constraint_step", "0", "outside"), ("constraint_step", "-5", "outside"),
+    ("constraint_step", '"5"', "not a number of ps"), ("constraint_step", "true", "not a number"),
+    ("constraint_watch", "-0.001", "outside 0 to 10000 ns"),
+    ("constraint_watch", "10000.1", "outside 0 to 10000 ns"),
+    ("constraint_watch", '"250"', "not a number of ns"), ("constraint_watch", "false",
+                                                          "not a number")])
+def test_bad_constraint_step_or_watch_fails(tmp_path, key, value, message):
+    path = _table(tmp_path, GOOD + f"{key} = {value}\n")
+    with pytest.raises(CornerError, match=rf"corners\.toml: corner\.nominal\.{key}.*{message}"):
         corners.load(path)
 
 
