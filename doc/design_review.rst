@@ -470,8 +470,8 @@ Building the histories raised three cases.
      - Stands in signoff/pending as open:history/dfrtn_1_data_dc with the measured difference.
    * - C32
      - dlxtn_1 D hold_rising fall at (5, 0.01) ns at low_vdd: the dc history ends at 797.3 ps from the full bracket in the study and at 803.23 ps from the warm start in the sweeps, and the clocked history fails at 797.3 ps and passes at 789.1 ps, so the outcome is not monotone in the offset over about 14 ps with the converged settings of low_vdd.
-     - Not repaired. The sweep writes the larger value of its warm search, 803.23 ps, as before the change.
-     - Stands in signoff/pending as open:search/alternation_low_vdd.
+     - The outcomes that had alternated were a late resolution past the settle window; the watch of C33 judges them.
+     - With the 400 ns watch the dc history fails up to 806.0 ps and passes from 806.5 ps, every 0.5 ps over 785 to 812 ps, and sweep 20261222T181450Z-73ad89 writes 806.30 ps (reports/benchmark.md, section 1.1).
 
 11. Constraint settings at nominal and hot
 ==========================================

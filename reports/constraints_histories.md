@@ -258,7 +258,7 @@ with OLD.lib the sample library of the commit before the change. Every entry tha
 
 The other tables of the two sample libraries moved only where a second history was added, and every entry that moved took the clocked history. At nominal dlxtn_1 D setup_rising rise moved by 5.1 to 7.3 ps and fall by up to 0.5 ps, and dlclkp_4 GATE setup_rising by up to 0.7 ps (rise) and 4.4 ps (fall). At low_vdd dlxtn_1 D setup_rising rise moved by 17.6 to 21.0 ps and fall by up to 1.5 ps, its hold_rising by 15.3 ps (rise at (0.01, 0.01) ns) and 3.6 ps (fall at (2.5, 0.01) ns), and dlclkp_4 GATE setup_rising by up to 1.0 ps (rise) and 7.4 ps (fall). Every delay, slew, capacitance and effort figure of both corners, and every value of the kit-shift check at low_vdd, is the same as before but for the run ids.
 
-The dc history of dlxtn_1 D hold_rising fall at (5, 0.01) ns at low_vdd ends at 797.3 ps from the full bracket in the study and at 803.23 ps from the warm start in the sweeps before and after this change, and its clocked history fails at 797.3 ps and passes at 789.1 ps. The outcome there is not monotone in the offset over about 14 ps, so two searches of one bench can stop on different crossings, as at the three nominal entries of open:search/warm_agreement. The written value is the larger of the two, and the entry stands in signoff/pending (open:search/alternation_low_vdd).
+The dc history of dlxtn_1 D hold_rising fall at (5, 0.01) ns at low_vdd ends at 797.3 ps from the full bracket in the study and at 803.23 ps from the warm start in the sweeps before and after this change, and its clocked history fails at 797.3 ps and passes at 789.1 ps. Those runs judged Q within the settle window alone, where the latch had not yet resolved. Watched for low_vdd's 400 ns, the outcome there is monotone, and the dc history's boundary lies at 806.0 to 806.5 ps (reports/benchmark.md, section 1.1).
 
 ## 5. What was not run
 
