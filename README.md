@@ -172,6 +172,7 @@ The reports under reports/ are short and committed, and each names the run that 
 | runs_CORNER.csv | not generated; the counts printed by the sweep | committed run counts that `make verify` holds each sweep to |
 | constraints_low_vdd.md | not generated; written from the study run it names (`python -m cornereffort.constraints`) | dfrtn_1 recovery and removal at low_vdd, smallest slews |
 | constraint_settings_nominal.txt | `python -m cornereffort.compare --entries` of the nominal samples of commit d455850 and sweep 20261222T052315Z-ad096d, with a header naming both | every nominal constraint entry before and after the converged settings |
+| constraint_watch_low_vdd.txt | `python -m cornereffort.compare --entries` of the low_vdd samples of commit c8079a2 and sweep 20261222T181450Z-73ad89, with a header naming both | every low_vdd constraint entry before and after the 400 ns watch |
 | constraints_histories.md | not generated; written from the study runs and sweeps it names (`python -m cornereffort.constraints --histories`, `python -m cornereffort.compare --entries`) | each check from both histories at the grid corners of its tables, at nominal and low_vdd, and the dfrtn_1 reset tables before and after |
 
 `make verify` rewrites its CSV files on every run, so after a CI run they hold that run's figures. The kit-shift check of the CI sample writes to build/reports/, so reports/kitshift_low_vdd.csv and reports/second_low_vdd.csv keep the six cells' figures.
