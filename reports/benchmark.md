@@ -336,6 +336,10 @@ The holds rose by up to 4.5 ps, as the study's differences of the settings befor
 
 The written hold now takes the dc history, which the settings before had put 3.2 ps low, and the setup the clocked one.
 
+### 2.5 The watch at low_vdd
+
+Sweep 20261222T181450Z-73ad89 (commit 51d2cbb, eight workers, a nominal sweep on four workers beside it from its twelfth minute) characterised the six cells at low_vdd with the 400 ns watch in 1,220 s. Its run counts equal those of sweep 20261222T025810Z-96b4cd but for dlclkp_4 (997 against 1,001): 5,884 constraint runs for 575 searches. The checks with a watch took 717 s (dlxtn_1 D hold_rising, 432 runs), 620 s (dfrtn_1 RESET_B removal_falling, 235 runs), 533 and 539 s (dlclkp_4 GATE setup_rising and hold_rising, 361 and 446 runs, of which the searches of setup_rising rise have no watch) and 123 s (dlclkp_4 CLK min_pulse_width, 87 runs). The jobs took 1,219 s (dlclkp_4, now the sweep's wall time), 1,135 s (sdfxtp_2), 1,099 s (dfrtn_1) and 845 s (dlxtn_1). Against the sample before, 27 entries moved by 0.5 ps or more, all holds that must not move: every entry of dlclkp_4 GATE hold_rising rise, by 18.6 to 39.1 ps, and of dlxtn_1 D hold_rising, by 2.0 to 25.7 ps, each later (reports/constraint_watch_low_vdd.txt). Every delay, slew, capacitance, effort and kit-shift figure is the same but for the run ids. The nominal sweep 20261222T182632Z-148b60 with no watch wrote a library whose body is byte for byte the committed nominal sample's.
+
 ## 3. CI wall time
 
 `.ci/run` was run on clean clones of main with an empty HOME and the whole run held to two cores (`taskset`), so the sweep ran two workers. The first two rows are runs of the two-cell sample with five planted faults, the third the six-cell sample with six, the fourth the six cells with their constraints, and the last adds dfxtp_1 at low_vdd and hot.
