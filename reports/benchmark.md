@@ -363,6 +363,7 @@ Sweep 20261222T181450Z-73ad89 (commit 51d2cbb, eight workers, a nominal sweep on
 | 8b8e908 | as 411c08c; second.py's planners share their loops, `--max-step` | 1,547 s (sweep 20261221T210243Z-a63536) | 473 s | 44 min 12 s |
 | cb44471 | as 8b8e908; recovery and removal of dfrtn_1, the latch's D and the clock gate's GATE from two histories | 726 s (sweep 20261222T031526Z-d48007) | 247 s | 21 min 8 s |
 | 92dcede | as cb44471; the converged constraint settings of nominal (`reltol=1e-5 trtol=1` at 5 ps) | 1,287 s (sweep 20261222T054539Z-4a3296) | 309 s | 31 min 31 s |
+| d958f07 | as 92dcede; an output that must not move watched 400 ns beyond the settle window at low_vdd | 1,372 s (sweep 20261222T190824Z-5e17e3) | 267 s | 33 min 18 s |
 
 The runs from 6b878ea on were made on the two cores they are budgeted for, so no projection is needed. The two workers' jobs of 6b878ea summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
 
@@ -391,6 +392,8 @@ The run at 8b8e908, the same arrangement, took 44 min 12 s: the unit tests 488 s
 The run at cb44471 adds the second constraint history of dfrtn_1, dlxtn_1 and dlclkp_4 (section 2.3). It took 21 min 8 s with CI=true and an empty HOME on cores 0 and 1, while the six-cell low_vdd sweep, the history study and `signoff run signoff/cornereffort.toml` ran on the other six cores for most of it. Its nominal sweep made the committed counts (reports/runs_nominal.csv), the unit tests took 215 s beside the low_vdd sweep 20261222T031149Z-f04e3e (415 s), and the hot sweep took 136 s (20261222T031919Z-4e56ba). The machine was faster than that of the runs above. The speed probe of the architecture's budget, `cornereffort sweep --cells dfxtp_1 --corner hot --no-checks --force --jobs 3` on the same two cores, took 70.4 s just before the run (sweep 20261222T031011Z-3bd195, the other six cores busy with the two six-cell sweeps) and 64.6 and 53.6 s just after it (sweeps 20261222T033322Z-292be9 and 20261222T033426Z-423eeb, the other cores idle). Scaled to a probe of 90 s the run takes 27.0 to 35.5 minutes, and the smallest probe gives the largest figure, 35.5 minutes, inside the budget of 45.
 
 The run at 92dcede adds the converged constraint settings of nominal (section 1.1). It took 31 min 31 s with CI=true and an empty HOME on cores 0 and 1, the other six cores idle but for two probes. Its nominal sweep made the committed counts and took 1,287 s, against 726 s at cb44471; the constraint checks took 1,448 of the 2,437 s of the two workers' jobs (59%), 4,988 runs for 572 searches, and sdfxtp_2 alone 1,171 s. The low_vdd and hot sweeps (20261222T054202Z-5bd8e9 and 20261222T055012Z-86efb4) took 450 and 148 s beside it, and signoff's faults check 309 s. The speed probe, run beside it on the free cores, took 44.1 and 54.4 s by the sweep's clock (sweeps 20261222T054507Z-8f795c during the unit tests and 20261222T055530Z-bea3e9 during the nominal sweep; 44.7 and 55.0 s with the interpreter's start). Scaled to a probe of 90 s the run takes 51.5 to 63.5 minutes, past the budget of 45, which stands in signoff/pending (open:ci/budget) with the constraint runs' share. No check or sample was cut for it; fewer runs a search (open:search/runs_per_search) is the saving that the architecture plans.
+
+The run at d958f07 adds the 400 ns watch of an output that must not move at low_vdd (section 1.1). It took 33 min 18 s with CI=true and an empty HOME on cores 0 and 1. Its nominal sweep made the committed counts (4,988 constraint runs for 572 searches) and took 1,372 s; the constraint checks took 1,696 of the 2,622 s of the two workers' cell jobs (65%). The low_vdd sweep beside it (20261222T190329Z-96942f) took 1,435 s against 450 s at 92dcede: dlxtn_1's job took 1,414 s, of which its D hold took 1,194 s for 432 runs, where a watched run lasts about 400 ns more than one within the settle window. The hot sweep took 115 s (20261222T192751Z-47f081) and signoff's faults check 267 s. The speed probe, run beside it on cores 2 to 4, took 44.0 and 43.6 s during the unit tests (sweep 20261222T190348Z-3b1bfe, 43.5 s by the sweep's clock, and the one after it) and 49.3 s during the nominal sweep (20261222T191557Z-f4ab35), with the interpreter's start. Scaled to a probe of 90 s the run takes 60.8 to 68.7 minutes, past the budget of 45 (open:ci/budget).
 
 ## 4. The two commands on eight cores
 
