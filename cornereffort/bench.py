@@ -376,29 +376,45 @@ class Bench:
     # ==========================================================================
     # Pin capacitance
     # ==========================================================================
-    def capacitance(self, pin, slew):
-        """Charge over swing (pF) of one input pin, rising and falling."""
+    def capacitance(self, pin, slew, state=None):
+        """Charge over swing (pF) of one input pin, rising and falling, with the
+        other inputs at the levels of state (default: their rest levels).
+
+        The other inputs take their levels from the start with the clock at rest,
+        a clock pulse stores what they capture, and the clock then goes to its
+        level in state; so the clock pin's own edges keep the stored state.
+        """
         if self.delay_ref is None:
             raise BenchError("capacitance needs the calibrated clock-to-output delay")
         point = Point(slew, 0.0005)
-        what = self.what(f"capacitance of {pin}", point)
+        levels = {**self.cell.levels, **(state or {})}
+        what = self.what(f"capacitance of {pin}" + (
+            f" ({', '.join(f'{name}={level}' for name, level in state.items())})"
+            if state else ""), point)
+        if state and (pin in state or set(state) - set(self.cell.inputs)):
+            raise BenchError(f"{what}: the state names {', '.join(sorted(state))}, "
+                             f"not the other inputs of {', '.join(self.cell.inputs)}")
 
         def window(high):
             return self.ramp_time(slew, high) + CHARGE_DELAYS * self.delay_ref
 
-        levels = self.cell.levels
-        stimulus = self.stimulus(levels, what)
+        clock = self.cell.clock
+        start = dict(levels)
+        if clock is not None:
+            start[clock] = self.cell.levels[clock]
+        start[pin] = self.cell.levels[pin]
+        stimulus = self.stimulus(start, what)
 
-        # a stored 0 first, so the output stays put while the pin moves
         t = 0.2e-9
-        if self.clock_arc is not None:
-            clock = self.clock_arc.related_pin
-            active = EDGE_TYPES[self.clock_arc.timing_type]
-            stimulus.ramp(clock, t, self.ramp_time(slew, active), active)
-            t += window(active)
-            stimulus.ramp(clock, t, self.ramp_time(slew, not active), not active)
-            t += window(not active)
-        first_high = not levels[pin]
+        if clock is not None:
+            rest = bool(self.cell.levels[clock])
+            moves = [not rest, rest]
+            if clock != pin and levels[clock] != rest:
+                moves.append(not rest)
+            for high in moves:
+                stimulus.ramp(clock, t, self.ramp_time(slew, high), high)
+                t += window(high)
+        first_high = not start[pin]
         first_start = t
         stimulus.ramp(pin, t, self.ramp_time(slew, first_high), first_high)
         t += window(first_high)

@@ -28,6 +28,11 @@ def side_states(held, free):
     return tuple(states)
 
 
+def pin_states(cell, pin):
+    """Every level of the cell's other inputs, where one input pin's charge is measured."""
+    return side_states((), tuple(other for other in cell.inputs if other != pin))
+
+
 @dataclass(frozen=True)
 class Arc:
     related_pin: str

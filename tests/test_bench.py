@@ -11,7 +11,7 @@ import pytest
 
 from cornereffort import bench, sweep
 from cornereffort.bench import POINTS_PER_SOURCE, Bench, BenchError, Point, Stimulus
-from cornereffort.cells import CELLS, DEFAULT_CELLS, EDGE_TYPES
+from cornereffort.cells import CELLS, DEFAULT_CELLS, EDGE_TYPES, pin_states
 from cornereffort.kit import Thresholds
 
 NS  = 1e-9
@@ -566,35 +566,78 @@ def test_slowest_side_state_picked_for_when_leaving_side_input_free(slow_level):
 # ==============================================================================
 # Pin capacitance
 # ==============================================================================
-@pytest.mark.parametrize("short, pin", [(short, pin) for short in DEFAULT_CELLS
-                                        for pin in CELLS[short].inputs])
-def test_capacitance_moves_only_its_pin(short, pin):
+CAPACITANCE_CASES = [(short, pin, state) for short in DEFAULT_CELLS
+                     for pin in CELLS[short].inputs
+                     for state in pin_states(CELLS[short], pin)]
+
+
+@pytest.mark.parametrize("short, pin, state", CAPACITANCE_CASES,
+                         ids=[f"{short}-{pin}-" + "".join(f"{k}{v}" for k, v in state.items())
+                              for short, pin, state in CAPACITANCE_CASES])
+def test_capacitance_holds_the_state(short, pin, state):
     made = fake_bench(short)
-    rise, fall = made.capacitance(pin, 0.1)
+    rise, fall = made.capacitance(pin, 0.1, state)
     assert (rise, fall) == pytest.approx((PIN_CAP["rise"] * 1e12, PIN_CAP["fall"] * 1e12),
                                          rel=1e-9)
-
+    assert len(made.engine.runs) == 1
     sources = made.engine.runs[0]["sources"]
-    rest = made.cell.levels
-    clock = made.clock_arc.related_pin if made.clock_arc else None
-    store = moves(sources[clock])[:2] if clock else []
-    if clock:
-        active = EDGE_TYPES[made.clock_arc.timing_type]
-        assert [rising for _, _, rising in store] == [active, not active]
+    rest, clock = made.cell.levels, made.cell.clock
 
-    # the pin leaves its rest level, then returns
-    own = moves(sources[pin])[len(store) if pin == clock else 0:]
+    # the other inputs sit at the state's levels from the start
+    for other, level in state.items():
+        if other != clock:
+            assert sources[other][0][1] == level * VDD
+            assert moves(sources[other]) == []
+
+    # the clock leaves its rest level and returns, then goes to the state's level
+    store = moves(sources[clock])[:2]
+    assert sources[clock][0][1] == rest[clock] * VDD
+    assert [rising for _, _, rising in store] == [not rest[clock], bool(rest[clock])]
+    if clock != pin:
+        after = [rising for _, _, rising in moves(sources[clock])[2:]]
+        assert after == ([] if state[clock] == rest[clock] else [bool(state[clock])])
+
+    # the pin leaves its rest level, then returns, once the clock has stopped
+    own = moves(sources[pin])[2 if pin == clock else 0:]
     assert sources[pin][0][1] == rest[pin] * VDD
     assert [rising for _, _, rising in own] == [not rest[pin], bool(rest[pin])]
-    assert level_at(sources[pin], own[0][0]) == rest[pin] * VDD
-    if store:
-        assert own[0][0] > store[-1][1]
+    assert own[0][0] > moves(sources[clock])[-1 if clock != pin else 1][1]
 
-    for other in made.cell.inputs:
-        if other not in (pin, clock):
-            assert moves(sources[other]) == []
-    if clock and clock != pin:
-        assert len(moves(sources[clock])) == 2
+    # the clock pin's own edges keep the stored state
+    if pin == clock and made.cell.state.get("group") != "statetable":
+        output = made.engine.output(sources)
+        assert level_at(output, own[0][0]) == level_at(output, made.engine.runs[0]["stop"])
+        assert all(t <= own[0][0] for t, _ in output[1:])
+
+
+def test_capacitance_stores_what_the_state_captures():
+    # scan enabled with scan data high: the clock pulse stores 1 before CLK is measured
+    made = fake_bench("sdfxtp_2")
+    made.capacitance("CLK", 0.1, {"D": 0, "SCD": 1, "SCE": 1})
+    sources = made.engine.runs[0]["sources"]
+    output = made.engine.output(sources)
+    own = moves(sources["CLK"])[2:]
+    assert level_at(output, own[0][0]) == VDD
+    assert level_at(output, made.engine.runs[0]["stop"]) == VDD
+
+
+def test_capacitance_of_the_clock_gate_passes_the_clock():
+    # with GATE high, GCLK follows CLK while CLK is measured; with GATE low it stays low
+    for gate, moved in ((1, True), (0, False)):
+        made = fake_bench("dlclkp_4")
+        made.capacitance("CLK", 0.1, {"GATE": gate})
+        output = made.engine.output(made.engine.runs[0]["sources"])
+        assert (len(moves(output)) > 0) is moved
+
+
+@pytest.mark.parametrize("state, named", [
+    ({"D": 0, "SCD": 0, "SCE": 0, "CLK": 0}, "CLK, D, SCD, SCE"),
+    ({"D": 0, "SCD": 0, "SCE": 0, "A": 1}, "A, D, SCD, SCE"),
+])
+def test_capacitance_state_of_other_pins_only(state, named):
+    made = fake_bench("sdfxtp_2")
+    with pytest.raises(BenchError, match=f"capacitance of CLK .*the state names {named}"):
+        made.capacitance("CLK", 0.1, state)
 
 
 def test_capacitance_without_reference_fails():
