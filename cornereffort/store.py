@@ -149,9 +149,14 @@ def check_values(content, path):
             _check_table(content[f"{edge}_transition"],
                          f"{path}: fanout chain {edge}_transition", True)
     for pin, entry in (content.get("capacitance") or {}).items():
-        for key in ("rise", "fall"):
-            if isinstance(entry, dict) and key in entry:
-                _check_table(entry[key], f"{path}: capacitance of {pin} {key}", True)
+        if not isinstance(entry, dict):
+            continue
+        states = entry.get("states") if isinstance(entry.get("states"), list) else []
+        for where, part in [("", entry)] + [(f" state {position}", state)
+                                            for position, state in enumerate(states)]:
+            for key in ("rise", "fall"):
+                if isinstance(part, dict) and key in part:
+                    _check_table(part[key], f"{path}: capacitance of {pin}{where} {key}", True)
     for arc in content.get("arcs") or []:
         if not isinstance(arc, dict):
             raise StoreError(f"{path}: an arc is not an object")
@@ -293,8 +298,43 @@ class PinCapacitance(NamedTuple):
         return (self.rise + self.fall) / 2
 
 
+def _three_numbers(vector):
+    return isinstance(vector, list) and len(vector) == 3 and all(
+        isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+        for v in vector)
+
+
+def largest_of_states(states):
+    """Rise and fall (pF) at each slew: the largest over the states, each edge apart."""
+    return {edge: [max(state[edge][k] for state in states)
+                   for k in range(len(states[0][edge]))] for edge in ("rise", "fall")}
+
+
+def _check_states(entry, where):
+    """Every state's levels and three numbers of each edge, and the entry's rise and
+    fall the largest of them."""
+    states = entry.get("states")
+    if not isinstance(states, list) or not states:
+        raise StoreError(f"{where}: no states of the other inputs")
+    for position, state in enumerate(states):
+        levels = state.get("levels") if isinstance(state, dict) else None
+        if not isinstance(levels, dict) or not all(
+                level in (0, 1) and not isinstance(level, bool) for level in levels.values()):
+            raise StoreError(f"{where}: state {position} has no levels of 0 or 1")
+        for key in ("rise", "fall"):
+            if not _three_numbers(state.get(key)):
+                raise StoreError(f"{where}: state {position} {key} must hold 3 numbers")
+    if len({tuple(sorted(state["levels"].items())) for state in states}) != len(states):
+        raise StoreError(f"{where}: a state is measured twice")
+    for key, vector in largest_of_states(states).items():
+        if entry[key] != vector:
+            raise StoreError(f"{where}: {key} {entry[key]} is not the largest of its "
+                             f"states, {vector}")
+
+
 def pin_capacitance(data, pin):
-    """Capacitance (pF) written for a pin: the run at the middle of three slews."""
+    """Capacitance (pF) written for a pin: at the middle of three slews, the largest
+    over the states of the other inputs, rise and fall apart."""
     where = f"capacitance of {pin}"
     entry = data.get("capacitance", {}).get(pin) if isinstance(data, dict) else None
     if not isinstance(entry, dict):
@@ -302,11 +342,10 @@ def pin_capacitance(data, pin):
     values = {}
     for key in ("slews", "rise", "fall"):
         vector = entry.get(key)
-        if not isinstance(vector, list) or len(vector) != 3 or not all(
-                isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
-                for v in vector):
+        if not _three_numbers(vector):
             raise StoreError(f"{where}: {key} must hold 3 numbers")
         values[key] = vector
+    _check_states(entry, where)
     rise, fall = values["rise"][1], values["fall"][1]
     if rise <= 0 or fall <= 0:
         raise StoreError(f"{where}: {rise} and {fall} pF are not both positive")

@@ -193,6 +193,17 @@ def grid_tables(bench, arc, slews, loads, label):
     return tables
 
 
+def capacitance_entry(bench, pin, slews):
+    """One pin's charge (pF) at each slew in every state of the other inputs, and
+    the largest of each edge at each slew, which is written."""
+    states = []
+    for state in cell_table.pin_states(bench.cell, pin):
+        values = [bench.capacitance(pin, slew, state) for slew in slews]
+        states.append({"levels": state, "rise": [v[0] for v in values],
+                       "fall": [v[1] for v in values]})
+    return {"slews": list(slews), **store.largest_of_states(states), "states": states}
+
+
 def saturation_sweep(bench, arc, s_ref, largest):
     """Halve the load from the largest index load until |S| < 0.05 on every edge."""
     points = {edge: {"loads": [], "delays": []} for edge in arc.edges}
@@ -306,9 +317,7 @@ def cell_job(cell_short, corner_name, mode, run, checks=True):
     slews = arcs[0]["index_1"]
     chosen = [slews[0], slews[len(slews) // 2], slews[-1]]
     for pin in cell.inputs:
-        values = [bench.capacitance(pin, slew) for slew in chosen]
-        capacitance[pin] = {"slews": chosen, "rise": [v[0] for v in values],
-                            "fall": [v[1] for v in values]}
+        capacitance[pin] = capacitance_entry(bench, pin, chosen)
     _say(f"{cell.short} {corner.name}: capacitance of {', '.join(cell.inputs)}")
 
     if cell.clock:

@@ -73,23 +73,34 @@ def unseen_rows(data, model_cell):
 # Pin capacitance
 # ==============================================================================
 def capacitance_rows(data, pins):
-    """Each pin's charge at the smallest and largest slew against the written value."""
+    """Each pin's charge at the smallest and largest slew in every state of the other
+    inputs against the written value: no state above it by more than the bound, and
+    the largest state within the bound either way."""
     rows = []
     for pin in pins:
         if pin not in data["capacitance"]:
             raise VerifyError(f"{data['cell']}: no capacitance of pin {pin}")
         entry = data["capacitance"][pin]
         written = store.pin_capacitance(data, pin)
+        states = entry["states"]
         for edge, value in (("rise", written.rise), ("fall", written.fall)):
             for k in (0, 2):
-                measured = entry[edge][k]
-                difference = (measured - value) * 1e3
-                rows.append({"run": data["record"]["run"], "cell": data["cell"], "pin": pin,
-                             "edge": edge,
-                             "slew_ns": entry["slews"][k], "written_ff": value * 1e3,
-                             "ngspice_ff": measured * 1e3, "difference_ff": difference,
-                             "pass": abs(difference) <= CAPACITANCE_FF})
+                largest = max(range(len(states)), key=lambda position: states[position][edge][k])
+                for position, state in enumerate(states):
+                    measured = state[edge][k]
+                    difference = (measured - value) * 1e3
+                    excess = abs(difference) if position == largest else difference
+                    rows.append({"run": data["record"]["run"], "cell": data["cell"], "pin": pin,
+                                 "edge": edge, "state": state_text(state["levels"]),
+                                 "largest": position == largest,
+                                 "slew_ns": entry["slews"][k], "written_ff": value * 1e3,
+                                 "ngspice_ff": measured * 1e3, "difference_ff": difference,
+                                 "excess_ff": excess, "pass": excess <= CAPACITANCE_FF})
     return rows
+
+
+def state_text(levels):
+    return " ".join(f"{pin}={level}" for pin, level in levels.items()) or "-"
 
 
 # ==============================================================================
@@ -326,12 +337,15 @@ def verify(arguments):
               f"({largest['error_ps']:+.2f} ps)")
         if not row["pass"]:
             failures.append(f"unseen {' '.join(group)}")
-    row = worst([dict(r, size=abs(r["difference_ff"])) for r in capacitance], "size")
+    row = worst(capacitance, "excess_ff")
     verdict = "pass" if row["pass"] else "FAIL"
-    print(f"capacitance {verdict}: worst {row['difference_ff']:+.4f} fF ({row['cell']} "
-          f"{row['pin']} {row['edge']} at slew {row['slew_ns']:.4g} ns, bound {CAPACITANCE_FF} fF)")
-    failures += [f"capacitance {r['cell']} {r['pin']} {r['edge']}" for r in capacitance
-                 if not r["pass"]]
+    print(f"capacitance {verdict}: nearest the bound {row['difference_ff']:+.4f} fF "
+          f"({row['cell']} {row['pin']} {row['edge']} at slew {row['slew_ns']:.4g} ns, "
+          f"{row['state']}{', the largest state' if row['largest'] else ''}; bound "
+          f"{CAPACITANCE_FF} fF above the written value in every state, either way in the "
+          f"largest)")
+    failures += [f"capacitance {r['cell']} {r['pin']} {r['edge']} ({r['state']})"
+                 for r in capacitance if not r["pass"]]
 
     # hand checks of the fit, then tau against the second simulation of the chains
     for row in hand:

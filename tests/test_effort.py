@@ -67,14 +67,20 @@ def make_arc(rise, fall, related="CLK", pin="Q", timing_type="rising_edge"):
             "saturation": {"slew": TAU.s_ref, "rise": sweep(rise), "fall": sweep(fall)}}
 
 
+def pin_entry(rise, fall, other):
+    """A pin's charge with the other pin low, and 0.1 fF less with it high."""
+    states = [{"levels": {other: 0}, "rise": rise, "fall": fall},
+              {"levels": {other: 1}, "rise": [v - 1e-4 for v in rise],
+               "fall": [v - 1e-4 for v in fall]}]
+    return {"slews": [0.01, 0.1224745, 1.5], "rise": rise, "fall": fall, "states": states}
+
+
 def make_data(arcs, clock_cap=CIN):
     return {"record": dict(RECORD), "cell": CELL, "area": 20.0192,
             "capacitance": {
-                "CLK": {"slews": [0.01, 0.1224745, 1.5],
-                        "rise": [clock_cap * 0.9, clock_cap * 1.05, clock_cap * 1.1],
-                        "fall": [clock_cap * 0.9, clock_cap * 0.95, clock_cap * 1.0]},
-                "D":   {"slews": [0.01, 0.1224745, 1.5],
-                        "rise": [0.0017, 0.0017, 0.0017], "fall": [0.0016, 0.0016, 0.0016]}},
+                "CLK": pin_entry([clock_cap * 0.9, clock_cap * 1.05, clock_cap * 1.1],
+                                 [clock_cap * 0.9, clock_cap * 0.95, clock_cap * 1.0], "D"),
+                "D":   pin_entry([0.0017, 0.0017, 0.0017], [0.0016, 0.0016, 0.0016], "CLK")},
             "arcs": arcs, "counts": {"loads": 1, "runs": 100}}
 
 

@@ -14,7 +14,7 @@ import pytest
 
 import project
 from cornereffort import cli, corners, liberty, store, sweep
-from cornereffort.cells import Arc, CELLS
+from cornereffort.cells import Arc, CELLS, pin_states
 from cornereffort.liberty import LibertyError
 from cornereffort.store import StoreError
 
@@ -123,13 +123,24 @@ def fake_check(check, base=0.05):
     return entry
 
 
+def fake_states(cell, pin, rise, fall):
+    """The rest state with the given charge, and each other state 0.02 fF less."""
+    rows = []
+    for state in pin_states(cell, pin):
+        less = 0.0 if state == {other: cell.levels[other] for other in state} else 0.00002
+        rows.append({"levels": state, "rise": [value - less for value in rise],
+                     "fall": [value - less for value in fall]})
+    return rows
+
+
 def fake_data(cell, rows=7):
     capacitance = {}
     for position, pin in enumerate(cell.inputs):
         base = 0.0019 - 0.0002 * position
-        capacitance[pin] = {"slews": [0.01, 0.1224745, 1.5],
-                            "rise": [base + 0.00001, base + 0.00003, base + 0.00005],
-                            "fall": [base - 0.00009, base - 0.00003, base + 0.00009]}
+        rise = [base + 0.00001, base + 0.00003, base + 0.00005]
+        fall = [base - 0.00009, base - 0.00003, base + 0.00009]
+        capacitance[pin] = {"slews": [0.01, 0.1224745, 1.5], "rise": rise, "fall": fall,
+                            "states": fake_states(cell, pin, rise, fall)}
     return {"cell": cell.name,
             "area": 20.0192,
             "capacitance": capacitance,

@@ -181,10 +181,22 @@ def test_same_run_disagrees(tmp_path, key, value):
 # ==============================================================================
 # Pin capacitance
 # ==============================================================================
+def states_below(rise, fall):
+    """D low with the given charge, D high 0.01 fF less."""
+    return [{"levels": {"D": 0}, "rise": list(rise), "fall": list(fall)},
+            {"levels": {"D": 1}, "rise": [v - 1e-5 for v in rise],
+             "fall": [v - 1e-5 for v in fall]}]
+
+
 def capacitance(**entry):
     base = {"slews": [0.01, 0.1224745, 1.5], "rise": [0.00191, 0.00193, 0.00195],
             "fall": [0.00181, 0.00187, 0.00199]}
-    return {"capacitance": {"CLK": {**base, **entry}}}
+    merged = {**base, **entry}
+    if "states" not in entry:
+        numbers = [merged[key] if store._three_numbers(merged.get(key)) else base[key]
+                   for key in ("rise", "fall")]
+        merged["states"] = states_below(*numbers)
+    return {"capacitance": {"CLK": merged}}
 
 
 def test_middle_value():
@@ -217,6 +229,60 @@ def test_mean_both_orders():
 def test_garbled_capacitance(entry):
     with pytest.raises(StoreError, match="capacitance of CLK"):
         store.pin_capacitance(capacitance(**entry), "CLK")
+
+
+@pytest.mark.parametrize("low, high", [((0.003, 0.001), (0.002, 0.004)),
+                                       ((0.002, 0.004), (0.003, 0.001))])
+def test_largest_state_each_edge(low, high):
+    # one state is larger in rise, the other in fall, in both orders
+    states = [{"levels": {"D": 0}, "rise": [1, low[0], 1], "fall": [1, low[1], 1]},
+              {"levels": {"D": 1}, "rise": [1, high[0], 1], "fall": [1, high[1], 1]}]
+    largest = store.largest_of_states(states)
+    found = store.pin_capacitance(capacitance(states=states, **largest), "CLK")
+    assert (found.rise, found.fall) == (0.003, 0.004)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("written", [0, 1])
+def test_written_not_the_largest_state(edge, written):
+    # the entry written from either state where the other is larger in one edge
+    states = states_below([0.00191, 0.00193, 0.00195], [0.00181, 0.00187, 0.00199])
+    other = 1 - written
+    states[other][edge][1] = states[written][edge][1] + 1e-6
+    entry = store.largest_of_states(states)
+    entry[edge] = list(states[written][edge])
+    with pytest.raises(StoreError, match=f"capacitance of CLK: {edge} .* is not the "
+                                         f"largest of its states"):
+        store.pin_capacitance(capacitance(states=states, **entry), "CLK")
+
+
+def garbled_states(change):
+    data = capacitance()
+    change(data["capacitance"]["CLK"]["states"])
+    return data
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda states: states.clear(), "no states of the other inputs"),
+    (lambda states: states.__setitem__(0, None), "state 0 has no levels"),
+    (lambda states: states[1].pop("levels"), "state 1 has no levels"),
+    (lambda states: states[1]["levels"].update(D=2), "state 1 has no levels of 0 or 1"),
+    (lambda states: states[1]["levels"].update(D=True), "state 1 has no levels of 0 or 1"),
+    (lambda states: states[0]["rise"].pop(), "state 0 rise must hold 3 numbers"),
+    (lambda states: states[1]["fall"].__setitem__(2, "x"), "state 1 fall must hold 3 numbers"),
+    (lambda states: states[1].pop("fall"), "state 1 fall must hold 3 numbers"),
+    (lambda states: states[1]["levels"].update(D=0), "a state is measured twice"),
+])
+def test_garbled_states(change, message):
+    with pytest.raises(StoreError, match=f"capacitance of CLK: {message}"):
+        store.pin_capacitance(garbled_states(change), "CLK")
+
+
+def test_states_missing():
+    data = capacitance()
+    del data["capacitance"]["CLK"]["states"]
+    with pytest.raises(StoreError, match="capacitance of CLK: no states of the other inputs"):
+        store.pin_capacitance(data, "CLK")
 
 
 @pytest.mark.parametrize("data", [
@@ -282,6 +348,10 @@ def arc_with(**tables):
      "capacitance of CLK rise"),
     ({"capacitance": {"D": {"rise": [1, 1, 1], "fall": [1, True, 1]}}},
      "capacitance of D fall"),
+    ({"capacitance": {"D": {"rise": [1, 1, 1], "fall": [1, 1, 1],
+                            "states": [{"rise": [1, 1, 1], "fall": [1, 1, 1]},
+                                       {"rise": [1, 0.0, 1], "fall": [1, 1, 1]}]}}},
+     "capacitance of D state 1 rise"),
     ({"checks": [{"pin": "D", "timing_type": "setup_rising",
                   "rise_constraint": {"values": [[0.07, float("nan")]]}}]},
      "D setup_rising rise_constraint"),

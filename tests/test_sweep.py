@@ -549,3 +549,41 @@ def test_grid_tables_record_each_tables_state():
     assert found["side_state_cell_fall"] == [[1, 1]]
     assert found["side_state_fall_transition"] == [[0, 0]]
     assert "cell_rise" not in found
+
+
+class StateBench:
+    """Charge (pF) of dlclkp_4's CLK by GATE level: one state larger in each edge
+    and slew, the other in the rest."""
+    cell = cells.lookup("dlclkp_4")
+
+    def __init__(self, values):
+        self.values = values
+        self.asked = []
+
+    def capacitance(self, pin, slew, state):
+        self.asked.append((pin, slew, dict(state)))
+        rise, fall = self.values[state["GATE"]]
+        k = [0.01, 0.12, 1.5].index(slew)
+        return rise[k], fall[k]
+
+
+LOW_GATE  = ([1.0, 5.0, 2.0], [4.0, 1.0, 3.0])
+HIGH_GATE = ([2.0, 4.0, 1.0], [3.0, 2.0, 6.0])
+
+
+@pytest.mark.parametrize("values, largest", [
+    ({0: LOW_GATE, 1: HIGH_GATE}, {"rise": [2.0, 5.0, 2.0], "fall": [4.0, 2.0, 6.0]}),
+    ({0: HIGH_GATE, 1: LOW_GATE}, {"rise": [2.0, 5.0, 2.0], "fall": [4.0, 2.0, 6.0]}),
+])
+def test_capacitance_entry_takes_the_largest_state(values, largest):
+    made = StateBench(values)
+    entry = sweep.capacitance_entry(made, "CLK", [0.01, 0.12, 1.5])
+    assert made.asked == [("CLK", slew, {"GATE": gate}) for gate in (0, 1)
+                          for slew in (0.01, 0.12, 1.5)]
+    assert entry["slews"] == [0.01, 0.12, 1.5]
+    assert {edge: entry[edge] for edge in ("rise", "fall")} == largest
+    assert entry["states"] == [{"levels": {"GATE": gate}, "rise": values[gate][0],
+                                "fall": values[gate][1]} for gate in (0, 1)]
+    # the written figure is the middle slew's largest, each edge apart
+    written = store.pin_capacitance({"capacitance": {"CLK": entry}}, "CLK")
+    assert (written.rise, written.fall) == (5.0, 2.0)

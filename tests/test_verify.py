@@ -197,25 +197,33 @@ def test_edge_missing_from_model():
 # ==============================================================================
 # Pin capacitance
 # ==============================================================================
-CAPACITANCE = 0.002     # pF, the middle run
+CAPACITANCE = 0.002     # pF, the middle run of the largest state
+SLEWS = [0.01, 0.1224745, 1.5]
 
 
-def capacitance_data(rise_shift_ff, fall_shift_ff):
-    # shifts of the smallest- and largest-slew runs from the middle one, fF
-    def vector(first, last):
-        return [CAPACITANCE + first * 1e-3, CAPACITANCE, CAPACITANCE + last * 1e-3]
-    return {"cell": CELL, "record": RECORD,
-            "capacitance": {"CLK": {"slews": [0.01, 0.1224745, 1.5],
-                                    "rise": vector(*rise_shift_ff),
-                                    "fall": vector(*fall_shift_ff)}}}
+def capacitance_data(rise_shift_ff, fall_shift_ff, below_ff=(0.3, 0.3)):
+    """CLK with D low (the largest state) and D high, below_ff less at each edge's
+    middle run. Shifts of the smallest- and largest-slew runs from the middle run
+    apply to both states, fF."""
+    def vector(first, last, less=0.0):
+        return [CAPACITANCE + (first - less) * 1e-3, CAPACITANCE - less * 1e-3,
+                CAPACITANCE + (last - less) * 1e-3]
+    states = [{"levels": {"D": 0}, "rise": vector(*rise_shift_ff),
+               "fall": vector(*fall_shift_ff)},
+              {"levels": {"D": 1}, "rise": vector(*rise_shift_ff, below_ff[0]),
+               "fall": vector(*fall_shift_ff, below_ff[1])}]
+    entry = {"slews": SLEWS, **store.largest_of_states(states), "states": states}
+    return {"cell": CELL, "record": RECORD, "capacitance": {"CLK": entry}}
 
 
 def test_capacitance_rows_exact():
     rows = verify.capacitance_rows(capacitance_data((0.0, 0.0), (0.0, 0.0)), ["CLK"])
-    assert [(row["edge"], row["slew_ns"]) for row in rows] == \
-        [("rise", 0.01), ("rise", 1.5), ("fall", 0.01), ("fall", 1.5)]
+    assert [(row["edge"], row["slew_ns"], row["state"], row["largest"]) for row in rows] == \
+        [(edge, slew, state, state == "D=0") for edge in ("rise", "fall")
+         for slew in (0.01, 1.5) for state in ("D=0", "D=1")]
     for row in rows:
         assert row["written_ff"] == pytest.approx(2.0, rel=1e-12)
+        assert row["difference_ff"] == pytest.approx(0.0 if row["largest"] else -0.3, rel=1e-9)
         assert row["pass"] is True
 
 
@@ -227,14 +235,49 @@ def test_capacitance_rows_exact():
 ])
 @pytest.mark.parametrize("edge, position", [("rise", 0), ("rise", 1), ("fall", 0), ("fall", 1)])
 def test_capacitance_bound(shift, passes, edge, position):
+    # the largest state off the written value either way
     shifts = {"rise": [0.0, 0.0], "fall": [0.0, 0.0]}
     shifts[edge][position] = shift
     rows = verify.capacitance_rows(capacitance_data(shifts["rise"], shifts["fall"]), ["CLK"])
     slew = (0.01, 1.5)[position]
-    row = [r for r in rows if r["edge"] == edge and r["slew_ns"] == slew][0]
+    row = [r for r in rows if r["edge"] == edge and r["slew_ns"] == slew and r["largest"]][0]
+    assert row["state"] == "D=0"
     assert row["difference_ff"] == pytest.approx(shift, rel=1e-9)
     assert row["pass"] is passes
     assert all(other["pass"] for other in rows if other is not row)
+
+
+@pytest.mark.parametrize("above, passes", [(0.099, True), (0.101, False)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_capacitance_other_state_largest_at_the_smallest_slew(above, passes, edge):
+    # D high is 0.5 fF below the written value at the middle slew but the largest at
+    # the smallest slew, above the written value there
+    data = capacitance_data((0.0, 0.0), (0.0, 0.0), below_ff=(0.5, 0.5))
+    entry = data["capacitance"]["CLK"]
+    entry["states"][1][edge][0] = CAPACITANCE + above * 1e-3
+    entry.update(store.largest_of_states(entry["states"]))
+    rows = verify.capacitance_rows(data, ["CLK"])
+    row = [r for r in rows if r["edge"] == edge and r["slew_ns"] == 0.01 and r["largest"]][0]
+    assert (row["state"], row["written_ff"]) == ("D=1", pytest.approx(2.0))
+    assert row["difference_ff"] == pytest.approx(above, rel=1e-9)
+    assert row["pass"] is passes
+    # a state below the written value passes by any amount
+    assert all(other["pass"] for other in rows if other is not row)
+    assert min(other["difference_ff"] for other in rows) == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("first, second", [(0.002, 0.0021), (0.0021, 0.002)])
+def test_capacitance_largest_state_either_order(first, second):
+    # the largest state at the smallest slew is the one measured larger there
+    data = capacitance_data((0.0, 0.0), (0.0, 0.0))
+    states = data["capacitance"]["CLK"]["states"]
+    states[0]["rise"][0], states[1]["rise"][0] = first, second
+    data["capacitance"]["CLK"].update(store.largest_of_states(states))
+    rows = verify.capacitance_rows(data, ["CLK"])
+    picked = [row for row in rows if row["edge"] == "rise" and row["slew_ns"] == 0.01
+              and row["largest"]]
+    assert [row["state"] for row in picked] == ["D=0" if first > second else "D=1"]
+    assert picked[0]["ngspice_ff"] == pytest.approx(2.1)
 
 
 def test_capacitance_missing_pin():
@@ -242,15 +285,19 @@ def test_capacitance_missing_pin():
         verify.capacitance_rows(capacitance_data((0.0, 0.0), (0.0, 0.0)), ["CLK", "D"])
 
 
-@pytest.mark.parametrize("entry", [
-    {"slews": [0.01, 0.12, 1.5], "rise": [0.002, 0.002], "fall": [0.002, 0.002, 0.002]},
-    {"slews": [0.01, 0.12, 1.5], "rise": [0.002, "x", 0.002], "fall": [0.002, 0.002, 0.002]},
-    {"slews": [0.01, 0.12, 1.5], "rise": [0.002, 0.002, 0.002]},
-    {"slews": [0.01, 0.12, 1.5], "rise": [0.002, 0.0, 0.002], "fall": [0.002, 0.002, 0.002]},
+@pytest.mark.parametrize("change", [
+    lambda entry: entry["rise"].pop(),
+    lambda entry: entry["rise"].__setitem__(1, "x"),
+    lambda entry: entry.pop("fall"),
+    lambda entry: entry.pop("states"),
+    lambda entry: entry["states"][1]["rise"].pop(),
+    lambda entry: entry["rise"].__setitem__(1, 0.0),
 ])
-def test_capacitance_garbled(entry):
+def test_capacitance_garbled(change):
+    data = capacitance_data((0.0, 0.0), (0.0, 0.0))
+    change(data["capacitance"]["CLK"])
     with pytest.raises(store.StoreError, match="capacitance of CLK"):
-        verify.capacitance_rows({"cell": CELL, "record": RECORD, "capacitance": {"CLK": entry}}, ["CLK"])
+        verify.capacitance_rows(data, ["CLK"])
 
 
 # ==============================================================================
