@@ -502,3 +502,7 @@ Held-back latch points found a nominal constraint that moved with the simulator'
      - At low_vdd a latch left between its states near a hold boundary resolves long after the settle window.
      - An output that must not move is watched for the corner's ``constraint_watch``.
      - tests/test_constraint_rows.py; reports/benchmark.md, section 1.1.
+   * - C34
+     - The capacitance bench held the other inputs low, where sdfxtp_2 SCD and SCE and dlclkp_4 CLK draw least, up to 0.48 fF less.
+     - Every level of the other inputs is measured and the largest written.
+     - tests/test_capacitance_rows.py; reports/capacitance_CORNER.csv.

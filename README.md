@@ -12,7 +12,7 @@ This release characterises six cells at the nominal corner (tt_025C_1v80) and at
 | sky130_fd_sc_hd__dlxtn_1 | latch, enable !GATE_N, data_in D | GATE_N to Q falling_edge; D to Q combinational, positive_unate, latch open |
 | sky130_fd_sc_hd__dlclkp_4 | clock_gating_integrated_cell latch_posedge, statetable | CLK to GCLK combinational, positive_unate, GATE high |
 
-Every output edge is measured on one clock, enable or input edge at the table's slew. The data edge that prepares a clock or enable edge is fast (0.01 ns, the kit's smallest index slew) and comes once the output has settled, for a latch after its closing edge, so that it lies outside the setup and hold windows at every slew and corner. Side inputs are held at the levels that make the arc. Where a timing group leaves a side input free (SCD or D of sdfxtp_2, CLK_N and D of the dfrtn_1 clear), every level is simulated and each table entry is the largest over those levels, delay and transition apart, with the level of each recorded per table and entry in the data file. The state with the largest delay need not have the slowest edge: at the dfrtn_1 clear CLK_N high gives the larger delay and CLK_N low the slower fall.
+Every output edge is measured on one clock, enable or input edge at the table's slew. The data edge that prepares a clock or enable edge is fast (0.01 ns, the kit's smallest index slew) and comes once the output has settled, for a latch after its closing edge, so that it lies outside the setup and hold windows at every slew and corner. Side inputs are held at the levels that make the arc. Where a timing group leaves a side input free (SCD or D of sdfxtp_2, CLK_N and D of the dfrtn_1 clear), every level is simulated and each table entry is the largest over those levels, delay and transition apart, with the level of each recorded per table and entry in the data file. The state with the largest delay need not have the slowest edge: at the dfrtn_1 clear CLK_N high gives the larger delay and CLK_N low the slower fall. Each input pin's capacitance, written and taken as C_in of its arcs, is the largest charge over the swing at the middle index slew over every level of the other inputs, rise and fall apart, with the clock static after a pulse that stores what those levels capture (sdfxtp_2 SCD with SCE high, SCE with D low and SCD high, dlclkp_4 CLK with GATE high).
 
 The constraints are written with the kit's timing types, rise and fall as the kit tabulates them.
 
@@ -164,7 +164,7 @@ The reports under reports/ are short and committed, and each names the run that 
 | effort_nominal.csv, effort_low_vdd.csv | `make fit` (cornereffort fit), copied from build/ | effort figures (tau, g, p, saturation load), one row per cell, arc and edge |
 | effort_corners.csv | `cornereffort fit --cells dfxtp_1 --corner low_vdd,nominal,hot` | the same figures of dfxtp_1 at the three corners |
 | unseen_CORNER.csv | `make verify` (cornereffort/verify.py) | effort model and slew tables against direct runs at every unseen midpoint |
-| capacitance_CORNER.csv | `make verify` | every pin at the smallest and largest slew against the written value |
+| capacitance_CORNER.csv | `make verify` | every pin in every state of the other inputs at the smallest and largest slew against the written value: no state more than 0.1 fF above it, and the largest within 0.1 fF |
 | hand_CORNER.csv | `make verify` | g and p of every arc edge and the model's \|S\| at its saturation load against a hand calculation from the sweep's data |
 | chains_CORNER.csv | `make verify` (cornereffort/chains.py) | tau, p_inv, FO4 and s_ref of the sweep against the second simulation of the chains |
 | kitshift_low_vdd.csv | `make kit-shift CONFIG=signoff/cornereffort.toml` (cornereffort/kitshift.py) | each cell's and the control's kit median, sweep and worst second-simulation value, and the pooled median |
