@@ -19,6 +19,19 @@ def scratch(root):
     return root
 
 
+def extracted(root, cell_shorts):
+    """A scratch project that reads the project's extracted netlists, each named
+    cell's made by make netlists."""
+    root = scratch(root)
+    netlists = ROOT / "build" / "netlists" / "extracted"
+    for cell_short in sorted(cell_shorts):
+        path = netlists / f"{cells.lookup(cell_short).name}.spice"
+        assert path.is_file(), f"{path} is missing: make netlists extracts it"
+    (root / "build" / "netlists").mkdir(parents=True)
+    (root / "build" / "netlists" / "extracted").symlink_to(netlists)
+    return root
+
+
 def netlist(root, cell_name, mode="extracted", text=None):
     path = store.netlist_path(root, mode, cell_name)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -8,13 +8,13 @@
 # fail; the sample library's written value must pass.
 import json
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+import project
 from cornereffort import cells, kit, verify
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -95,14 +95,7 @@ def written(cell_short, corner, pin):
 def found(tmp_path_factory):
     """{row: (rise, fall) fF measured}, one child process a cell and corner, run
     side by side."""
-    root = tmp_path_factory.mktemp("rows")
-    shutil.copy(ROOT / "corners.toml", root / "corners.toml")
-    netlists = ROOT / "build" / "netlists" / "extracted"
-    for cell_short in sorted({row[0] for row in ROWS}):
-        path = netlists / f"{cells.lookup(cell_short).name}.spice"
-        assert path.is_file(), f"{path} is missing: make netlists extracts it"
-    (root / "build" / "netlists").mkdir(parents=True)
-    (root / "build" / "netlists" / "extracted").symlink_to(netlists)
+    root = project.extracted(tmp_path_factory.mktemp("rows"), {row[0] for row in ROWS})
     children = {}
     for cell_short, corner in sorted({row[:2] for row in ROWS}):
         rows = [row for row in ROWS if row[:2] == (cell_short, corner)]

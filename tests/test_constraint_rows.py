@@ -6,13 +6,13 @@
 # rows of a value written before stay, and must fail; the sample's written value
 # must pass from every history of the check.
 import json
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+import project
 from cornereffort import cells, kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -64,14 +64,7 @@ def written(cell_short, corner, label, edge, slews):
 @pytest.fixture(scope="module")
 def outcomes(tmp_path_factory):
     """{row: [passes of each side state]}, one child process a cell and corner."""
-    root = tmp_path_factory.mktemp("rows")
-    shutil.copy(ROOT / "corners.toml", root / "corners.toml")
-    netlists = ROOT / "build" / "netlists" / "extracted"
-    for cell_short in sorted({row[0] for row in ROWS}):
-        path = netlists / f"{cells.lookup(cell_short).name}.spice"
-        assert path.is_file(), f"{path} is missing: make netlists extracts it"
-    (root / "build" / "netlists").mkdir(parents=True)
-    (root / "build" / "netlists" / "extracted").symlink_to(netlists)
+    root = project.extracted(tmp_path_factory.mktemp("rows"), {row[0] for row in ROWS})
     found = {}
     for cell_short, corner in sorted({row[:2] for row in ROWS}):
         rows = [row for row in ROWS if row[:2] == (cell_short, corner)]
