@@ -153,6 +153,8 @@ DFRTN_1 = Cell(
             Check("RESET_B", "RESET_B", "min_pulse_width", ("fall",), free=("CLK_N", "D"))),
 )
 
+SCAN_HISTORIES = ("clocked", "toggled")
+
 SDFXTP_2 = Cell(
     short="sdfxtp_2",
     inputs=("CLK", "D", "SCD", "SCE"),
@@ -166,17 +168,22 @@ SDFXTP_2 = Cell(
               held=(("SCE", 0),), free=("SCD",)),
           Arc("CLK", "Q", "rising_edge", "non_unate", when="SCE", data="SCD",
               held=(("SCE", 1),), free=("D",))),
-    # the deselected multiplexer input moves SCD's hold by up to 9 ps, so it is left free
+    # The deselected multiplexer input moves SCD's hold by up to 9 ps, so it is left
+    # free. The inner node of the stack that SCE cuts off keeps that input's last
+    # level for microseconds at -40 C, and SCE's edge joins it to the selected path,
+    # so every data check also runs after the cut-off input has moved.
     checks=(Check("D", "CLK", "setup_rising", BOTH, when="!SCE", held=(("SCE", 0),),
-                  free=("SCD",)),
+                  free=("SCD",), histories=SCAN_HISTORIES),
             Check("D", "CLK", "hold_rising", BOTH, when="!SCE", held=(("SCE", 0),),
-                  free=("SCD",)),
+                  free=("SCD",), histories=SCAN_HISTORIES),
             Check("SCD", "CLK", "setup_rising", BOTH, when="SCE", held=(("SCE", 1),),
-                  free=("D",)),
+                  free=("D",), histories=SCAN_HISTORIES),
             Check("SCD", "CLK", "hold_rising", BOTH, when="SCE", held=(("SCE", 1),),
-                  free=("D",)),
-            Check("SCE", "CLK", "setup_rising", BOTH, free=("D", "SCD")),
-            Check("SCE", "CLK", "hold_rising", BOTH, free=("D", "SCD")),
+                  free=("D",), histories=SCAN_HISTORIES),
+            Check("SCE", "CLK", "setup_rising", BOTH, free=("D", "SCD"),
+                  histories=SCAN_HISTORIES),
+            Check("SCE", "CLK", "hold_rising", BOTH, free=("D", "SCD"),
+                  histories=SCAN_HISTORIES),
             Check("CLK", "CLK", "min_pulse_width", BOTH, held=(("SCE", 0),))),
 )
 

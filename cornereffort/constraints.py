@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import dataclasses
+import itertools
 import sys
 from pathlib import Path
 
@@ -30,8 +31,11 @@ WATCH = 400e-9
 
 # What the cell went through before the measured edges. While RESET_B holds
 # the clear, nodes of the series stacks that it gates float, and a clock pulse
-# under clear charges them, so a cell in use can start from either.
-HISTORIES = ("dc", "clocked")
+# under clear charges them, so a cell in use can start from either. In the same
+# way a multiplexer input that the select cuts off leaves its stack's inner node
+# where its last level set it, so a flip-flop's checks also run after each
+# cut-off side input has moved away from its level and back.
+HISTORIES = ("dc", "clocked", "toggled")
 
 RELATED_EDGE = {"setup_rising": True, "hold_rising": True, "setup_falling": False,
                 "hold_falling": False, "recovery_rising": True, "removal_rising": True,
@@ -343,6 +347,10 @@ class Constraints:
         rising = edge == "rise"
         if history not in HISTORIES:
             raise BenchError(f"{what}: no history {history!r} (known: {', '.join(HISTORIES)})")
+        if history == "toggled" and not (group == "ff" and
+                                         check.timing_type.startswith(("setup", "hold"))):
+            raise BenchError(f"{what}: only a flip-flop's setup and hold run after "
+                             f"cut-off inputs toggled")
         if check.timing_type == "min_pulse_width":
             # a pulse width's bench stores its old state by edges of its own
             if history != "clocked":
@@ -440,17 +448,26 @@ class Constraints:
             return None
         setup = check.timing_type.startswith("setup")
         target = captured_new if setup else captured_old
+        toggled = ()
+        if history == "toggled":
+            toggled = cut_off(next_state, {**levels, pin: old}, check.free)
+            if not toggled:
+                raise BenchError(f"{what}: no side input is cut off before the measured edges")
 
         def measure_at(offset):
             # store the value the measured edge must change; from the DC point
             # the feedback loop picks a value of its own, which pair refuses
             stored = old if setup else new
             sequence = self.sequence({**levels, clock: int(not active), pin: stored}, what)
-            if history == "clocked":
+            if history in ("clocked", "toggled"):
                 sequence.prep(clock, active)
                 sequence.prep(clock, not active, settle=setup)
             if not setup:
                 sequence.prep(pin, bool(old))
+            # each cut-off input away from its level and back, while it stays cut off
+            for side in toggled:
+                sequence.prep(side, not levels[side])
+                sequence.prep(side, bool(levels[side]))
             run, at = self.pair(sequence, check, slews, offset, not setup, active, rising,
                                 1 - target)
             return moved(self.bench, run, output, bool(target), at.related, at.related_start,
@@ -663,7 +680,23 @@ def table_key(state, history):
 
 def history_text(history, pin):
     return {"dc": "from the DC operating point",
-            "clocked": f"after a {pin} pulse"}.get(history, f"history {history!r}")
+            "clocked": f"after a {pin} pulse",
+            "toggled": f"after a {pin} pulse and a pulse of each cut-off input"}.get(
+                history, f"history {history!r}")
+
+
+def cut_off(next_state, levels, free):
+    """The free side inputs on which the next state does not depend at these levels,
+    whatever the other free inputs are: those that a select cuts off, in order."""
+    found = []
+    for pin in free:
+        others = [other for other in free if other != pin]
+        cases = [{**levels, **dict(zip(others, values))}
+                 for values in itertools.product((0, 1), repeat=len(others))]
+        if all(evaluate(next_state, {**case, pin: 0}) == evaluate(next_state, {**case, pin: 1})
+               for case in cases):
+            found.append(pin)
+    return tuple(found)
 
 
 def worst(results):
@@ -832,8 +865,8 @@ def main(arguments=None):
     parser.add_argument("--offsets", default=None,
                         help="FIRST:LAST:STEP in ps: the outcome at each offset, no search")
     parser.add_argument("--histories", default=None,
-                        help="FIRST,SECOND: each check from both histories (dc, clocked) at "
-                             "the four grid corners of its tables, or at --slews")
+                        help="FIRST,SECOND: each check from both histories (dc, clocked, "
+                             "toggled) at the four grid corners of its tables, or at --slews")
     options = parser.parse_args(arguments)
     if options.histories:
         return histories_main(parser, options)

@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------
 # Each row runs the project's bench at one offset of one table entry, with the
 # corner's settings and watch, on the netlist that make netlists extracts. The
-# rows of a value written before stay, and must fail; the sample's written value
-# must pass from every history of the check.
+# rows of a value written before stay, and must fail in at least one side state;
+# the sample's written value must pass in every side state from every history of
+# the check.
 import json
 import subprocess
 import sys
@@ -49,6 +50,13 @@ ROWS = (
     ("dlxtn_1", "low_vdd", "D hold_rising GATE_N", "rise", (0.01, 0.01), "dc", WRITTEN, True),
     ("dlxtn_1", "low_vdd", "D hold_rising GATE_N", "rise", (0.01, 0.01), "clocked", WRITTEN,
      True),
+    # with D high and SCD low, Q fell 36% past its relaxed delay once SCD had been
+    # high while SCE cut it off
+    ("sdfxtp_2", "low_vdd", "SCE setup_rising CLK", "rise", (5, 0.01), "toggled", 210.7, False),
+    ("sdfxtp_2", "low_vdd", "SCE setup_rising CLK", "rise", (5, 0.01), "clocked", WRITTEN, True),
+    ("sdfxtp_2", "low_vdd", "SCE setup_rising CLK", "rise", (5, 0.01), "toggled", WRITTEN, True),
+    ("sdfxtp_2", "low_vdd", "SCE setup_rising CLK", "rise", (0.01, 0.01), "toggled", WRITTEN,
+     True),
 )
 
 
@@ -81,9 +89,10 @@ def outcomes(tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("row", ROWS, ids=[f"{row[0]}-{row[1]}-{row[3]}-{row[5]}-{row[6]}"
+@pytest.mark.parametrize("row", ROWS, ids=[f"{row[0]}-{row[1]}-{row[3]}-"
+                                           f"{','.join(map(str, row[4]))}-{row[5]}-{row[6]}"
                                            for row in ROWS])
 def test_constraint_row(outcomes, row):
     passes = row[-1]
     assert outcomes[row], row
-    assert all(outcome is passes for outcome in outcomes[row]), (row, outcomes[row])
+    assert all(outcomes[row]) is passes, (row, outcomes[row])

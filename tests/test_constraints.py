@@ -13,7 +13,8 @@ from cornereffort.constraints import Constraints, Sequence
 from cornereffort.engine import Engine
 from cornereffort.search import Sample
 
-from test_bench import MID, NS, SKEWED, SKY130, VDD, crossings, fake_bench, input_corners
+from test_bench import (MID, NS, SKEWED, SKY130, VDD, crossings, fake_bench, input_corners,
+                        moves)
 
 ROOT = Path(__file__).resolve().parents[1]
 SETUP = 0.083 * NS
@@ -704,6 +705,141 @@ def test_pulse_width_has_no_other_history():
     other = dataclasses.replace(check, histories=("dc",))
     with pytest.raises(constraints.BenchError, match="no history but its own"):
         Constraints(made, 0.1, 0.0005).value(other, "rise", [0.01])
+
+
+# ==============================================================================
+# The toggled history: cut-off multiplexer inputs moved and back
+# ==============================================================================
+SCAN = "(D&!SCE) | (SCD&SCE)"
+
+
+@pytest.mark.parametrize("levels, free, expected", [
+    ({"SCE": 0, "D": 1, "SCD": 0}, ("D", "SCD"), ("SCD",)),
+    ({"SCE": 1, "D": 1, "SCD": 0}, ("D", "SCD"), ("D",)),
+    ({"SCE": 1, "D": 0, "SCD": 1}, ("SCD", "D"), ("D",)),
+    # a free select cuts off nothing, though D equals SCD here
+    ({"SCE": 0, "D": 0, "SCD": 0}, ("SCE", "SCD"), ()),
+    ({"SCE": 0, "D": 0, "SCD": 0}, ("D",), ()),
+])
+def test_cut_off_inputs_are_those_the_select_ignores(levels, free, expected):
+    assert constraints.cut_off(SCAN, levels, free) == expected
+
+
+class Stimulated(Exception):
+    def __init__(self, corners):
+        self.corners = corners
+
+
+def stimulus_of(check, edge, state, history, offset=0.5 * NS):
+    """PWL corners of every input of one run of the toggled or clocked bench."""
+    found = Constraints(window_bench("sdfxtp_2"), 0.1, 0.0005)
+
+    def simulate(sequence, stop, output):
+        raise Stimulated(sequence.stimulus.corners)
+
+    found.simulate = simulate
+    (measure_at,) = [measure for probed, _, measure in
+                     found.probes(check, edge, [0.1, 0.1], history) if probed == state]
+    with pytest.raises(Stimulated) as stopped:
+        measure_at(offset)
+    return stopped.value.corners
+
+
+def scan_check(label):
+    return next(check for check in constraints.cells.lookup("sdfxtp_2").checks
+                if check.label == label)
+
+
+@pytest.mark.parametrize("label, edge, state, toggled", [
+    # SCE stays low through the set-up, so SCD is cut off and pulsed after the clock
+    ("SCE setup_rising CLK", "rise", {"D": 1, "SCD": 0}, "SCD"),
+    ("SCE setup_rising CLK", "fall", {"D": 1, "SCD": 0}, "D"),
+    # the hold's set-up ends with SCE at its old level, which cuts off SCD
+    ("SCE hold_rising CLK", "rise", {"D": 0, "SCD": 1}, "SCD"),
+    ("D setup_rising CLK when !SCE", "rise", {"SCE": 0, "SCD": 1}, "SCD"),
+    ("SCD hold_rising CLK when SCE", "fall", {"SCE": 1, "D": 0}, "D"),
+])
+def test_toggled_history_pulses_the_cut_off_input_after_the_set_up(label, edge, state, toggled):
+    check = scan_check(label)
+    corners = stimulus_of(check, edge, state, "toggled")
+    clocked = stimulus_of(check, edge, state, "clocked")
+    level = VDD * state[toggled]
+    # away from its side level and back, and nothing else
+    assert [v for _, v in corners[toggled]] == [level, level, VDD - level, VDD - level, level]
+    assert all(v == level for _, v in clocked[toggled])
+    # every other input makes the clocked history's edges, one set-up and one measured
+    # edge of the constrained pin and of the clock each
+    for pin in ("CLK", check.pin):
+        assert [rising for *_, rising in moves(corners[pin])] == \
+            [rising for *_, rising in moves(clocked[pin])]
+    set_up = [end for pin in ("CLK", check.pin) for _, end, _ in moves(corners[pin])[:-1]]
+    measured = [start for pin in ("CLK", check.pin) for start, _, _ in moves(corners[pin])[-1:]]
+    pulse = moves(corners[toggled])
+    assert max(set_up) < pulse[0][0] and pulse[-1][1] < min(measured)
+
+
+def test_toggled_history_needs_a_cut_off_input():
+    found = Constraints(window_bench("dfxtp_1"), 0.1, 0.0005)
+    check = next(check for check in found.cell.checks if check.timing_type == "setup_rising")
+    with pytest.raises(constraints.BenchError, match=r"dfxtp_1 at nominal, D setup_rising CLK rise, "
+                       r".*no side input is cut off"):
+        found.probes(check, "rise", [0.1, 0.1], "toggled")
+
+
+@pytest.mark.parametrize("short, timing_type", [("dlxtn_1", "setup_rising"),
+                                                ("dfrtn_1", "recovery_falling"),
+                                                ("sdfxtp_2", "min_pulse_width")])
+def test_toggled_history_is_only_a_flip_flops_setup_and_hold(short, timing_type):
+    found = Constraints(window_bench(short), 0.1, 0.0005)
+    check = next(check for check in found.cell.checks if check.timing_type == timing_type)
+    slews = [0.1, 0.1][:2 if check.pin != check.related_pin else 1]
+    with pytest.raises(constraints.BenchError, match="toggled|no history but its own"):
+        found.probes(check, check.edges[0], slews, "toggled")
+
+
+TOGGLED = 0.06 * NS
+
+
+class ScanEngine(WindowEngine):
+    """sdfxtp_2 capturing (D&!SCE) | (SCD&SCE) in a SETUP to HOLD window around
+    the last CLK rise; where D or SCD moved before it, the window opens TOGGLED
+    earlier, as a cut-off stack whose inner node kept its last level."""
+
+    def output(self, sources):
+        *_, at = crossings(sources["CLK"], True)
+
+        def level(pin, time):
+            corners = sources[pin]
+            return int(np.interp(time, [t for t, _ in corners], [v for _, v in corners]) > MID)
+
+        def captured(time):
+            return constraints.evaluate(SCAN, {pin: level(pin, time)
+                                               for pin in ("D", "SCD", "SCE")})
+
+        toggled = any(crossings(sources[pin], True) for pin in ("D", "SCD"))
+        early = captured(at - SETUP - (TOGGLED if toggled else 0.0))
+        late = captured(at + HOLD)
+        # the set-up's clock pulse stores the old state
+        stored = captured(crossings(sources["CLK"], True)[0])
+        target = early * VDD if early == late else MID
+        corners = [(0.0, stored * VDD)]
+        if target != stored * VDD:
+            start = at + DELAY - RAMP / 2
+            corners += [(start, stored * VDD), (start + RAMP, target)]
+        return corners
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_sce_setup_writes_the_toggled_history_where_it_is_larger(edge):
+    made = window_bench("sdfxtp_2")
+    made.engine = ScanEngine(made.cell)
+    check = scan_check("SCE setup_rising CLK")
+    assert check.histories == ("clocked", "toggled")
+    found = Constraints(made, 0.1, 0.0005)
+    value, _, _, history = found.value(check, edge, [0.1, 0.1])
+    assert value * NS == pytest.approx(SETUP + TOGGLED, abs=search.RESOLUTION)
+    assert history == "toggled"
+    assert found.counts()["confirmed"] == 2
 
 
 # ==============================================================================
