@@ -160,6 +160,8 @@ The settings before (A) put 176 of the 272 nominal boundaries more than 0.5 ps f
 
 The two corners' searches ran side by side on eight cores, four workers each, and took 1,988 s at nominal and 1,935 s at hot (run folders worker-study-20261222T043625Z-04a628 to worker-study-20261222T050847Z-6c6100 under build/run/extracted/nominal and hot, each job a folder). The scans (257 at nominal, 239 at hot, three workers each) and the check at 2 ps (two workers and one) then ran side by side in 342 s, so the whole study took about 39 minutes of the machine.
 
+The toggled history of sdfxtp_2's data checks (README, section on constraints) came after this study. Its grid corners were searched in the same way with the reference and each corner's chosen setting, `python -m cornereffort.convergence search --corner CORNER --cells sdfxtp_2 --entries ENTRIES --setting ...`, with the code of commit 8a317c8 before it was committed. ENTRIES held the four grid corners of sdfxtp_2's six setup and hold tables, 48 entries at each corner, run as two studies (SCE's tables, then D's and SCD's), and each entry was searched with both side states and both histories, 192 searches a setting. No search of E at nominal or F at hot landed more than 0.5 ps from the reference: the worst were +0.46 ps at nominal (SCE hold_rising fall at (0.01, 0.01) ns, D low and SCD high, toggled) and +0.44 ps at hot (SCD setup_rising fall at (1.5, 1.5) ns, D high, toggled). The two studies of each corner took 876 and 1,458 s at nominal and 896 and 1,794 s at hot, two workers each; both corners ran side by side, and partly beside the sweeps of section 2.3.
+
 #### The watch of an output that must not move
 
 Where the output must not move (dfrtn_1 RESET_B removal, dlxtn_1 D hold, dlclkp_4 GATE hold rise and setup fall, and the dlclkp_4 CLK low pulse with a stored 0), a latch left between its states near the boundary can resolve after the settle window that ends the run of an output that moves, and a pulse that begins after a run has ended is not seen. Each corner therefore watches such an output for `constraint_watch` beyond the settle window (corners.toml). The watch was chosen by `python -m cornereffort.convergence search --corner CORNER --cells dfrtn_1,dlxtn_1,dlclkp_4 --entries ENTRIES`, with `--setting OPTIONS@STEP@WATCH` once for each watch, at commit 0a43feb. ENTRIES held the four grid corners of each of those five tables and the two ends of the pulse width, 22 entries at each corner, and each entry was searched from the full bracket with every side state and history, 44 searches a watch (the stored 1 of the pulse width among them, whose output moves). Each corner kept its own options and step. The reference watch is 1,000 ns at low_vdd and 100 ns at nominal and hot. At low_vdd the search's resolution is reached by 400 and 500 ns alike, and at nominal and hot 5 and 20 ns give the reference's values exactly.
@@ -288,6 +290,8 @@ Recovery and removal of dfrtn_1, the latch's D and the clock gate's GATE run fro
 | low_vdd | dlclkp_4 | 620 | 1,001 | 35 of 36 | 246 |
 
 At nominal the six cells made 5,026 constraint runs for 571 searches (8.80 a search, the runs at the first history's ends included), against 4,357 for 486 before, and at low_vdd 5,888 for 575 (10.24), against 4,960 for 486. The 669 added runs at nominal took about a minute of one core in all, and the 342 added runs of dlxtn_1 at low_vdd, the only cell of the CI sample there that gained a history, about 80 s. A second history was searched in full at almost every entry, because the two histories' outcomes differ at the first one's ends wherever their boundaries lie more than the search's resolution apart, even where the first history gives the larger value and is written.
+
+sdfxtp_2's D, SCD and SCE setup and hold gained a second history, `toggled` (README, section on constraints; reports/constraints_histories.md, section 6). In sweeps 20261222T230457Z-e8135f (nominal) and 20261222T230457Z-7d46a7 (low_vdd), four workers each, side by side on eight cores with four processes of convergence studies beside them, sdfxtp_2 made 3,478 runs at nominal and 3,927 at low_vdd, against 2,342 and 2,475 in sweeps 20261222T210917Z-5c61d1 and -86bca5 before; its constraint tables made 3,002 and 3,455 of them. Of its 216 first-history searches at each corner, 128 at nominal and 153 at low_vdd were followed by a full search of the toggled history, again because the two boundaries lie more than the search's resolution apart even where the clocked one is larger. The other five cells made the same counts as before. Over the six cells the constraint tables made 6,124 runs for 700 searches at nominal (8.75 a search) and 7,336 for 728 at low_vdd (10.08).
 
 ### 2.4 Converged constraint settings at nominal
 

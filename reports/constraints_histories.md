@@ -11,8 +11,9 @@ on the extracted netlists at commit cb44471, with each corner's constraint setti
 |---|---|
 | `dc` | nothing; the run starts from the DC operating point with the inputs at the levels of the old state |
 | `clocked` | one fast pulse of the related pin, away from its level and back, each edge settled |
+| `toggled` | as `clocked`, then each free side input that the select cuts off moved away from its level and back, each edge fast and settled (section 6) |
 
-The first history named is searched from the full bracket. The second is run at the two offsets where that search ended, and at the relaxed end where the outcome has a delay, and searched in full only where an outcome differs there, as in the sweep. A history that leaves the output away from its old level before the measured edges sets no old state, and the study gives the output's level there.
+Sections 1 to 4 compare `dc` with `clocked`, and section 6 `clocked` with `toggled` on the scan flip-flop's data checks. The first history named is searched from the full bracket. The second is run at the two offsets where that search ended, and at the relaxed end where the outcome has a delay, and searched in full only where an outcome differs there, as in the sweep. A history that leaves the output away from its old level before the measured edges sets no old state, and the study gives the output's level there.
 
 ## 1. Checks whose old state the inputs set
 
@@ -199,7 +200,8 @@ A check whose second history changes an outcome at any grid corner takes both hi
 | dfrtn_1 | RESET_B recovery_falling, removal_falling | dc, clocked | the clocked recovery is larger at three grid corners of four at nominal and at all four at low_vdd; the dc removal is larger everywhere |
 | dlxtn_1 | D setup_rising, hold_rising | dc, clocked | the clocked setup rise is 5.2 to 7.3 ps larger at nominal and 17.5 to 20.9 ps at low_vdd; the dc hold is larger at most grid corners |
 | dlclkp_4 | GATE setup_rising, hold_rising | dc, clocked | the clocked setup fall is 2.5 to 4.4 ps larger at nominal and 3.4 to 7.1 ps at low_vdd; the dc hold is larger at every grid corner |
-| flip-flops | D, SCD and SCE setup and hold | clocked | the DC point picks the stored state itself |
+| dfxtp_1, dfxtp_4, dfrtn_1 | D setup and hold | clocked | the DC point picks the stored state itself |
+| sdfxtp_2 | D, SCD and SCE setup and hold | clocked, toggled | the DC point picks the stored state itself; after a cut-off input has moved, the SCE setup rise is up to 37 ps larger at low_vdd, and the D and SCD setups up to 2.7 ps larger in one side state (section 6) |
 | every cell | min_pulse_width | clocked | the bench stores its old state by edges of its own, and a RESET_B pulse needs a stored 1 that a clock pulse under clear would wipe |
 
 ## 4. The dfrtn_1 reset tables before and after
@@ -263,3 +265,68 @@ The dc history of dlxtn_1 D hold_rising fall at (5, 0.01) ns at low_vdd ends at 
 ## 5. What was not run
 
 The study covered the four grid corners of each table, not the inner entries, which the sweeps searched from both histories. The data pins of dfxtp_4 and sdfxtp_2 were not studied from the DC operating point. Pulse widths have no second history. The hot corner was not run.
+
+## 6. The scan flip-flop's cut-off inputs
+
+While SCE is low the inner node of the multiplexer stack that it cuts off keeps SCD's last level, and while SCE is high D's, for microseconds at -40 C; SCE's edge joins that node to the selected path. The clocked history holds D and SCD at their side levels from the DC operating point, so the node always starts at rest, never as in a scan chain in use, where SCD follows the previous flip-flop's Q. The third history, `toggled`, runs the clocked set-up and then moves each free side input on which the next state does not depend at the levels before the measured edges (`cut_off` in cornereffort/constraints.py) away from its level and back, each edge fast and settled: SCD for a rising SCE, D for a falling one, SCD under D's checks and D under SCD's.
+
+### 6.1 The entry that was written wrong
+
+sdfxtp_2 SCE setup_rising rise at low_vdd, slews (5, 0.01) ns, was written 210.66 ps in the sample of commit 58078ab. With D high and SCD low, Q must fall. From the toggled history its fall at that offset is pushed out 34.7% over the relaxed delay of 4.14 ns, against the limit of 10%. The history of the fault as first seen, SCD high from the DC operating point through the clock pulse and falling a given time before SCE's edge, was rebuilt on the project's bench by a script on its `Sequence` (not committed) and run at the old and the new written offset:
+
+| SCD fell before SCE's edge | push-out at 210.66 ps | at 247.73 ps |
+|---|---|---|
+| 3 ns | 35.06% | 10.05% |
+| 22 ns | 34.83% | 9.96% |
+| 200 ns | 34.88% | 9.97% |
+| 1,000 ns | 34.71% | 9.91% |
+| the toggled history | 34.71% | 9.90% |
+
+With a fall 22 ns before, the 10% limit is crossed between 247.5 and 248.0 ps, within 0.1 ps of the toggled history. With a fall 3 ns before, 247.73 ps fails by 0.05% of push-out, about 0.1 ps of offset, inside the search's resolution of 0.5 ps. The fault was first reported from other runs with the least passing offset at 250.9 ps; those runs were not repeated here, and the 3.2 ps between them and this bench is inside the 12.5 ps that the 5% bound allows.
+
+### 6.2 D and SCD at the grid corners
+
+The history study (`--histories clocked,toggled`) ran sdfxtp_2's D and SCD setup and hold at the four grid corners at nominal and low_vdd, on the extracted netlists with each corner's constraint settings, in studies 20261222T225339Z-93e223 and -195e2b (nominal) and -7e0c0a and -e4febe (low_vdd), on the working tree that became commit 8a317c8. For each check and edge, the table gives the side states whose toggled outcome differed at the ends of the clocked search (so that toggled was searched), the least and greatest change of a side state's constraint (toggled less clocked, ps), and the greatest change of the written value, the largest over the side states.
+
+| corner | check | edge | searched | least change | greatest change | written change |
+|---|---|---|---|---|---|---|
+| nominal | D setup_rising | rise | 6 of 8 | -0.1 | +0.2 | +0.1 |
+| nominal | D setup_rising | fall | 2 of 8 | -0.5 | +0.1 | +0.1 |
+| nominal | D hold_rising | rise | 3 of 8 | -1.6 | +0.3 | +0.3 |
+| nominal | D hold_rising | fall | 5 of 8 | -0.3 | +0.2 | +0.0 |
+| nominal | SCD setup_rising | rise | 5 of 8 | +0.0 | +0.5 | +0.5 |
+| nominal | SCD setup_rising | fall | 2 of 8 | +0.0 | +0.0 | +0.0 |
+| nominal | SCD hold_rising | rise | 7 of 8 | -4.3 | +0.0 | +0.0 |
+| nominal | SCD hold_rising | fall | 7 of 8 | -1.0 | +0.0 | +0.0 |
+| low_vdd | D setup_rising | rise | 5 of 8 | +0.0 | +2.7 | +0.0 |
+| low_vdd | D setup_rising | fall | 5 of 8 | +0.0 | +0.2 | +0.2 |
+| low_vdd | D hold_rising | rise | 5 of 8 | -78.8 | +0.0 | +0.0 |
+| low_vdd | D hold_rising | fall | 6 of 8 | -1.2 | +0.0 | +0.0 |
+| low_vdd | SCD setup_rising | rise | 3 of 8 | +0.0 | +2.7 | +0.0 |
+| low_vdd | SCD setup_rising | fall | 4 of 8 | +0.0 | +0.3 | +0.3 |
+| low_vdd | SCD hold_rising | rise | 8 of 8 | -419.7 | -0.2 | +0.0 |
+| low_vdd | SCD hold_rising | fall | 8 of 8 | -7.8 | -1.7 | +0.0 |
+
+A toggled input shortens the holds, by up to 420 ps for SCD hold_rising rise at (0.01, 0.01) ns at low_vdd, and lengthens a setup by up to 2.7 ps in one side state, D setup_rising rise with SCD high and SCD setup_rising rise with D low, both at (0.01, 0.01) ns at low_vdd, where the other side state is larger and is written. The outcome differs at most grid corners, so these checks take the toggled history too, as section 3 asks.
+
+### 6.3 The sample libraries before and after
+
+The six cells were swept again at nominal and low_vdd with the toggled history (sweeps 20261222T230457Z-e8135f and 20261222T230457Z-7d46a7, four workers each, side by side on eight cores) and compared with the samples of commit 58078ab by `python -m cornereffort.compare OLD.lib build/data/extracted/CORNER --cells ... --entries`. The other five cells' 225 entries at each corner are unchanged to the last digit printed. Of sdfxtp_2's 114 entries, these moved by 0.5 ps or more, all to the toggled history, all SCE setup_rising rise:
+
+| corner | slews (ns) | before (ps) | after (ps) | change (ps) |
+|---|---|---|---|---|
+| nominal | 0.01, 0.01 | 274.85 | 277.89 | +3.04 |
+| nominal | 0.01, 1.5 | 420.18 | 428.05 | +7.87 |
+| nominal | 0.5, 0.01 | 167.85 | 170.98 | +3.14 |
+| nominal | 0.5, 1.5 | 320.22 | 328.38 | +8.16 |
+| nominal | 1.5, 0.01 | 101.74 | 104.91 | +3.16 |
+| nominal | 1.5, 0.5 | 199.26 | 204.26 | +4.99 |
+| nominal | 1.5, 1.5 | 308.10 | 316.42 | +8.32 |
+| low_vdd | 0.01, 0.01 | 2652.85 | 2689.65 | +36.80 |
+| low_vdd | 0.01, 2.5 | 3844.48 | 3845.56 | +1.08 |
+| low_vdd | 2.5, 0.01 | 1261.72 | 1298.18 | +36.46 |
+| low_vdd | 2.5, 2.5 | 2453.19 | 2453.95 | +0.76 |
+| low_vdd | 5.0, 0.01 | 210.66 | 247.73 | +37.07 |
+| low_vdd | 5.0, 2.5 | 1403.97 | 1405.05 | +1.08 |
+
+Another 18 entries at each corner took the toggled history and moved by less than 0.5 ps, the search's resolution (two of them D hold_rising fall at nominal, none an SCE hold). Against the bound of 5% or 2 ps, whichever is larger, only the old low_vdd entry at (5, 0.01) ns lay outside it (37.07 ps against 12.4 ps); every other entry moved by at most 3.0% of its new value (nominal, (1.5, 0.01) ns). Outside sdfxtp_2's constraint tables nothing in either sample changed but the run ids: no delay, slew, capacitance or effort figure and no value of the kit-shift check at low_vdd.
