@@ -506,3 +506,7 @@ Held-back latch points found a nominal constraint that moved with the simulator'
      - The capacitance bench held the other inputs low, where sdfxtp_2 SCD and SCE and dlclkp_4 CLK draw least, up to 0.48 fF less.
      - Every level of the other inputs is measured and the largest written.
      - tests/test_capacitance_rows.py; reports/capacitance_CORNER.csv.
+   * - C35
+     - sdfxtp_2's SCE setup at low_vdd was 37 ps optimistic once the input it selects had moved while cut off.
+     - sdfxtp_2's data checks also run the toggled history; the larger is written.
+     - tests/test_constraint_rows.py; reports/constraints_histories.md, section 6.

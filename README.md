@@ -26,14 +26,15 @@ The constraints are written with the kit's timing types, rise and fall as the ki
 
 Each constraint is the least offset (or pulse length) that passes. Where the output must move, it must reach its new rail with a delay at most the kit's violation_delay_degrade_pct (10%) over the delay at a relaxed offset, and where it must not move (removal, latch hold, a clock gate that stays off) it must stay within 10% of its rail and end there, watched through the settle window and then for the corner's `constraint_watch` (corners.toml): 400 ns at low_vdd, none at nominal and hot. Near a hold boundary a latch left between its states resolves slowly at 1.28 V and -40 C, and a pulse that begins after the run has ended is not seen: judged within the settle window alone, the low_vdd holds of dlclkp_4 GATE and dlxtn_1 D come out up to 44 and 41 ps optimistic, and with a 100 ns watch up to 4.2 ps. Each corner's watch is the shortest studied that holds every grid corner of those checks, with every side state and history, within 0.5 ps of a watch of 1,000 ns at low_vdd and 100 ns at nominal and hot (reports/benchmark.md, section 1.1). The search brackets the boundary at twice the larger slew plus twice the cell's clock-to-output delay plus 2 ns, doubles that at most three times, and narrows it by Illinois regula falsi on the push-out, or by bisection where a run has no delay, to under 0.5 ps in at most 20 steps. Two steps that have not halved the bracket are followed by a bisection, and a failing run's push-out counts at most as far over the limit as the limit lies over the reference, because past a cliff (a failing delay four times the passing one, as at the dfrtn_1 RESET_B pulse width at low_vdd) regula falsi would keep every point next to the passing end. Near a boundary the push-out is steep enough for the simulator's tolerances to move it, so each corner's constraint runs take their own options and maximum step from corners.toml (`constraint_options`, and `constraint_step` in ps). At nominal and hot they are the cheapest settings that hold every grid corner of every constraint table, with every side state and history, within 0.5 ps of `reltol=1e-6 trtol=0.05`, by the study `python -m cornereffort.convergence` (reports/benchmark.md, section 1.1): `reltol=1e-5 trtol=1` at 5 ps at nominal and `reltol=1e-5 trtol=0.05` at 20 ps at hot, about 0.3 s a run. The settings used before, `reltol=1e-4 trtol=1` at 20 ps, left holds up to 4.6 ps optimistic. At low_vdd, `reltol=1e-5 trtol=0.05` at 20 ps holds seven steep points within 0.4 ps of `reltol=1e-7` at 2 ps; its grid corners have not been studied in the same way. Only the first search of each table starts from that full bracket. Every later search runs a guess from the values found before it (where another side state has found the same entry, that value moved by the two states' difference at the last entry both found; otherwise the entry on its left plus the change between the same columns of the row above, or along the first row or column the change before it again), then steps away from the guess until a pass lies above a fail, each step three times the last and at most four steps, and falls back to the full bracket when none is found. The relaxed delay is still measured at the full bracket's relaxed end for every entry, because the end of a narrow bracket can already be pushed out; where a side state's first search in the table found an outcome with no delay, its later searches make no relaxed run. As for delays, every level of a free side input is simulated and the largest constraint is written: SCE is checked with D and SCD apart, both ways, and D and SCD with the deselected input at either level.
 
-What the cell went through before the measured edges is part of a check's side state, because a cell in use reaches a check from more than one history. While RESET_B holds the clear, nodes of the series stacks that it gates float, and a CLK_N pulse under clear charges them, so dfrtn_1's recovery at low_vdd is up to 273 ps larger after such a pulse than from the DC operating point with the clock stopped, and its removal up to 255 ps smaller (reports/constraints_histories.md). Two histories are simulated, and the bench of each check names its own first.
+What the cell went through before the measured edges is part of a check's side state, because a cell in use reaches a check from more than one history. While RESET_B holds the clear, nodes of the series stacks that it gates float, and a CLK_N pulse under clear charges them, so dfrtn_1's recovery at low_vdd is up to 273 ps larger after such a pulse than from the DC operating point with the clock stopped, and its removal up to 255 ps smaller (reports/constraints_histories.md). In the same way the inner node of the multiplexer stack that SCE cuts off keeps the cut-off input's last level for microseconds at -40 C, and SCE's edge joins it to the selected path, so sdfxtp_2's SCE setup rise at low_vdd is up to 37 ps larger once that input has moved while cut off (8.3 ps at nominal). Three histories are simulated, and the bench of each check names its own first.
 
 | history | before the measured edges | checks that run it |
 |---|---|---|
 | `dc` | nothing: the run starts from the DC operating point, the inputs at the levels that set the old state | dfrtn_1 RESET_B recovery and removal, dlxtn_1 D setup and hold (latch open), dlclkp_4 GATE setup and hold (CLK low), each as its own history |
 | `clocked` | the related pin pulsed once, away from its level and back, each edge fast and settled | the same checks as their second history; a flip-flop's data pins and every pulse width as their own |
+| `toggled` | as `clocked`, then each free side input that the select cuts off at the levels before the measured edges moved away from its level and back, each edge fast and settled | sdfxtp_2 D, SCD and SCE setup and hold, as their second history |
 
-The second history is first run at the two offsets where the first one's search ended, and at the relaxed end where the outcome has a delay, because its push-out is judged against its own relaxed delay. Only where an outcome differs there is it searched in full, warm-started from the first history's value at the same entry, and the larger constraint is written. The data file records the history of every entry beside its side state, and a file without it is stale. A flip-flop's data pins keep the clocked history alone, because with the clock stopped the DC operating point picks a state of its own (Q = !D in the extracted dfxtp_1 at nominal), and a RESET_B pulse width needs a stored 1 that a clock pulse under clear would wipe. Before the measured edges the output must sit at its old level within 2% of the supply, or the run stops with an error that names the cell, check, slews, offset and history.
+The second history is first run at the two offsets where the first one's search ended, and at the relaxed end where the outcome has a delay, because its push-out is judged against its own relaxed delay. Only where an outcome differs there is it searched in full, warm-started from the first history's value at the same entry, and the larger constraint is written. The data file records the history of every entry beside its side state, and a file without it is stale. A flip-flop's data pins never run the dc history, because with the clock stopped the DC operating point picks a state of its own (Q = !D in the extracted dfxtp_1 at nominal), and a RESET_B pulse width needs a stored 1 that a clock pulse under clear would wipe. Before the measured edges the output must sit at its old level within 2% of the supply, or the run stops with an error that names the cell, check, slews, offset and history.
 
 The kit's ss_n40C_1v28 tables do not follow the device models that the kit ships for ngspice, so the locked limits mark low_vdd `unlike_kit`, and signoff does not compare that corner with the kit. The kit-shift check (`make kit-shift`, cornereffort/kitshift.py) judges it instead, on every corner that the loaded signoff configuration marks so. It passes only when the three rules below hold.
 
@@ -173,6 +174,6 @@ The reports under reports/ are short and committed, and each names the run that 
 | constraints_low_vdd.md | not generated; written from the study run it names (`python -m cornereffort.constraints`) | dfrtn_1 recovery and removal at low_vdd, smallest slews |
 | constraint_settings_nominal.txt | `python -m cornereffort.compare --entries` of the nominal samples of commit d455850 and sweep 20261222T052315Z-ad096d, with a header naming both | every nominal constraint entry before and after the converged settings |
 | constraint_watch_low_vdd.txt | `python -m cornereffort.compare --entries` of the low_vdd samples of commit c8079a2 and sweep 20261222T181450Z-73ad89, with a header naming both | every low_vdd constraint entry before and after the 400 ns watch |
-| constraints_histories.md | not generated; written from the study runs and sweeps it names (`python -m cornereffort.constraints --histories`, `python -m cornereffort.compare --entries`) | each check from both histories at the grid corners of its tables, at nominal and low_vdd, and the dfrtn_1 reset tables before and after |
+| constraints_histories.md | not generated; written from the study runs and sweeps it names (`python -m cornereffort.constraints --histories`, `python -m cornereffort.compare --entries`) | each check from both histories at the grid corners of its tables, at nominal and low_vdd, the dfrtn_1 reset tables before and after, and sdfxtp_2's data checks from the toggled history |
 
 `make verify` rewrites its CSV files on every run, so after a CI run they hold that run's figures. The kit-shift check of the CI sample writes to build/reports/, so reports/kitshift_low_vdd.csv and reports/second_low_vdd.csv keep the six cells' figures.
