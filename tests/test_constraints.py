@@ -793,7 +793,8 @@ def test_toggled_history_is_only_a_flip_flops_setup_and_hold(short, timing_type)
     found = Constraints(window_bench(short), 0.1, 0.0005)
     check = next(check for check in found.cell.checks if check.timing_type == timing_type)
     slews = [0.1, 0.1][:2 if check.pin != check.related_pin else 1]
-    with pytest.raises(constraints.BenchError, match="toggled|no history but its own"):
+    with pytest.raises(constraints.BenchError, match=f"{short} at nominal, .*only a flip-flop's "
+                                                     f"setup and hold run after cut-off inputs"):
         found.probes(check, check.edges[0], slews, "toggled")
 
 
