@@ -80,7 +80,7 @@ The two commands below do all the set-up (a virtual environment in .venv with th
 | `make` | extracts the netlists, sweeps the six cells at nominal, writes build/lib/extracted/cornereffort_nominal.lib and build/effort_nominal.csv | about 23 min | about 18 min |
 | `make test` | unit tests, the CI sample characterised afresh (the six cells at nominal; dfxtp_1 and dlxtn_1 at low_vdd with their constraints and at hot without, swept in the background from the start), `make verify` at each corner, the kit-shift check at low_vdd, and `signoff run` of signoff/ci.toml and signoff/ci_corners.toml whole | 33 min (60.8 to 68.7 min scaled, past the budget of 45, listed in signoff/pending) | 25 min (before the warm start and the converged settings) |
 
-The times were measured on clean clones with an empty HOME (reports/benchmark.md, sections 3 and 4). On two cores the whole `.ci/run` took 33 min 18 s in the CI run of commit d958f07, the first with the 400 ns watch at low_vdd. The speed probe `cornereffort sweep --cells dfxtp_1 --corner hot --no-checks --force --jobs 3` took 43.6 to 49.3 s beside it, so scaled to the budget's machine, on which the probe takes 90 s, the run takes 60.8 to 68.7 minutes, past the budget of 45 (open:ci/budget in signoff/pending); the constraint searches of the nominal sweep are 65% of its work, and dlxtn_1's watched D hold at low_vdd took 1,194 s of a worker beside it. The time of `make` is the nominal sweep of the CI run of commit d958f07 (1,372 s) with the netlists, the merge and the fit. On eight cores it is the sweep 20261222T052315Z-ad096d (1,000 s) with the same steps, which were not timed there, and `make test` was last timed at commit a85e447, before the warm start. A second `make` sweeps nothing while the data files are current. The `cornereffort` command lives in the virtual environment, so run `. .venv/bin/activate` once in a shell, or call `.venv/bin/cornereffort`.
+The times were measured on clean clones with an empty HOME (reports/benchmark.md, sections 3 and 4). On two cores the whole `.ci/run` took 41 min 5 s in the CI run of commit d22f312, the first with sdfxtp_2's toggled history. The speed probe `cornereffort sweep --cells dfxtp_1 --corner hot --no-checks --force --jobs 3` took 44.1 to 55.5 s beside it, so scaled to the budget's machine, on which the probe takes 90 s, the run takes 66.6 to 83.8 minutes, past the budget of 45 (open:ci/budget in signoff/pending); the constraint searches of the nominal sweep are 64% of its work, and its length is sdfxtp_2's job on one worker. The time of `make` is the nominal sweep of the CI run of commit d22f312 (1,798 s) with the netlists, the merge and the fit. On eight cores it is set by sdfxtp_2's job too, 1,805 s in sweep 20261222T230457Z-e8135f on four workers beside another sweep and studies, with the same steps, which were not timed there, and `make test` was last timed at commit a85e447, before the warm start. A second `make` sweeps nothing while the data files are current. The `cornereffort` command lives in the virtual environment, so run `. .venv/bin/activate` once in a shell, or call `.venv/bin/cornereffort`.
 
 The make targets take the variables CELLS (short names, comma separated, default the six cells), CORNER (nominal, low_vdd or hot), CHECKS=no (no constraint searches, and a library without constraints) and FORCE=yes (sweep current cells again), for example `make sweep lib CELLS=dfxtp_1 CORNER=hot`. The commands behind them can be run on their own:
 

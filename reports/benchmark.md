@@ -368,6 +368,7 @@ Sweep 20261222T181450Z-73ad89 (commit 51d2cbb, eight workers, a nominal sweep on
 | cb44471 | as 8b8e908; recovery and removal of dfrtn_1, the latch's D and the clock gate's GATE from two histories | 726 s (sweep 20261222T031526Z-d48007) | 247 s | 21 min 8 s |
 | 92dcede | as cb44471; the converged constraint settings of nominal (`reltol=1e-5 trtol=1` at 5 ps) | 1,287 s (sweep 20261222T054539Z-4a3296) | 309 s | 31 min 31 s |
 | d958f07 | as 92dcede; an output that must not move watched 400 ns beyond the settle window at low_vdd | 1,372 s (sweep 20261222T190824Z-5e17e3) | 267 s | 33 min 18 s |
+| d22f312 | as d958f07, with the pin capacitance of every state of the other inputs; sdfxtp_2's data checks also from the toggled history | 1,798 s (sweep 20261223T000334Z-b4f45d) | 282 s | 41 min 5 s |
 
 The runs from 6b878ea on were made on the two cores they are budgeted for, so no projection is needed. The two workers' jobs of 6b878ea summed to 3,309 s. sdfxtp_2 (1,465 s, of which about 880 s are constraint searches) started first on one worker and dlclkp_4 followed it, while the other worker ran the fanout chains and the other five cells. The sweep therefore took close to half of the sum. The rest is the virtual environment and unit tests (about a minute), `make verify` and the other checks of `signoff run` (about 90 s). The faults check is shorter than before, although the library now holds constraints, because long_output_dfxtp_4 and short_charge_window sweep their flip-flop again without its constraints (`CHECKS=no`), and the storage cells' delay runs now use a 20 ps step. About 35 minutes is therefore the figure for a 2-core machine, inside the CI budget of 45 minutes.
 
@@ -398,6 +399,8 @@ The run at cb44471 adds the second constraint history of dfrtn_1, dlxtn_1 and dl
 The run at 92dcede adds the converged constraint settings of nominal (section 1.1). It took 31 min 31 s with CI=true and an empty HOME on cores 0 and 1, the other six cores idle but for two probes. Its nominal sweep made the committed counts and took 1,287 s, against 726 s at cb44471; the constraint checks took 1,448 of the 2,437 s of the two workers' jobs (59%), 4,988 runs for 572 searches, and sdfxtp_2 alone 1,171 s. The low_vdd and hot sweeps (20261222T054202Z-5bd8e9 and 20261222T055012Z-86efb4) took 450 and 148 s beside it, and signoff's faults check 309 s. The speed probe, run beside it on the free cores, took 44.1 and 54.4 s by the sweep's clock (sweeps 20261222T054507Z-8f795c during the unit tests and 20261222T055530Z-bea3e9 during the nominal sweep; 44.7 and 55.0 s with the interpreter's start). Scaled to a probe of 90 s the run takes 51.5 to 63.5 minutes, past the budget of 45, which stands in signoff/pending (open:ci/budget) with the constraint runs' share. No check or sample was cut for it; fewer runs a search (open:search/runs_per_search) is the saving that the architecture plans.
 
 The run at d958f07 adds the 400 ns watch of an output that must not move at low_vdd (section 1.1). It took 33 min 18 s with CI=true and an empty HOME on cores 0 and 1. Its nominal sweep made the committed counts (4,988 constraint runs for 572 searches) and took 1,372 s; the constraint checks took 1,696 of the 2,622 s of the two workers' cell jobs (65%). The low_vdd sweep beside it (20261222T190329Z-96942f) took 1,435 s against 450 s at 92dcede: dlxtn_1's job took 1,414 s, of which its D hold took 1,194 s for 432 runs, where a watched run lasts about 400 ns more than one within the settle window. The hot sweep took 115 s (20261222T192751Z-47f081) and signoff's faults check 267 s. The speed probe, run beside it on cores 2 to 4, took 44.0 and 43.6 s during the unit tests (sweep 20261222T190348Z-3b1bfe, 43.5 s by the sweep's clock, and the one after it) and 49.3 s during the nominal sweep (20261222T191557Z-f4ab35), with the interpreter's start. Scaled to a probe of 90 s the run takes 60.8 to 68.7 minutes, past the budget of 45 (open:ci/budget).
+
+The run at d22f312 adds sdfxtp_2's toggled history (README, section on constraints); the pin capacitance of every state of the other inputs came before it, at 58078ab, whose run took 35 min 27 s. It took 41 min 5 s with CI=true and an empty HOME on cores 0 and 1. Its nominal sweep made the committed counts and took 1,798 s, the length of sdfxtp_2's job on one worker (1,797 s, 3,478 runs, its constraint checks 1,198 s); the constraint checks took 2,048 of the 3,203 s of the two workers' cell jobs (64%). The low_vdd sweep beside it (20261222T235810Z-c9006b) took 1,082 s, of which dlxtn_1's watched D hold took 808 s, and the hot sweep 118 s (20261223T001624Z-3541d2); signoff's faults check took 282 s. The speed probe, run beside it on cores 2, 3 and 6, took 44.5 s during the unit tests (sweep 20261222T235908Z-76604b), 55.5 s during the sweeps (20261223T000720Z-77685f) and 44.1 s at the end of the nominal sweep (20261223T003750Z-b1c7f5), with the interpreter's start. Scaled to a probe of 90 s the run takes 66.6 to 83.8 minutes, past the budget of 45 (open:ci/budget).
 
 ## 4. The two commands on eight cores
 
